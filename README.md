@@ -1,0 +1,60 @@
+# bazaarcells
+
+bazaarcells is a Python library of layout primitives for the 3.3 V devices of
+IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd), and of the blocks
+built from them. Each primitive is drawn with klayout.db and the kit's SG13_dev
+PCells, and the same parameters write its SPICE subcircuit, so the layout and
+the schematic come from one source. The first block is one monophasic channel
+of the low-power multi-waveform current stimulator of "Design Trade-offs for
+Neural Stimulators optimization", Section II-B.
+
+## Set-up
+
+The kit must be installed under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and
+ngspice, Magic, Netgen and `signoff` must be on the path. Install the package
+with `python3 -m pip install -e ".[test]"`, then:
+
+    make          # draws every layout (build/gds/CELL.gds) and writes every netlist (cells/CELL.spice)
+    make check    # runs the tests, the layout check and signoff run on each configuration, then prints signoff/pending
+
+`.ci/run` does the same on a fresh machine, installing what it needs first.
+
+## Sign-off
+
+Sign-off is the `signoff` command, a tool that the project needs and does not
+contain. `make check` runs `signoff run` on `signoff/primitives.toml` and
+`signoff/stimulator.toml`, which include the locked specification
+(`signoff/*.limits.toml`). A cell is signed off only when the last line of its
+run is `SIGNOFF PASS`. Every row, cell, fault and view that is not met yet
+stands in `signoff/pending` with its reason.
+
+## Cells
+
+| cell | source | status |
+| --- | --- | --- |
+| guard_ring | `bazaarcells/primitives/guard_ring.py` | DRC, LVS and extraction pass |
+| mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
+| stimulator | not built | every row open |
+
+Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
+`build/signoff/NAME/spec/table.md` after `make check`. The review of the
+architecture is in `doc/design_review.rst`.
+
+## Own checks
+
+`python3 -m bazaarcells.checks.layout FILE.gds` checks a built layout for a
+closed p+ guard ring around every NMOS, dummies at both ends of every device
+row and a common centroid of the matched devices. It runs in `make check` and
+is the check behind the `guard_ring_removed` fault, which extraction cannot
+see.
+
+## Layout
+
+| path | content |
+| --- | --- |
+| `bazaarcells/` | the package: `kit.py`, `layout.py`, `primitives/`, `checks/`, `build.py` |
+| `cells/` | generated netlists, committed |
+| `benches/` | ngspice testbenches that `signoff` runs |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `doc/` | datasheets and the design review |
+| `tests/` | pytest tests, and `faults/` with the patches that plant deliberate test bugs |
