@@ -1,7 +1,9 @@
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -86,7 +88,17 @@ def load_pcells(kit):
             path = str(kit.klayout_dir / folder)
             if path not in sys.path:
                 sys.path.insert(0, path)
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # the kit's loader writes each preprocessed module to one fixed name in the
+        # temporary folder and deletes it after import, so builds running side by
+        # side remove each other's files; give this process a folder of its own
+        shared_tempdir = tempfile.tempdir
+        private = tempfile.mkdtemp(prefix="bazaarcells-pcells-")
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared_tempdir
+            shutil.rmtree(private, ignore_errors=True)
 
         _pcells_loaded = True
     if db.Library.library_by_name(PCELL_LIBRARY) is None:
