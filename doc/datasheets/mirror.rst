@@ -101,6 +101,13 @@ and holds OUT at the voltage of IN.
      -
      - 1%
 
+The bench was also run once at the crossings that the specification's ranges
+allow, with ``signoff sim signoff/primitives.toml mirror --samples 0`` on
+2026-12-22: ss at -40 C and 2.97 V (``--corner slow_hot --at temp=-40``) gave a
+ratio error of 0.0069%, and ff at 85 C and 2.97 V (``--corner fast_cold --at
+temp=85 --at vdd=2.97``) gave 0.0059%. The mirror has no resistor or capacitor,
+so the crossing of passives against transistors does not apply to it.
+
 The layout is 1076.3 um2 and carries 79.5 fF of extracted wiring capacitance.
 
 Systematic error
