@@ -28,7 +28,7 @@ UNIT_DECK = """one mirror unit at the mirror's gate voltage
 .lib cornerMOShv.lib mos_tt
 vg g 0 {gate}
 vd d 0 {gate}
-xm d g 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
+xm d g 0 0 sg13_hv_nmos w=10u l=10u ng=1
 .control
 dc vd {gate} {drain} {step}
 let unit_step_pct = (i(vd)[1] / i(vd)[0] - 1) * 100

@@ -93,6 +93,6 @@ def draw_guard_ring(canvas, name="guard_ring", ring=GuardRing()):
 def guard_ring_netlist(name="guard_ring", ring=GuardRing()):
     return (
         f".subckt {name} D G {ring.net}\n"
-        f"xn D G {ring.net} {ring.net} sg13_hv_nmos w={SAMPLE_W:g}u l={SAMPLE_L:g}u ng=1 m=1\n"
+        f"xn D G {ring.net} {ring.net} sg13_hv_nmos w={SAMPLE_W:g}u l={SAMPLE_L:g}u ng=1\n"
         f".ends {name}\n"
     )

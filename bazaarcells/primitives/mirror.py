@@ -34,7 +34,7 @@ class Mirror:
 
     def netlist(self):
         lines = [f".subckt {self.name} IN OUT VSS"]
-        size = f"w={self.w:g}u l={self.l:g}u ng=1 m=1"
+        size = f"w={self.w:g}u l={self.l:g}u ng=1"
         drains = {"A": "IN", "B": "OUT"}
         for index, role in enumerate(self.order()):
             if role == "D":
