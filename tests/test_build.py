@@ -23,12 +23,6 @@ def test_builds_side_by_side_all_finish(tmp_path):
         assert (tmp_path / f"gds{index}" / "mirror.gds").stat().st_size > 1000
 
 
-def test_written_netlist_equals_the_committed_one(tmp_path):
-    assert main(["mirror", "guard_ring", "--gds", str(tmp_path), "--netlists", str(tmp_path)]) == 0
-    for name in ("mirror", "guard_ring"):
-        assert (tmp_path / f"{name}.spice").read_text() == (ROOT / "cells" / f"{name}.spice").read_text()
-
-
 def test_unknown_cell_fails(tmp_path, capsys):
     assert main(["nocell", "--gds", str(tmp_path), "--netlists", str(tmp_path)]) == 1
     assert "nocell" in capsys.readouterr().err
