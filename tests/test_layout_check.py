@@ -114,3 +114,15 @@ def test_command_exit_codes(write_cell, tmp_path, capsys):
     assert main([str(bad)]) == 1
     assert main([str(tmp_path / "absent.gds")]) == 1
     assert "layout check FAIL mirror" in capsys.readouterr().out
+
+
+def test_gate_with_no_diffusion_beside_it_fails(write_cell, kit):
+    path = write_cell(draw_guard_ring)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    top.shapes(layout.layer(*kit.layer("Activ"))).insert(db.DBox(20.2, 0.0, 21.0, 2.0))
+    top.shapes(layout.layer(*kit.layer("GatPoly"))).insert(db.DBox(20.1, -0.2, 21.1, 2.2))
+    layout.write(str(path))
+    found = problems(path, matched=False)
+    assert any("no net could be traced" in problem for problem in found)

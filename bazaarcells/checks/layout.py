@@ -113,6 +113,8 @@ def check_layout(path, kit=None, matched=True):
             gate=net_at(poly, centre), terminals=tuple(sides),
         )
         report.devices.append(device)
+        if "?" in (device.gate, *device.terminals):
+            report.problems.append(f"gate at ({device.x:.3f}, {device.y:.3f}) has a terminal that no net could be traced to")
 
     report.ring_net = ring_net
     if not report.devices:
