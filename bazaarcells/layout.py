@@ -1,5 +1,3 @@
-import math
-
 import klayout.db as db
 
 from .kit import PCELL_LIBRARY, TECHNOLOGY, find_kit, load_pcells
@@ -11,8 +9,32 @@ class RuleError(ValueError):
     pass
 
 
-def snap(value, grid=0.005):
+GRID = 0.005
+
+
+def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 6)
+
+
+def grid_steps(value):
+    return round(value / GRID)
+
+
+def check_grid(owner, name, value, grid=GRID):
+    """Raises RuleError unless value lies on the grid."""
+    if abs(round(value / grid) * grid - value) > 1e-9:
+        raise RuleError(f"{owner} {name} = {value:g} um is off the kit's {grid * 1000:g} nm grid")
+
+
+def cut_starts(low, high, size, space, margin):
+    """Lower edges, in grid steps, of the cuts that fit between low and high."""
+    # count in whole grid steps, because float spans such as 0.3 - 2 * 0.07
+    # come out a hair short of the cut they must hold
+    step, pitch = grid_steps(size), grid_steps(size) + grid_steps(space)
+    span = grid_steps(high) - grid_steps(low) - 2 * grid_steps(margin)
+    count = (span - step) // pitch + 1 if span >= step else 0
+    first = grid_steps(low) + grid_steps(margin) + (span - (count - 1) * pitch - step) // 2
+    return [first + index * pitch for index in range(count)]
 
 
 class Canvas:
@@ -68,19 +90,11 @@ class Canvas:
 
     def cuts(self, cell, layer, x1, y1, x2, y2, size, space, margin):
         """An array of square cuts centred in a box, with margin to each edge."""
-        pitch = size + space
+        step = grid_steps(size)
         cuts = []
-        counts = []
-        for low, high in ((x1, x2), (y1, y2)):
-            span = high - low - 2 * margin
-            count = max(0, int(math.floor((span - size) / pitch + 1e-9)) + 1) if span >= size else 0
-            counts.append((count, low + margin + (span - (count - 1) * pitch - size) / 2))
-        (nx, x0), (ny, y0) = counts
-        for i in range(nx):
-            for j in range(ny):
-                left = snap(x0 + i * pitch)
-                bottom = snap(y0 + j * pitch)
-                cuts.append(self.box(cell, layer, left, bottom, left + size, bottom + size))
+        for left in cut_starts(x1, x2, size, space, margin):
+            for bottom in cut_starts(y1, y2, size, space, margin):
+                cuts.append(self.box(cell, layer, left * GRID, bottom * GRID, (left + step) * GRID, (bottom + step) * GRID))
         return cuts
 
     def flatten(self, cell):

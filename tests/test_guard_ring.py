@@ -2,14 +2,13 @@ import pytest
 
 from bazaarcells.layout import RuleError
 from bazaarcells.primitives import GuardRing
-from bazaarcells.primitives.guard_ring import draw_guard_ring, guard_ring_netlist
 
 
 def test_minimum_width_draws_and_just_below_fails(canvas):
     cell = canvas.cell("ring")
-    GuardRing(width=0.30).draw(canvas, cell, (0, 0, 4, 4))
+    GuardRing(width=0.30).enclose(canvas, cell, (0, 0, 4, 4))
     with pytest.raises(RuleError, match="width 0.295"):
-        GuardRing(width=0.295).draw(canvas, canvas.cell("thin"), (0, 0, 4, 4))
+        GuardRing(width=0.295).enclose(canvas, canvas.cell("thin"), (0, 0, 4, 4))
 
 
 def test_clearance_just_below_the_thick_oxide_space_fails(kit):
@@ -25,14 +24,14 @@ def test_off_grid_width_fails(kit):
 
 def test_empty_box_fails(canvas):
     with pytest.raises(RuleError, match="empty"):
-        GuardRing().draw(canvas, canvas.cell("ring"), (2, 0, 1, 4))
+        GuardRing().enclose(canvas, canvas.cell("ring"), (2, 0, 1, 4))
 
 
 def test_ring_has_contacts_on_every_side(canvas):
     import klayout.db as db
 
     cell = canvas.cell("ring")
-    outer = GuardRing(width=0.5, clearance=0.3).draw(canvas, cell, (0, 0, 6, 4))
+    outer = GuardRing(width=0.5, clearance=0.3).enclose(canvas, cell, (0, 0, 6, 4))
     cuts = db.Region(cell.shapes(canvas.index("Cont")))
     boxes = [shape.bbox().to_dtype(canvas.layout.dbu) for shape in cuts.each()]
     assert any(box.left < 0 and box.bottom > 0 for box in boxes)
@@ -43,12 +42,12 @@ def test_ring_has_contacts_on_every_side(canvas):
 
 
 def test_sample_cell_netlist_ties_the_source_to_the_ring():
-    text = guard_ring_netlist()
+    text = GuardRing().netlist()
     assert ".subckt guard_ring D G VSS" in text
     assert "xn D G VSS VSS sg13_hv_nmos" in text
 
 
 def test_sample_cell_is_labelled(canvas):
-    cell = draw_guard_ring(canvas)
+    cell = GuardRing().draw(canvas)
     labels = {shape.text.string for shape in cell.shapes(canvas.index("Metal1", "text")).each()}
     assert labels == {"D", "G", "VSS"}

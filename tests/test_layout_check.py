@@ -3,7 +3,6 @@ import pytest
 
 from bazaarcells.checks.layout import CheckError, check_layout, main
 from bazaarcells.primitives import GuardRing, Mirror
-from bazaarcells.primitives.guard_ring import draw_guard_ring
 
 
 class Reordered(Mirror):
@@ -66,7 +65,7 @@ def test_ring_with_a_gap_fails(write_cell, kit):
 
 def test_ring_one_grid_step_too_thin_fails_and_the_minimum_passes(write_cell):
     def sample(width):
-        return lambda canvas: draw_guard_ring(canvas, ring=UncheckedRing(width=width))
+        return UncheckedRing(width=width).draw
 
     assert problems(write_cell(sample(0.30), "ring_min"), matched=False) == []
     found = problems(write_cell(sample(0.295), "ring_thin"), matched=False)
@@ -74,7 +73,7 @@ def test_ring_one_grid_step_too_thin_fails_and_the_minimum_passes(write_cell):
 
 
 def test_device_outside_the_ring_fails(write_cell, kit):
-    path = write_cell(draw_guard_ring)
+    path = write_cell(GuardRing().draw)
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cells()[0]
@@ -117,7 +116,7 @@ def test_command_exit_codes(write_cell, tmp_path, capsys):
 
 
 def test_gate_with_no_diffusion_beside_it_fails(write_cell, kit):
-    path = write_cell(draw_guard_ring)
+    path = write_cell(GuardRing().draw)
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cells()[0]

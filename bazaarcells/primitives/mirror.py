@@ -1,8 +1,21 @@
 from dataclasses import dataclass, field
 
-from ..layout import RuleError
+from ..layout import RuleError, check_grid
 from .guard_ring import GuardRing
 from .unit import GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, STRIP_WIDTH, check_size, place_unit
+
+MAX_UNITS = 8
+MAX_GAP = 5.0
+MAX_BUS = 2.0
+BUS_SPACE = 0.3
+
+# Via1 cuts and their enclosures (V1.a, V1.b, V1.c1 and M2.c)
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+VIA_METAL1_ENCLOSURE = 0.055
+VIA_METAL2_ENCLOSURE = 0.005
+VIAS_PER_END = 2
+MIN_BUS = VIAS_PER_END * VIA_SIZE + (VIAS_PER_END - 1) * VIA_SPACE + 2 * VIA_METAL2_ENCLOSURE
 
 
 @dataclass(frozen=True)
@@ -13,16 +26,20 @@ class Mirror:
     l: float = 10.0
     units: int = 2
     gap: float = 0.5
-    bus: float = 0.6
+    bus: float = 0.7
     ring: GuardRing = field(default_factory=GuardRing)
     name: str = "mirror"
 
     def check(self, kit):
         check_size(kit, self.w, self.l)
-        if self.units < 2 or self.units % 2:
-            raise RuleError(f"mirror needs an even number of units per device to centre ABBA, got {self.units}")
-        if self.gap < kit.rule("Act_b"):
-            raise RuleError(f"mirror device gap {self.gap} um is below Act.b ({kit.rule('Act_b')} um)")
+        for name, value in (("gap", self.gap), ("bus", self.bus)):
+            check_grid("mirror", name, value)
+        if self.units < 2 or self.units % 2 or self.units > MAX_UNITS:
+            raise RuleError(f"mirror needs an even number of units per device, 2 to {MAX_UNITS}, to centre ABBA, got {self.units}")
+        if not kit.rule("Act_b") - 1e-9 <= self.gap <= MAX_GAP + 1e-9:
+            raise RuleError(f"mirror device gap {self.gap} um is outside {kit.rule('Act_b'):g} (Act.b) to {MAX_GAP:g} um")
+        if not MIN_BUS - 1e-9 <= self.bus <= MAX_BUS + 1e-9:
+            raise RuleError(f"mirror bus {self.bus} um is outside {MIN_BUS:.2f} (two Via1 cuts) to {MAX_BUS:g} um")
         self.ring.check(kit)
 
     def order(self):
@@ -31,6 +48,11 @@ class Mirror:
         for _ in range(self.units // 2):
             core += ["A", "B", "B", "A"]
         return ["D"] + core + ["D"]
+
+    def source_left(self, index):
+        """The left half of the row has its sources on the left and the right half on the right,
+        so each side holds as many devices of one orientation as of the other."""
+        return index < len(self.order()) / 2
 
     def netlist(self):
         lines = [f".subckt {self.name} IN OUT VSS"]
@@ -56,15 +78,14 @@ class Mirror:
         row = count * pitch - self.gap
 
         # three M2 buses above the row
-        bus_space = 0.3
-        bus_y = [self.w + 0.5 + index * (self.bus + bus_space) for index in range(3)]
+        bus_y = [self.w + 0.5 + index * (self.bus + BUS_SPACE) for index in range(3)]
         strip_top = bus_y[-1] + self.bus
         source_y, in_y, out_y = bus_y
 
-        tgo = canvas.kit.rule("TGO_a")
+        tgo = kit.rule("TGO_a")
         core = (-tgo, PAD_BOTTOM - 0.15, row + tgo, strip_top)
         canvas.box(cell, "ThickGateOx", core[0], core[1], core[2], self.w + tgo + 0.25)
-        outer = self.ring.draw(canvas, cell, core)
+        outer = self.ring.enclose(canvas, cell, core, label=False)
         ring_inner_left = core[0] - self.ring.clearance
         ring_inner_right = core[2] + self.ring.clearance
 
@@ -73,8 +94,7 @@ class Mirror:
             x = index * pitch
             unit = place_unit(canvas, cell, device, x, self.l)
             left, right = unit.left, unit.right
-            source_left = index < count / 2
-            source, drain = (left, right) if source_left else (right, left)
+            source, drain = (left, right) if self.source_left(index) else (right, left)
             if role == "D":
                 canvas.box(cell, "Metal1", x, GATE_BOTTOM, x + width, GATE_TOP)
                 for strip in (left, right):
@@ -93,25 +113,31 @@ class Mirror:
         first, last = pitch, (count - 1) * pitch - self.gap
         canvas.box(cell, "Metal1", first, GATE_BOTTOM, last, GATE_TOP)
 
-        # strips rise to the buses and drop a via on their own
+        # strips rise to the buses and drop their cuts on their own
         for strip, bus in strips:
             canvas.box(cell, "Metal1", strip, self.w, strip + STRIP_WIDTH, strip_top)
-            centre = strip + STRIP_WIDTH / 2
-            self._via(canvas, cell, centre, bus + self.bus / 2)
+            self._vias(canvas, cell, strip + STRIP_WIDTH / 2, bus)
 
+        # The sources reach the VSS pin on their own bus, and the ring meets that bus
+        # only under the pin, so the source current does not flow in the substrate tie.
         ring_left, ring_right = outer[0], outer[2]
-        canvas.box(cell, "Metal2", ring_left, source_y, ring_right, source_y + self.bus)
-        for x in (ring_left + self.ring.width / 2, ring_right - self.ring.width / 2):
-            self._via(canvas, cell, x, source_y + self.bus / 2)
+        tie = ring_left + self.ring.width / 2
+        canvas.box(cell, "Metal2", ring_left, source_y, ring_inner_right, source_y + self.bus)
+        self._vias(canvas, cell, tie, source_y)
         canvas.box(cell, "Metal2", ring_left, in_y, ring_inner_right, in_y + self.bus)
         canvas.box(cell, "Metal2", ring_inner_left, out_y, ring_right, out_y + self.bus)
         canvas.pin(cell, "Metal2", "IN", ring_left, in_y, ring_left + 0.5, in_y + self.bus)
         canvas.pin(cell, "Metal2", "OUT", ring_right - 0.5, out_y, ring_right, out_y + self.bus)
-        canvas.pin(cell, "Metal2", "VSS", ring_left, source_y, ring_left + 0.5, source_y + self.bus)
+        canvas.pin(cell, "Metal2", "VSS", ring_left, source_y, ring_left + self.ring.width, source_y + self.bus)
         return cell
 
-    @staticmethod
-    def _via(canvas, cell, x, y):
-        half_via = 0.095
-        canvas.box(cell, "Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        canvas.box(cell, "Via1", x - half_via, y - half_via, x + half_via, y + half_via)
+    def _vias(self, canvas, cell, x, bus_bottom):
+        """Two Via1 cuts stacked across a bus, centred on x, with their Metal1 pad."""
+        stack = VIAS_PER_END * VIA_SIZE + (VIAS_PER_END - 1) * VIA_SPACE
+        bottom = bus_bottom + (self.bus - stack) / 2
+        half = VIA_SIZE / 2
+        enclosure = VIA_METAL1_ENCLOSURE
+        canvas.box(cell, "Metal1", x - half - enclosure, bottom - enclosure, x + half + enclosure, bottom + stack + enclosure)
+        for index in range(VIAS_PER_END):
+            y = bottom + index * (VIA_SIZE + VIA_SPACE)
+            canvas.box(cell, "Via1", x - half, y, x + half, y + VIA_SIZE)

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..layout import RuleError
+from ..layout import RuleError, check_grid
 
 # offsets that the kit's nmosHV PCell draws for ng = 1
 STRIP_INSET = 0.07
@@ -27,6 +27,7 @@ def check_size(kit, w, l, device="nmosHV"):
     # the PCell draws no contacts on a finger that is off the 10 nm grid
     if abs(round(w * 100) - w * 100) > 1e-6:
         raise RuleError(f"{device} w = {w} um must be a multiple of 10 nm")
+    check_grid(device, "l", l)
 
 
 @dataclass
