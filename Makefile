@@ -1,19 +1,24 @@
 PYTHON ?= python3
-CELLS := guard_ring mirror
-CONFIGS := primitives stimulator
+CONFIGS := primitives stimulator variants
 
-.PHONY: all layouts check check-layout test signoff pending clean
+.PHONY: all install layouts check check-layout test signoff pending clean
 
 all: layouts
 
+# klayout and pytest come from the package's own requirements on first use
+install:
+	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
+
 # every layout is drawn again on each call, because a fault patch in a copied
 # tree can leave its sources older than the layouts built before it
-layouts:
-	$(PYTHON) -m bazaarcells.build $(CELLS)
+layouts: install
+	$(PYTHON) -m bazaarcells.build
+	$(PYTHON) -m bazaarcells.build --variants
 
 check-layout: layouts
-	$(PYTHON) -m bazaarcells.checks.layout build/gds/mirror.gds
-	$(PYTHON) -m bazaarcells.checks.layout --ring-only build/gds/guard_ring.gds
+	$(PYTHON) -m bazaarcells.checks.layout build/gds/mirror.gds build/gds/variants/mirror_*.gds
+	$(PYTHON) -m bazaarcells.checks.layout --ring-only build/gds/guard_ring.gds build/gds/variants/guard_ring_*.gds
 
 test: layouts
 	$(PYTHON) -m pytest -q

@@ -61,8 +61,18 @@ def find_kit(name="ihp-sg13g2", pdk_root=None):
         if not path.is_file():
             raise KitError(f"kit {name} is incomplete: {path} is missing")
     kit.layers = read_layer_map(layer_file)
-    kit.rules = json.loads(rule_file.read_text())["techParams"]
+    kit.rules = read_rules(rule_file)
     return kit
+
+
+def read_rules(path):
+    try:
+        rules = json.loads(Path(path).read_text())["techParams"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"cannot read the rules of {path}: {error!r}") from None
+    if not isinstance(rules, dict) or not rules:
+        raise KitError(f"no rules could be read from {path}")
+    return rules
 
 
 def read_layer_map(path):
@@ -96,6 +106,8 @@ def load_pcells(kit):
         tempfile.tempdir = private
         try:
             import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        except Exception as error:
+            raise KitError(f"the PCell library of {kit.name} cannot be loaded: {error!r}") from None
         finally:
             tempfile.tempdir = shared_tempdir
             shutil.rmtree(private, ignore_errors=True)

@@ -1,6 +1,6 @@
 import pytest
 
-from bazaarcells.layout import RuleError
+from bazaarcells.layout import RuleError, cut_starts
 from bazaarcells.primitives import GuardRing
 
 
@@ -51,3 +51,67 @@ def test_sample_cell_is_labelled(canvas):
     cell = GuardRing().draw(canvas)
     labels = {shape.text.string for shape in cell.shapes(canvas.index("Metal1", "text")).each()}
     assert labels == {"D", "G", "VSS"}
+
+
+def cut_boxes(canvas, cell):
+    import klayout.db as db
+
+    return [shape.bbox().to_dtype(canvas.layout.dbu) for shape in db.Region(cell.shapes(canvas.index("Cont"))).each()]
+
+
+def test_narrowest_ring_holds_contacts_on_every_side(canvas):
+    # a 0.3 um side once came out 1e-5 um short of its contact and lost it
+    assert len(cut_starts(0, 0.3, 0.16, 0.18, 0.07)) == 1
+    assert len(cut_starts(0, 0.295, 0.16, 0.18, 0.07)) == 0
+    cell = canvas.cell("ring")
+    GuardRing(width=0.3, clearance=0.27).enclose(canvas, cell, (0, -0.72, 5.38, 4.7))
+    boxes = cut_boxes(canvas, cell)
+    below = [box for box in boxes if box.top < -0.72]
+    above = [box for box in boxes if box.bottom > 4.7]
+    assert len(below) == len(above) > 10
+
+
+def test_cut_starts_are_centred_on_the_grid():
+    # 0.49 um for two cuts of 0.16 at 0.18 leaves 0.01 um, split evenly
+    assert cut_starts(0.0, 0.65, 0.16, 0.18, 0.07) == [15, 83]
+    assert cut_starts(0.0, 0.2, 0.16, 0.18, 0.07) == []
+
+
+def test_ring_too_narrow_for_a_contact_is_refused(canvas):
+    class Unchecked(GuardRing):
+        def check(self, kit):
+            pass
+
+    with pytest.raises(RuleError, match="no contact fits on its bottom side"):
+        Unchecked(width=0.295).enclose(canvas, canvas.cell("ring"), (0, 0, 4, 4))
+
+
+@pytest.mark.parametrize(
+    "width, space",
+    [(1.65, 0.18), (1.70, 0.20)],
+    ids=["four rows", "five rows would fit"],
+)
+def test_wide_ring_spaces_its_large_contact_arrays(canvas, width, space):
+    cell = canvas.cell("ring")
+    GuardRing(width=width).enclose(canvas, cell, (0, 0, 4, 4))
+    bottom = sorted({round(box.bottom, 3) for box in cut_boxes(canvas, cell) if box.top < 0})
+    assert len(bottom) == 4
+    assert bottom[1] - bottom[0] == pytest.approx(0.16 + space)
+
+
+@pytest.mark.parametrize(
+    "ring, message",
+    [
+        (dict(width=2.005), "width 2.005"),
+        (dict(clearance=5.005), "clearance 5.005"),
+        (dict(clearance=0.272), "grid"),
+    ],
+)
+def test_ring_just_past_its_limits_fails(kit, ring, message):
+    with pytest.raises(RuleError, match=message):
+        GuardRing(**ring).check(kit)
+
+
+def test_ring_limits_themselves_pass(kit):
+    GuardRing(width=0.3, clearance=0.27).check(kit)
+    GuardRing(width=2.0, clearance=5.0).check(kit)

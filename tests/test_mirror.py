@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from bazaarcells.layout import RuleError
-from bazaarcells.primitives import Mirror
+from bazaarcells.primitives import GuardRing, Mirror
 
 
 def test_netlist_is_abba_with_grounded_dummies():
@@ -30,6 +30,14 @@ def test_four_units_repeat_the_pattern():
         (dict(units=3), "even"),
         (dict(units=0), "even"),
         (dict(gap=0.2), "Act.b"),
+        (dict(gap=5.005), "gap 5.005"),
+        (dict(units=10), "got 10"),
+        (dict(bus=0.605), "two Via1"),
+        (dict(bus=2.005), "bus 2.005"),
+        (dict(l=0.453), "grid"),
+        (dict(gap=0.212), "grid"),
+        (dict(bus=0.613), "grid"),
+        (dict(ring=GuardRing(clearance=0.272)), "grid"),
     ],
 )
 def test_illegal_sizes_fail(kit, size, message):
@@ -38,8 +46,48 @@ def test_illegal_sizes_fail(kit, size, message):
 
 
 def test_limits_themselves_pass(kit):
-    Mirror(w=0.3, l=0.45, units=2, gap=0.21).check(kit)
-    Mirror(w=10, l=10).check(kit)
+    Mirror(w=0.3, l=0.45, units=2, gap=0.21, bus=0.61).check(kit)
+    Mirror(w=10, l=10, units=8, gap=5, bus=2).check(kit)
+
+
+def test_orientations_alternate_by_row_half():
+    mirror = Mirror(units=4)
+    sides = [mirror.source_left(index) for index in range(len(mirror.order()))]
+    assert sides == [True] * 5 + [False] * 5
+
+
+def shapes(canvas, cell, layer):
+    region = db.Region(cell.begin_shapes_rec(canvas.index(layer)))
+    return [shape.bbox().to_dtype(canvas.layout.dbu) for shape in region.each()]
+
+
+def test_every_strip_and_the_tie_drop_two_cuts(canvas):
+    cell = Mirror().draw(canvas)
+    vias = shapes(canvas, cell, "Via1")
+    # four devices with two strips each, and the tie to the ring
+    assert len(vias) == 2 * (4 * 2 + 1)
+    columns = {}
+    for via in vias:
+        columns.setdefault(round(via.center().x, 3), []).append(via)
+    assert all(len(column) == 2 for column in columns.values())
+
+
+def test_ring_meets_the_source_bus_only_under_the_vss_pin(canvas):
+    mirror = Mirror()
+    cell = mirror.draw(canvas)
+    activ = db.Region(cell.begin_shapes_rec(canvas.index("Activ")))
+    psd = db.Region(cell.begin_shapes_rec(canvas.index("pSD")))
+    ring = (activ & psd).merged()
+    on_ring = [via for via in shapes(canvas, cell, "Via1") if not (ring & db.Region(via.to_itype(canvas.layout.dbu))).is_empty()]
+    assert len(on_ring) == 2
+    pins = [shape for shape in cell.shapes(canvas.index("Metal2", "text")).each() if shape.text.string == "VSS"]
+    assert len(pins) == 1
+    pin = pins[0].dtext.position()
+    left = ring.bbox().to_dtype(canvas.layout.dbu).left
+    for via in on_ring:
+        assert left < via.left and via.right < left + mirror.ring.width
+        assert abs(via.center().x - pin.x) < 0.01
+    assert not list(cell.shapes(canvas.index("Metal1", "text")).each())
 
 
 def test_ports_are_labelled_on_metal(canvas):
