@@ -1,7 +1,11 @@
+from dataclasses import replace
+
 import klayout.db as db
 import pytest
+from drawn import bounds, edit, mirror_row, ring_side, write_devices
 
-from bazaarcells.checks.layout import CheckError, check_layout, main
+from bazaarcells.checks.layout import CheckError, check_layout, main, outside_every_ring
+from bazaarcells.layout import Canvas
 from bazaarcells.primitives import GuardRing, Mirror
 
 
@@ -14,9 +18,9 @@ class Reordered(Mirror):
         return list(self._order)
 
 
-class UncheckedRing(GuardRing):
-    def check(self, kit):
-        pass
+class OneSided(Mirror):
+    def source_left(self, index):
+        return self.order()[index] == "A"
 
 
 def problems(path, matched=True):
@@ -63,12 +67,15 @@ def test_ring_with_a_gap_fails(write_cell, kit):
     assert any("no closed guard ring" in problem for problem in found)
 
 
-def test_ring_one_grid_step_too_thin_fails_and_the_minimum_passes(write_cell):
-    def sample(width):
-        return UncheckedRing(width=width).draw
+def test_ring_one_grid_step_too_thin_fails_and_the_minimum_passes(write_cell, kit):
+    assert problems(write_cell(GuardRing(width=0.30).draw, "ring_min"), matched=False) == []
 
-    assert problems(write_cell(sample(0.30), "ring_min"), matched=False) == []
-    found = problems(write_cell(sample(0.295), "ring_thin"), matched=False)
+    # the ring refuses to draw below 0.30 um, so its right side is thinned afterwards
+    path = write_cell(GuardRing(width=0.30).draw, "ring_thin")
+    left, bottom, right, top = bounds(path, kit)
+    for name in ("Activ", "Metal1"):
+        edit(path, kit, name, (right - 0.005, bottom, right, top))
+    found = problems(path, matched=False)
     assert any("thinner than 0.30" in problem for problem in found)
 
 
@@ -125,3 +132,131 @@ def test_gate_with_no_diffusion_beside_it_fails(write_cell, kit):
     layout.write(str(path))
     found = problems(path, matched=False)
     assert any("no net could be traced" in problem for problem in found)
+
+
+def test_ring_without_contacts_fails(write_cell, kit):
+    path = write_cell(GuardRing().draw)
+    outer = bounds(path, kit)
+    sides = [ring_side(outer, GuardRing().width, side, corners=True) for side in ("bottom", "top", "left", "right")]
+    edit(path, kit, "Cont", *sides)
+    found = problems(path, matched=False)
+    assert any("carries no contacts" in problem for problem in found)
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_ring_side_without_contacts_fails(write_cell, kit, side):
+    path = write_cell(GuardRing().draw)
+    edit(path, kit, "Cont", ring_side(bounds(path, kit), GuardRing().width, side))
+    found = [problem for problem in problems(path, matched=False) if "no contact on its" in problem]
+    assert len(found) == 1 and f"no contact on its {side} side" in found[0], found
+
+
+def test_ring_partly_bare_of_metal1_fails(write_cell, kit):
+    path = write_cell(GuardRing().draw)
+    left, bottom, right, top = bounds(path, kit)
+    middle = (left + right) / 2
+    edit(path, kit, "Metal1", (middle - 0.5, top - 0.5, middle + 0.5, top))
+    found = problems(path, matched=False)
+    assert any("not covered by Metal1" in problem for problem in found)
+
+
+def test_ring_in_nwell_fails(write_cell, kit):
+    path = write_cell(GuardRing().draw)
+    left, bottom, right, top = bounds(path, kit)
+    edit(path, kit, "NWell", (left - 1, bottom - 1, right + 1, top + 1), remove=False)
+    found = problems(path, matched=False)
+    assert any("sits in NWell" in problem for problem in found)
+
+
+def test_unlabelled_ring_fails(tmp_path):
+    path = tmp_path / "unlabelled.gds"
+    write_devices(path, mirror_row("DABBAD"), label=False)
+    found = problems(path)
+    assert any("no label naming its net" in problem for problem in found)
+
+
+def test_ring_with_no_device_fails(tmp_path):
+    canvas = Canvas()
+    cell = canvas.cell("empty")
+    GuardRing().enclose(canvas, cell, (0, 0, 4, 4))
+    path = tmp_path / "empty.gds"
+    canvas.write(cell, path)
+    assert any("no NMOS gate found" in problem for problem in problems(path, matched=False))
+
+
+def test_drawn_row_passes(tmp_path):
+    path = tmp_path / "row.gds"
+    write_devices(path, mirror_row("DABBAD"))
+    assert problems(path) == []
+
+
+# one of the two A devices moved by 35 nm puts each group 8.75 nm off the common centre, 45 nm puts it 11.25 nm off
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, centred", [(0.035, True), (0.045, False)])
+def test_centroid_tolerance(tmp_path, axis, shift, centred):
+    devices = mirror_row("DABBAD")
+    moved = devices[4]
+    devices[4] = replace(moved, **{axis: getattr(moved, axis) + shift})
+    path = tmp_path / "shifted.gds"
+    write_devices(path, devices)
+    found = problems(path)
+    assert all("common centre" in problem for problem in found), found
+    assert bool(found) != centred, found
+
+
+def test_centroid_is_weighted_by_area(tmp_path):
+    # the plain mean of the gate centres is centred, the area-weighted one is not
+    devices = mirror_row("DABBAD", pitch=4.0)
+    devices[1] = replace(devices[1], l=2.0)
+    path = tmp_path / "unequal.gds"
+    write_devices(path, devices)
+    found = problems(path)
+    assert any("devices on IN are centred at (8.000" in problem for problem in found), found
+
+
+def test_end_device_with_its_gate_on_a_signal_is_no_dummy(tmp_path):
+    devices = mirror_row("DABBAD")
+    devices[0] = replace(devices[0], gate="IN")
+    path = tmp_path / "gated.gds"
+    write_devices(path, devices)
+    found = problems(path)
+    assert any("no dummy at its left end (gate IN" in problem for problem in found), found
+
+
+def test_two_rows_with_their_dummies_pass(tmp_path):
+    path = tmp_path / "two_rows.gds"
+    write_devices(path, mirror_row("DABBAD") + mirror_row("DBAABD", y=3.5))
+    assert problems(path) == []
+
+
+def test_second_row_missing_its_right_dummy_fails(tmp_path):
+    path = tmp_path / "short_row.gds"
+    write_devices(path, mirror_row("DABBAD") + mirror_row("DABBA", y=3.5))
+    found = problems(path)
+    assert found == ["row at y = 3.500 um has no dummy at its right end (IN at x = 10.000)"]
+
+
+def test_activ_across_a_ring_edge_counts_as_outside():
+    ring = db.Region(db.Box(0, 0, 10000, 8000)) - db.Region(db.Box(1000, 1000, 9000, 7000))
+    inner = db.Box(2000, 2000, 4000, 4000)
+    across = db.Box(8000, 3000, 12000, 4000)
+    beyond = db.Box(14000, 3000, 15000, 4000)
+    outside = outside_every_ring(db.Region([inner, across, beyond]), list(ring.each()))
+    assert sorted(polygon.bbox() for polygon in outside.each()) == [across, beyond]
+
+
+def test_nmos_activ_across_the_ring_fails(tmp_path, kit):
+    path = tmp_path / "across.gds"
+    left, bottom, right, top = write_devices(path, mirror_row("DABBAD"), ring=GuardRing(clearance=1.0))
+    edit(path, kit, "Activ", (right - 1.3, 0.5, right + 0.5, 0.8), remove=False)
+    found = problems(path)
+    start = right + kit.rule("pSD_c")
+    assert any(problem.startswith(f"NMOS Activ at ({start:.3f}, 0.500) is outside") for problem in found), found
+
+
+def test_sources_on_one_side_in_each_group_fail(write_cell):
+    found = problems(write_cell(OneSided().draw))
+    assert found == [
+        "devices on IN are unequal in orientation: 0 with IN on the left, 2 with VSS on the left",
+        "devices on OUT are unequal in orientation: 2 with OUT on the left, 0 with VSS on the left",
+    ]

@@ -1,5 +1,6 @@
 import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,7 +8,9 @@ import klayout.db as db
 
 from ..kit import KitError, find_kit
 
-TOLERANCE = 0.01
+# gates of one row share a y centre, and rows lie at least a gate width (0.3 um) apart
+ROW_TOLERANCE = 0.1
+CENTROID_TOLERANCE = 0.01
 
 
 class CheckError(RuntimeError):
@@ -74,6 +77,7 @@ def check_layout(path, kit=None, matched=True):
     activ, psd, poly, cont = layer("Activ"), layer("pSD"), layer("GatPoly"), layer("Cont")
     metal1, via1, metal2 = layer("Metal1"), layer("Via1"), layer("Metal2")
     metal1_text, metal2_text = text("Metal1"), text("Metal2")
+    nwell = layer("NWell")
 
     ntype = activ - psd
     ptap = activ & psd
@@ -94,13 +98,13 @@ def check_layout(path, kit=None, matched=True):
 
     dbu = layout.dbu
 
-    def net_at(region, point):
-        net = l2n.probe_net(region, db.DPoint(*point))
-        if net is None:
-            return "?"
-        return net.name or f"net{net.cluster_id}"
+    def probe(region, point):
+        return l2n.probe_net(region, db.DPoint(*point))
 
-    ring_net = check_ring(report, kit, ntype, ptap, cont, metal1, dbu, net_at)
+    def net_at(region, point):
+        return net_name(probe(region, point))
+
+    ring_net = check_ring(report, kit, ntype, ptap, cont, metal1, nwell, dbu, probe)
 
     for gate in gates.merged().each():
         box = gate.bbox().to_dtype(dbu)
@@ -122,22 +126,48 @@ def check_layout(path, kit=None, matched=True):
     elif matched:
         check_rows(report, ring_net)
         check_centroid(report, ring_net)
+        check_orientation(report, ring_net)
     return report
 
 
-def check_ring(report, kit, ntype, ptap, cont, metal1, dbu, net_at):
+def net_name(net):
+    if net is None:
+        return "?"
+    return net.name or f"net{net.cluster_id}"
+
+
+def holes_of(polygon):
+    hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+    return hull - db.Region(polygon)
+
+
+def outside_every_ring(ntype, rings):
+    """The n-type Activ that no ring holds whole, so a piece across a ring's edge is outside too."""
+    inside = db.Region()
+    for polygon in rings:
+        inside += holes_of(polygon)
+    return ntype.merged().not_inside(inside)
+
+
+def ring_sides(polygon):
+    """The four bands of a ring beside its hole, corners left out."""
+    outer, hole = polygon.bbox(), holes_of(polygon).bbox()
+    return {
+        "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+        "top": db.Box(hole.left, hole.top, hole.right, outer.top),
+        "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+    }
+
+
+def check_ring(report, kit, ntype, ptap, cont, metal1, nwell, dbu, probe):
     min_width = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
     rings = [polygon for polygon in ptap.merged().each() if polygon.holes() > 0]
     if not rings:
         report.problems.append("no closed guard ring of p+ Activ")
         return None
 
-    inside = db.Region()
-    for polygon in rings:
-        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        inside += hull - db.Region(polygon)
-    outside = ntype.merged().not_inside(inside)
-    for shape in outside.each():
+    for shape in outside_every_ring(ntype, rings).each():
         box = shape.bbox().to_dtype(dbu)
         report.problems.append(f"NMOS Activ at ({box.left:.3f}, {box.bottom:.3f}) is outside every closed guard ring")
 
@@ -148,21 +178,44 @@ def check_ring(report, kit, ntype, ptap, cont, metal1, dbu, net_at):
     if not thin.is_empty():
         edge = next(iter(thin.each())).first.bbox().to_dtype(dbu)
         report.problems.append(f"guard ring thinner than {min_width:.2f} um at ({edge.left:.3f}, {edge.bottom:.3f})")
-    if (cont & ring).is_empty():
+
+    cuts = cont & ring
+    if cuts.is_empty():
         report.problems.append("guard ring carries no contacts")
+    else:
+        for polygon in rings:
+            corner = polygon.bbox().to_dtype(dbu)
+            for side, band in ring_sides(polygon).items():
+                if (cuts & db.Region(band)).is_empty():
+                    report.problems.append(
+                        f"guard ring at ({corner.left:.3f}, {corner.bottom:.3f}) has no contact on its {side} side"
+                    )
+
     bare = ring - metal1
     if not bare.is_empty():
         box = bare.bbox().to_dtype(dbu)
         report.problems.append(f"guard ring not covered by Metal1 at ({box.left:.3f}, {box.bottom:.3f})")
 
-    box = rings[0].bbox().to_dtype(dbu)
-    return net_at(ptap, (box.left + 0.01, (box.bottom + box.top) / 2))
+    # p+ in NWell is a diode to the well, not a tie to the substrate
+    sunk = ring & nwell
+    if not sunk.is_empty():
+        box = sunk.bbox().to_dtype(dbu)
+        report.problems.append(f"guard ring sits in NWell at ({box.left:.3f}, {box.bottom:.3f}) and ties no substrate")
+
+    names = []
+    for polygon in rings:
+        box = polygon.bbox().to_dtype(dbu)
+        net = probe(ptap, (box.left + 0.01, (box.bottom + box.top) / 2))
+        if net is not None and not net.name:
+            report.problems.append(f"guard ring at ({box.left:.3f}, {box.bottom:.3f}) has no label naming its net")
+        names.append(net_name(net))
+    return names[0]
 
 
 def rows_of(devices):
     rows = {}
     for device in devices:
-        key = next((y for y in rows if abs(y - device.y) < TOLERANCE), device.y)
+        key = next((y for y in rows if abs(y - device.y) < ROW_TOLERANCE), device.y)
         rows.setdefault(key, []).append(device)
     return [sorted(rows[y], key=lambda device: device.x) for y in sorted(rows)]
 
@@ -176,21 +229,38 @@ def check_rows(report, ring_net):
                 )
 
 
-def check_centroid(report, ring_net):
+def matched_groups(devices, ring_net):
     groups = {}
-    for device in report.devices:
+    for device in devices:
         role = device.role(ring_net)
         if role != "dummy":
             groups.setdefault(role, []).append(device)
-    if len(groups) < 2:
+    return groups if len(groups) > 1 else {}
+
+
+def check_centroid(report, ring_net):
+    groups = matched_groups(report.devices, ring_net)
+    if not groups:
         return
     centres = {role: centroid(devices) for role, devices in groups.items()}
     everyone = centroid([device for devices in groups.values() for device in devices])
     for role, (x, y) in sorted(centres.items()):
-        if abs(x - everyone[0]) > TOLERANCE or abs(y - everyone[1]) > TOLERANCE:
+        if abs(x - everyone[0]) > CENTROID_TOLERANCE or abs(y - everyone[1]) > CENTROID_TOLERANCE:
             report.problems.append(
                 f"devices on {role} are centred at ({x:.3f}, {y:.3f}), not at the common centre ({everyone[0]:.3f}, {everyone[1]:.3f})"
             )
+
+
+def check_orientation(report, ring_net):
+    for role, devices in sorted(matched_groups(report.devices, ring_net).items()):
+        orders = Counter(device.terminals for device in devices if device.terminals[0] != device.terminals[1])
+        for first, second in sorted({tuple(sorted(order)) for order in orders}):
+            forward, backward = orders[(first, second)], orders[(second, first)]
+            if forward != backward:
+                report.problems.append(
+                    f"devices on {role} are unequal in orientation: {forward} with {first} on the left, "
+                    f"{backward} with {second} on the left"
+                )
 
 
 def centroid(devices):

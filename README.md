@@ -11,20 +11,22 @@ Neural Stimulators optimization", Section II-B.
 ## Set-up
 
 The kit must be installed under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and
-ngspice, Magic, Netgen and `signoff` must be on the path. Install the package
-with `python3 -m pip install -e ".[test]"`, then:
+ngspice, Magic, Netgen and `signoff` must be on the path. Two commands, run
+from the project's root, set up and check everything:
 
-    make          # draws every layout (build/gds/CELL.gds) and writes every netlist (cells/CELL.spice)
+    make          # installs the package with klayout and pytest when they are missing, then draws every layout (build/gds) and writes every netlist (cells/)
     make check    # runs the tests, the layout check and signoff run on each configuration, then prints signoff/pending
 
-`.ci/run` does the same on a fresh machine, installing what it needs first.
+`.ci/run` runs the same two commands on a fresh machine, after installing the
+system packages that make itself needs.
 
 ## Sign-off
 
 Sign-off is the `signoff` command, a tool that the project needs and does not
 contain. `make check` runs `signoff run` on `signoff/primitives.toml` and
 `signoff/stimulator.toml`, which include the locked specification
-(`signoff/*.limits.toml`). A cell is signed off only when the last line of its
+(`signoff/*.limits.toml`), and on `signoff/variants.toml`, which signs off the
+non-default instances of every primitive. A cell is signed off only when the last line of its
 run is `SIGNOFF PASS`. Every row, cell, fault and view that is not met yet
 stands in `signoff/pending` with its reason.
 
@@ -34,6 +36,7 @@ stands in `signoff/pending` with its reason.
 | --- | --- | --- |
 | guard_ring | `bazaarcells/primitives/guard_ring.py` | DRC, LVS and extraction pass |
 | mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
+| guard_ring and mirror variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter: DRC, LVS and the mirror ratio pass |
 | stimulator | not built | every row open |
 
 Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
@@ -43,17 +46,18 @@ architecture is in `doc/design_review.rst`.
 ## Own checks
 
 `python3 -m bazaarcells.checks.layout FILE.gds` checks a built layout for a
-closed p+ guard ring around every NMOS, dummies at both ends of every device
-row and a common centroid of the matched devices. It runs in `make check` and
-is the check behind the `guard_ring_removed` fault, which extraction cannot
-see.
+closed p+ guard ring with contacts on every side around every NMOS, dummies at
+both ends of every device row, a common centroid of the matched devices and
+equal numbers of both source-drain orientations in each matched group. It runs
+on every mirror and guard ring, variants included, in `make check`, and is the
+check behind the `guard_ring_removed` fault, which extraction cannot see.
 
 ## Layout
 
 | path | content |
 | --- | --- |
 | `bazaarcells/` | the package: `kit.py`, `layout.py`, `primitives/`, `checks/`, `build.py` |
-| `cells/` | generated netlists, committed |
+| `cells/` | generated netlists, committed (`cells/variants/` for the non-default instances) |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `doc/` | datasheets and the design review |
