@@ -5,10 +5,11 @@ CONFIGS := primitives stimulator variants
 
 all: layouts
 
-# klayout and pytest come from the package's own requirements on first use
+# the package, klayout and pytest are installed on first use; -I keeps the
+# project's root off the path, so only an installed package is found
 install:
-	@$(PYTHON) -c "import klayout.db, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
+	@$(PYTHON) -I -c "import bazaarcells, klayout.db, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -e ".[test]"
 
 # every layout is drawn again on each call, because a fault patch in a copied
 # tree can leave its sources older than the layouts built before it
