@@ -79,16 +79,19 @@ def test_ring_one_grid_step_too_thin_fails_and_the_minimum_passes(write_cell, ki
     assert any("thinner than 0.30" in problem for problem in found)
 
 
-def test_device_outside_the_ring_fails(write_cell, kit):
+@pytest.mark.parametrize(
+    "activ, gate, message",
+    [
+        ((20, 0, 22, 2), (20.8, -0.2, 21.3, 2.2), "outside every closed guard ring"),
+        ((20.2, 0.0, 21.0, 2.0), (20.1, -0.2, 21.1, 2.2), "no net could be traced"),
+    ],
+    ids=["device outside the ring", "gate with no diffusion beside it"],
+)
+def test_added_device_fails(write_cell, kit, activ, gate, message):
     path = write_cell(GuardRing().draw)
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-    top.shapes(layout.layer(*kit.layer("Activ"))).insert(db.DBox(20, 0, 22, 2))
-    top.shapes(layout.layer(*kit.layer("GatPoly"))).insert(db.DBox(20.8, -0.2, 21.3, 2.2))
-    layout.write(str(path))
-    found = problems(path, matched=False)
-    assert any("outside every closed guard ring" in problem for problem in found)
+    edit(path, kit, "Activ", activ, remove=False)
+    edit(path, kit, "GatPoly", gate, remove=False)
+    assert any(message in problem for problem in problems(path, matched=False))
 
 
 def test_missing_layout_fails(tmp_path):
@@ -120,18 +123,6 @@ def test_command_exit_codes(write_cell, tmp_path, capsys):
     assert main([str(bad)]) == 1
     assert main([str(tmp_path / "absent.gds")]) == 1
     assert "layout check FAIL mirror" in capsys.readouterr().out
-
-
-def test_gate_with_no_diffusion_beside_it_fails(write_cell, kit):
-    path = write_cell(GuardRing().draw)
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-    top.shapes(layout.layer(*kit.layer("Activ"))).insert(db.DBox(20.2, 0.0, 21.0, 2.0))
-    top.shapes(layout.layer(*kit.layer("GatPoly"))).insert(db.DBox(20.1, -0.2, 21.1, 2.2))
-    layout.write(str(path))
-    found = problems(path, matched=False)
-    assert any("no net could be traced" in problem for problem in found)
 
 
 def test_ring_without_contacts_fails(write_cell, kit):
