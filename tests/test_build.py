@@ -48,7 +48,7 @@ def test_variants_hold_the_smallest_and_largest_legal_value_of_every_parameter(k
     min_width, min_clearance = GuardRing().limits(kit)
     ranges = {
         "w": (0.3, 10.0), "l": (0.45, 10.0), "units": (2, mirror.MAX_UNITS),
-        "gap": (kit.rule("Act_b"), mirror.MAX_GAP), "bus": (mirror.MIN_BUS, mirror.MAX_BUS),
+        "gap": (kit.rule("Act_b"), mirror.MAX_GAP), "bus": (mirror.min_bus(kit), mirror.MAX_BUS),
     }
     for name, (low, high) in ranges.items():
         values = [getattr(instance, name) for instance in mirrors]

@@ -61,15 +61,16 @@ def shapes(canvas, cell, layer):
     return [shape.bbox().to_dtype(canvas.layout.dbu) for shape in region.each()]
 
 
-def test_every_strip_and_the_tie_drop_two_cuts(canvas):
-    cell = Mirror().draw(canvas)
+@pytest.mark.parametrize("bus, per_column", [(0.61, 2), (0.7, 2), (1.015, 2), (1.02, 3), (2.0, 5)])
+def test_every_strip_and_the_tie_drop_a_column_of_cuts(canvas, bus, per_column):
+    cell = Mirror(bus=bus).draw(canvas)
     vias = shapes(canvas, cell, "Via1")
-    # four devices with two strips each, and the tie to the ring
-    assert len(vias) == 2 * (4 * 2 + 1)
     columns = {}
     for via in vias:
         columns.setdefault(round(via.center().x, 3), []).append(via)
-    assert all(len(column) == 2 for column in columns.values())
+    # four devices with two strips each, and the tie to the ring
+    assert len(columns) == 4 * 2 + 1
+    assert all(len(column) == per_column for column in columns.values())
 
 
 def test_ring_meets_the_source_bus_only_under_the_vss_pin(canvas):

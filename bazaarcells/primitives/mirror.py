@@ -9,13 +9,14 @@ MAX_GAP = 5.0
 MAX_BUS = 2.0
 BUS_SPACE = 0.3
 
-# Via1 cuts and their enclosures (V1.a, V1.b, V1.c1 and M2.c)
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
+# Metal1 around Via1 beyond V1.c1, and Metal2 around Via1 (M2.c, not in the kit's rule file)
 VIA_METAL1_ENCLOSURE = 0.055
 VIA_METAL2_ENCLOSURE = 0.005
-VIAS_PER_END = 2
-MIN_BUS = VIAS_PER_END * VIA_SIZE + (VIAS_PER_END - 1) * VIA_SPACE + 2 * VIA_METAL2_ENCLOSURE
+
+
+def min_bus(kit):
+    """The narrowest bus that holds two Via1 cuts across it."""
+    return 2 * kit.rule("V1_a") + kit.rule("V1_b") + 2 * VIA_METAL2_ENCLOSURE
 
 
 @dataclass(frozen=True)
@@ -38,8 +39,8 @@ class Mirror:
             raise RuleError(f"mirror needs an even number of units per device, 2 to {MAX_UNITS}, to centre ABBA, got {self.units}")
         if not kit.rule("Act_b") - 1e-9 <= self.gap <= MAX_GAP + 1e-9:
             raise RuleError(f"mirror device gap {self.gap} um is outside {kit.rule('Act_b'):g} (Act.b) to {MAX_GAP:g} um")
-        if not MIN_BUS - 1e-9 <= self.bus <= MAX_BUS + 1e-9:
-            raise RuleError(f"mirror bus {self.bus} um is outside {MIN_BUS:.2f} (two Via1 cuts) to {MAX_BUS:g} um")
+        if not min_bus(kit) - 1e-9 <= self.bus <= MAX_BUS + 1e-9:
+            raise RuleError(f"mirror bus {self.bus} um is outside {min_bus(kit):.2f} (two Via1 cuts) to {MAX_BUS:g} um")
         self.ring.check(kit)
 
     def order(self):
@@ -132,12 +133,14 @@ class Mirror:
         return cell
 
     def _vias(self, canvas, cell, x, bus_bottom):
-        """Two Via1 cuts stacked across a bus, centred on x, with their Metal1 pad."""
-        stack = VIAS_PER_END * VIA_SIZE + (VIAS_PER_END - 1) * VIA_SPACE
-        bottom = bus_bottom + (self.bus - stack) / 2
-        half = VIA_SIZE / 2
+        """A column of Via1 cuts across a bus, centred on x, with their Metal1 pad."""
+        kit = canvas.kit
+        half = kit.rule("V1_a") / 2
+        margin = VIA_METAL2_ENCLOSURE
+        cuts = canvas.cuts(
+            cell, "Via1", x - half - margin, bus_bottom, x + half + margin, bus_bottom + self.bus,
+            kit.rule("V1_a"), kit.rule("V1_b"), margin,
+        )
+        bottom, top = min(cut.bottom for cut in cuts), max(cut.top for cut in cuts)
         enclosure = VIA_METAL1_ENCLOSURE
-        canvas.box(cell, "Metal1", x - half - enclosure, bottom - enclosure, x + half + enclosure, bottom + stack + enclosure)
-        for index in range(VIAS_PER_END):
-            y = bottom + index * (VIA_SIZE + VIA_SPACE)
-            canvas.box(cell, "Via1", x - half, y, x + half, y + VIA_SIZE)
+        canvas.box(cell, "Metal1", x - half - enclosure, bottom - enclosure, x + half + enclosure, top + enclosure)

@@ -14,7 +14,8 @@ encloses the row. The input side is diode-connected inside the cell.
 The sources join a Metal2 bus that runs to the VSS pin at the left edge. The
 guard ring meets that bus at one point, under the pin, so the mirror's current
 reaches VSS without flowing through the substrate tie. Every source and drain
-strip and the ring tie land on their bus with two Via1 cuts.
+strip and the ring tie land on their bus with a column of Via1 cuts, two on
+the narrowest bus and as many as the bus width holds on a wider one.
 
 The layout and the SPICE subcircuit (``cells/mirror.spice``) are both written by
 ``bazaarcells.primitives.Mirror`` from one set of parameters.
