@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,33 +32,3 @@ def write_cell(tmp_path):
 
     return write
 
-
-def run_ngspice(deck_text, folder):
-    """Runs one ngspice deck with the kit's models and returns its output."""
-    kit = find_kit()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.ngspice_dir / ".spiceinit", folder / ".spiceinit")
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, env=environment,
-        capture_output=True, text=True, timeout=300,
-    )
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
-    return result.stdout
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2:
-            name, value = parts[0].strip(), parts[1].strip()
-            try:
-                values[name] = float(value)
-            except ValueError:
-                continue
-    return values

@@ -1,6 +1,7 @@
 import pytest
 
-from conftest import ROOT, figures, run_ngspice
+from bazaarcells.spice import figures, run as run_ngspice
+from conftest import ROOT
 
 STEP = 0.5
 CURRENT = 10e-6
