@@ -1,0 +1,467 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+from bazaarcells.fit import TABLE, thermal_voltage, weak_drain_term
+from bazaarcells.waveform import WaveformError, value_at
+
+LOCKED = ("tt", "slow_hot", "fast_cold")
+CROSSINGS = ("slow_cold", "fast_hot")
+CODES = range(16)
+FULL_CODE = 15
+WIDTH_STEP = 0.01
+
+# inversion coefficient at the weak-inversion bound that the fit's weak_limit marks
+WEAK_INVERSION = 0.1
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Law:
+    """The weak-inversion model of sg13_hv_nmos at one corner, as fitted by bazaarcells.fit.
+
+    Currents are per square (W/L) of fingers of the fitted width, with the
+    source and bulk at 0 V and the drain at the fitted drain voltage unless given.
+    """
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    n: float
+    i0: float
+    residual: float
+    weak_limit: float
+    source_coefficient: float
+    drain_voltage: tuple
+    drain_factor: tuple
+    finger_width: tuple
+    finger_factor: tuple
+
+    @property
+    def thermal_voltage(self):
+        return thermal_voltage(self.temp)
+
+    @property
+    def slope_voltage(self):
+        return self.n * self.thermal_voltage
+
+    def current(self, squares, gate):
+        """Equation (2): I = I0 (W/L) exp(VG / (n UT))."""
+        return self.i0 * squares * math.exp(gate / self.slope_voltage)
+
+    def gate_voltage(self, squares, current):
+        positive("current", current)
+        positive("W/L", squares)
+        return self.slope_voltage * math.log(current / (self.i0 * squares))
+
+    def inversion(self, squares, current):
+        return WEAK_INVERSION * current / (squares * self.weak_limit)
+
+    def efolds(self, swing):
+        return swing / self.slope_voltage
+
+    def drain(self, voltage):
+        """Drain factor I(VDS) / I(0.2 V), with the source at bulk."""
+        if voltage <= 0:
+            return 0.0
+        # the fitted DIBL factor is flat below the first point of the drain sweep
+        point = max(voltage, self.drain_voltage[0])
+        try:
+            barrier = value_at(self.drain_voltage, self.drain_factor, point)
+        except WaveformError as error:
+            raise SizingError(f"drain voltage: {error}") from None
+        return barrier * weak_drain_term(voltage, self.temp)
+
+    def drain_for(self, factor):
+        """Inverse of drain(): the drain-source voltage that gives a drain factor."""
+        top = self.drain_voltage[-1]
+        if not 0 <= factor <= self.drain(top):
+            raise SizingError(f"drain factor {factor:g} is outside the fitted 0 to {self.drain(top):g}")
+        low, high = 0.0, top
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.drain(middle) < factor:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def finger(self, width):
+        """Current per square of a finger of this width (um), relative to the fitted finger."""
+        try:
+            return value_at(self.finger_width, self.finger_factor, width)
+        except WaveformError as error:
+            raise SizingError(f"finger width: {error}") from None
+
+
+@dataclass(frozen=True)
+class Table:
+    finger_width: float
+    length: float
+    drain_voltage: float
+    mismatch: dict
+    cmim: dict
+    laws: dict
+
+    def law(self, name):
+        if name not in self.laws:
+            raise SizingError(f"no fit for corner '{name}': the table holds {', '.join(self.laws)}")
+        return self.laws[name]
+
+
+def read_table(path=TABLE):
+    try:
+        raw = tomllib.loads(Path(path).read_text())
+        device = raw["device"]
+        laws = {}
+        for entry in raw["corner"]:
+            law = Law(
+                name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                temp=float(entry["temp"]), n=float(entry["n"]), i0=float(entry["i0"]),
+                residual=float(entry["residual"]), weak_limit=float(entry["weak_limit"]),
+                source_coefficient=float(entry["source_coefficient"]),
+                drain_voltage=tuple(float(value) for value in entry["drain_voltage"]),
+                drain_factor=tuple(float(value) for value in entry["drain_factor"]),
+                finger_width=tuple(float(value) for value in entry["finger_width"]),
+                finger_factor=tuple(float(value) for value in entry["finger_factor"]),
+            )
+            laws[law.name] = law
+        table = Table(
+            finger_width=float(device["finger_width_um"]), length=float(device["length_um"]),
+            drain_voltage=float(device["drain_v"]), mismatch=dict(raw["mismatch"]),
+            cmim=dict(raw["cmim"]), laws=laws,
+        )
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"cannot read the sizing table {path}: {error!r}") from None
+    for law in laws.values():
+        for scale, values in (("drain_voltage", "drain_factor"), ("finger_width", "finger_factor")):
+            xs, ys = getattr(law, scale), getattr(law, values)
+            if len(xs) < 2 or len(xs) != len(ys) or any(b <= a for a, b in zip(xs, xs[1:])):
+                raise SizingError(f"cannot read the sizing table {path}: {scale} and {values} of "
+                                  f"{law.name} are not two lists of one length over a rising scale")
+        if law.n < 1 or law.i0 <= 0 or law.weak_limit <= 0:
+            raise SizingError(f"cannot read the sizing table {path}: n, i0 or weak_limit of {law.name} "
+                              "is out of range")
+    for name in LOCKED:
+        table.law(name)
+    return table
+
+
+@cache
+def default_table():
+    return read_table()
+
+
+def positive(name, value):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{name} must be a positive number, not {value!r}")
+
+
+def not_negative(name, value):
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise SizingError(f"{name} must be zero or positive, not {value!r}")
+
+
+def check_code(code):
+    if not isinstance(code, int) or isinstance(code, bool) or code not in CODES:
+        raise SizingError(f"code must be an integer from 0 to 15, not {code!r}")
+
+
+def snap_width(width):
+    return round(width / WIDTH_STEP) * WIDTH_STEP
+
+
+# the paper's laws
+
+def subthreshold_current(i0, squares, gate, n, temp=27.0):
+    """Equation (2) of the paper, with VT the thermal voltage kT/q."""
+    positive("W/L", squares)
+    positive("n", n)
+    return i0 * squares * math.exp(gate / (n * thermal_voltage(temp)))
+
+
+def ramp_voltage(offset, current, capacitance, time):
+    """Equation (6): Vrise = Voffset + Ibias t / C."""
+    positive("capacitance", capacitance)
+    not_negative("time", time)
+    return offset + current * time / capacitance
+
+
+def charge(current, time):
+    """Equation (1): Q = I T."""
+    positive("time", time)
+    return current * time
+
+
+def pulse_charge(full_scale, efolds, rise, rect, fall, arm=0.0, code=FULL_CODE):
+    """Charge of one pulse: arm, exponential rise, rect and exponential fall.
+
+    The current at a code is code / 15 of full_scale. During the arm the gate
+    sits efolds below its rect level, the rise climbs those e-folds linearly in
+    ln(I) and the fall descends them again.
+    """
+    check_code(code)
+    not_negative("full-scale current", full_scale)
+    positive("ramp swing in e-folds", efolds)
+    for name, value in (("rise time", rise), ("rect time", rect), ("fall time", fall)):
+        positive(name, value)
+    not_negative("arm time", arm)
+
+    current = full_scale * code / FULL_CODE
+    ramp_share = -math.expm1(-efolds) / efolds
+    return current * (arm * math.exp(-efolds) + rise * ramp_share + rect + fall * ramp_share)
+
+
+# output array
+
+@dataclass(frozen=True)
+class ArrayDesign:
+    full_scale: float
+    units: int
+    unit_fingers: int
+    finger_width: float
+    length: float
+    inversion: dict
+    gate_voltage: dict
+
+    @property
+    def unit_width(self):
+        return self.unit_fingers * self.finger_width
+
+    @property
+    def unit_squares(self):
+        return self.unit_width / self.length
+
+    @property
+    def squares(self):
+        return self.units * self.unit_squares
+
+    @property
+    def gate_area(self):
+        return self.units * self.unit_width * self.length
+
+    @property
+    def lsb(self):
+        return self.full_scale / self.units
+
+    def sigma(self, corner="tt", table=None):
+        """Relative sigma of the full-scale current from the array's own mismatch."""
+        law = (table or default_table()).law(corner)
+        return mismatch_sigma("nmos", self.units * self.unit_width, self.length, n=law.n, temp=law.temp,
+                              table=table)
+
+
+def output_array(full_scale, gate_area, units=FULL_CODE, corners=LOCKED, table=None):
+    """Sizes the binary array for a full-scale current in weak inversion at a gate area (um2).
+
+    Each unit leg is a whole number of fingers of the fitted width and length, so
+    the drawn area can differ from the one asked for by half a finger per unit.
+    """
+    table = table or default_table()
+    positive("full-scale current", full_scale)
+    positive("gate area", gate_area)
+    if not isinstance(units, int) or units < 1:
+        raise SizingError(f"units must be a positive integer, not {units!r}")
+
+    finger_area = table.finger_width * table.length
+    fingers = max(1, round(gate_area / (units * finger_area)))
+    squares = units * fingers * table.finger_width / table.length
+
+    inversion, gate = {}, {}
+    for name in corners:
+        law = table.law(name)
+        inversion[name] = law.inversion(squares, full_scale)
+        gate[name] = law.gate_voltage(squares, full_scale)
+        if inversion[name] > WEAK_INVERSION:
+            raise SizingError(
+                f"{full_scale * 1e6:g} uA cannot stay in weak inversion in {gate_area:g} um2 of gate: "
+                f"the inversion coefficient at {name} is {inversion[name]:.3f}, above {WEAK_INVERSION}; "
+                f"at least {least_array_area(full_scale, corners, table):.0f} um2 is needed")
+    return ArrayDesign(full_scale, units, fingers, table.finger_width, table.length, inversion, gate)
+
+
+def least_array_area(full_scale, corners=LOCKED, table=None):
+    """Smallest gate area (um2) at which full_scale stays in weak inversion at every corner."""
+    table = table or default_table()
+    positive("full-scale current", full_scale)
+    least_limit = min(table.law(name).weak_limit for name in corners)
+    return full_scale / least_limit * table.length ** 2
+
+
+# ramp
+
+@dataclass(frozen=True)
+class RampDesign:
+    swing: float
+    period: float
+    units: int
+    unit_capacitance: float
+    current: float
+
+    @property
+    def capacitance(self):
+        return self.units * self.unit_capacitance
+
+    def swing_at(self, cap_corner, table=None):
+        """Swing with the capacitor at a cap_cmim corner (typ, bcs or wcs) and the same current."""
+        table = table or default_table()
+        key = f"area_{cap_corner}"
+        if key not in table.cmim:
+            raise SizingError(f"no cap_cmim corner '{cap_corner}'")
+        return self.swing * table.cmim["area_typ"] / table.cmim[key]
+
+
+def cmim_unit(side, cap_corner="typ", table=None):
+    """Capacitance of one square cap_cmim unit of the given side (um), area and perimeter terms.
+
+    The kit's cmim_core takes its sizes in um, so its CJ is per um2 and its CJSW per um.
+    """
+    table = table or default_table()
+    positive("unit side", side)
+    key = f"area_{cap_corner}"
+    if key not in table.cmim:
+        raise SizingError(f"no cap_cmim corner '{cap_corner}'")
+    return table.cmim[key] * side * side + table.cmim["perimeter"] * 4 * side
+
+
+def ramp(swing, period, current, unit_side=10.0, table=None):
+    """Sizes the ramp capacitor and trims the ramp current to give swing in one period.
+
+    The capacitor is the least whole number of cap_cmim units that holds at
+    least current * period / swing, and the current is then set for the swing.
+    """
+    positive("ramp swing", swing)
+    positive("phase time", period)
+    positive("ramp current", current)
+    unit = cmim_unit(unit_side, table=table)
+    units = max(1, math.ceil(current * period / swing / unit - 1e-9))
+    return RampDesign(swing, period, units, unit, swing * units * unit / period)
+
+
+# reference stack of the rect loop (finding R1)
+
+def stack_share(law, segments, drain=0.2):
+    """Stack current / (I0 (W/L) exp(VG / (n UT))) of one segment, with the stack's top at drain.
+
+    The current per segment falls as exp(-coefficient VS / UT) with its source
+    voltage and follows the fitted drain factor with its own drain-source voltage.
+    """
+    if not isinstance(segments, int) or segments < 1:
+        raise SizingError(f"segments must be a positive integer, not {segments!r}")
+
+    def node_after(share):
+        node = 0.0
+        for _ in range(segments):
+            factor = share * math.exp(law.source_coefficient * node / law.thermal_voltage)
+            if factor > law.drain(law.drain_voltage[-1]):
+                return math.inf
+            node += law.drain_for(factor)
+        return node
+
+    low, high = 0.0, 1.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        if node_after(middle) > drain:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def stack_ratio(law, leg, segment, segments):
+    """Leg current / stack current at one gate voltage, both drains at the fitted drain voltage.
+
+    leg and segment are (width, fingers, length) in um.
+    """
+    weights = []
+    for name, (width, fingers, length) in (("leg", leg), ("segment", segment)):
+        positive(f"{name} width", width)
+        positive(f"{name} length", length)
+        if not isinstance(fingers, int) or fingers < 1:
+            raise SizingError(f"{name} fingers must be a positive integer, not {fingers!r}")
+        weights.append(width / length * law.finger(width / fingers))
+    return weights[0] / (weights[1] * stack_share(law, segments))
+
+
+@dataclass(frozen=True)
+class StackDesign:
+    segments: int
+    segment_fingers: int
+    segment_width: float
+    leg_fingers: int
+    leg_width: float
+    length: float
+    target: float
+    ratio: dict
+
+    @property
+    def gate_area(self):
+        return self.segments * self.segment_width * self.length
+
+
+def reference_stack(leg_fingers, target=16.0, segments=6, trim_corner="tt",
+                    corners=LOCKED + CROSSINGS, table=None):
+    """Sizes the stack of L = 0.5 um segments whose current is the unit leg's / target.
+
+    The segment width is set for the target ratio at trim_corner and is split
+    into fingers near the fitted finger width; the ratio is then predicted at
+    every corner.
+    """
+    table = table or default_table()
+    if not isinstance(leg_fingers, int) or leg_fingers < 1:
+        raise SizingError(f"leg fingers must be a positive integer, not {leg_fingers!r}")
+    positive("target ratio", target)
+
+    leg_width = leg_fingers * table.finger_width
+    leg = (leg_width, leg_fingers, table.length)
+    law = table.law(trim_corner)
+
+    # the width for the target at the fitted finger width, then fingers near
+    # that width, then the width again for the current per square of those fingers
+    share = stack_share(law, segments)
+    width = leg_width / (target * share)
+    fingers = max(1, round(width / table.finger_width))
+    for _ in range(4):
+        finger = width / fingers
+        width = leg_width / (target * share * law.finger(finger))
+    finger = snap_width(width / fingers)
+    width = round(finger * fingers, 6)
+    ratio = {name: stack_ratio(table.law(name), leg, (width, fingers, table.length), segments)
+             for name in corners}
+    return StackDesign(segments, fingers, width, leg_fingers, leg_width, table.length, target, ratio)
+
+
+# mismatch
+
+def mismatch_sigma(device, width, length, n=None, overdrive=None, temp=27.0, table=None):
+    """Relative sigma of one device's drain current from the kit's mismatch parameters.
+
+    Give n for weak inversion (sigma(VT) / (n UT)) or the overdrive voltage for
+    strong inversion (2 sigma(VT) / Vov). The mobility term adds in quadrature.
+    Width and length are in um.
+    """
+    table = table or default_table()
+    if device not in ("nmos", "pmos"):
+        raise SizingError(f"device must be 'nmos' or 'pmos', not {device!r}")
+    positive("width", width)
+    positive("length", length)
+    if (n is None) == (overdrive is None):
+        raise SizingError("give exactly one of n (weak inversion) and overdrive (strong inversion)")
+
+    root_area = math.sqrt(width * length)
+    threshold = table.mismatch[f"{device}_threshold"] / root_area
+    mobility = table.mismatch[f"{device}_mobility"] / root_area
+    if n is not None:
+        if not isinstance(n, (int, float)) or n < 1:
+            raise SizingError(f"n must be at least 1, not {n!r}")
+        gain = 1 / (n * thermal_voltage(temp))
+    else:
+        positive("overdrive", overdrive)
+        gain = 2 / overdrive
+    return math.hypot(gain * threshold, mobility)
