@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := primitives stimulator variants
 
-.PHONY: all install layouts check check-layout test signoff pending clean
+.PHONY: all install layouts fit check check-layout check-sizing test signoff pending clean
 
-all: layouts
+all: layouts fit
 
 # the package, klayout and pytest are installed on first use; -I keeps the
 # project's root off the path, so only an installed package is found
@@ -17,11 +17,20 @@ layouts: install
 	$(PYTHON) -m bazaarcells.build
 	$(PYTHON) -m bazaarcells.build --variants
 
+# the subthreshold fit of sg13_hv_nmos at every corner, written to the
+# committed table that the sizing code reads
+fit: install
+	$(PYTHON) -m bazaarcells.fit
+
+check-sizing: fit
+	$(PYTHON) -m bazaarcells.checks.charge
+	$(PYTHON) -m bazaarcells.checks.stack
+
 check-layout: layouts
 	$(PYTHON) -m bazaarcells.checks.layout build/gds/mirror.gds build/gds/variants/mirror_*.gds
 	$(PYTHON) -m bazaarcells.checks.layout --ring-only build/gds/guard_ring.gds build/gds/variants/guard_ring_*.gds
 
-test: layouts
+test: layouts fit
 	$(PYTHON) -m pytest -q
 
 signoff: layouts
@@ -32,10 +41,11 @@ signoff: layouts
 pending:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 
-check: layouts
+check: layouts fit
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory check-layout || status=1; \
+	$(MAKE) --no-print-directory check-sizing || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -7,12 +7,12 @@ design work began. The reviewers had only the requirements, the plan and the
 locked limits. They worked concrete cases (headroom, range, stability, start-up
 and the budgets) with the kit's models, and the architecture was then fixed.
 
-So far only the NMOS guard ring and the common-centroid hv mirror exist. None
-of the channel is built (binary array, reference, OTA, ramp, stimulator,
-sequencer and the pulse, rect and loop benches), and every case is therefore
-covered by a bench or row that is not built yet. Issue 3 builds the sizing
-code, and issue 4 builds the binary array with its gain-boosted cascode and the
-diff pair. The stimulator has no issue yet, and its rows stand in
+So far the NMOS guard ring, the common-centroid hv mirror and the sizing code
+(``doc/sizing.rst``) exist. None of the channel is built (binary array,
+reference, OTA, ramp, stimulator, sequencer and the pulse, rect and loop
+benches), so R1 and R9 are covered in part, by the sizing code's own checks,
+and every other case by a bench or row that is not built yet. Issue 4 builds
+the binary array with its gain-boosted cascode and the diff pair. The stimulator has no issue yet, and its rows stand in
 ``signoff/pending`` until it is built.
 
 .. list-table::
@@ -33,8 +33,11 @@ diff pair. The stimulator has no issue yet, and its rows stand in
      - Reference stack of six L = 0.5 um segments in series, about 62 um wide
        (190 um2). The ratio is 16.5 to 17.1 over the corners, and the width is
        set for 16 at tt.
-     - The sizing code computes the stack-to-leg ratio and compares it with
-       ngspice (issue 3, not built yet). The rect bench at the locked corners
+     - The sizing code computes the stack-to-leg ratio, sets the segment
+       width for 16 at tt (6 segments of 65.59 um, 196.8 um2) and compares
+       the ratio with ngspice at the three locked corners and at the two
+       crossings (``make check-sizing``, within 0.4%; ngspice gives 15.79 to
+       16.25). The rect bench at the locked corners
        and the crossings and the 40-sample Monte Carlo follow when the
        stimulator is built (``stimulator:spec:full_scale``,
        ``stimulator:spec:full_scale_sigma``).
@@ -127,7 +130,11 @@ diff pair. The stimulator has no issue yet, and its rows stand in
      - Binding row measures the wrong thing.
      - The law uses the measured code 15 current and ramp swing of the corner
        being run.
-     - The charge law in the sizing code (issue 3, not built yet). The charge
+     - The pulse charge law in the sizing code takes the measured rect
+       current and the corner's fitted n. The charge check of
+       ``make check-sizing`` integrates a transient of the code 15 legs under
+       the channel's gate waveform and meets the law within 0.52% at the three
+       locked corners. The charge
        row at the three locked corners follows when the stimulator is built
        (``stimulator:spec:charge``).
 

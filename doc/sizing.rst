@@ -1,0 +1,399 @@
+======
+Sizing
+======
+
+``bazaarcells.sizing`` turns the channel's targets (full-scale current, ramp
+swing, phase times and supply) into device sizes and predicted figures. It
+rests on three laws of "Design Trade-offs for Neural Stimulators
+optimization", Section II-B, with the kit's own numbers at every corner.
+
+Laws
+====
+
+The output legs run in weak inversion, where equation (2) of the paper gives
+the drain current
+
+.. code-block:: text
+
+   I = I0 (W/L) exp(VG / (n UT))
+
+with UT = kT/q the thermal voltage (written VT in the paper). The ramp
+generator follows equation (6), Vrise = Voffset + Ibias t / C, so the gate
+swings by dV = I_ramp T / C in one phase of length T, which is a = dV / (n UT)
+e-folds of current. The charge of a phase is equation (1), Q = I T.
+
+Over a whole pulse the gate waits a below its rect level during the arm slot,
+climbs a e-folds linearly in ln(I) during the rise, holds during rect and
+descends a e-folds during the fall. With I the current of the code at rect
+(code / 15 of the code 15 current), the charge of one pulse is
+
+.. code-block:: text
+
+   Q = I (T_arm exp(-a) + (T_rise + T_fall) (1 - exp(-a)) / a + T_rect)
+
+``pulse_charge`` evaluates it. It refuses a code outside 0 to 15, a rise, rect
+or fall time that is zero or negative, a negative arm time and a swing that is
+not positive. An arm time of zero is a pulse without an arm slot.
+
+The fit
+=======
+
+``python3 -m bazaarcells.fit`` runs ``benches/subthreshold.sp`` on one
+sg13_hv_nmos finger of 10 um by 0.5 um at each locked corner and at the two
+crossings of the corner study, and writes ``bazaarcells/data/sg13g2_hv.toml``.
+``make`` runs it, and CI fails when the committed table differs from the one
+it writes. The bench sweeps the gate with the drain at 0.2 V (the set-point of
+node X), then the drain and the source at a gate voltage that gives 2 nA per
+square, and also takes the current of single fingers from 5 to 20 um wide.
+
+The exponential law is fitted by least squares to ln(I) over 0.1 to 30 nA per
+square, which holds the pulse of every code from the start of the rise
+(about 0.3 nA per square) to full scale (20 nA per square). A fit whose RMS
+residual in ln(I) is above 0.03, or that finds fewer than 20 points in the
+window, fails with an error, as does a sweep file that is missing, holds a
+line that is not two numbers, or whose first column does not rise.
+
+The table also holds the following, all measured with the same bench.
+
+- The weak-inversion bound (weak limit), the current per square at which the
+  local slope of ln(I) has fallen to 1 / (0.5 + sqrt(0.35)) = 0.916 of 1 / (n UT).
+  In the interpolation gm n UT / I = 1 / (0.5 + sqrt(0.25 + IC)) that is an
+  inversion coefficient of 0.1.
+- The source coefficient, the slope of ln(I) against the source voltage in
+  units of 1 / UT with VDS held at 0.2 V. It is 1 in the textbook weak-inversion
+  model and 0.94 to 0.96 in the kit's.
+- The drain factor, I(VDS) / I(0.2 V) divided by the weak-inversion drain term
+  (1 - exp(-VDS / UT)) / (1 - exp(-0.2 V / UT)). What remains is the drain's
+  pull on the barrier. It is smooth down to VDS = 0, so it interpolates well
+  on the bench's 5 mV grid.
+- The current per square of fingers from 5 to 20 um wide, relative to the
+  10 um finger. It changes by about 1.2% per um near 10 um (at tt, 1.054 at
+  7 um and 0.968 at 14 um), so every device that is sized here is drawn from
+  fingers near 10 um.
+- The threshold and mobility mismatch parameters of sg13_hv_nmos and
+  sg13_hv_pmos, read from sg13g2_moshv_mismatch.lib, and the area and
+  perimeter capacitance of cap_cmim at typ, bcs and wcs, read from
+  cornerCAP.lib and capacitors_mod.lib.
+
+The fit at each corner, from ``python3 -m bazaarcells.fit`` run on 2026-12-22
+with ngspice-45:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, temperature
+     - n
+     - n UT (mV)
+     - Residual
+     - Weak limit (nA per square)
+     - Source coefficient
+   * - tt
+     - tt, 27 C
+     - 1.364
+     - 35.3
+     - 0.0076
+     - 39.7
+     - 0.953
+   * - slow_hot
+     - ss, 85 C
+     - 1.393
+     - 43.0
+     - 0.0052
+     - 50.4
+     - 0.960
+   * - fast_cold
+     - ff, -40 C
+     - 1.353
+     - 27.2
+     - 0.0146
+     - 30.0
+     - 0.941
+   * - slow_cold
+     - ss, -40 C
+     - 1.358
+     - 27.3
+     - 0.0155
+     - 26.6
+     - 0.941
+   * - fast_hot
+     - ff, 85 C
+     - 1.400
+     - 43.2
+     - 0.0055
+     - 57.3
+     - 0.960
+
+Sizing functions
+================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Returns
+     - Refuses
+   * - ``output_array(full_scale, gate_area)``
+     - unit legs of whole 10 um fingers, W/L, inversion coefficient and gate
+       voltage at each corner, sigma of full scale
+     - a current or area that is not positive, and a current that leaves weak
+       inversion (inversion coefficient above 0.1) at any locked corner, with
+       the least area that would hold it
+   * - ``least_array_area(full_scale)``
+     - the least gate area that keeps full scale in weak inversion at the worst
+       corner
+     - a current that is not positive
+   * - ``ramp(swing, period, current)``
+     - the least whole number of 10 um cap_cmim units that holds at least
+       current x period / swing, the ramp current trimmed for the swing, and
+       the swing at each cap_cmim corner
+     - a swing, phase time or current that is not positive, and an unknown
+       cap_cmim corner
+   * - ``reference_stack(leg_fingers, target, segments)``
+     - segment width and fingers of the rect loop's reference stack, set for
+       the target stack-to-leg ratio at tt, and the ratio at every corner
+     - fingers, target or segments that are not positive, and fingers outside
+       the fitted 5 to 20 um
+   * - ``mismatch_sigma(device, width, length, n=... or overdrive=...)``
+     - relative sigma of one device's current, sigma(VT) / (n UT) in weak
+       inversion or 2 sigma(VT) / Vov in strong inversion, with the mobility
+       term in quadrature
+     - a device other than nmos or pmos, a size that is not positive, both or
+       neither of n and overdrive, n below 1, an overdrive that is not positive
+
+Sizes are in um, currents in A, times in s and voltages in V. Every function
+raises ``SizingError`` with the reason.
+
+The reference stack
+-------------------
+
+The stack-to-leg ratio (finding R1 of the design review) is computed from the
+fitted law. Each segment carries I0 (W/L) exp(VG / (n UT)) times
+exp(-c VS / UT), with c the source coefficient, times the drain factor and the
+weak-inversion drain term of its own VDS. The node voltages are found from the
+bottom up for a trial current, and the current is bisected until the top node
+sits at 0.2 V. In the textbook model (c = 1, no drain pull) the stack of k
+segments is exactly one device of length k L. The kit's drain pull gives the
+leg at 0.2 V more current than the stack's segments, whose drains sit 5 to
+150 mV above their sources, so the ratio comes out about 4% above k times the
+width ratio. ``reference_stack`` therefore narrows the segments until the
+predicted ratio is the target at tt, with the current per square of the
+finger width that results.
+
+Figures for the channel
+=======================
+
+Sized for 100 uA full scale in 1250 um2 of gate, a swing of 150 mV in 100 us
+from 6 nA, and a stack ratio of 16:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Predicted
+   * - output array
+     - 15 units of 17 fingers of 10 um by 0.5 um (W/L = 5100, 1275 um2)
+     - gate voltage 0.561 V (tt), 0.563 V (slow_hot), 0.557 V (fast_cold);
+       inversion coefficient 0.049, 0.039 and 0.065; sigma of full scale 0.56%
+   * - least array area for 100 uA
+     - 834 um2
+     - set by fast_cold
+   * - ramp capacitor
+     - 27 units of 10 um cap_cmim, 4.09 pF, with 6.14 nA
+     - 150 mV (4.25 e-folds) at tt, 136 mV at wcs and 167 mV at bcs
+   * - reference stack
+     - 6 segments of 7 fingers of 9.37 um by 0.5 um (65.59 um, 196.8 um2)
+     - ratio 16.00 (tt), 15.83 (slow_hot), 16.28 (fast_cold), sigma 1.41%
+
+The array's sigma of 0.56% and the stack's of 1.41% agree with the mismatch
+budget of the architecture (0.55% for 1250 um2 and 1.4% for 190 um2).
+
+Charge check
+============
+
+``python3 -m bazaarcells.checks.charge`` runs ``benches/charge.sp`` at each
+locked corner. The four legs of the code 15 array (1, 2, 4 and 8 units, ideal
+sources, drains at 0.2 V) are driven by a gate that steps to its arm level,
+waits 10 us, rises linearly by the corner's swing in 100 us, holds for
+100 us and falls again in 100 us. The rect level is the law's gate voltage
+for 100 uA. The script integrates the current over the whole run (trapezoids
+on the 0.1 us steps) and compares it with ``pulse_charge``, which takes the
+current that the bench measured during rect and the corner's fitted n. The
+check fails above 5%. Code 1 is leg 1 alone in the same run.
+
+Figures from ``python3 -m bazaarcells.checks.charge`` run on 2026-12-22 with
+ngspice-45:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - I rect (uA)
+     - dV (mV)
+     - e-folds
+     - Q law (nC)
+     - Q integrated (nC)
+     - Error
+   * - tt
+     - 15
+     - 99.06
+     - 150.0
+     - 4.25
+     - 14.515
+     - 14.572
+     - +0.39%
+   * - tt
+     - 1
+     - 6.604
+     - 150.0
+     - 4.25
+     - 0.9676
+     - 0.9715
+     - +0.39%
+   * - slow_hot
+     - 15
+     - 99.77
+     - 136.4
+     - 3.17
+     - 16.046
+     - 16.082
+     - +0.23%
+   * - slow_hot
+     - 1
+     - 6.651
+     - 136.4
+     - 3.17
+     - 1.0697
+     - 1.0722
+     - +0.23%
+   * - fast_cold
+     - 15
+     - 98.38
+     - 166.7
+     - 6.13
+     - 13.041
+     - 13.108
+     - +0.52%
+   * - fast_cold
+     - 1
+     - 6.559
+     - 166.7
+     - 6.13
+     - 0.8694
+     - 0.8739
+     - +0.52%
+
+The integrated charge is above the law at every corner because n rises with
+the current over the window (at tt the local n is 1.35 at 1 nA per square and
+1.42 at 20 nA per square), so the real rise is steeper near its end than the
+fitted line. Every leg runs at the same current per square, so code 1 carries
+the same error as code 15. The swing differs between corners only by the
+cap_cmim corner here, because the spread of the ramp current belongs to the
+reference, which is not built yet.
+
+Stack check
+===========
+
+``python3 -m bazaarcells.checks.stack`` runs ``benches/stack.sp``: one unit
+leg (17 fingers) and the six-segment stack at one gate voltage, both drains at
+0.2 V, with the gate at the law's voltage for the leg's LSB current of
+6.67 uA. It compares the ngspice ratio with the one ``reference_stack``
+predicts, at the three locked corners and at the two crossings, and fails
+above 1%.
+
+Figures from ``python3 -m bazaarcells.checks.stack`` run on 2026-12-22 with
+ngspice-45:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VG (V)
+     - Leg (uA)
+     - Stack (nA)
+     - Sizing
+     - ngspice
+     - Error
+   * - tt
+     - 0.5612
+     - 6.604
+     - 413.8
+     - 15.999
+     - 15.960
+     - +0.24%
+   * - slow_hot
+     - 0.5630
+     - 6.651
+     - 421.2
+     - 15.825
+     - 15.792
+     - +0.21%
+   * - fast_cold
+     - 0.5571
+     - 6.559
+     - 404.0
+     - 16.280
+     - 16.233
+     - +0.29%
+   * - slow_cold (ss, -40 C)
+     - 0.6824
+     - 6.533
+     - 402.2
+     - 16.303
+     - 16.245
+     - +0.36%
+   * - fast_hot (ff, 85 C)
+     - 0.4374
+     - 6.676
+     - 423.1
+     - 15.803
+     - 15.780
+     - +0.15%
+
+Over the corners the ngspice ratio moves from -1.1% to +1.8% about its tt
+value, within the architecture's budget of -1.4% to +2.3% for the ratio after
+the width is set at tt. Before the drain factor and the finger-width factor
+entered the model, the same comparison was off by 0.8% to 1.4% (drain factor
+tabulated without the weak-inversion term) and by a further 0.6% (fingers of
+9.5 um taken as 10 um).
+
+Comparisons
+===========
+
+Each kind of figure is compared once with a hand calculation or a second
+simulation in ``tests/test_sizing.py`` and ``tests/test_sizing_sim.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Agreement
+   * - current, equation (2)
+     - hand value for I0 = 1e-15 A, W/L = 100, VG = 0.5 V, n = 1.4
+     - 1e-4
+   * - current at the law's gate voltage
+     - ngspice op of the code 15 array at each locked corner
+     - within 3% (99.06, 99.77 and 98.38 uA in the charge bench)
+   * - swing, equation (6), and ramp capacitor
+     - hand values (151.6 fF per unit, 27 units, 6.14 nA, 150/0.9 and
+       150/1.1 mV)
+     - 1e-6
+   * - charge
+     - hand value of the pulse law (14.705 nC for a = 4.2), a numerical
+       integral of an ideal exponential, and the charge check above
+     - 1e-5, 1e-5 and 0.5%
+   * - sigma, weak inversion
+     - 200-device ngspice Monte Carlo (mos_tt_mismatch, seed 11) of a 10 um by
+       0.5 um finger at 2 nA per square
+     - 8.87% predicted against 8.54% simulated, test bound 20%
+   * - sigma, strong inversion
+     - the same Monte Carlo of a 10 um by 10 um device at VG = 1.1 V,
+       VD = 1.5 V, with the overdrive taken as 2 I / gm from the same model
+     - 0.283% predicted against 0.270% simulated, test bound 20%
+   * - stack-to-leg ratio
+     - the stack check above, and the textbook law, where the stack of k
+       segments equals one device of length k L
+     - 0.4% and 1e-3

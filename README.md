@@ -14,8 +14,8 @@ The kit must be installed under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and
 ngspice, Magic, Netgen and `signoff` must be on the path. Two commands, run
 from the project's root, set up and check everything:
 
-    make          # installs the package with klayout and pytest when they are missing, then draws every layout (build/gds) and writes every netlist (cells/)
-    make check    # runs the tests, the layout check and signoff run on each configuration, then prints signoff/pending
+    make          # installs the package with klayout and pytest when they are missing, draws every layout (build/gds), writes every netlist (cells/) and the sizing table (bazaarcells/data/)
+    make check    # runs the tests, the layout check, the sizing checks and signoff run on each configuration, then prints signoff/pending
 
 `.ci/run` runs the same two commands on a fresh machine, after installing the
 system packages that make itself needs.
@@ -52,13 +52,25 @@ equal numbers of both source-drain orientations in each matched group. It runs
 on every mirror and guard ring, variants included, in `make check`, and is the
 check behind the `guard_ring_removed` fault, which extraction cannot see.
 
+## Sizing
+
+`bazaarcells.sizing` sizes the channel from the laws of the paper's Section
+II-B (subthreshold current, ramp and charge) with a fit of sg13_hv_nmos at
+every corner. `python3 -m bazaarcells.fit` runs `benches/subthreshold.sp` and
+writes the committed table `bazaarcells/data/sg13g2_hv.toml`, which `make`
+rewrites and CI holds equal to the committed copy. `make check-sizing` runs two
+checks against ngspice: the charge of one pulse of the code 15 legs against
+the pulse charge law (within 5%) and the stack-to-leg ratio of the rect loop's
+reference stack against the sizing code (within 1%). The laws, the fit and the
+figures are in `doc/sizing.rst`.
+
 ## Layout
 
 | path | content |
 | --- | --- |
-| `bazaarcells/` | the package: `kit.py`, `layout.py`, `primitives/`, `checks/`, `build.py` |
+| `bazaarcells/` | the package: `kit.py`, `layout.py`, `sizing.py`, `fit.py`, `spice.py`, `waveform.py`, `primitives/`, `checks/`, `build.py`, and `data/` with the generated sizing table |
 | `cells/` | generated netlists, committed (`cells/variants/` for the non-default instances) |
-| `benches/` | ngspice testbenches that `signoff` runs |
+| `benches/` | ngspice testbenches that `signoff` runs, and those of the fit and the sizing checks |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | datasheets and the design review |
-| `tests/` | pytest tests, and `faults/` with the patches that plant deliberate test bugs |
+| `doc/` | datasheets, the sizing report and the design review |
+| `tests/` | pytest tests, `cases/` with the inputs they read, and `faults/` with the patches that plant deliberate test bugs |
