@@ -200,7 +200,9 @@ def sweep_corner(corner, folder):
     deck = BENCH.read_text()
 
     def run(gate):
-        (folder / "bias.inc").parent.mkdir(parents=True, exist_ok=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in ("gate", "drain", "source"):
+            (folder / f"{name}.txt").unlink(missing_ok=True)
         (folder / "bias.inc").write_text(
             f".param gate={gate:.6f} width={FINGER_WIDTH:g}u length={LENGTH:g}u\n")
         (folder / "fingers.inc").write_text(finger_lines(FINGER_WIDTHS))

@@ -156,6 +156,22 @@ def test_weak_limit_is_at_inversion_coefficient_one_tenth():
     assert limit == pytest.approx(0.1 * specific, rel=0.03)
 
 
+@pytest.mark.parametrize("floor_first", [True, False])
+def test_leakage_floor_is_not_the_end_of_weak_inversion(floor_first):
+    # a flat leakage floor, then the law's slope, then a bend at 100 nA per square;
+    # the limit is the bend, wherever the floor lies along the sweep
+    thermal = thermal_voltage(CELSIUS)
+    slope = 1 / (SLOPE_FACTOR * thermal)
+    gate = [0.002 * k for k in range(501)]
+    law = [1e-9 * SQUARES * math.exp(slope * (voltage - 0.5)) for voltage in gate]
+    bend = [min(amps, 100e-9 * SQUARES * (1 + 0.25 * math.log(amps / (100e-9 * SQUARES))))
+            if amps > 100e-9 * SQUARES else amps for amps in law]
+    floor = 1e-14 * SQUARES
+    current = [max(amps, floor) if floor_first else amps for amps in bend]
+    limit = weak_limit(gate, current, SQUARES, SLOPE_FACTOR, CELSIUS)
+    assert limit == pytest.approx(100e-9, rel=0.05)
+
+
 def test_pure_exponential_never_leaves_weak_inversion():
     gate, current = gate_sweep(0.0, 501)
     with pytest.raises(FitError, match="never leaves weak inversion"):

@@ -376,6 +376,12 @@ def test_charge_check_law_against_a_waveform_that_follows_it(table):
     assert rect == pytest.approx(full, rel=1e-4)
     assert integrate(times, currents) == pytest.approx(expected, rel=2e-3)
 
+    # leg 1 alone carries a fifteenth of it
+    unit = [amps / 15 for amps in currents]
+    rect, expected = charge_check.law_charge(times, unit, values, law.n, law.temp, 0.150, 1)
+    assert rect == pytest.approx(full / 15, rel=1e-4)
+    assert integrate(times, unit) == pytest.approx(expected, rel=2e-3)
+
     # twice the slope factor must show as a miss of the 5% bound
     _, doubled = charge_check.law_charge(times, currents, values, 2 * law.n, law.temp, 0.150, 15)
     assert over_bound((integrate(times, currents) / doubled - 1) * 100, charge_check.BOUND_PCT)

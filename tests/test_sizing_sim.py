@@ -88,6 +88,9 @@ def test_charge_check_fails_when_the_bench_writes_no_waveform(tmp_path, monkeypa
     deck = tmp_path / "silent.sp"
     deck.write_text("silent bench\n.include corner.inc\n.include pulse.inc\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     monkeypatch.setattr(charge_check, "BENCH", deck)
+    # a waveform left by an earlier run must not stand in for the missing one
+    (tmp_path / "run" / "tt").mkdir(parents=True)
+    (tmp_path / "run" / "tt" / "current.txt").write_text("0 1 0 1\n1e-3 1 1e-3 1\n")
     assert charge_check.main(["--folder", str(tmp_path / "run")]) == 1
     assert "current.txt is missing" in capsys.readouterr().err
 

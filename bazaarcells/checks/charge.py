@@ -75,6 +75,7 @@ def check_corner(corner, folder, array, ramp, table):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pulse.inc").write_text(text)
+    (folder / "current.txt").unlink(missing_ok=True)
     spice.run(BENCH.read_text(), folder, corner)
     times, (code1, code15) = read_wrdata(folder / "current.txt", 2)
 
