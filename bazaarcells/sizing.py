@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
-from bazaarcells.fit import TABLE, thermal_voltage, weak_drain_term
+from bazaarcells.fit import DRAIN_VOLTAGE, TABLE, thermal_voltage, weak_drain_term
 from bazaarcells.waveform import WaveformError, value_at
 
 LOCKED = ("tt", "slow_hot", "fast_cold")
@@ -26,7 +26,7 @@ class Law:
     """The weak-inversion model of sg13_hv_nmos at one corner, as fitted by bazaarcells.fit.
 
     Currents are per square (W/L) of fingers of the fitted width, with the
-    source and bulk at 0 V and the drain at the fitted drain voltage unless given.
+    source and bulk at 0 V and the drain at the fitted drain voltage.
     """
 
     name: str
@@ -62,9 +62,6 @@ class Law:
 
     def inversion(self, squares, current):
         return WEAK_INVERSION * current / (squares * self.weak_limit)
-
-    def efolds(self, swing):
-        return swing / self.slope_voltage
 
     def drain(self, voltage):
         """Drain factor I(VDS) / I(0.2 V), with the source at bulk."""
@@ -301,6 +298,7 @@ class RampDesign:
     swing: float
     period: float
     units: int
+    unit_side: float
     unit_capacitance: float
     current: float
 
@@ -310,11 +308,7 @@ class RampDesign:
 
     def swing_at(self, cap_corner, table=None):
         """Swing with the capacitor at a cap_cmim corner (typ, bcs or wcs) and the same current."""
-        table = table or default_table()
-        key = f"area_{cap_corner}"
-        if key not in table.cmim:
-            raise SizingError(f"no cap_cmim corner '{cap_corner}'")
-        return self.swing * table.cmim["area_typ"] / table.cmim[key]
+        return self.swing * self.unit_capacitance / cmim_unit(self.unit_side, cap_corner, table)
 
 
 def cmim_unit(side, cap_corner="typ", table=None):
@@ -341,12 +335,12 @@ def ramp(swing, period, current, unit_side=10.0, table=None):
     positive("ramp current", current)
     unit = cmim_unit(unit_side, table=table)
     units = max(1, math.ceil(current * period / swing / unit - 1e-9))
-    return RampDesign(swing, period, units, unit, swing * units * unit / period)
+    return RampDesign(swing, period, units, unit_side, unit, swing * units * unit / period)
 
 
 # reference stack of the rect loop (finding R1)
 
-def stack_share(law, segments, drain=0.2):
+def stack_share(law, segments, drain=DRAIN_VOLTAGE):
     """Stack current / (I0 (W/L) exp(VG / (n UT))) of one segment, with the stack's top at drain.
 
     The current per segment falls as exp(-coefficient VS / UT) with its source

@@ -201,7 +201,7 @@ from 6 nA, and a stack ratio of 16:
      - set by fast_cold
    * - ramp capacitor
      - 27 units of 10 um cap_cmim, 4.09 pF, with 6.14 nA
-     - 150 mV (4.25 e-folds) at tt, 136 mV at wcs and 167 mV at bcs
+     - 150 mV (4.25 e-folds) at tt, 136.5 mV at wcs and 166.5 mV at bcs
    * - reference stack
      - 6 segments of 7 fingers of 9.37 um by 0.5 um (65.59 um, 196.8 um2)
      - ratio 16.00 (tt), 15.83 (slow_hot), 16.28 (fast_cold), sigma 1.41%
@@ -255,34 +255,34 @@ ngspice-45:
    * - slow_hot
      - 15
      - 99.77
-     - 136.4
-     - 3.17
-     - 16.046
-     - 16.082
+     - 136.5
+     - 3.18
+     - 16.041
+     - 16.077
      - +0.23%
    * - slow_hot
      - 1
      - 6.651
-     - 136.4
-     - 3.17
-     - 1.0697
-     - 1.0722
+     - 136.5
+     - 3.18
+     - 1.0694
+     - 1.0718
      - +0.23%
    * - fast_cold
      - 15
      - 98.38
-     - 166.7
+     - 166.5
      - 6.13
-     - 13.041
-     - 13.108
+     - 13.045
+     - 13.112
      - +0.52%
    * - fast_cold
      - 1
      - 6.559
-     - 166.7
+     - 166.5
      - 6.13
-     - 0.8694
-     - 0.8739
+     - 0.8697
+     - 0.8741
      - +0.52%
 
 The integrated charge is above the law at every corner because n rises with
@@ -290,7 +290,8 @@ the current over the window (at tt the local n is 1.35 at 1 nA per square and
 1.42 at 20 nA per square), so the real rise is steeper near its end than the
 fitted line. Every leg runs at the same current per square, so code 1 carries
 the same error as code 15. The swing differs between corners only by the
-cap_cmim corner here, because the spread of the ramp current belongs to the
+cap_cmim corner here (10% on the area term of each unit, none on its
+perimeter term), because the spread of the ramp current belongs to the
 reference, which is not built yet.
 
 Stack check
@@ -378,8 +379,8 @@ simulation in ``tests/test_sizing.py`` and ``tests/test_sizing_sim.py``.
      - ngspice op of the code 15 array at each locked corner
      - within 3% (99.06, 99.77 and 98.38 uA in the charge bench)
    * - swing, equation (6), and ramp capacitor
-     - hand values (151.6 fF per unit, 27 units, 6.14 nA, 150/0.9 and
-       150/1.1 mV)
+     - hand values (151.6 fF per unit, 27 units, 6.14 nA, and 166.5 and
+       136.5 mV at bcs and wcs, where only the area term of the unit moves)
      - 1e-6
    * - charge
      - hand value of the pulse law (14.705 nC for a = 4.2), a numerical

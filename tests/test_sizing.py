@@ -180,8 +180,9 @@ def test_ramp_of_the_channel_by_hand(table):
     assert ramp.units == 27
     assert ramp.capacitance == pytest.approx(27 * 151.6e-15)
     assert ramp.current == pytest.approx(0.150 * 27 * 151.6e-15 / 100e-6)
-    assert ramp.swing_at("bcs", table) == pytest.approx(0.150 / 0.9)
-    assert ramp.swing_at("wcs", table) == pytest.approx(0.150 / 1.1)
+    # the area term moves by 10% at bcs and wcs, the perimeter term stays
+    assert ramp.swing_at("bcs", table) == pytest.approx(0.150 * 151.6 / 136.6)
+    assert ramp.swing_at("wcs", table) == pytest.approx(0.150 * 151.6 / 166.6)
     assert ramp.swing_at("typ", table) == pytest.approx(0.150)
 
 
