@@ -184,7 +184,9 @@ Figures for the channel
 =======================
 
 Sized for 100 uA full scale in 1250 um2 of gate, a swing of 150 mV in 100 us
-from 6 nA, and a stack ratio of 16:
+from 6 nA, and a stack ratio of 16. The sizes are those that the charge and
+stack checks printed in the runs named below, and the predictions are the
+sizing functions' own on the table of the fit above.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +288,8 @@ ngspice-45:
      - +0.52%
 
 The integrated charge is above the law at every corner because n rises with
-the current over the window (at tt the local n is 1.35 at 1 nA per square and
-1.42 at 20 nA per square), so the real rise is steeper near its end than the
+the current over the window (in the fit's gate sweep at tt, the local n is
+1.35 at 1 nA per square and 1.42 at 20 nA per square), so the real rise is steeper near its end than the
 fitted line. Every leg runs at the same current per square, so code 1 carries
 the same error as code 15. The swing differs between corners only by the
 cap_cmim corner here (10% on the area term of each unit, none on its
@@ -364,7 +366,9 @@ Comparisons
 ===========
 
 Each kind of figure is compared once with a hand calculation or a second
-simulation in ``tests/test_sizing.py`` and ``tests/test_sizing_sim.py``.
+simulation in ``tests/test_sizing.py`` and ``tests/test_sizing_sim.py``. The
+simulated figures below are from the decks of those tests, run on 2026-12-22
+with ngspice-45.
 
 .. list-table::
    :header-rows: 1
