@@ -289,7 +289,7 @@ ngspice-45:
 
 The integrated charge is above the law at every corner because n rises with
 the current over the window (in the fit's gate sweep at tt, the local n is
-1.35 at 1 nA per square and 1.42 at 20 nA per square), so the real rise is steeper near its end than the
+1.36 at 1 nA per square and 1.42 at 20 nA per square), so the real rise is steeper near its end than the
 fitted line. Every leg runs at the same current per square, so code 1 carries
 the same error as code 15. The swing differs between corners only by the
 cap_cmim corner here (10% on the area term of each unit, none on its
