@@ -288,9 +288,10 @@ ngspice-45:
      - +0.52%
 
 The integrated charge is above the law at every corner because n rises with
-the current over the window (in the fit's gate sweep at tt, the local n is
-1.36 at 1 nA per square and 1.42 at 20 nA per square), so the real rise is steeper near its end than the
-fitted line. Every leg runs at the same current per square, so code 1 carries
+the current (in the fit's gate sweep at tt the local n is 1.36 at 1 nA per
+square and 1.42 at 20 nA per square). ln(I) is then concave in VG, and during
+the ramps the current lies above the exponential that the law draws between
+the same end points. Every leg runs at the same current per square, so code 1 carries
 the same error as code 15. The swing differs between corners only by the
 cap_cmim corner here (10% on the area term of each unit, none on its
 perimeter term), because the spread of the ramp current belongs to the
