@@ -289,9 +289,9 @@ ngspice-45:
 
 The integrated charge is above the law at every corner because n rises with
 the current (in the fit's gate sweep at tt the local n is 1.36 at 1 nA per
-square and 1.42 at 20 nA per square). ln(I) is then concave in VG, and during
-the ramps the current lies above the exponential that the law draws between
-the same end points. Every leg runs at the same current per square, so code 1 carries
+square and 1.42 at 20 nA per square). ln(I) is then concave in VG, and the
+law draws it as a straight line with one n fitted over the whole window, so
+the bend is left out of the law. Every leg runs at the same current per square, so code 1 carries
 the same error as code 15. The swing differs between corners only by the
 cap_cmim corner here (10% on the area term of each unit, none on its
 perimeter term), because the spread of the ramp current belongs to the
