@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -61,9 +62,10 @@ def run(deck_text, folder, corner=None, timeout=TIME_LIMIT):
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
 
     (folder / "deck.log").write_text(result.stdout + result.stderr)
-    # ngspice can exit 0 after an error in its control section
+    # ngspice can exit 0 after an error in its control section; a figure such
+    # as error_pct printed by the bench is no error
     failed = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
-              if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
+              if re.match(r"\s*error\b", line, re.IGNORECASE) or "simulation interrupted" in line.lower()]
     if result.returncode != 0 or failed:
         raise SpiceError(f"ngspice failed in {folder}:\n" + "\n".join(failed or result.stderr.splitlines()[-20:]))
     return result.stdout

@@ -108,6 +108,12 @@ def test_ngspice_error_fails_the_run(tmp_path):
         spice.run("broken bench\nr1 a 0 1k\n.control\nop\nlet x = nosuchvector\n.endc\n.end\n", tmp_path)
 
 
+def test_figure_named_error_is_no_failure(tmp_path):
+    output = spice.run("figure bench\nr1 a 0 1k\n.control\nop\nlet error_pct = 1.5\nprint error_pct\n.endc\n.end\n",
+                       tmp_path)
+    assert spice.figures(output)["error_pct"] == 1.5
+
+
 def test_missing_ngspice_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="not on the path"):
