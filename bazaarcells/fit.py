@@ -234,9 +234,15 @@ def sweep_corner(corner, folder):
     }
 
 
+def model_text(path):
+    if not path.is_file():
+        raise FitError(f"the kit's model file {path} is missing")
+    return path.read_text()
+
+
 def mismatch_parameters(kit):
     path = kit.ngspice_dir / "models" / "sg13g2_moshv_mismatch.lib"
-    text = path.read_text() if path.is_file() else ""
+    text = model_text(path)
     values = {}
     for device in ("nmos", "pmos"):
         for name, key in (("delvto", "threshold"), ("factuo", "mobility")):
@@ -256,8 +262,8 @@ def number(text, source):
 
 def capacitor_parameters(kit):
     models = kit.ngspice_dir / "models"
-    corners = (models / "cornerCAP.lib").read_text() if (models / "cornerCAP.lib").is_file() else ""
-    card = (models / "capacitors_mod.lib").read_text() if (models / "capacitors_mod.lib").is_file() else ""
+    corners = model_text(models / "cornerCAP.lib")
+    card = model_text(models / "capacitors_mod.lib")
     values = {}
     for corner in ("typ", "bcs", "wcs"):
         match = re.search(rf"\.LIB cap_{corner}\s*\n\.param cap_carea\s*=\s*([0-9.eE*+-]+)", corners)

@@ -380,7 +380,7 @@ def test_missing_mismatch_parameter_fails(fake_kit, parameter):
 
 def test_missing_mismatch_file_fails(fake_kit):
     (fake_kit.ngspice_dir / "models" / MODEL_FILES["fit_mismatch.txt"]).unlink()
-    with pytest.raises(FitError, match="sg13g2_hv_nmos_delvto_mm"):
+    with pytest.raises(FitError, match="sg13g2_moshv_mismatch.lib is missing"):
         mismatch_parameters(fake_kit)
 
 
@@ -401,7 +401,8 @@ def test_missing_capacitor_parameter_fails(fake_kit, case, old, new, message):
         capacitor_parameters(fake_kit)
 
 
-@pytest.mark.parametrize("case, message", [("fit_corner_cap.txt", "cap_carea"), ("fit_capacitors.txt", "CJSW")])
+@pytest.mark.parametrize("case, message", [("fit_corner_cap.txt", "cornerCAP.lib is missing"),
+                                           ("fit_capacitors.txt", "capacitors_mod.lib is missing")])
 def test_missing_capacitor_file_fails(fake_kit, case, message):
     (fake_kit.ngspice_dir / "models" / MODEL_FILES[case]).unlink()
     with pytest.raises(FitError, match=message):
