@@ -4,14 +4,16 @@ from pathlib import Path
 
 from .kit import KitError
 from .layout import Canvas
-from .primitives import GuardRing, Mirror, RuleError
+from .primitives import BinaryArray, DiffPair, GuardRing, Mirror, RuleError
 
 SOURCES = {
     GuardRing: "bazaarcells/primitives/guard_ring.py",
     Mirror: "bazaarcells/primitives/mirror.py",
+    DiffPair: "bazaarcells/primitives/diff_pair.py",
+    BinaryArray: "bazaarcells/primitives/binary_array.py",
 }
 
-SIGNED_OFF = (GuardRing(), Mirror())
+SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray())
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml
 SMALL_RING = GuardRing(width=0.3, clearance=0.27)
@@ -25,6 +27,14 @@ VARIANTS = (
     # the nearest legal length to 0.453 um, which was once accepted off the grid
     Mirror(w=3, l=0.455, name="mirror_odd_length"),
     Mirror(w=0.5, l=2, units=6, gap=0.3, name="mirror_six_units"),
+    DiffPair(kind="nmos", name="diff_pair_nmos"),
+    DiffPair(kind="pmos", w=0.3, l=0.4, units=2, fingers=1, ring=GuardRing(width=0.3, clearance=0.65),
+             name="diff_pair_smallest"),
+    DiffPair(kind="nmos", w=10, l=10, units=8, fingers=8, name="diff_pair_largest"),
+    BinaryArray(unit_fingers=2, cascode_fingers=2, cascode_units=4, tail_units=1, replica_fingers=1,
+                name="binary_array_smallest"),
+    BinaryArray(unit_fingers=24, cascode_fingers=24, cascode_units=24, tail_units=8, replica_fingers=24,
+                pair=DiffPair(w=10, l=4, units=4, fingers=2), name="binary_array_largest"),
 )
 
 

@@ -1,5 +1,7 @@
 from ..layout import RuleError
+from .binary_array import BinaryArray
+from .diff_pair import DiffPair
 from .guard_ring import GuardRing
 from .mirror import Mirror
 
-__all__ = ["GuardRing", "Mirror", "RuleError"]
+__all__ = ["BinaryArray", "DiffPair", "GuardRing", "Mirror", "RuleError"]
