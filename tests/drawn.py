@@ -9,10 +9,17 @@ DIFFUSION = 0.5
 CUT = 0.16
 PAD = 0.4
 
+# point-symmetric like the binary array's, on units of two fingers
+ARRAY_ORDER = (
+    (8, 4, 8, 2, 8),
+    (4, 8, 1, 8, 4),
+    (8, 2, 8, 4, 8),
+)
+
 
 @dataclass(frozen=True)
-class Nmos:
-    """One NMOS by the centre of its gate, each net on a labelled Metal1 island of its own."""
+class Mos:
+    """One MOS by the centre of its gate, each net on a labelled Metal1 island of its own."""
 
     x: float
     y: float = 0.0
@@ -28,12 +35,48 @@ def mirror_row(order, y=0.0, pitch=2.5):
     devices = []
     for index, role in enumerate(order):
         if role == "D":
-            devices.append(Nmos(index * pitch, y))
+            devices.append(Mos(index * pitch, y))
             continue
         drain = "IN" if role == "A" else "OUT"
         left, right = ("VSS", drain) if index < len(order) / 2 else (drain, "VSS")
-        devices.append(Nmos(index * pitch, y, left=left, gate="IN", right=right))
+        devices.append(Mos(index * pitch, y, left=left, gate="IN", right=right))
     return devices
+
+
+def pair_row(order, y=0.0, pitch=2.5):
+    """A PMOS diff pair row: D a dummy on the well net B, A on D1 and G1, B on D2 and G2, sources on S."""
+    devices = []
+    for index, role in enumerate(order):
+        if role == "D":
+            devices.append(Mos(index * pitch, y, left="B", gate="B", right="B"))
+            continue
+        drain, gate = ("D1", "G1") if role == "A" else ("D2", "G2")
+        left, right = ("S", drain) if index < len(order) / 2 else (drain, "S")
+        devices.append(Mos(index * pitch, y, left=left, gate=gate, right=right))
+    return devices
+
+
+def array_legs(order=ARRAY_ORDER, row_pitch=3.5, pitch=2.5):
+    """Leg fingers from X to VSS on gates G1 to G8, two per unit in both orientations, a dummy at each row end."""
+    devices = []
+    for row, weights in enumerate(order):
+        y = row * row_pitch
+        devices.append(Mos(0.0, y))
+        for unit, weight in enumerate(weights):
+            x = (1 + 2 * unit) * pitch
+            devices.append(Mos(x, y, left="VSS", gate=f"G{weight}", right="X"))
+            devices.append(Mos(x + pitch, y, left="X", gate=f"G{weight}", right="VSS"))
+        devices.append(Mos((1 + 2 * len(weights)) * pitch, y))
+    return devices
+
+
+def array_others(y=10.5, pitch=2.5):
+    """A cascode from X to OUT and a switch on G1, off the centre, one-sided and without dummies."""
+    return [
+        Mos(0.0, y, left="X", gate="VCG", right="OUT"),
+        Mos(pitch, y, left="X", gate="VCG", right="OUT"),
+        Mos(2 * pitch, y, left="G1", gate="CODE0", right="VSS"),
+    ]
 
 
 def draw_device(canvas, cell, device):
@@ -66,6 +109,46 @@ def write_devices(path, devices, ring=GuardRing(), label=True):
         box += db.Region(cell.shapes(index))
     bounds = box.bbox().to_dtype(canvas.layout.dbu)
     outer = ring.enclose(canvas, cell, (bounds.left, bounds.bottom, bounds.right, bounds.top), label=label)
+    canvas.write(cell, path)
+    return outer
+
+
+def tie_ring(canvas, cell, inner, width, net="B"):
+    """An n+ ring of the given width around inner, with contacts and Metal1 on every side and a label."""
+    left, bottom, right, top = inner
+    outer = (left - width, bottom - width, right + width, top + width)
+    sides = [
+        (outer[0], outer[1], outer[2], bottom),
+        (outer[0], top, outer[2], outer[3]),
+        (outer[0], bottom, left, top),
+        (right, bottom, outer[2], top),
+    ]
+    for side in sides:
+        canvas.box(cell, "Activ", *side)
+        canvas.box(cell, "Metal1", *side)
+        canvas.cuts(cell, "Cont", *side, CUT, 0.18, 0.07)
+    if net:
+        canvas.label(cell, "Metal1", net, (outer[0] + outer[2]) / 2, (outer[1] + bottom) / 2)
+    return outer
+
+
+def write_pmos(path, devices, tie_width=0.5, tie_net="B"):
+    """Draws PMOS devices in an NWell inside an n+ tie ring, all in a p+ ring on VSS, and returns the tie ring's outer edge."""
+    canvas = Canvas()
+    cell = canvas.cell(path.stem)
+    for device in devices:
+        draw_device(canvas, cell, device)
+    activ = db.Region(cell.shapes(canvas.index("Activ"))).bbox().to_dtype(canvas.layout.dbu)
+    canvas.box(cell, "pSD", activ.left - 0.1, activ.bottom - 0.1, activ.right + 0.1, activ.top + 0.1)
+    box = db.Region()
+    for index in (canvas.index("Activ"), canvas.index("GatPoly")):
+        box += db.Region(cell.shapes(index))
+    drawn = box.bbox().to_dtype(canvas.layout.dbu)
+    inner = (drawn.left - 0.6, drawn.bottom - 0.6, drawn.right + 0.6, drawn.top + 0.6)
+    outer = tie_ring(canvas, cell, inner, tie_width, tie_net)
+    well = (outer[0] - 0.5, outer[1] - 0.5, outer[2] + 0.5, outer[3] + 0.5)
+    canvas.box(cell, "NWell", *well)
+    GuardRing(clearance=0.6).enclose(canvas, cell, well)
     canvas.write(cell, path)
     return outer
 

@@ -2,11 +2,14 @@ from dataclasses import replace
 
 import klayout.db as db
 import pytest
-from drawn import bounds, edit, mirror_row, ring_side, write_devices
+from drawn import (
+    Mos, array_legs, array_others, bounds, edit, mirror_row, pair_row, ring_side, write_devices, write_pmos,
+)
 
+from bazaarcells.build import SIGNED_OFF, VARIANTS
 from bazaarcells.checks.layout import CheckError, check_layout, main, outside_every_ring
 from bazaarcells.layout import Canvas
-from bazaarcells.primitives import GuardRing, Mirror
+from bazaarcells.primitives import BinaryArray, GuardRing, Mirror, binary_array
 
 
 class Reordered(Mirror):
@@ -23,14 +26,14 @@ class OneSided(Mirror):
         return self.order()[index] == "A"
 
 
-def problems(path, matched=True):
-    return check_layout(path, matched=matched).problems
+def problems(path, mode="matched"):
+    return check_layout(path, mode=mode).problems
 
 
 def test_signed_off_mirror_passes(write_cell):
     report = check_layout(write_cell(Mirror().draw))
     assert report.passed, report.problems
-    assert [device.role(report.ring_net) for device in sorted(report.devices, key=lambda device: device.x)] == [
+    assert [device.role() for device in sorted(report.devices, key=lambda device: device.x)] == [
         "dummy", "IN", "OUT", "OUT", "IN", "dummy",
     ]
 
@@ -68,14 +71,14 @@ def test_ring_with_a_gap_fails(write_cell, kit):
 
 
 def test_ring_one_grid_step_too_thin_fails_and_the_minimum_passes(write_cell, kit):
-    assert problems(write_cell(GuardRing(width=0.30).draw, "ring_min"), matched=False) == []
+    assert problems(write_cell(GuardRing(width=0.30).draw, "ring_min"), mode="ring") == []
 
     # the ring refuses to draw below 0.30 um, so its right side is thinned afterwards
     path = write_cell(GuardRing(width=0.30).draw, "ring_thin")
     left, bottom, right, top = bounds(path, kit)
     for name in ("Activ", "Metal1"):
         edit(path, kit, name, (right - 0.005, bottom, right, top))
-    found = problems(path, matched=False)
+    found = problems(path, mode="ring")
     assert any("thinner than 0.30" in problem for problem in found)
 
 
@@ -91,7 +94,7 @@ def test_added_device_fails(write_cell, kit, activ, gate, message):
     path = write_cell(GuardRing().draw)
     edit(path, kit, "Activ", activ, remove=False)
     edit(path, kit, "GatPoly", gate, remove=False)
-    assert any(message in problem for problem in problems(path, matched=False))
+    assert any(message in problem for problem in problems(path, mode="ring"))
 
 
 def test_missing_layout_fails(tmp_path):
@@ -130,7 +133,7 @@ def test_ring_without_contacts_fails(write_cell, kit):
     outer = bounds(path, kit)
     sides = [ring_side(outer, GuardRing().width, side, corners=True) for side in ("bottom", "top", "left", "right")]
     edit(path, kit, "Cont", *sides)
-    found = problems(path, matched=False)
+    found = problems(path, mode="ring")
     assert any("carries no contacts" in problem for problem in found)
 
 
@@ -138,7 +141,7 @@ def test_ring_without_contacts_fails(write_cell, kit):
 def test_ring_side_without_contacts_fails(write_cell, kit, side):
     path = write_cell(GuardRing().draw)
     edit(path, kit, "Cont", ring_side(bounds(path, kit), GuardRing().width, side))
-    found = [problem for problem in problems(path, matched=False) if "no contact on its" in problem]
+    found = [problem for problem in problems(path, mode="ring") if "no contact on its" in problem]
     assert len(found) == 1 and f"no contact on its {side} side" in found[0], found
 
 
@@ -147,7 +150,7 @@ def test_ring_partly_bare_of_metal1_fails(write_cell, kit):
     left, bottom, right, top = bounds(path, kit)
     middle = (left + right) / 2
     edit(path, kit, "Metal1", (middle - 0.5, top - 0.5, middle + 0.5, top))
-    found = problems(path, matched=False)
+    found = problems(path, mode="ring")
     assert any("not covered by Metal1" in problem for problem in found)
 
 
@@ -155,7 +158,7 @@ def test_ring_in_nwell_fails(write_cell, kit):
     path = write_cell(GuardRing().draw)
     left, bottom, right, top = bounds(path, kit)
     edit(path, kit, "NWell", (left - 1, bottom - 1, right + 1, top + 1), remove=False)
-    found = problems(path, matched=False)
+    found = problems(path, mode="ring")
     assert any("sits in NWell" in problem for problem in found)
 
 
@@ -172,7 +175,7 @@ def test_ring_with_no_device_fails(tmp_path):
     GuardRing().enclose(canvas, cell, (0, 0, 4, 4))
     path = tmp_path / "empty.gds"
     canvas.write(cell, path)
-    assert any("no NMOS gate found" in problem for problem in problems(path, matched=False))
+    assert any("no NMOS or PMOS gate found" in problem for problem in problems(path, mode="ring"))
 
 
 def test_drawn_row_passes(tmp_path):
@@ -251,3 +254,301 @@ def test_sources_on_one_side_in_each_group_fail(write_cell):
         "devices on IN are unequal in orientation: 0 with IN on the left, 2 with VSS on the left",
         "devices on OUT are unequal in orientation: 2 with OUT on the left, 0 with VSS on the left",
     ]
+
+
+# binary array
+
+class HalfEights(BinaryArray):
+    def legs(self):
+        rows = []
+        for row in super().legs():
+            devices = tuple(
+                replace(device, fingers=device.fingers // 2) if device.gate == "G8" else device for device in row.devices
+            )
+            rows.append(replace(row, devices=devices))
+        return rows
+
+
+def array_problems(path, devices):
+    write_devices(path, devices)
+    return problems(path, mode="array")
+
+
+def legs_on(devices, gate):
+    return [index for index, device in enumerate(devices) if device.gate == gate]
+
+
+def test_drawn_array_passes_without_judging_its_other_devices(tmp_path):
+    path = tmp_path / "array.gds"
+    write_devices(path, array_legs() + array_others())
+    report = check_layout(path, mode="array")
+    assert report.passed, report.problems
+    assert report.leg_net == "X"
+    assert {gate: len(devices) for gate, devices in report.legs.items()} == {"G1": 2, "G2": 4, "G4": 8, "G8": 16}
+
+
+# two point-symmetric G8 fingers of 2 um2 grown to 2.12 or 2.2 um2 put G8 at 8.06 or 8.1 units
+@pytest.mark.parametrize("w, ratio_held", [(2.12, True), (2.2, False)])
+def test_leg_area_ratio_tolerance(tmp_path, w, ratio_held):
+    devices = array_legs()
+    eights = legs_on(devices, "G8")
+    for index in (eights[0], eights[-1]):
+        devices[index] = replace(devices[index], w=w)
+    found = array_problems(tmp_path / "ratio.gds", devices)
+    assert all("not 1 : 2 : 4 : 8" in problem for problem in found), found
+    assert bool(found) != ratio_held, found
+
+
+# one of the two G1 fingers moved by 20 nm puts G1 9.3 nm off the common centre, 25 nm puts it 11.7 nm off
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, centred", [(0.02, True), (0.025, False)])
+def test_leg_centroid_tolerance(tmp_path, axis, shift, centred):
+    devices = array_legs()
+    index = legs_on(devices, "G1")[0]
+    devices[index] = replace(devices[index], **{axis: getattr(devices[index], axis) + shift})
+    found = array_problems(tmp_path / "shifted.gds", devices)
+    assert all("legs on gate G1 are centred" in problem for problem in found), found
+    assert bool(found) != centred, found
+
+
+def test_leg_row_missing_a_dummy_fails_at_either_end(tmp_path):
+    devices = array_legs()
+    dummies = [index for index, device in enumerate(devices) if device.gate == "VSS"]
+    # the middle row's left dummy and the top row's right dummy
+    kept = [device for index, device in enumerate(devices) if index not in (dummies[2], dummies[5])]
+    found = array_problems(tmp_path / "short_rows.gds", kept)
+    assert found == [
+        "row at y = 3.500 um has no dummy at its left end (X at x = 2.500)",
+        "row at y = 7.000 um has no dummy at its right end (X at x = 25.000)",
+    ]
+
+
+def test_one_sided_leg_fails(tmp_path):
+    devices = array_legs()
+    index = legs_on(devices, "G2")[0]
+    devices[index] = replace(devices[index], left=devices[index].right, right=devices[index].left)
+    found = array_problems(tmp_path / "one_sided.gds", devices)
+    assert found == ["legs on gate G2 are unequal in orientation: 1 with VSS on the left, 3 with X on the left"]
+
+
+# the legs join 60 um2 of gate area to VSS, the device on Y joins 56 or 64 um2
+@pytest.mark.parametrize("length, leg_net", [(14.0, "X"), (16.0, "Y")])
+def test_leg_net_carries_the_most_gate_area(tmp_path, length, leg_net):
+    other = Mos(13.75, 15.0, left="Y", gate="GY", right="VSS", w=4.0, l=length)
+    path = tmp_path / "two_nets.gds"
+    write_devices(path, array_legs() + [other])
+    report = check_layout(path, mode="array")
+    assert report.leg_net == leg_net
+    if leg_net == "X":
+        assert report.passed, report.problems
+    else:
+        assert "legs on Y have 1 gate nets (GY), expected 4" in report.problems
+
+
+def test_equal_gate_area_on_two_nets_fails(tmp_path):
+    other = Mos(13.75, 15.0, left="Y", gate="GY", right="VSS", w=4.0, l=15.0)
+    found = array_problems(tmp_path / "tied.gds", array_legs() + [other])
+    assert found == ["no leg found: X and Y join the same gate area (60.000 um2) to VSS, so node X is ambiguous"]
+
+
+@pytest.mark.parametrize(
+    "rename, count",
+    [({"G1": "G2"}, 3), ({"G8": "G16"}, 5)],
+    ids=["three groups", "five groups"],
+)
+def test_leg_group_count_fails(tmp_path, rename, count):
+    devices = array_legs()
+    (old, new), = rename.items()
+    # every G1 finger in the first case, one unit's two G8 fingers in the second
+    for index in legs_on(devices, old)[:2]:
+        devices[index] = replace(devices[index], gate=new)
+    found = array_problems(tmp_path / "groups.gds", devices)
+    assert any(f"have {count} gate nets" in problem for problem in found), found
+
+
+def test_array_with_no_leg_fails(tmp_path):
+    # every leg's source moved from VSS to S, the dummies kept
+    devices = []
+    for device in array_legs():
+        if device.gate != "VSS":
+            device = replace(device, left=device.left.replace("VSS", "S"), right=device.right.replace("VSS", "S"))
+        devices.append(device)
+    found = array_problems(tmp_path / "no_legs.gds", devices)
+    assert found == ["no leg found: no NMOS finger joins a net to the ring net VSS"]
+
+
+def test_array_with_an_open_ring_fails(tmp_path, kit):
+    path = tmp_path / "open.gds"
+    left, bottom, right, top = write_devices(path, array_legs())
+    middle = (bottom + top) / 2
+    edit(path, kit, "Activ", (left, middle - 0.2, left + 0.5, middle + 0.2))
+    assert problems(path, mode="array") == ["no closed guard ring of p+ Activ"]
+
+
+def test_missing_garbled_or_empty_input_fails_in_array_mode(tmp_path):
+    with pytest.raises(CheckError, match="no layout"):
+        check_layout(tmp_path / "absent.gds", mode="array")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02" + b"garbled" * 20)
+    with pytest.raises(CheckError, match="cannot read"):
+        check_layout(garbled, mode="array")
+    canvas = Canvas()
+    cell = canvas.cell("empty")
+    GuardRing().enclose(canvas, cell, (0, 0, 4, 4))
+    empty = tmp_path / "empty.gds"
+    canvas.write(cell, empty)
+    assert problems(empty, mode="array") == ["no NMOS or PMOS gate found"]
+
+
+def test_unknown_mode_fails(tmp_path):
+    with pytest.raises(CheckError, match="unknown check mode"):
+        check_layout(tmp_path / "absent.gds", mode="arrays")
+
+
+def test_array_command_exit_codes(tmp_path, capsys):
+    good, bad = tmp_path / "good.gds", tmp_path / "bad.gds"
+    write_devices(good, array_legs())
+    write_devices(bad, array_legs()[1:])
+    assert main(["--array", str(good)]) == 0
+    assert main(["--array", str(bad)]) == 1
+    assert main(["--array", str(tmp_path / "absent.gds")]) == 1
+    output = capsys.readouterr().out
+    assert "legs on X by gate area: G1 1.000, G2 2.000, G4 4.000, G8 8.000" in output
+    assert "layout check FAIL bad" in output and "layout check ERROR" in output
+
+
+def test_leg8_sized_4x_fails(write_cell):
+    found = problems(write_cell(HalfEights().draw), mode="array")
+    assert any("1.000 : 2.000 : 4.000 : 4.000, not 1 : 2 : 4 : 8" in problem for problem in found), found
+
+
+def test_array_order_off_the_centre_fails(write_cell, monkeypatch):
+    monkeypatch.setattr(binary_array, "LEG_ORDER", ((1, 2, 2, 4, 4), (4, 4, 8, 8, 8), (8, 8, 8, 8, 8)))
+    found = problems(write_cell(BinaryArray().draw), mode="array")
+    assert found and all("are centred at" in problem for problem in found), found
+
+
+@pytest.mark.parametrize(
+    "instance",
+    [instance for instance in SIGNED_OFF + VARIANTS if not isinstance(instance, GuardRing)],
+    ids=lambda instance: instance.name,
+)
+def test_built_cells_pass(write_cell, instance):
+    mode = "array" if isinstance(instance, BinaryArray) else "matched"
+    report = check_layout(write_cell(instance.draw), mode=mode)
+    assert report.passed, report.problems
+    if mode == "array":
+        assert len(report.legs) == 4
+
+
+# PMOS pair
+
+def pmos_problems(path, devices, **options):
+    write_pmos(path, devices, **options)
+    return problems(path)
+
+
+def test_drawn_pmos_pair_passes(tmp_path):
+    path = tmp_path / "pair.gds"
+    write_pmos(path, pair_row("DABBAD"))
+    report = check_layout(path)
+    assert report.passed, report.problems
+    assert [(device.kind, device.body, device.role()) for device in sorted(report.devices, key=lambda device: device.x)] == [
+        ("pmos", "B", "dummy"), ("pmos", "B", "D1/S"), ("pmos", "B", "D2/S"),
+        ("pmos", "B", "D2/S"), ("pmos", "B", "D1/S"), ("pmos", "B", "dummy"),
+    ]
+
+
+def test_swapped_pmos_order_fails(tmp_path):
+    found = pmos_problems(tmp_path / "swapped.gds", pair_row("DAABBD"))
+    assert any("devices on D1/S are centred" in problem for problem in found), found
+
+
+@pytest.mark.parametrize("shift, centred", [(0.035, True), (0.045, False)])
+def test_pmos_centroid_tolerance(tmp_path, shift, centred):
+    devices = pair_row("DABBAD")
+    devices[4] = replace(devices[4], x=devices[4].x + shift)
+    found = pmos_problems(tmp_path / "shifted.gds", devices)
+    assert all("common centre" in problem for problem in found), found
+    assert bool(found) != centred, found
+
+
+def test_pmos_dummy_on_the_substrate_net_is_no_dummy(tmp_path):
+    devices = pair_row("DABBAD")
+    devices[0] = replace(devices[0], left="VSS", gate="VSS", right="VSS")
+    found = pmos_problems(tmp_path / "substrate_dummy.gds", devices)
+    assert "row at y = 0.000 um has no dummy at its left end (VSS/VSS at x = 0.000)" in found, found
+
+
+def test_pmos_row_missing_its_right_dummy_fails(tmp_path):
+    found = pmos_problems(tmp_path / "short.gds", pair_row("DABBA"))
+    assert found == ["row at y = 0.000 um has no dummy at its right end (D1/S at x = 10.000)"]
+
+
+def test_one_sided_pmos_pair_fails(tmp_path):
+    devices = [
+        replace(device, left="S", right=device.left) if device.right == "S" else device for device in pair_row("DABBAD")
+    ]
+    found = pmos_problems(tmp_path / "one_sided.gds", devices)
+    assert found == [
+        "devices on D1/S are unequal in orientation: 0 with D1 on the left, 2 with S on the left",
+        "devices on D2/S are unequal in orientation: 0 with D2 on the left, 2 with S on the left",
+    ]
+
+
+def test_tie_ring_with_a_gap_fails(tmp_path, kit):
+    path = tmp_path / "gap.gds"
+    left, bottom, right, top = write_pmos(path, pair_row("DABBAD"))
+    middle = (bottom + top) / 2
+    edit(path, kit, "Activ", (left, middle - 0.2, left + 0.5, middle + 0.2))
+    assert "no closed n+ tie ring in NWell around the PMOS" in problems(path)
+
+
+def test_tie_ring_one_grid_step_too_thin_fails_and_the_minimum_passes(tmp_path, kit):
+    assert pmos_problems(tmp_path / "tie_min.gds", pair_row("DABBAD"), tie_width=0.3) == []
+    path = tmp_path / "tie_thin.gds"
+    left, bottom, right, top = write_pmos(path, pair_row("DABBAD"), tie_width=0.3)
+    for name in ("Activ", "Metal1"):
+        edit(path, kit, name, (right - 0.005, bottom, right, top))
+    found = problems(path)
+    assert any(problem.startswith("n+ tie ring thinner than 0.30") for problem in found), found
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_tie_ring_side_without_contacts_fails(tmp_path, kit, side):
+    path = tmp_path / "bare_side.gds"
+    outer = write_pmos(path, pair_row("DABBAD"))
+    edit(path, kit, "Cont", ring_side(outer, 0.5, side))
+    found = problems(path)
+    assert len(found) == 1 and found[0].startswith("n+ tie ring") and f"no contact on its {side} side" in found[0], found
+
+
+def test_tie_ring_partly_bare_of_metal1_fails(tmp_path, kit):
+    path = tmp_path / "bare_metal.gds"
+    left, bottom, right, top = write_pmos(path, pair_row("DABBAD"))
+    edit(path, kit, "Metal1", (left + 2, top - 0.5, left + 3, top))
+    found = problems(path)
+    assert any(problem.startswith("n+ tie ring not covered by Metal1") for problem in found), found
+
+
+def test_unlabelled_tie_ring_fails(tmp_path):
+    found = pmos_problems(tmp_path / "unlabelled.gds", pair_row("DABBAD"), tie_net=None)
+    assert any(problem.startswith("n+ tie ring") and "no label naming its net" in problem for problem in found), found
+
+
+def test_pmos_activ_outside_the_tie_ring_fails(tmp_path, kit):
+    path = tmp_path / "outside.gds"
+    left, bottom, right, top = write_pmos(path, pair_row("DABBAD"))
+    stray = (left - 0.4, 0.0, left - 0.1, 0.3)
+    edit(path, kit, "Activ", stray, remove=False)
+    edit(path, kit, "pSD", stray, remove=False)
+    found = problems(path)
+    assert f"PMOS Activ at ({left - 0.4:.3f}, 0.000) is outside every closed n+ tie ring" in found, found
+
+
+def test_pmos_without_its_nwell_fails(tmp_path, kit):
+    path = tmp_path / "no_well.gds"
+    write_pmos(path, pair_row("DABBAD"))
+    edit(path, kit, "NWell", bounds(path, kit, "NWell"))
+    found = problems(path)
+    assert "gate over p+ Activ outside NWell at (-0.500, -1.000)" in found, found
