@@ -1,0 +1,209 @@
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from bazaarcells.layout import RuleError
+from bazaarcells.primitives import GuardRing
+from bazaarcells.primitives.rows import OUTLINE, TAP, TAP_SPACE, TRUNK, Block, Device, Row, Track
+
+SWITCH = Device("m1", "D", "G", "S", 2.0, 0.5)
+
+
+def nmos_row(*devices, name="r", **options):
+    return Row(name, "nmos", "VSS", devices or (SWITCH,), **options)
+
+
+def pmos_row(*devices, name="p", **options):
+    return Row(name, "pmos", "VDDH", devices or (dataclasses.replace(SWITCH, name="p1"),), **options)
+
+
+# row checks
+
+@pytest.mark.parametrize(
+    "row, message",
+    [
+        (Row("r", "nokit", "VSS", (SWITCH,)), "'nokit'"),
+        (Row("r", "nmos", "VSS", ()), "holds no device"),
+        (nmos_row(gap=0.205), "Act.b"),
+        (nmos_row(gap=0.213), "grid"),
+        (nmos_row(widths=(("D", 0.605),)), "track D is 0.605"),
+        (nmos_row(widths=(("D", 0.612),)), "grid"),
+        (nmos_row(dataclasses.replace(SWITCH, w=0.29)), "w = 0.29"),
+        (nmos_row(dataclasses.replace(SWITCH, w=10.01)), "w = 10.01"),
+        (nmos_row(dataclasses.replace(SWITCH, w=2.005)), "10 nm"),
+        (nmos_row(dataclasses.replace(SWITCH, l=0.445)), "l = 0.445"),
+        (nmos_row(dataclasses.replace(SWITCH, l=10.01)), "l = 10.01"),
+        (nmos_row(dataclasses.replace(SWITCH, l=0.453)), "grid"),
+        (pmos_row(dataclasses.replace(SWITCH, name="p1", l=0.395)), "l = 0.395"),
+        (nmos_row(dataclasses.replace(SWITCH, fingers=0)), "fingers must be a whole number"),
+        (nmos_row(dataclasses.replace(SWITCH, fingers=1.5)), "fingers must be a whole number"),
+        (nmos_row(dummy_fingers=0), "dummy_fingers must be a whole number"),
+    ],
+)
+def test_row_just_past_its_limits_fails(kit, row, message):
+    with pytest.raises(RuleError, match=message):
+        row.check(kit)
+
+
+def test_row_limits_themselves_pass(kit):
+    nmos_row(dataclasses.replace(SWITCH, w=0.3, l=0.45), gap=0.21, widths=(("D", 0.61),)).check(kit)
+    nmos_row(dataclasses.replace(SWITCH, w=10.0, l=10.0)).check(kit)
+    pmos_row(dataclasses.replace(SWITCH, name="p1", w=0.3, l=0.4)).check(kit)
+
+
+@pytest.mark.parametrize(
+    "row, limit",
+    [
+        (nmos_row(gap=5.005), nmos_row(gap=5.0)),
+        (nmos_row(widths=(("D", 5.005),)), nmos_row(widths=(("D", 5.0),))),
+        (nmos_row(dummy_fingers=9), nmos_row(dummy_fingers=8)),
+        (nmos_row(dataclasses.replace(SWITCH, fingers=65)), nmos_row(dataclasses.replace(SWITCH, fingers=64))),
+    ],
+    ids=["gap", "track width", "dummy fingers", "device fingers"],
+)
+def test_row_upper_limits(kit, row, limit):
+    limit.check(kit)
+    with pytest.raises(RuleError):
+        row.check(kit)
+
+
+@pytest.mark.parametrize(
+    "row",
+    [
+        nmos_row(widths=(("NOKIT", 1.0),)),
+        nmos_row(widths=(("G", 1.0),)),
+        nmos_row(dataclasses.replace(SWITCH, fingers=True)),
+        nmos_row(SWITCH, SWITCH),
+    ],
+    ids=["width of an absent net", "width of a gate net", "boolean fingers", "repeated name"],
+)
+def test_row_refuses_a_meaningless_value(kit, row):
+    try:
+        row.check(kit)
+    except RuleError:
+        return
+    raise AssertionError("accepted")
+
+
+# row geometry
+
+@pytest.mark.parametrize("widths", [(2.0, 5.0), (5.0, 2.0)])
+def test_row_height_is_the_tallest_device(widths):
+    devices = [dataclasses.replace(SWITCH, name=f"m{index}", w=w) for index, w in enumerate(widths)]
+    assert nmos_row(*devices).height() == 5.0
+
+
+def test_row_top_is_the_higher_of_device_and_tracks():
+    tall = nmos_row(dataclasses.replace(SWITCH, w=10.0))
+    assert tall.band()[1] == pytest.approx(10.0 + OUTLINE["nmos"][1])
+    short = nmos_row(dataclasses.replace(SWITCH, w=0.3))
+    assert short.band()[1] == pytest.approx(max(top for _, top in short.source_tracks().values()))
+
+
+@pytest.mark.parametrize("gates", [("G1", "G2"), ("G2", "G1")])
+def test_tap_lies_below_the_lowest_gate_track(gates):
+    devices = [dataclasses.replace(SWITCH, name=gate, gate=gate) for gate in gates]
+    row = nmos_row(*devices)
+    lowest = min(bottom for bottom, _ in row.gate_tracks().values())
+    assert row.tap() == pytest.approx((lowest - TAP_SPACE - TAP, lowest - TAP_SPACE))
+
+
+def test_flipped_device_starts_with_its_drain():
+    device = dataclasses.replace(SWITCH, fingers=3)
+    assert device.strips() == ["S", "D", "S", "D"]
+    assert dataclasses.replace(device, flip=True).strips() == ["D", "S", "D", "S"]
+
+
+# block checks
+
+@pytest.mark.parametrize(
+    "block, message",
+    [
+        (Block("b", ("D",), nmos=()), "holds no row"),
+        (Block("b", ("D",), nmos=(nmos_row(name="r"), nmos_row(name="r"))),
+         "repeat: m1, r_dl, r_dr"),
+        (Block("b", ("NOKIT",), nmos=(nmos_row(),)), "ports NOKIT reach no device"),
+        (Block("b", ("D",), nmos=(pmos_row(),)), "row p inside the p\\+ ring"),
+        (Block("b", ("D",), nmos=(Row("r", "nmos", "VDDH", (SWITCH,)),)), "row r inside the p\\+ ring"),
+        (Block("b", ("D",), nmos=(), pmos=(nmos_row(),)), "row r inside the NWell"),
+        (Block("b", ("D",), nmos=(), pmos=(Row("p", "pmos", "VSS", (SWITCH,)),)), "row p inside the NWell"),
+        (Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", 0.605),)), "trunk D is 0.605"),
+        (Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", 0.613),)), "grid"),
+        (Block("b", ("D",), nmos=(), pmos=(pmos_row(),), ring=GuardRing(clearance=0.615)), "NW.f1"),
+        (Block("b", ("D",), nmos=(nmos_row(),), ring=GuardRing(width=0.295)), "width 0.295"),
+        (Block("b", ("D",), nmos=(nmos_row(gap=0.205),)), "Act.b"),
+    ],
+)
+def test_block_just_past_its_limits_fails(kit, block, message):
+    with pytest.raises(RuleError, match=message):
+        block.check(kit)
+
+
+def test_block_limits_themselves_pass(kit):
+    Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", TRUNK),), ring=GuardRing(clearance=0.27)).check(kit)
+    Block("b", ("D",), nmos=(), pmos=(pmos_row(),), ring=GuardRing(clearance=0.62)).check(kit)
+
+
+def test_block_with_an_empty_row_fails_as_a_rule(kit):
+    with pytest.raises(RuleError, match="holds no device"):
+        Block("b", ("VSS",), nmos=(Row("r", "nmos", "VSS", ()),)).check(kit)
+
+
+@pytest.mark.parametrize(
+    "block",
+    [
+        Block("b", ("D", "D"), nmos=(nmos_row(),)),
+        Block("b", ("D",), nmos=(nmos_row(),), trunks=(("NOKIT", 1.0),)),
+        Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", 5.005),)),
+    ],
+    ids=["repeated port", "trunk of an absent net", "trunk just past its widest"],
+)
+def test_block_refuses_a_meaningless_value(kit, block):
+    with pytest.raises(RuleError):
+        block.check(kit)
+
+
+def test_widest_trunk_passes(kit):
+    Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", 5.0),)).check(kit)
+
+
+def test_block_netlist_lists_the_rows_in_order():
+    block = Block("b", ("D", "VDDH"), nmos=(nmos_row(),), pmos=(pmos_row(),))
+    names = [line.split()[0] for line in block.netlist().splitlines()]
+    assert names == [".subckt", "xr_dl", "xm1", "xr_dr", "xp_dl", "xp1", "xp_dr", ".ends"]
+
+
+# trunk routing
+
+def trunks(canvas, block, tracks):
+    cell = canvas.cell("route")
+    block.route(canvas, cell, tracks, (0.0, 0.0, 20.0, 20.0))
+    boxes = db.Region(cell.shapes(canvas.index("Metal3"))).each()
+    return sorted((box.bbox().to_dtype(canvas.layout.dbu).left, box.bbox().to_dtype(canvas.layout.dbu).right)
+                  for box in boxes)
+
+
+@pytest.mark.parametrize("centres", [(1.0, 5.0, 9.0), (9.0, 1.0, 5.0)])
+def test_trunk_sits_on_the_median_track_centre(canvas, centres):
+    tracks = [Track("A", index * 2.0, index * 2.0 + 0.61, centre - 0.5, centre + 0.5) for index, centre in enumerate(centres)]
+    left, right = trunks(canvas, Block("b", ("A",), nmos=()), tracks)[0]
+    assert (left + right) / 2 == pytest.approx(5.0, abs=0.005)
+
+
+@pytest.mark.parametrize("nets", [("A", "B"), ("B", "A")])
+def test_crowded_trunks_keep_their_space_in_either_order(canvas, nets):
+    centres = {"A": 5.0, "B": 5.2}
+    tracks = [Track(net, 0.0, 0.61, centres[net] - 0.5, centres[net] + 0.5) for net in nets]
+    (a_left, a_right), (b_left, b_right) = trunks(canvas, Block("b", nets, nmos=()), tracks)
+    assert (a_left + a_right) / 2 == pytest.approx(5.0, abs=0.005)
+    assert b_left - a_right == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("heights", [(0.0, 6.0), (6.0, 0.0)])
+def test_inner_trunk_spans_its_lowest_to_highest_track(canvas, heights):
+    tracks = [Track("A", height, height + 0.61, 1.0, 3.0) for height in heights]
+    cell = canvas.cell("route")
+    Block("b", (), nmos=()).route(canvas, cell, tracks, (0.0, 0.0, 20.0, 20.0))
+    box = db.Region(cell.shapes(canvas.index("Metal3"))).bbox().to_dtype(canvas.layout.dbu)
+    assert (box.bottom, box.top) == pytest.approx((0.0, 6.61))
