@@ -50,9 +50,14 @@ the binary array with its gain-boosted cascode and the diff pair. The stimulator
      - Folded-cascode OTA, and a gain-boost amplifier with an output stage
        that reaches 1.8 V at 2.97 V. The power budget carries about 300 nA
        more.
-     - An operating-point bench prints each amplifier output and its margin
-       at slow_hot and at ss, -40 C, 2.97 V (issue 4, not built yet). The
-       compliance row follows when the stimulator is built
+     - ``benches/array_op.sp`` prints the gain-boost amplifier's output at
+       code 15 and OUT = 0.3 V and its margin below the highest level it can
+       reach, at each locked corner and at -40 C. At ss, -40 C and 2.97 V it
+       drives 0.933 V with 2.04 V of margin, and it reaches 2.97 V (rows
+       boost_reach, boost_margin and boost_cold_margin of
+       ``signoff/primitives.toml``). The array_compliance row holds with
+       0.25 to 0.27% of drift. The OTA's figures and the channel's compliance
+       row follow when the stimulator is built
        (``stimulator:spec:compliance``).
    * - R3
      - The rect loop had two high-impedance nodes, the OTA output and the
@@ -76,8 +81,9 @@ the binary array with its gain-boosted cascode and the diff pair. The stimulator
      - ACTIVE holds the legs and the cascode from a 10 us arm slot before the
        rise to the end of the fall. Gaps switch only the OTA and capacitor
        switches. In idle the cascode gate sits at a replica bias.
-     - The idle replica bias is part of the binary array (issue 4, not built
-       yet). The exponential and charge rows of the pulse bench, the
+     - The binary array holds the idle replica. ``benches/array_op.sp``
+       prints the idle cascode gate 11 to 14 mV above the gate that code 15
+       needs at its rise start, at every locked corner. The exponential and charge rows of the pulse bench, the
        edge_settling figure and a charge comparison of a run with gaps
        against a gap-free run (within 0.5%) follow when the stimulator is
        built (``stimulator:spec:exponential``, ``stimulator:spec:charge``).
@@ -121,8 +127,10 @@ the binary array with its gain-boosted cascode and the diff pair. The stimulator
      - The cap_cmim array is placed over the output array (Metal5 to
        TopMetal1), and routing stays on Metal1 to Metal4. Set-points come
        from diode-connected devices instead of resistor dividers.
-     - stimulator.area_um2 in the sign-off report, when the stimulator is
-       built (``release:cell:stimulator``).
+     - The binary array alone is 12,211 um2 against its 7,000 um2 share of
+       the budget (``doc/datasheets/binary_array.rst``), so the miss is still
+       open. stimulator.area_um2 in the sign-off report follows when the
+       stimulator is built (``release:cell:stimulator``).
    * - R9
      - A charge law with nominal values differs from the integrated charge by
        +3.1% and -2.2% from corner spread alone. The 5% charge row would then

@@ -1,0 +1,319 @@
+============
+binary_array
+============
+
+The binary array is the output stage of one stimulator channel. Fifteen unit
+legs of hv NMOS in weak inversion are grouped into legs of 1, 2, 4 and 8 units
+that share one drain node X. An hv NMOS cascode carries the sum from OUT to X,
+and a gain-boost amplifier holds X at the set-point VSET by driving the cascode
+gate, so the legs keep the same drain voltage while OUT moves over its
+compliance range. Each leg's gate is switched to VG while its code bit and
+ACTIVE are high and to VSS otherwise, so with ACTIVE low no current can flow
+into OUT whatever the code. The output current is
+
+    I_out = code x I_unit(VG)
+
+where I_unit is the current of one unit leg at the gate voltage VG and a drain
+voltage of VSET.
+
+The units of the legs lie in five rows of three, in a point-symmetric order
+about the middle unit, which is the single unit of the 1x leg. Each leg
+therefore has its centroid at the centre of the array in both directions. Each
+row ends in a two-finger dummy on VSS, every leg row has the same pitch, and a
+p+ tap strip under each row keeps every NMOS within the latch-up distance of a
+substrate tie. The sources of each leg row join a Metal2 track 3 um wide, and a
+Metal3 trunk 2 um wide near the middle of the array takes them to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Units, left to right
+   * - 0
+     - 8, 4, 8
+   * - 1
+     - 4, 8, 2
+   * - 2
+     - 8, 1, 8
+   * - 3
+     - 2, 8, 4
+   * - 4
+     - 8, 4, 8
+
+The amplifier senses X with the hv PMOS diff pair primitive (ABBA with
+dummies). It is a symmetric OTA: the pair's NMOS diode loads are mirrored to
+the output, one of them through an hv PMOS mirror, so the output swings from
+near VSS to near VDDH and the cascode gate is its only high-impedance node. Its
+tail takes four times the bias current IBIAS, which the cell draws from its
+IBIAS port into a PMOS diode, so with IBIAS = 50 nA the amplifier takes 450 nA
+in all.
+
+In idle (ACTIVE low) the amplifier's sense input is switched from X to the
+source of a replica cascode, a four-finger copy of the cascode with its gate
+on the same node, over a 1 um wide replica leg whose gate is then on VG. The
+amplifier holds the replica source at VSET, so the cascode gate waits at the
+level that the replica's current density needs. The replica runs at about 1.4 times
+the cascode's current density at the rise start of code 15 (12 mV of gate
+voltage at tt), so the gate waits slightly high and X starts a little above
+VSET, never below it, when ACTIVE rises. The replica leg and its current are off while ACTIVE is
+high.
+
+The layout and the SPICE subcircuit (``cells/binary_array.spice``) are both
+written by ``bazaarcells.primitives.BinaryArray`` from one set of parameters,
+through the row placer in ``bazaarcells/primitives/rows.py``. Every source and
+drain net runs on a Metal2 track over its row, every gate net on a track below
+it, and every net that leaves a row has a Metal3 trunk over the rows.
+
+Ports
+=====
+
+Every port is a Metal3 pin at the top edge of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - OUT
+     - analog
+     - drain of the cascode, the stimulus current sink
+   * - VG
+     - analog input
+     - gate voltage of the enabled legs, from the rect loop or the ramp
+   * - VSET
+     - analog input
+     - set-point of X, 0.2 V; drives only gates
+   * - IBIAS
+     - current
+     - bias of the amplifier, 50 nA drawn out of the cell by the mirror bank
+   * - CODE0 to CODE3
+     - 3.3 V input
+     - code bits of the 1x, 2x, 4x and 8x legs
+   * - ACTIVE
+     - 3.3 V input
+     - legs and cascode enabled; low selects the idle replica
+   * - VDDH
+     - supply
+     - 3.3 V supply, amplifier, inverters and the replica cascode
+   * - VSS
+     - supply
+     - ground, sources of the legs and the substrate ring
+
+Parameters
+==========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Signed-off value
+     - Legal range
+   * - ``unit_fingers``, fingers of 10 um by 0.5 um per unit leg
+     - 16
+     - even, 2 to 24
+   * - ``cascode_fingers``, fingers of 10 um by 0.5 um per cascode unit
+     - 16
+     - even, 2 to 24
+   * - ``cascode_units``
+     - 12
+     - multiples of 4, 4 to 24
+   * - ``tail_units``, amplifier tail as a multiple of IBIAS
+     - 4
+     - 1 to 8
+   * - ``replica_fingers``, fingers of the replica cascode
+     - 4
+     - 1 to 24
+   * - ``pair``, the amplifier's input pair
+     - hv PMOS, 2 units of 10 um by 2 um per side
+     - a PMOS diff pair within the diff_pair ranges
+
+Sizes outside these ranges raise ``RuleError`` before anything is drawn.
+
+Choice of size
+==============
+
+The legs are sized with the sizing code. ``sizing.output_array(100e-6, 1200)``
+gives 16 fingers per unit (1200 um2 of gate in all), with an inversion
+coefficient at 100 uA of 0.052 at tt, 0.041 at slow_hot and 0.070 at
+fast_cold, under the weak-inversion bound of 0.1, and a gate voltage of
+0.563 V at tt. The cascode has 960 um2 of gate, above the 834 um2 that
+``sizing.least_array_area(100e-6)`` gives for weak inversion at every locked
+corner. ``tests/test_binary_array.py`` holds the signed-off instance to both.
+
+Figures
+=======
+
+The figures below are from ``signoff run signoff/primitives.toml`` on
+2026-12-22, on the netlist that Magic extracted with wire resistance
+(``parasitics = "rc"``). ``benches/array.sp`` drives the legs' gates from a
+diode-connected unit leg carrying 6.667 uA, sets the codes 0 to 15 with OUT at
+VDDH - 0.5 V, and then sweeps OUT from 0.3 V to 2.8 V at code 15.
+``benches/array_op.sp`` reads the amplifier at code 15 with OUT at 0.3 V, its
+highest level with VSET raised to VDDH, the same two at -40 C, and the idle
+replica.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - largest \|DNL\|, codes 1 to 15
+     - 0.016 LSB
+     - 0.014 LSB
+     - 0.020 LSB
+     - 0.25 LSB (array_dnl)
+   * - monotonic
+     - 1
+     - 1
+     - 1
+     - 1 (array_monotonic)
+   * - drift of the code 15 current, OUT 0.3 to 2.8 V
+     - 0.26%
+     - 0.25%
+     - 0.27%
+     - 1% (array_compliance)
+   * - code 15 current from the diode reference
+     - 82.5 uA
+     - 84.5 uA
+     - 79.4 uA
+     -
+   * - X at code 15, OUT = 0.3 V
+     - 0.201 V
+     - 0.201 V
+     - 0.201 V
+     -
+   * - amplifier output at code 15, OUT = 0.3 V
+     - 0.820 V
+     - 0.829 V
+     - 0.809 V
+     -
+   * - highest amplifier output
+     - 3.300 V
+     - 2.970 V
+     - 3.630 V
+     - 1.8 V (boost_reach)
+   * - margin below the highest output
+     - 2.48 V
+     - 2.14 V
+     - 2.82 V
+     - 0.5 V (boost_margin)
+   * - amplifier output at -40 C, OUT = 0.3 V
+     - 0.871 V
+     - 0.933 V
+     - 0.809 V
+     -
+   * - margin at -40 C
+     - 2.43 V
+     - 2.04 V
+     - 2.82 V
+     - 0.5 V (boost_cold_margin)
+   * - idle cascode gate, above the gate at the code 15 rise start
+     - +12.1 mV
+     - +11.1 mV
+     - +13.8 mV
+     -
+
+At slow_hot the -40 C figures are those of ss, -40 C and 2.97 V, the corner
+that finding R2 names: the amplifier drives the cascode gate to 0.933 V and can
+reach 2.97 V. The boost_reach, boost_margin and boost_cold_margin rows are the
+project's own, in ``signoff/primitives.toml``.
+
+The code 15 current is below 100 uA because the reference diode of the bench
+has its drain at VG (about 0.56 V) while the legs have theirs at 0.2 V, and
+the legs' drain-induced barrier lowering weights that by about 1/1.19. The
+rect loop of the channel sets VG with its reference stack at the X set-point
+instead, so full scale is the stimulator's row, not this cell's.
+
+Most of the drift is not the legs' current. With a probe between the cascode
+and X in the schematic netlist (``tests/test_array_sim.py``, tt), the legs'
+current moves by only 0.0024% over the sweep while X moves by 42 uV, which the
+sizing table's drain sensitivity of 0.56 per volt turns into 0.0023%. The
+current at OUT rises by 0.20 uA more between OUT = 2.3 V and 2.8 V, and that
+current leaves the cascode's drain without reaching X, so it flows into the
+substrate at a drain-source voltage of 2.1 to 2.6 V. The sizing code does not
+model it.
+
+The layout is 12,211 um2 and carries 1388 fF of extracted wiring capacitance.
+The architecture's budget for the output array with its cascode, dummies,
+switches and ring is 7,000 um2, so the cell is 74% over it. The Activ of the
+legs, the cascode and their dummies is about 4,250 um2 (35%). Most of the rest
+is the gate tracks and tap strip of each of the nine large rows (about 5 um of
+every 15 um row pitch) and the switch row, whose 19 source and drain tracks
+stand above devices only 1 um tall.
+
+Comparisons
+===========
+
+``tests/test_array_sim.py`` compares the array bench with the sizing code at
+tt on the schematic netlist:
+
+- With each unit of the 8x leg at half its fingers, as the fault
+  leg8_sized_4x plants it, the sizing law gives a largest \|DNL\| of
+  -(3 x 15 / 11) - 1 = -5.09 LSB at code 8. The bench gives 5.090 LSB and
+  reports the array as not monotonic. Sign-off, which runs the fault on the
+  extracted netlist, reported 5.090 LSB at slow_hot.
+- Without the fault the law gives a DNL of exactly 0, and the bench under
+  0.01 LSB.
+- A step of VSET from 0.2 V to 0.3 V moves the code 15 current by +5.4% in
+  the sizing table's drain factor and within 10% of that in the bench. This is
+  the drain sensitivity that turns any movement of X into drift.
+- Over the OUT sweep the legs' current drifts as the movement of X and the
+  sizing table's drain factor predict, within 30% (0.0024% against 0.0023%),
+  and the drift at OUT is more than ten times larger (see Figures).
+
+Faults
+======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by, in the run above
+   * - leg8_sized_4x
+     - ``tests/faults/leg8_sized_4x.patch``: the 8x leg drawn and netlisted
+       with half of its fingers
+     - array_dnl, 5.09 LSB at every corner
+   * - boost_feedback_open
+     - ``tests/faults/boost_feedback_open.patch``: the amplifier senses VSET
+       in place of X
+     - array_compliance, 30.3% to 72.5% drift
+
+Non-default instances
+=====================
+
+``signoff run signoff/variants.toml`` on 2026-12-22 signed off these for DRC
+and LVS, extracted with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - unit and cascode fingers, cascode units, tail units, replica fingers
+     - pair
+     - Area (um2)
+   * - binary_array_smallest
+     - 2, 2, 4, 1, 1
+     - default
+     - 11,637
+   * - binary_array_largest
+     - 24, 24, 24, 8, 24
+     - 4 units of 2 fingers, 10 um by 4 um
+     - 30,608
+
+Known limits
+============
+
+- The gain-boost loop has its dominant pole on the cascode gate and a second
+  pole at X, whose frequency falls with the current (gm of the cascode over
+  the capacitance of X). At the rise-start current of code 1 (about 100 nA)
+  the two come near each other, so the loop's phase margin there must be
+  shown by the loop bench of the stimulator (stimulator:spec:loop_margin).
+- The replica waits at one current density, so at the rise start of code 1
+  the cascode gate waits about 0.1 V above what that code needs (0.645 V
+  against 0.540 V in the schematic at tt), X starts above VSET, and the
+  amplifier pulls it down during the arm slot. The settling is seen only by the pulse bench of the stimulator.

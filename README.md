@@ -36,7 +36,9 @@ stands in `signoff/pending` with its reason.
 | --- | --- | --- |
 | guard_ring | `bazaarcells/primitives/guard_ring.py` | DRC, LVS and extraction pass |
 | mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
-| guard_ring and mirror variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter: DRC, LVS and the mirror ratio pass |
+| diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
+| binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic and array_compliance met, 74% over its area budget |
+| variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter: DRC and LVS pass, and the mirror ratio |
 | stimulator | not built | every row open |
 
 Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
@@ -46,11 +48,20 @@ architecture is in `doc/design_review.rst`.
 ## Own checks
 
 `python3 -m bazaarcells.checks.layout FILE.gds` checks a built layout for a
-closed p+ guard ring with contacts on every side around every NMOS, dummies at
-both ends of every device row, a common centroid of the matched devices and
-equal numbers of both source-drain orientations in each matched group. It runs
-on every mirror and guard ring, variants included, in `make check`, and is the
-check behind the `guard_ring_removed` fault, which extraction cannot see.
+closed p+ guard ring with contacts on every side around every NMOS, a closed n+
+tie ring in NWell around every PMOS, dummies at both ends of every device row,
+a common centroid of the matched devices and equal numbers of both source-drain
+orientations in each matched group. With `--array` it finds the legs of a
+binary array by connectivity and checks their 1:2:4:8 gate areas, common
+centroid, orientations and row-end dummies, and ignores the other devices. It
+runs on every mirror, guard ring, diff pair and binary array, variants
+included, in `make check`, and is the check behind the `guard_ring_removed`
+fault, which extraction cannot see.
+
+The generators share a row placer (`bazaarcells/primitives/rows.py`): devices
+in rows with a dummy at each end, source and drain nets on Metal2 tracks over
+each row, gate nets on tracks below it, a p+ tap strip under every NMOS row,
+and a Metal3 trunk over the rows for every net that leaves one.
 
 ## Sizing
 
