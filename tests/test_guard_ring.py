@@ -115,3 +115,9 @@ def test_ring_just_past_its_limits_fails(kit, ring, message):
 def test_ring_limits_themselves_pass(kit):
     GuardRing(width=0.3, clearance=0.27).check(kit)
     GuardRing(width=2.0, clearance=5.0).check(kit)
+
+
+def test_ring_kind_must_be_p_or_n(kit):
+    GuardRing(kind="n").check(kit)
+    with pytest.raises(RuleError, match="kind must be p or n"):
+        GuardRing(kind="nokit").check(kit)

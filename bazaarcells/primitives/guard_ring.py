@@ -11,12 +11,16 @@ SAMPLE_W, SAMPLE_L = 2.0, 0.5
 
 @dataclass(frozen=True)
 class GuardRing:
-    """A closed p+ substrate ring, drawn around a keep-out box or around one sample hv NMOS."""
+    """A closed p+ substrate ring, drawn around a keep-out box or around one sample hv NMOS.
+
+    With kind "n" it is an n+ tie ring, without the pSD implant, for the inside of an NWell.
+    """
 
     width: float = 0.5
     clearance: float = 0.3
     net: str = "VSS"
     name: str = "guard_ring"
+    kind: str = "p"
 
     def limits(self, kit):
         contact = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
@@ -26,6 +30,8 @@ class GuardRing:
         return min_width, min_clearance
 
     def check(self, kit):
+        if self.kind not in ("p", "n"):
+            raise RuleError(f"guard ring kind must be p or n, not {self.kind!r}")
         min_width, min_clearance = self.limits(kit)
         for name, value in (("width", self.width), ("clearance", self.clearance)):
             check_grid("guard ring", name, value)
@@ -67,7 +73,8 @@ class GuardRing:
         for side in sides.values():
             canvas.box(cell, "Activ", *side)
             canvas.box(cell, "Metal1", *side)
-        canvas.ring(cell, "pSD", grow(outer, implant), grow(inner, -implant))
+        if self.kind == "p":
+            canvas.ring(cell, "pSD", grow(outer, implant), grow(inner, -implant))
 
         # the columns stop short of the corner rows to keep Cnt.b between them
         for name, (left, bottom, right, top) in sides.items():

@@ -220,6 +220,20 @@ class Track:
     right: float
 
 
+def stack(canvas, cell, rows, y, tracks, outlines):
+    """Draws rows upward from y; returns each row's device bottom and the next free y."""
+    positions = []
+    for row in rows:
+        bottom, top = row.band()
+        y0 = y - bottom
+        row_tracks, outline = draw_row(canvas, cell, row, y0)
+        tracks += row_tracks
+        outlines.append(outline)
+        positions.append(y0)
+        y = y0 + top + ROW_SPACE
+    return positions, y
+
+
 def via_column(canvas, cell, layer, x, bottom, top, metal1=True):
     """A column of cuts centred on x across a horizontal track, with a Metal1 pad for Via1."""
     half = CUT / 2 + VIA_ENCLOSURE
@@ -356,42 +370,27 @@ class Block:
         kit = canvas.kit
         self.check(kit)
         cell = canvas.cell(self.name)
-        tracks, outlines, taps = [], [], []
+        tracks, outlines = [], []
 
-        y = 0.0
-        for row in self.nmos:
-            bottom, top = row.band()
-            y0 = y - bottom
-            row_tracks, outline = draw_row(canvas, cell, row, y0)
-            tracks += row_tracks
-            outlines.append(outline)
-            taps.append((row, y0))
-            y = y0 + top + ROW_SPACE
+        positions, y = stack(canvas, cell, self.nmos, 0.0, tracks, outlines)
+        taps = list(zip(self.nmos, positions))
 
-        well_box = None
         if self.pmos:
-            well_bottom = y + WELL_GAP - ROW_SPACE
-            inner_bottom = well_bottom + WELL_MARGIN + WELL_TIE
-            y = inner_bottom + WELL_CLEARANCE
+            inner_bottom = y - ROW_SPACE + WELL_GAP + WELL_MARGIN + WELL_TIE
             pmos_outlines = []
-            for row in self.pmos:
-                bottom, top = row.band()
-                y0 = y - bottom
-                row_tracks, outline = draw_row(canvas, cell, row, y0)
-                tracks += row_tracks
-                pmos_outlines.append(outline)
-                y = y0 + top + ROW_SPACE
-            inner = (
-                min(box[0] for box in pmos_outlines) - WELL_CLEARANCE,
-                inner_bottom,
-                max(box[2] for box in pmos_outlines) + WELL_CLEARANCE,
-                y - ROW_SPACE + WELL_CLEARANCE,
+            _, y = stack(canvas, cell, self.pmos, inner_bottom + WELL_CLEARANCE, tracks, pmos_outlines)
+            rows_box = (
+                min(box[0] for box in pmos_outlines), inner_bottom + WELL_CLEARANCE,
+                max(box[2] for box in pmos_outlines), y - ROW_SPACE,
             )
-            tie = self.well_ring(canvas, cell, inner)
-            well_box = grow(inner, WELL_TIE + WELL_MARGIN)
+            ring = GuardRing(width=WELL_TIE, clearance=WELL_CLEARANCE, net=self.well, kind="n")
+            tie_outer = ring.enclose(canvas, cell, rows_box, label=False)
+            via_column(canvas, cell, "Via1", tie_outer[0] + WELL_TIE / 2, tie_outer[1], tie_outer[1] + WELL_TIE,
+                       metal1=False)
+            tracks.append(Track(self.well, tie_outer[1], tie_outer[1] + WELL_TIE, tie_outer[0], tie_outer[0] + WELL_TIE))
+            well_box = grow(tie_outer, WELL_MARGIN)
             canvas.box(cell, "NWell", *well_box)
             outlines.append(well_box)
-            tracks.append(tie)
 
         core = (
             min(box[0] for box in outlines), min(box[1] for box in outlines),
@@ -419,26 +418,6 @@ class Block:
 
         self.route(canvas, cell, tracks, outer)
         return cell
-
-    def well_ring(self, canvas, cell, inner):
-        """The n+ tie ring of the NWell; returns the Metal2 stub from its bottom left corner."""
-        kit = canvas.kit
-        outer = grow(inner, WELL_TIE)
-        sides = [
-            (outer[0], outer[1], outer[2], inner[1]),
-            (outer[0], inner[3], outer[2], outer[3]),
-            (outer[0], inner[1], inner[0], inner[3]),
-            (inner[2], inner[1], outer[2], inner[3]),
-        ]
-        size, space, margin = kit.rule("Cnt_a"), kit.rule("Cnt_b"), kit.rule("Cnt_c")
-        for index, (left, bottom, right, top) in enumerate(sides):
-            canvas.box(cell, "Activ", left, bottom, right, top)
-            canvas.box(cell, "Metal1", left, bottom, right, top)
-            if index >= 2:
-                bottom, top = bottom + space - 2 * margin, top - space + 2 * margin
-            canvas.cuts(cell, "Cont", left, bottom, right, top, size, space, margin)
-        via_column(canvas, cell, "Via1", outer[0] + WELL_TIE / 2, outer[1], inner[1], metal1=False)
-        return Track(self.well, outer[1], inner[1], outer[0], outer[0] + WELL_TIE)
 
     def route(self, canvas, cell, tracks, outer):
         """Places one Metal3 trunk for each net that needs one, over the rows near the middle
