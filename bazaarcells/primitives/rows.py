@@ -30,7 +30,6 @@ MAX_DUMMY_FINGERS = 8
 MAX_GATE_LEVELS = 16
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 TRUNK_SPACE = 0.3
-TRUNK_MARGIN = 0.5
 PIN = 0.6
 
 # Metal1 around Via1 beyond V1.c1, the upper metal around Via1 (Vn.c), and both metals
@@ -307,7 +306,7 @@ class Block:
     """NMOS rows inside a p+ guard ring, and PMOS rows above them in an NWell with an n+ tie ring.
 
     Every net that has more than one track, or is a port, gets a Metal3 trunk
-    left of the ring, and each port is a pin at the top of its trunk.
+    over the rows, and each port is a pin at the top of its trunk.
     """
 
     name: str
