@@ -18,7 +18,7 @@ xdut out vg vset ibias code0 code1 code2 code3 active vdd 0 binary_array
 .csparam high={vdd}
 .control
 * figures are kept in one vector made before the first analysis, because each op starts a new plot
-let kept = vector(9)
+let kept = vector(10)
 
 op
 let kept[0] = v(xdut.vcg)
@@ -29,7 +29,7 @@ let kept[2] = v(xdut.vcg)
 alter vset dc = 0.2
 
 * idle: the cascode gate on its replica, against the gate that code 15 needs at the rise start,
-* where VG sits one ramp swing (150 mV, a current ratio of 68) below its rect level
+* where VG sits one ramp swing (150 mV, a current ratio of 68) below its rect level, and the same for code 1
 alter vout dc = $&high - 0.5
 alter vactive dc = 0
 op
@@ -40,6 +40,14 @@ alter iref dc = 98.04n
 op
 let kept[7] = v(xdut.vcg)
 let kept[8] = v(xdut.x)
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+op
+let kept[9] = v(xdut.vcg)
+alter vc1 dc = $&high
+alter vc2 dc = $&high
+alter vc3 dc = $&high
 alter iref dc = 6.6667u
 alter vout dc = 0.3
 
@@ -64,8 +72,10 @@ let idle_replica_source_v = kept[6]
 let rise_start_gate_v = kept[7]
 let rise_start_x_v = kept[8]
 let idle_gate_above_start_mv = (kept[5] - kept[7]) * 1000
+let idle_gate_above_code1_start_mv = (kept[5] - kept[9]) * 1000
 print boost_out_v boost_x_v boost_high_v boost_margin_v
 print boost_cold_out_v boost_cold_high_v boost_cold_margin_v
 print idle_gate_v idle_replica_source_v rise_start_gate_v rise_start_x_v idle_gate_above_start_mv
+print idle_gate_above_code1_start_mv
 .endc
 .end

@@ -216,6 +216,11 @@ replica.
      - +11.1 mV
      - +13.8 mV
      -
+   * - idle cascode gate, above the gate at the code 1 rise start
+     - +104 mV
+     - +123 mV
+     - +85 mV
+     -
 
 At slow_hot the -40 C figures are those of ss, -40 C and 2.97 V, the corner
 that finding R2 names: the amplifier drives the cascode gate to 0.933 V and can
@@ -240,10 +245,11 @@ model it.
 The layout is 12,211 um2 and carries 1388 fF of extracted wiring capacitance.
 The architecture's budget for the output array with its cascode, dummies,
 switches and ring is 7,000 um2, so the cell is 74% over it. The Activ of the
-legs, the cascode and their dummies is about 4,250 um2 (35%). Most of the rest
-is the gate tracks and tap strip of each of the nine large rows (about 5 um of
-every 15 um row pitch) and the switch row, whose 19 source and drain tracks
-stand above devices only 1 um tall.
+legs, the cascode and their dummies is about 4,250 um2 (35%), counted from the
+PCells' widths (16 fingers of 0.88 um and 0.3 um of end per unit, 10 um tall).
+Most of the rest is the gate tracks and tap strip below each of the nine large
+rows and the switch row, whose 19 source and drain tracks stand above devices
+only 1 um tall.
 
 Comparisons
 ===========
@@ -314,6 +320,6 @@ Known limits
   the two come near each other, so the loop's phase margin there must be
   shown by the loop bench of the stimulator (stimulator:spec:loop_margin).
 - The replica waits at one current density, so at the rise start of code 1
-  the cascode gate waits about 0.1 V above what that code needs (0.645 V
-  against 0.540 V in the schematic at tt), X starts above VSET, and the
-  amplifier pulls it down during the arm slot. The settling is seen only by the pulse bench of the stimulator.
+  the cascode gate waits 85 to 123 mV above what that code needs (see
+  Figures), X starts above VSET, and the amplifier pulls it down during the
+  arm slot. The settling is seen only by the pulse bench of the stimulator.
