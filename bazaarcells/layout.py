@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from .kit import PCELL_LIBRARY, TECHNOLOGY, find_kit, load_pcells
@@ -18,6 +20,13 @@ def snap(value, grid=GRID):
 
 def grid_steps(value):
     return round(value / GRID)
+
+
+def grid_point(value, grid=GRID):
+    """The grid point nearest value, the lower one when value lies halfway between two."""
+    # a halfway value lands a hair either side of the half step in floats, so
+    # it is taken down on purpose rather than left to round either way
+    return round(math.floor(value / grid + 0.5 - 1e-6) * grid, 6)
 
 
 def check_grid(owner, name, value, grid=GRID):

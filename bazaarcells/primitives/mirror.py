@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 from ..layout import RuleError, check_grid
 from .guard_ring import GuardRing
+from .rows import via_column
 from .unit import GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, STRIP_WIDTH, check_size, place_unit
 
 MAX_UNITS = 8
@@ -9,8 +10,7 @@ MAX_GAP = 5.0
 MAX_BUS = 2.0
 BUS_SPACE = 0.3
 
-# Metal1 around Via1 beyond V1.c1, and Metal2 around Via1 (M2.c, not in the kit's rule file)
-VIA_METAL1_ENCLOSURE = 0.055
+# Metal2 around Via1 (M2.c, not in the kit's rule file)
 VIA_METAL2_ENCLOSURE = 0.005
 
 
@@ -117,30 +117,17 @@ class Mirror:
         # strips rise to the buses and drop their cuts on their own
         for strip, bus in strips:
             canvas.box(cell, "Metal1", strip, self.w, strip + STRIP_WIDTH, strip_top)
-            self._vias(canvas, cell, strip + STRIP_WIDTH / 2, bus)
+            via_column(canvas, cell, "Via1", strip + STRIP_WIDTH / 2, bus, bus + self.bus)
 
         # The sources reach the VSS pin on their own bus, and the ring meets that bus
         # only under the pin, so the source current does not flow in the substrate tie.
         ring_left, ring_right = outer[0], outer[2]
         tie = ring_left + self.ring.width / 2
         canvas.box(cell, "Metal2", ring_left, source_y, ring_inner_right, source_y + self.bus)
-        self._vias(canvas, cell, tie, source_y)
+        via_column(canvas, cell, "Via1", tie, source_y, source_y + self.bus)
         canvas.box(cell, "Metal2", ring_left, in_y, ring_inner_right, in_y + self.bus)
         canvas.box(cell, "Metal2", ring_inner_left, out_y, ring_right, out_y + self.bus)
         canvas.pin(cell, "Metal2", "IN", ring_left, in_y, ring_left + 0.5, in_y + self.bus)
         canvas.pin(cell, "Metal2", "OUT", ring_right - 0.5, out_y, ring_right, out_y + self.bus)
         canvas.pin(cell, "Metal2", "VSS", ring_left, source_y, ring_left + self.ring.width, source_y + self.bus)
         return cell
-
-    def _vias(self, canvas, cell, x, bus_bottom):
-        """A column of Via1 cuts across a bus, centred on x, with their Metal1 pad."""
-        kit = canvas.kit
-        half = kit.rule("V1_a") / 2
-        margin = VIA_METAL2_ENCLOSURE
-        cuts = canvas.cuts(
-            cell, "Via1", x - half - margin, bus_bottom, x + half + margin, bus_bottom + self.bus,
-            kit.rule("V1_a"), kit.rule("V1_b"), margin,
-        )
-        bottom, top = min(cut.bottom for cut in cuts), max(cut.top for cut in cuts)
-        enclosure = VIA_METAL1_ENCLOSURE
-        canvas.box(cell, "Metal1", x - half - enclosure, bottom - enclosure, x + half + enclosure, top + enclosure)

@@ -1,7 +1,7 @@
 import re
 from dataclasses import dataclass, field
 
-from ..layout import RuleError, check_grid, snap
+from ..layout import RuleError, check_grid, grid_point, snap
 from .guard_ring import GuardRing, grow
 from .unit import CUT_BOTTOM, GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, PAD_TOP, STRIP_INSET, STRIP_WIDTH, check_size
 
@@ -234,7 +234,11 @@ def stack(canvas, cell, rows, y, tracks, outlines):
 
 
 def via_column(canvas, cell, layer, x, bottom, top, metal1=True):
-    """A column of cuts centred on x across a horizontal track, with a Metal1 pad for Via1."""
+    """A column of cuts centred on the grid point nearest x across a horizontal track,
+    with a Metal1 pad for Via1."""
+    # a centre halfway between grid points puts both edges of the column's
+    # window off the grid, and no cut fits once they are rounded
+    x = grid_point(x)
     half = CUT / 2 + VIA_ENCLOSURE
     cuts = canvas.cuts(cell, layer, x - half, bottom, x + half, top, CUT, CUT_SPACE, VIA_ENCLOSURE)
     if not cuts:
@@ -272,7 +276,7 @@ def draw_row(canvas, cell, row, y0):
             for strip in strip_xs:
                 canvas.box(cell, "Metal1", strip, y0 + GATE_TOP, strip + STRIP_WIDTH, y0)
         else:
-            centre = (gate_left + gate_right) / 2
+            centre = grid_point((gate_left + gate_right) / 2)
             low, high = gates[device.gate]
             pad = via_column(canvas, cell, "Via1", centre, y0 + low, y0 + high)
             canvas.box(cell, "Metal1", centre - 0.15, pad[0], centre + 0.15, y0 + GATE_TOP)

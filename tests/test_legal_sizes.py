@@ -1,0 +1,102 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from bazaarcells.layout import RuleError, grid_point
+from bazaarcells.primitives import BinaryArray, DiffPair, GuardRing, Mirror
+
+RANGE = re.compile(r"outside (?:the kit's range )?(?P<low>[\d.]+) to (?P<high>[\d.]+) um")
+PAIR_RING_CLEARANCE = 0.65
+
+
+def steps(low, high):
+    """Every value from low to high in 5 nm steps."""
+    return [round(low + index * 0.005, 3) for index in range(round((high - low) / 0.005) + 1)]
+
+
+RING_WIDTHS = steps(0.3, 0.4)
+LENGTHS = steps(0.4, 0.5)
+
+
+def sweep():
+    cases = []
+    for width in RING_WIDTHS:
+        cases.append(pytest.param(Mirror(ring=GuardRing(width=width)), "width", width, id=f"mirror-ring{width:g}"))
+    for length in LENGTHS:
+        cases.append(pytest.param(Mirror(w=2, l=length), "l", length, id=f"mirror-l{length:g}"))
+    for kind in ("pmos", "nmos"):
+        for width in RING_WIDTHS:
+            ring = GuardRing(width=width, clearance=PAIR_RING_CLEARANCE)
+            cases.append(pytest.param(DiffPair(kind=kind, ring=ring), "width", width, id=f"{kind}-ring{width:g}"))
+        for fingers in (1, 2):
+            for length in LENGTHS:
+                cases.append(pytest.param(DiffPair(kind=kind, l=length, fingers=fingers), "l", length,
+                                          id=f"{kind}-l{length:g}-f{fingers}"))
+    return cases
+
+
+@pytest.mark.parametrize("instance, name, value", sweep())
+def test_legal_size_draws_and_any_other_is_refused_by_its_range(canvas, instance, name, value):
+    try:
+        instance.draw(canvas)
+    except RuleError as error:
+        message = str(error)
+        assert re.search(rf"\b{name}\b", message) and f"{value:g}" in message, message
+        found = RANGE.search(message)
+        assert found, message
+        assert not float(found["low"]) <= value <= float(found["high"]), message
+
+
+@pytest.mark.parametrize(
+    "instance",
+    [
+        Mirror(ring=GuardRing(width=0.305)),
+        DiffPair(l=0.425),
+        DiffPair(kind="nmos", l=0.455),
+        DiffPair(l=0.425, fingers=3, ring=GuardRing(width=0.305, clearance=PAIR_RING_CLEARANCE)),
+        BinaryArray(pair=DiffPair(l=0.425)),
+    ],
+    ids=["mirror odd ring", "pmos odd length", "nmos odd length", "pmos odd length and ring", "array odd pair length"],
+)
+def test_odd_steps_draw(canvas, instance):
+    instance.draw(canvas)
+
+
+@pytest.mark.parametrize("value, point", [(0.15, 0.15), (0.1525, 0.15), (0.1524, 0.15), (0.1526, 0.155),
+                                          (-0.1525, -0.155), (0.3 - 1e-12, 0.3), (0.3 + 1e-12, 0.3)])
+def test_grid_point_takes_the_lower_point_halfway(value, point):
+    assert grid_point(value) == pytest.approx(point, abs=1e-9)
+
+
+def boxes(canvas, cell, layer):
+    return [shape.dbox for shape in cell.shapes(canvas.index(layer)).each() if shape.is_box()]
+
+
+@pytest.mark.parametrize("width", [0.3, 0.305, 0.315, 0.395])
+@pytest.mark.parametrize(
+    "make",
+    [
+        lambda ring: Mirror(ring=ring),
+        lambda ring: DiffPair(ring=GuardRing(width=ring.width, clearance=PAIR_RING_CLEARANCE)),
+        lambda ring: DiffPair(kind="nmos", ring=GuardRing(width=ring.width, clearance=PAIR_RING_CLEARANCE)),
+    ],
+    ids=["mirror", "pmos pair", "nmos pair"],
+)
+def test_ring_tie_and_its_pad_lie_on_the_ring(canvas, kit, make, width):
+    cell = make(GuardRing(width=width)).draw(canvas)
+    dbu = canvas.layout.dbu
+    activ = db.Region(cell.begin_shapes_rec(canvas.index("Activ")))
+    implant = db.Region(cell.begin_shapes_rec(canvas.index("pSD")))
+    ring = (activ & implant).merged()
+    left = ring.bbox().to_dtype(dbu).left
+    right = left + width
+
+    ties = [cut for cut in boxes(canvas, cell, "Via1") if cut.left < right]
+    assert ties
+    enclosure = kit.rule("V1_c1")
+    for cut in ties:
+        assert cut.left - left >= enclosure - 1e-6 and right - cut.right >= enclosure - 1e-6
+        for pad in boxes(canvas, cell, "Metal1"):
+            if pad.overlaps(cut):
+                assert (db.Region(pad.to_itype(dbu)) - ring).is_empty(), pad
