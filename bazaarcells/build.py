@@ -27,10 +27,15 @@ VARIANTS = (
     # the nearest legal length to 0.453 um, which was once accepted off the grid
     Mirror(w=3, l=0.455, name="mirror_odd_length"),
     Mirror(w=0.5, l=2, units=6, gap=0.3, name="mirror_six_units"),
+    # a ring width of an odd number of grid steps once put the tie's via column between grid points
+    Mirror(ring=GuardRing(width=0.305), name="mirror_odd_ring"),
     DiffPair(kind="nmos", name="diff_pair_nmos"),
     DiffPair(kind="pmos", w=0.3, l=0.4, units=2, fingers=1, ring=GuardRing(width=0.3, clearance=0.65),
              name="diff_pair_smallest"),
     DiffPair(kind="nmos", w=10, l=10, units=8, fingers=8, name="diff_pair_largest"),
+    # so did a length of an odd number of grid steps to the gate's column of a single finger
+    DiffPair(l=0.425, name="diff_pair_odd_length"),
+    DiffPair(kind="nmos", l=0.455, name="diff_pair_nmos_odd_length"),
     BinaryArray(unit_fingers=2, cascode_fingers=2, cascode_units=4, tail_units=1, replica_fingers=1,
                 name="binary_array_smallest"),
     BinaryArray(unit_fingers=24, cascode_fingers=24, cascode_units=24, tail_units=8, replica_fingers=24,

@@ -20,6 +20,10 @@ iin5 vdd in5 10u
 x5 in5 out5 0 mirror_six_units
 eout5 sense5 0 in5 0 1
 vout5 sense5 out5 0
+iin6 vdd in6 10u
+x6 in6 out6 0 mirror_odd_ring
+eout6 sense6 0 in6 0 1
+vout6 sense6 out6 0
 .control
 op
 let smallest_ratio_error_pct = abs(i(vout1) / 10u - 1) * 100
@@ -27,6 +31,7 @@ let largest_ratio_error_pct = abs(i(vout2) / 10u - 1) * 100
 let thin_ring_ratio_error_pct = abs(i(vout3) / 10u - 1) * 100
 let odd_length_ratio_error_pct = abs(i(vout4) / 10u - 1) * 100
 let six_units_ratio_error_pct = abs(i(vout5) / 10u - 1) * 100
-print smallest_ratio_error_pct largest_ratio_error_pct thin_ring_ratio_error_pct odd_length_ratio_error_pct six_units_ratio_error_pct
+let odd_ring_ratio_error_pct = abs(i(vout6) / 10u - 1) * 100
+print smallest_ratio_error_pct largest_ratio_error_pct thin_ring_ratio_error_pct odd_length_ratio_error_pct six_units_ratio_error_pct odd_ring_ratio_error_pct
 .endc
 .end
