@@ -103,7 +103,7 @@ Non-default instances
 =====================
 
 ``signoff run signoff/variants.toml`` on 2026-12-22 signed these off for DRC
-and LVS.
+and LVS, and on 2026-12-23 the two instances of odd length.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,17 @@ and LVS.
      - nmos, 10, 10
      - 8, 8
      - 25,406
+   * - diff_pair_odd_length
+     - pmos, 10, 0.425
+     - 2, 1
+     - 308.4
+   * - diff_pair_nmos_odd_length
+     - nmos, 10, 0.455
+     - 2, 1
+     - 203.7
+
+The gate's via column sits at the middle of its fingers, which lies halfway
+between grid points when both the fingers and the length in 5 nm steps are odd,
+and the ring's tie does the same for a ring width of an odd number of steps.
+Such a column is placed on the lower of the two grid points, so these sizes
+draw like any other.

@@ -143,7 +143,7 @@ for DRC, LVS and the ratio at the three locked corners, on netlists extracted
 with wire resistance. The bench (``benches/mirror_variants.sp``) drives each
 with 10 uA and holds its output at the voltage of its input, and each is held
 to the 1% of the mirror_ratio row. The figures are from that run on
-2026-12-22.
+2026-12-22, and those of mirror_odd_ring from the run on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -184,10 +184,20 @@ to the 1% of the mirror_ratio row. The figures are from that run on
      - 0.5, 0.3
      - 280.2
      - 0.0006%
+   * - mirror_odd_ring
+     - 10, 10
+     - 2, 0.5, 0.7
+     - 0.305, 0.3
+     - 1064.0
+     - 0.0061%
 
 ``mirror_thin_ring`` is the size at which the top row of ring contacts was once
 lost to rounding (LU.d1), and ``mirror_odd_length`` is the nearest legal
 length to 0.453 um, which was once accepted and drawn off the grid.
+``mirror_odd_ring`` has a ring width of an odd number of 5 nm steps, which
+once put the tie's Via1 column halfway between grid points, where no cut fit.
+Every via column is now centred on the grid point nearest its place, the lower
+one when it lies halfway, and the tie's Metal1 pad still lies on the ring.
 
 Systematic error
 ================
