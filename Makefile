@@ -1,15 +1,34 @@
 PYTHON ?= python3
 CONFIGS := primitives stimulator variants
 
+# an interpreter that will not take packages is swapped for a virtual
+# environment in .venv: one that is externally managed (PEP 668's marker file
+# beside its standard library, as on Debian's own python3), has no pip, or
+# whose site-packages this user cannot write
+TAKES_PACKAGES := import os, sys, sysconfig, importlib.util; \
+	sys.exit(importlib.util.find_spec('pip') is None \
+	or not os.access(sysconfig.get_path('purelib'), os.W_OK) \
+	or sys.prefix == sys.base_prefix and os.path.exists(os.path.join(sysconfig.get_path('stdlib'), 'EXTERNALLY-MANAGED')))
+ifneq ($(shell $(PYTHON) -c "$(TAKES_PACKAGES)" >/dev/null 2>&1 && echo yes),yes)
+override BASE_PYTHON := $(PYTHON)
+override PYTHON := .venv/bin/python
+endif
+
 .PHONY: all install layouts fit check check-layout check-sizing test signoff pending clean
 
 all: layouts fit
 
 # the package, klayout and pytest are installed on first use; -I keeps the
 # project's root off the path, so only an installed package is found
-install:
+install: $(if $(BASE_PYTHON),.venv/bin/python)
 	@$(PYTHON) -I -c "import bazaarcells, klayout.db, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -e ".[test]"
+
+# a half-made environment (venv stops after its links when ensurepip is
+# missing) is removed, so that the next call starts it afresh
+.venv/bin/python:
+	rm -rf .venv
+	$(BASE_PYTHON) -m venv .venv || { rm -rf .venv; exit 1; }
 
 # every layout is drawn again on each call, because a fault patch in a copied
 # tree can leave its sources older than the layouts built before it

@@ -17,8 +17,14 @@ from the project's root, set up and check everything:
     make          # installs the package with klayout and pytest when they are missing, draws every layout (build/gds), writes every netlist (cells/) and the sizing table (bazaarcells/data/)
     make check    # runs the tests, the layout check, the sizing checks and signoff run on each configuration, then prints signoff/pending
 
+`make` installs into the `python3` it finds on the path (or `PYTHON`) when that
+interpreter takes packages. One that does not, such as Debian's own
+`/usr/bin/python3`, which is externally managed, is given a virtual environment
+in `.venv`, and every target then runs the environment's python.
+
 `.ci/run` runs the same two commands on a fresh machine, after installing the
-system packages that make itself needs.
+system packages that make itself needs, and then runs `make` once more in a
+fresh clone with `/usr/bin` first on the path.
 
 ## Sign-off
 
