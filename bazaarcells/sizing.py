@@ -129,10 +129,12 @@ def read_table(path=TABLE):
                 finger_factor=tuple(float(value) for value in entry["finger_factor"]),
             )
             laws[law.name] = law
+        cmim = dict(raw["cmim"])
+        cmim["perimeter"] = float(cmim["perimeter"])
         table = Table(
             finger_width=float(device["finger_width_um"]), length=float(device["length_um"]),
             drain_voltage=float(device["drain_v"]), mismatch=dict(raw["mismatch"]),
-            cmim=dict(raw["cmim"]), laws=laws,
+            cmim=cmim, laws=laws,
         )
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizingError(f"cannot read the sizing table {path}: {error!r}") from None
