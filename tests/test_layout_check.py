@@ -208,6 +208,20 @@ def test_centroid_is_weighted_by_area(tmp_path):
     assert any("devices on IN are centred at (8.000" in problem for problem in found), found
 
 
+def test_centroid_y_is_weighted_by_area(tmp_path):
+    # the second row's A devices have twice the gate area: IN's y is 3.5 * 8 / 12 and the
+    # common one 3.5 * 12 / 20, where the plain means would all be 1.75
+    devices = mirror_row("DABBAD", pitch=4.0) + mirror_row("DBAABD", y=3.5, pitch=4.0)
+    for index in (8, 9):
+        devices[index] = replace(devices[index], l=2.0)
+    path = tmp_path / "two_rows_unequal.gds"
+    write_devices(path, devices)
+    assert problems(path) == [
+        "devices on IN are centred at (10.000, 2.333), not at the common centre (10.000, 2.100)",
+        "devices on OUT are centred at (10.000, 1.750), not at the common centre (10.000, 2.100)",
+    ]
+
+
 def test_end_device_with_its_gate_on_a_signal_is_no_dummy(tmp_path):
     devices = mirror_row("DABBAD")
     devices[0] = replace(devices[0], gate="IN")
@@ -221,6 +235,17 @@ def test_two_rows_with_their_dummies_pass(tmp_path):
     path = tmp_path / "two_rows.gds"
     write_devices(path, mirror_row("DABBAD") + mirror_row("DBAABD", y=3.5))
     assert problems(path) == []
+
+
+# rows are told apart at 0.1 um, so a right dummy 95 nm off its row still ends it and one 105 nm off does not
+@pytest.mark.parametrize("shift, one_row", [(0.095, True), (0.105, False), (-0.105, False)])
+def test_row_tolerance(tmp_path, shift, one_row):
+    devices = mirror_row("DABBAD")
+    devices[-1] = replace(devices[-1], y=shift)
+    path = tmp_path / "dummy_off_row.gds"
+    write_devices(path, devices)
+    found = problems(path)
+    assert found == ([] if one_row else ["row at y = 0.000 um has no dummy at its right end (IN at x = 10.000)"])
 
 
 def test_second_row_missing_its_right_dummy_fails(tmp_path):
@@ -254,6 +279,17 @@ def test_sources_on_one_side_in_each_group_fail(write_cell):
         "devices on IN are unequal in orientation: 0 with IN on the left, 2 with VSS on the left",
         "devices on OUT are unequal in orientation: 2 with OUT on the left, 0 with VSS on the left",
     ]
+
+
+@pytest.mark.parametrize("swapped, counts", [(False, "1 with OUT on the left, 2 with VSS on the left"),
+                                             (True, "2 with OUT on the left, 1 with VSS on the left")])
+def test_orientation_one_apart_fails(tmp_path, swapped, counts):
+    devices = mirror_row("DABBBAD")
+    if swapped:
+        devices = [replace(device, left=device.right, right=device.left) for device in devices]
+    path = tmp_path / "odd_group.gds"
+    write_devices(path, devices)
+    assert problems(path) == [f"devices on OUT are unequal in orientation: {counts}"]
 
 
 # binary array
