@@ -141,6 +141,17 @@ def test_currents_at_or_below_zero_are_left_out():
     assert law["residual"] < 1e-9
 
 
+# 10 points at 0.099 nA per square below the law, or at 30.3 nA per square above it
+@pytest.mark.parametrize("start, density", [(0.0, 0.099e-9), (0.3, 30.3e-9)])
+def test_points_just_outside_the_window_are_left_out(start, density):
+    gate, current = gate_sweep(0.18, 60)
+    off_line = sorted(zip([start + 0.002 * k for k in range(10)], [density * SQUARES] * 10))
+    points = sorted(list(zip(gate, current)) + off_line)
+    law = fit_gate([voltage for voltage, _ in points], [amps for _, amps in points], SQUARES, CELSIUS)
+    assert law["n"] == pytest.approx(SLOPE_FACTOR, rel=1e-9)
+    assert law["residual"] < 1e-9
+
+
 # weak inversion limit
 
 def test_weak_limit_is_at_inversion_coefficient_one_tenth():
@@ -170,6 +181,18 @@ def test_leakage_floor_is_not_the_end_of_weak_inversion(floor_first):
     current = [max(amps, floor) if floor_first else amps for amps in bend]
     limit = weak_limit(gate, current, SQUARES, SLOPE_FACTOR, CELSIUS)
     assert limit == pytest.approx(100e-9, rel=0.05)
+
+
+# ln(I) rises at 1 / (n UT) up to point 50 (30 nA per square) and slower after it, so the local
+# slope at point 50 is the mean of the two; the floor is 1 / (0.5 + sqrt(0.35)) = 0.91608 of 1 / (n UT)
+@pytest.mark.parametrize("share, point", [(0.999, 50), (1.001, 51)])
+def test_weak_limit_is_the_first_point_under_the_floor(share, point):
+    slope = 1 / (SLOPE_FACTOR * thermal_voltage(CELSIUS))
+    after = (2 * share * 0.91608 - 1) * slope
+    gate = [0.002 * k for k in range(101)]
+    densities = [30e-9 * math.exp((slope if k <= 50 else after) * 0.002 * (k - 50)) for k in range(101)]
+    limit = weak_limit(gate, [density * SQUARES for density in densities], SQUARES, SLOPE_FACTOR, CELSIUS)
+    assert limit == pytest.approx(densities[point], rel=1e-12)
 
 
 def test_pure_exponential_never_leaves_weak_inversion():
@@ -209,6 +232,11 @@ def test_source_current_at_or_below_zero_fails(amps):
 def test_one_point_source_sweep_fails():
     with pytest.raises(FitError):
         fit_source([0.1], [1e-9], CELSIUS)
+
+
+def test_constant_source_sweep_fails():
+    with pytest.raises(FitError, match="not 1"):
+        fit_source([0.1] * 5, [1e-9, 2e-9, 3e-9, 4e-9, 5e-9], CELSIUS)
 
 
 # drain factor
