@@ -41,11 +41,12 @@ def test_subthreshold_current_by_hand():
 
 
 def test_gate_voltage_inverts_the_current(table):
-    law = table.law("tt")
-    gate = law.gate_voltage(5100, 100e-6)
-    assert gate == pytest.approx(law.slope_voltage * math.log(100e-6 / (law.i0 * 5100)))
-    assert law.current(5100, gate) == pytest.approx(100e-6)
-    assert law.gate_voltage(5100, 10e-6) < gate
+    # n UT = 1.4 * 25.865 mV = 36.211 mV; 100 nA is 1e6 and 10 nA 1e5 times I0 W/L = 100 fA,
+    # so the gates are 36.211 mV * 13.8155 and 36.211 mV * 11.5129
+    law = dataclasses.replace(table.law("tt"), n=1.4, i0=1e-15, temp=27.0)
+    assert law.gate_voltage(100, 100e-9) == pytest.approx(0.50027, abs=1e-5)
+    assert law.gate_voltage(100, 10e-9) == pytest.approx(0.41689, abs=1e-5)
+    assert law.current(100, 0.50027) == pytest.approx(100e-9, rel=1e-4)
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-6, math.nan])
@@ -105,9 +106,11 @@ def test_pulse_charge_refuses_a_code_outside_0_to_15(code):
         sizing.pulse_charge(100e-6, 4.2, 100e-6, 100e-6, 100e-6, 10e-6, code=code)
 
 
-@pytest.mark.parametrize("code", [0, 15])
-def test_pulse_charge_takes_the_end_codes(code):
-    assert sizing.pulse_charge(100e-6, 4.2, 100e-6, 100e-6, 100e-6, 10e-6, code=code) >= 0
+# 100 uA * (10 us e^-4.2 + 2 * 100 us (1 - e^-4.2) / 4.2 + 100 us) at code 15, nothing at code 0
+@pytest.mark.parametrize("code, charge", [(0, 0.0), (15, 1.47055e-8)])
+def test_pulse_charge_takes_the_end_codes(code, charge):
+    assert sizing.pulse_charge(100e-6, 4.2, 100e-6, 100e-6, 100e-6, 10e-6, code=code) == pytest.approx(
+        charge, rel=1e-5)
 
 
 @pytest.mark.parametrize("times", [
@@ -133,12 +136,14 @@ def test_output_array_of_the_channel(table):
     assert array.unit_fingers == 17
     assert array.squares == pytest.approx(5100)
     assert array.gate_area == pytest.approx(1275)
-    assert array.lsb == pytest.approx(100e-6 / 15)
-    law = table.law("tt")
-    assert array.inversion["tt"] == pytest.approx(0.1 * 100e-6 / (5100 * law.weak_limit))
-    assert array.gate_voltage["tt"] == pytest.approx(law.gate_voltage(5100, 100e-6))
-    # 7 mV um / sqrt(1275 um2) / (n UT), with the mobility term beside it
-    assert array.sigma("tt", table) == pytest.approx(7e-3 / math.sqrt(1275) / law.slope_voltage, rel=0.01)
+    assert array.lsb == pytest.approx(6.6667e-6, rel=1e-4)
+    # tt of the table: n = 1.36435, so n UT = 35.289 mV, I0 = 2.43134 fA and the weak limit 39.712 nA
+    # 0.1 * 100 uA / 5100 / 39.712 nA
+    assert array.inversion["tt"] == pytest.approx(0.049375, rel=1e-4)
+    # 35.289 mV * ln(100 uA / (2.43134 fA * 5100)) = 35.289 mV * ln(8.0646e6)
+    assert array.gate_voltage["tt"] == pytest.approx(0.56120, abs=1e-5)
+    # hypot(7 mV / sqrt(1275) / 35.289 mV, 0.5% / sqrt(1275))
+    assert array.sigma("tt", table) == pytest.approx(0.0055570, rel=5e-5)
 
 
 def test_output_array_just_each_side_of_weak_inversion(table):
