@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 
 import pytest
 
@@ -144,6 +145,12 @@ def test_output_array_of_the_channel(table):
     assert array.gate_voltage["tt"] == pytest.approx(0.56120, abs=1e-5)
     # hypot(7 mV / sqrt(1275) / 35.289 mV, 0.5% / sqrt(1275))
     assert array.sigma("tt", table) == pytest.approx(0.0055570, rel=5e-5)
+
+
+# 15 units of 5 um2 fingers: 1230 um2 is 16.4 fingers a unit and 1245 um2 is 16.6
+@pytest.mark.parametrize("area, fingers", [(1230, 16), (1245, 17)])
+def test_output_array_rounds_to_whole_fingers(table, area, fingers):
+    assert sizing.output_array(100e-6, area, table=table).unit_fingers == fingers
 
 
 def test_output_array_just_each_side_of_weak_inversion(table):
@@ -322,6 +329,26 @@ def test_table_with_a_garbled_corner_fails(tmp_path, old, new):
         sizing.read_table(path)
 
 
+@pytest.mark.parametrize("pattern, new, field", [
+    (r"^i0 = .*$", "i0 = 0.0", "i0"),
+    (r"^i0 = .*$", "i0 = -1e-15", "i0"),
+    (r"^i0 = .*\n", "", "i0"),
+    (r"^weak_limit = .*$", "weak_limit = 0.0", "weak_limit"),
+    (r"^weak_limit = .*$", "weak_limit = -1e-08", "weak_limit"),
+    (r"^finger_width = \[5, 6,", "finger_width = [5, 5,", "finger_width"),
+    (r"^drain_voltage = \[0.005, 0.010,", "drain_voltage = [0.005, 0.005,", "drain_voltage"),
+    (r"^perimeter = .*\n", "", "perimeter"),
+], ids=["zero i0", "negative i0", "no i0", "zero weak_limit", "negative weak_limit",
+        "repeated finger width", "repeated drain voltage", "no perimeter"])
+def test_table_names_its_bad_field(tmp_path, pattern, new, field):
+    text, count = re.subn(pattern, new, TABLE.read_text(), count=1, flags=re.MULTILINE)
+    assert count == 1
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=f"cannot read .*{field}"):
+        sizing.read_table(path)
+
+
 def test_unknown_corner_fails(table):
     with pytest.raises(SizingError, match="nowhere"):
         table.law("nowhere")
@@ -336,6 +363,16 @@ def test_drain_factor_is_one_at_the_fitted_drain_voltage(table):
         law.drain(0.5)
     with pytest.raises(SizingError):
         law.drain_for(-0.1)
+
+
+def test_drain_for_takes_its_range_and_no_more(table):
+    law = table.law("tt")
+    top = law.drain(0.4)
+    assert law.drain_for(0.0) == pytest.approx(0.0, abs=1e-9)
+    assert law.drain_for(top) == pytest.approx(0.4, abs=1e-9)
+    for factor in (-1e-9, top * 1.001):
+        with pytest.raises(SizingError, match="outside the fitted 0 to"):
+            law.drain_for(factor)
 
 
 # the checks' bounds
