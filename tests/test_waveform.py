@@ -107,6 +107,7 @@ def test_read_two_vectors():
         ("waveform_infinite.txt", 1, ":2: expected 2 finite numbers"),
         ("waveform_scales.txt", 2, ":2: the vectors do not share one scale"),
         ("waveform_falling.txt", 1, "does not rise"),
+        ("waveform_equal.txt", 1, "does not rise"),
         ("waveform_one_point.txt", 1, "holds 1 points"),
     ],
 )
