@@ -56,9 +56,10 @@ def test_limits_themselves_pass(kit):
                 pair=DiffPair(w=10, l=10, units=8, fingers=8)).check(kit)
 
 
-def test_boolean_replica_fingers_fail(kit):
-    with pytest.raises(RuleError):
-        BinaryArray(replica_fingers=True).check(kit)
+@pytest.mark.parametrize("field", ["replica_fingers", "tail_units"])
+def test_boolean_counts_fail(kit, field):
+    with pytest.raises(RuleError, match=f"{field} .* got True"):
+        BinaryArray(**{field: True}).check(kit)
 
 
 # common centroid

@@ -39,6 +39,7 @@ def pmos_row(*devices, name="p", **options):
         (nmos_row(dataclasses.replace(SWITCH, fingers=0)), "fingers must be a whole number"),
         (nmos_row(dataclasses.replace(SWITCH, fingers=1.5)), "fingers must be a whole number"),
         (nmos_row(dummy_fingers=0), "dummy_fingers must be a whole number"),
+        (nmos_row(gate_levels=-1), "gate_levels must be a whole number"),
     ],
 )
 def test_row_just_past_its_limits_fails(kit, row, message):
@@ -59,8 +60,9 @@ def test_row_limits_themselves_pass(kit):
         (nmos_row(widths=(("D", 5.005),)), nmos_row(widths=(("D", 5.0),))),
         (nmos_row(dummy_fingers=9), nmos_row(dummy_fingers=8)),
         (nmos_row(dataclasses.replace(SWITCH, fingers=65)), nmos_row(dataclasses.replace(SWITCH, fingers=64))),
+        (nmos_row(gate_levels=17), nmos_row(gate_levels=16)),
     ],
-    ids=["gap", "track width", "dummy fingers", "device fingers"],
+    ids=["gap", "track width", "dummy fingers", "device fingers", "gate levels"],
 )
 def test_row_upper_limits(kit, row, limit):
     limit.check(kit)
