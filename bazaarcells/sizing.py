@@ -198,12 +198,14 @@ def charge(current, time):
     return current * time
 
 
-def pulse_charge(full_scale, efolds, rise, rect, fall, arm=0.0, code=FULL_CODE):
+def pulse_charge(full_scale, efolds, rise, rect, fall, arm=0.0, code=FULL_CODE, kick=0.0):
     """Charge of one pulse: arm, exponential rise, rect and exponential fall.
 
     The current at a code is code / 15 of full_scale. During the arm the gate
     sits efolds below its rect level, the rise climbs those e-folds linearly in
-    ln(I) and the fall descends them again.
+    ln(I) and the fall descends them again. For the first kick seconds of the
+    arm every leg is on, whatever the code, to pull node X down from its idle
+    level; code 0 gets no kick.
     """
     check_code(code)
     not_negative("full-scale current", full_scale)
@@ -211,10 +213,17 @@ def pulse_charge(full_scale, efolds, rise, rect, fall, arm=0.0, code=FULL_CODE):
     for name, value in (("rise time", rise), ("rect time", rect), ("fall time", fall)):
         positive(name, value)
     not_negative("arm time", arm)
+    not_negative("kick time", kick)
+    if kick > arm:
+        raise SizingError(f"kick time {kick:g} s is longer than the arm time {arm:g} s")
+    if code == 0:
+        return 0.0
 
     current = full_scale * code / FULL_CODE
     ramp_share = -math.expm1(-efolds) / efolds
-    return current * (arm * math.exp(-efolds) + rise * ramp_share + rect + fall * ramp_share)
+    start = math.exp(-efolds)
+    arm_charge = current * (arm - kick) * start + full_scale * kick * start
+    return arm_charge + current * (rise * ramp_share + rect + fall * ramp_share)
 
 
 # output array

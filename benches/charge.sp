@@ -13,9 +13,13 @@ x4 d4 g 0 0 sg13_hv_nmos w={4 * unit_width} l={length} ng={4 * unit_fingers}
 x8 d8 g 0 0 sg13_hv_nmos w={8 * unit_width} l={length} ng={8 * unit_fingers}
 .csparam stop = {stop}
 .csparam step = {step}
+.csparam kick_start = {start}
+.csparam kick_end = {start + kick}
 .control
 tran $&step $&stop 0 $&step
-let code1 = -i(v1)
+* the code 1 column has every leg on during the kick at the start of the arm
+let kicked = (time ge $&kick_start) * (time lt $&kick_end)
+let code1 = -i(v1) - kicked * (i(v2) + i(v4) + i(v8))
 let code15 = -(i(v1) + i(v2) + i(v4) + i(v8))
 wrdata current.txt code1 code15
 .endc

@@ -19,10 +19,12 @@ GATE_AREA = 1250.0
 SWING = 0.150
 RAMP_CURRENT = 6e-9
 
-# phase times (s); the gate steps between 0 V and the arm level in EDGE
+# phase times (s); the gate steps between 0 V and the arm level in EDGE, and every
+# leg is on for the first KICK of the arm
 START = 5e-6
 EDGE = 0.1e-6
-ARM = 10e-6
+ARM = 20e-6
+KICK = 1e-6
 PHASE = 100e-6
 TAIL = 5e-6
 STEP = 0.1e-6
@@ -51,7 +53,7 @@ def pulse_lines(array, corner_name, swing, table):
     fall_start = rect_start + PHASE
     fall_end = fall_start + PHASE
     values = {
-        "start": START, "edge": EDGE, "low": high - swing, "high": high,
+        "start": START, "edge": EDGE, "kick": KICK, "low": high - swing, "high": high,
         "rise_start": rise_start, "rect_start": rect_start, "fall_start": fall_start,
         "fall_end": fall_end, "stop": fall_end + EDGE + TAIL, "step": STEP,
         "drain": table.drain_voltage, "length": table.length * 1e-6,
@@ -65,7 +67,7 @@ def law_charge(times, current, values, n, temp, swing, code):
     rect = integrate(times, current, values["rect_start"], values["fall_start"]) / PHASE
     efolds = swing / (n * sizing.thermal_voltage(temp))
     full_scale = rect * sizing.FULL_CODE / code
-    return rect, sizing.pulse_charge(full_scale, efolds, PHASE, PHASE, PHASE, ARM, code)
+    return rect, sizing.pulse_charge(full_scale, efolds, PHASE, PHASE, PHASE, ARM, code, KICK)
 
 
 def check_corner(corner, folder, array, ramp, table):
