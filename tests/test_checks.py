@@ -1,0 +1,139 @@
+import math
+
+import pytest
+
+from bazaarcells import sizing, spice
+from bazaarcells.checks import charge as charge_check
+from bazaarcells.waveform import integrate
+
+FULL = 99e-6
+
+
+def parameters(path):
+    return {name: float(value) for name, value in (field.split("=") for field in path.read_text().split()[1:])}
+
+
+def printed_rows(output):
+    """The rows of a check's table: each corner with the numbers printed after it."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] in sizing.LOCKED + sizing.CROSSINGS:
+            rows.append((fields[0], [float(field) for field in fields[1:] if field[-1].isdigit()]))
+    return rows
+
+
+def with_excess(times, current, excess, rect):
+    """The current with its arm, rise and fall scaled to give excess of its charge, the rect phase untouched."""
+    total = integrate(times, current)
+    outside = total - integrate(times, current, *rect)
+    scale = 1 + excess * total / outside
+    return [value if rect[0] <= time <= rect[1] else value * scale for time, value in zip(times, current)]
+
+
+def pulse_run(excess, runs):
+    """Stands in for ngspice on the charge bench: the fitted law's current through the gate steps of pulse.inc."""
+
+    def run(deck, folder, corner=None):
+        values = parameters(folder / "pulse.inc")
+        runs[corner.name] = values
+        efolds = (values["high"] - values["low"]) / sizing.default_table().law(corner.name).slope_voltage
+        rise = values["rect_start"] - values["rise_start"]
+        fall = values["fall_end"] - values["fall_start"]
+
+        def shape(time):
+            if time < values["start"] or time > values["fall_end"]:
+                return 0.0
+            if time < values["rise_start"]:
+                return math.exp(-efolds)
+            if time < values["rect_start"]:
+                return math.exp(-efolds * (values["rect_start"] - time) / rise)
+            if time <= values["fall_start"]:
+                return 1.0
+            return math.exp(-efolds * (time - values["fall_start"]) / fall)
+
+        times = [k * values["step"] for k in range(round(values["stop"] / values["step"]) + 1)]
+        full = [FULL * shape(time) for time in times]
+        kick = (values["start"], values["start"] + values["kick"])
+        unit = [amps / 15 + (amps * 14 / 15 if kick[0] <= time < kick[1] else 0.0)
+                for time, amps in zip(times, full)]
+        rect = (values["rect_start"], values["fall_start"])
+        columns = [with_excess(times, current, excess, rect) for current in (unit, full)]
+        (folder / "current.txt").write_text("".join(
+            f"{time:.7e} {code1:.9e} {time:.7e} {code15:.9e}\n"
+            for time, code1, code15 in zip(times, *columns)))
+        return ""
+
+    return run
+
+
+@pytest.fixture
+def charge_main(tmp_path, monkeypatch, capsys):
+    def main(excess):
+        runs = {}
+        monkeypatch.setattr(spice, "run", pulse_run(excess, runs))
+        status = charge_check.main(["--folder", str(tmp_path)])
+        rows = {(corner, int(numbers[0])): numbers[1:] for corner, numbers in printed_rows(capsys.readouterr().out)}
+        return status, runs, rows
+
+    return main
+
+
+# the charge check
+
+@pytest.mark.parametrize("excess, status", [(0.06, 1), (0.04, 0), (-0.04, 0), (-0.06, 1)])
+def test_charge_check_bound_each_side(charge_main, excess, status):
+    result, _, rows = charge_main(excess)
+    assert result == status
+    assert len(rows) == 6
+    for row in rows.values():
+        assert row[6] == pytest.approx(excess * 100, abs=0.1)
+
+
+def test_charge_check_arms_for_20_us_after_the_gate_step(charge_main):
+    _, runs, _ = charge_main(0.0)
+    assert set(runs) == {"tt", "slow_hot", "fast_cold"}
+    for values in runs.values():
+        assert values["start"] == pytest.approx(5e-6)
+        assert values["kick"] == pytest.approx(1e-6)
+        assert values["rise_start"] == pytest.approx(25e-6)
+        assert values["rect_start"] == pytest.approx(125e-6)
+
+
+# 150 mV * 151.6 fF / 166.6 fF with the wcs and 151.6 fF / 136.6 fF with the bcs
+# capacitor, each 10 um unit 100 um2 at 1.5, 1.65 or 1.35 fF/um2 and 40 um at 0.04 fF/um
+@pytest.mark.parametrize("corner, swing", [("tt", 150.00), ("slow_hot", 136.49), ("fast_cold", 166.47)])
+def test_charge_check_swing_follows_the_corner_capacitor(charge_main, corner, swing):
+    _, runs, rows = charge_main(0.0)
+    assert runs[corner]["high"] - runs[corner]["low"] == pytest.approx(swing * 1e-3, abs=1e-5)
+    assert rows[corner, 1][2] == swing
+    assert rows[corner, 15][2] == swing
+
+
+# the unit leg carries 99 uA / 15 = 6.6 uA
+def test_charge_check_reads_code_1_from_its_own_column(charge_main):
+    status, _, rows = charge_main(0.0)
+    assert status == 0
+    for corner in ("tt", "slow_hot", "fast_cold"):
+        assert rows[corner, 15][0] == pytest.approx(99.0, abs=1e-4)
+        assert rows[corner, 1][0] == pytest.approx(6.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "current.txt is missing"),
+    ("0 1 0 1\n1e-6 1 1e-6\n", "expected 4 finite numbers"),
+    ("0 1 0 1\n1e-6 1 1e-6 one\n", "not a number"),
+])
+def test_charge_check_fails_on_a_missing_or_garbled_waveform(tmp_path, monkeypatch, capsys, text, message):
+    def run(deck, folder, corner=None):
+        if text is not None:
+            (folder / "current.txt").write_text(text)
+        return ""
+
+    # a waveform left by an earlier run must not stand in for the missing one
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "current.txt").write_text("0 1 0 1\n1e-3 1 1e-3 1\n")
+    monkeypatch.setattr(spice, "run", run)
+    assert charge_check.main(["--folder", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
