@@ -4,6 +4,7 @@ import pytest
 
 from bazaarcells import sizing, spice
 from bazaarcells.checks import charge as charge_check
+from bazaarcells.checks import stack as stack_check
 from bazaarcells.waveform import integrate
 
 FULL = 99e-6
@@ -137,3 +138,56 @@ def test_charge_check_fails_on_a_missing_or_garbled_waveform(tmp_path, monkeypat
     assert charge_check.main(["--folder", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
 
+
+# the stack check
+
+@pytest.fixture
+def stack_main(tmp_path, monkeypatch, capsys):
+    def main(scale, names=("leg_ua", "stack_ua", "ratio")):
+        designs, gates = [], {}
+        reference_stack = sizing.reference_stack
+
+        def spy(*arguments, **keywords):
+            designs.append(reference_stack(*arguments, **keywords))
+            return designs[-1]
+
+        def run(deck, folder, corner=None):
+            gates[corner.name] = parameters(folder / "stack.inc")["gate"]
+            ratio = designs[-1].ratio[corner.name] * scale
+            figures = {"leg_ua": 6.6667, "stack_ua": 6.6667 / ratio, "ratio": ratio}
+            return "".join(f"{name} = {figures[name]:.6e}\n" for name in names)
+
+        monkeypatch.setattr(sizing, "reference_stack", spy)
+        monkeypatch.setattr(spice, "run", run)
+        status = stack_check.main(["--folder", str(tmp_path)])
+        output = capsys.readouterr()
+        return status, gates, dict(printed_rows(output.out)), output.err
+
+    return main
+
+
+# sizing / ngspice - 1 for ngspice 2% and 0.9% each side of the sizing code's ratio
+@pytest.mark.parametrize("scale, error, status", [
+    (1.02, -1.961, 1), (0.98, 2.041, 1), (1.009, -0.892, 0), (0.991, 0.908, 0),
+])
+def test_stack_check_bound_each_side(stack_main, scale, error, status):
+    result, _, rows, _ = stack_main(scale)
+    assert result == status
+    assert len(rows) == 5
+    for row in rows.values():
+        assert row[5] == pytest.approx(error, abs=1e-3)
+
+
+def test_stack_check_biases_the_leg_for_one_lsb(stack_main):
+    # n UT = 1.36435 * 25.865 mV = 35.289 mV; 100 uA / 15 = 6.6667 uA into 17 fingers of
+    # 10 um / 0.5 um = 340 squares at 2.43134 fA per square: 35.289 mV * ln(8.0647e6) = 561.2 mV
+    status, gates, rows, _ = stack_main(1.0)
+    assert status == 0
+    assert gates["tt"] == pytest.approx(0.5612, abs=1e-4)
+    assert rows["tt"][0] == pytest.approx(0.5612, abs=1e-4)
+
+
+def test_stack_check_fails_without_a_ratio(stack_main):
+    status, _, _, error = stack_main(1.0, names=("leg_ua", "stack_ua"))
+    assert status == 1
+    assert "printed no ratio" in error
