@@ -43,6 +43,10 @@ def value(device, key):
         (BinaryArray(pair=DiffPair(kind="nokit")), "must be pmos"),
         (BinaryArray(pair=DiffPair(units=10)), "got 10"),
         (BinaryArray(pair=DiffPair(l=0.395)), "l = 0.395"),
+        # 5 x 240 / 16 = 75 replica leg fingers, over 64
+        (BinaryArray(cascode_units=4, cascode_fingers=4, replica_fingers=5), "replica_fingers must be 1 to 4 .* got 5"),
+        (BinaryArray(unit_fingers=24, cascode_units=4, cascode_fingers=2, replica_fingers=2),
+         "replica_fingers must be 1 to 1 .* got 2"),
     ],
 )
 def test_illegal_arrays_fail(kit, array, message):
@@ -52,6 +56,8 @@ def test_illegal_arrays_fail(kit, array, message):
 
 def test_limits_themselves_pass(kit):
     SMALLEST.check(kit)
+    # 4 x 240 / 16 = 60 replica leg fingers
+    BinaryArray(cascode_units=4, cascode_fingers=4, replica_fingers=4).check(kit)
     BinaryArray(unit_fingers=24, cascode_fingers=24, cascode_units=24, tail_units=8, replica_fingers=24,
                 pair=DiffPair(w=10, l=10, units=8, fingers=8)).check(kit)
 
@@ -128,6 +134,27 @@ def test_amplifier_compares_the_sensed_node_with_vset():
     gates = {lines[name][2] for name in lines if name.startswith(("xpina", "xpinb"))}
     assert gates == {"SENSE", "VSET"}
     assert lines["xsx"][1:4] == ["SENSE", "ACTIVE", "X"]
+
+
+# idle replica
+
+@pytest.mark.parametrize(
+    "array, fingers",
+    [
+        # 4 cascode fingers x (15 x 16) leg fingers / (12 x 16) cascode fingers
+        (BinaryArray(), 5),
+        # 1 x 30 / 8 = 3.75
+        (SMALLEST, 4),
+        # 24 x 360 / 576
+        (BinaryArray(unit_fingers=24, cascode_fingers=24, cascode_units=24, replica_fingers=24), 15),
+    ],
+)
+def test_replica_leg_keeps_the_legs_width_ratio(array, fingers):
+    lines = {device[0]: device for device in devices(array)}
+    assert lines["xrl"][1:4] == ["XR", "GR", "VSS"]
+    assert (value(lines["xrl"], "w"), value(lines["xrl"], "l"), value(lines["xrl"], "ng")) == (
+        f"{fingers * FINGER_WIDTH:g}", f"{LENGTH:g}", str(fingers))
+    assert value(lines["xrc"], "ng") == str(array.replica_fingers)
 
 
 # sizing

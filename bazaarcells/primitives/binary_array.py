@@ -20,11 +20,12 @@ LENGTH = 0.5
 MAX_FINGERS = 24
 MAX_CASCODE_UNITS = 24
 MAX_TAIL_UNITS = 8
+MAX_REPLICA_LEG_FINGERS = 64
 CASCODE_ROWS = 4
 
 PORTS = ("OUT", "VG", "VSET", "IBIAS", "CODE0", "CODE1", "CODE2", "CODE3", "ACTIVE", "VDDH", "VSS")
 
-# switches, inverters and the replica leg
+# switches and inverters; the replica leg sits in the switch row, whose tracks stand taller than it
 SWITCH = (1.0, 0.5)
 INVERTER_P = (2.0, 0.5)
 # amplifier mirrors and bias, long for matching at 50 to 200 nA
@@ -65,10 +66,22 @@ class BinaryArray:
         replica = self.replica_fingers
         if isinstance(replica, bool) or not isinstance(replica, int) or not 1 <= replica <= MAX_FINGERS:
             raise RuleError(f"binary array replica_fingers must be 1 to {MAX_FINGERS}, got {replica!r}")
+        if self.replica_leg_fingers() > MAX_REPLICA_LEG_FINGERS:
+            most = MAX_REPLICA_LEG_FINGERS * self.cascode_units * self.cascode_fingers // (sum(WEIGHTS) * self.unit_fingers)
+            raise RuleError(f"binary array replica_fingers must be 1 to {most} with these unit and cascode sizes, "
+                            f"got {replica}, whose replica leg at the legs' width ratio would need "
+                            f"{self.replica_leg_fingers()} fingers")
         if self.pair.kind != "pmos":
             raise RuleError("the gain-boost amplifier senses X near 0.2 V, so its pair must be pmos")
         self.pair.check_devices(kit)
         self.block().check(kit)
+
+    def replica_leg_fingers(self):
+        """Fingers of the replica leg, so that the replica leg and cascode keep the width ratio of
+        the full array and its cascode, to the nearest whole finger."""
+        legs = sum(WEIGHTS) * self.unit_fingers
+        cascode = self.cascode_units * self.cascode_fingers
+        return max(1, round(self.replica_fingers * legs / cascode))
 
     def legs(self):
         # every leg row gets room for the most gate tracks of any, so the rows lie at one pitch
@@ -114,7 +127,7 @@ class BinaryArray:
             Device("sr", "SENSE", "ACTIVEN", "XR", w, l),
             Device("rga", "GR", "ACTIVEN", "VG", w, l),
             Device("rgb", "GR", "ACTIVE", "VSS", w, l),
-            Device("rl", "XR", "GR", "VSS", w, l),
+            Device("rl", "XR", "GR", "VSS", FINGER_WIDTH, LENGTH, self.replica_leg_fingers()),
         ]
         return Row("switches", "nmos", "VSS", tuple(devices))
 
