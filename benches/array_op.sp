@@ -1,6 +1,9 @@
 binary array operating point: gain-boost amplifier output and its margin, and the idle replica of the cascode gate
 * the amplifier's output is read at code 15 with OUT at 0.3 V, where it drives the cascode gate highest,
 * and its highest level with VSET raised to VDDH, which drives the output to its top
+* the rise start lies the sizing code's e-folds below rect at each corner (4.251 at tt, 3.175 at
+* slow_hot and 6.126 at fast_cold); the locked corners differ in supply, which picks them
+.param efolds = {vdd < 3.1 ? 3.175 : vdd > 3.5 ? 6.126 : 4.251}
 vsup vdd 0 {vdd}
 iref vdd vg 6.6667u
 xref vg vg 0 0 sg13_hv_nmos w=160u l=0.5u ng=16
@@ -16,6 +19,7 @@ xdut out vg vset ibias code0 code1 code2 code3 active vdd 0 binary_array
 * 1 TOhm from every node to ground gives node X a DC path while no leg conducts
 .option rshunt=1e12
 .csparam high={vdd}
+.csparam start_current={6.6667u * exp(-efolds)}
 .control
 * figures are kept in one vector made before the first analysis, because each op starts a new plot
 let kept = vector(10)
@@ -28,15 +32,15 @@ op
 let kept[2] = v(xdut.vcg)
 alter vset dc = 0.2
 
-* idle: the cascode gate on its replica, against the gate that code 15 needs at the rise start,
-* where VG sits one ramp swing (150 mV, a current ratio of 68) below its rect level, and the same for code 1
+* idle at the end of the prime, with VG at the rise start: the cascode gate on its replica, against
+* the gate that code 15 and code 1 need there once ACTIVE is high
 alter vout dc = $&high - 0.5
+alter iref dc = $&start_current
 alter vactive dc = 0
 op
 let kept[5] = v(xdut.vcg)
 let kept[6] = v(xdut.xr)
 alter vactive dc = $&high
-alter iref dc = 98.04n
 op
 let kept[7] = v(xdut.vcg)
 let kept[8] = v(xdut.x)
