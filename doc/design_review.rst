@@ -7,13 +7,14 @@ design work began. The reviewers had only the requirements, the plan and the
 locked limits. They worked concrete cases (headroom, range, stability, start-up
 and the budgets) with the kit's models, and the architecture was then fixed.
 
-So far the NMOS guard ring, the common-centroid hv mirror and the sizing code
-(``doc/sizing.rst``) exist. None of the channel is built (binary array,
-reference, OTA, ramp, stimulator, sequencer and the pulse, rect and loop
-benches), so R1 and R9 are covered in part, by the sizing code's own checks,
-and every other case by a bench or row that is not built yet. Issue 4 builds
-the binary array with its gain-boosted cascode and the diff pair. The stimulator has no issue yet, and its rows stand in
-``signoff/pending`` until it is built.
+So far the NMOS guard ring, the common-centroid hv mirror, the diff pair, the
+binary array with its gain-boosted cascode and the sizing code
+(``doc/sizing.rst``) exist. The rest of the channel (reference, OTA, ramp,
+stimulator, sequencer and the pulse, rect and loop benches) is not built, so
+R1, R2, R4 and R9 are covered in part, by the sizing code's own checks and the
+array's benches, and every other case by a bench or row that is not built yet.
+The stimulator's rows stand in ``signoff/pending`` until it is built. A later
+review of the built array added R10 and R11, below the first table.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +79,12 @@ the binary array with its gain-boosted cascode and the diff pair. The stimulator
        gaps in a pulse lost 0.8 nC of 14.7 nC (-5.2% against the 5% charge
        row).
      - Binding rows fail at every corner.
-     - ACTIVE holds the legs and the cascode from a 10 us arm slot before the
-       rise to the end of the fall. Gaps switch only the OTA and capacitor
-       switches. In idle the cascode gate sits at a replica bias.
-     - The binary array holds the idle replica. ``benches/array_op.sp``
-       prints the idle cascode gate 11 to 14 mV above the gate that code 15
+     - ACTIVE holds the legs and the cascode from an arm slot before the
+       rise (now 20 us, R11) to the end of the fall. Gaps switch only the OTA
+       and capacitor switches. In idle the cascode gate sits at a replica
+       bias.
+     - The binary array holds the idle replica (R10). ``benches/array_op.sp``
+       prints the idle cascode gate 8.6 to 8.8 mV below the gate that code 15
        needs at its rise start, at every locked corner. The exponential and charge rows of the pulse bench, the
        edge_settling figure and a charge comparison of a run with gaps
        against a gap-free run (within 0.5%) follow when the stimulator is
@@ -146,6 +148,81 @@ the binary array with its gain-boosted cascode and the diff pair. The stimulator
        row at the three locked corners follows when the stimulator is built
        (``stimulator:spec:charge``).
 
+Review of the built array
+=========================
+
+The signed-off binary array was later worked through by simulation on its
+extracted and schematic netlists at four corners. Two cases failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The array's operating-point bench judged the idle replica with VG at
+       the rect level. At the end of the prime VG sits one ramp swing lower,
+       and there the idle cascode gate waited 130 mV (tt), 160 mV (slow_hot)
+       and 96 mV (fast_cold) below what code 15 needs at its rise start. The
+       replica leg was a 1 um switch under a 40 um replica cascode, 50 times
+       under the cascode's current density, so the rise started from a
+       starved cascode.
+     - A datasheet figure had the wrong sign. The rise starts from a starved
+       cascode.
+     - A replica leg of 10 um by 0.5 um fingers at the width ratio of the
+       legs and the cascode (5 fingers under the 4-finger replica cascode),
+       judged with VG at each corner's rise-start level.
+     - ``benches/array_op.sp`` with VG at the rise start of each corner
+       (4.25, 3.18 and 6.13 e-folds below rect, from the sizing code's charge
+       check) prints the idle gate 8.6 to 8.8 mV below the code 15 need at
+       the three locked corners, and the old netlist gives -130, -160 and
+       -96 mV on the same bench. ``tests/test_binary_array.py`` holds the
+       replica leg's fingers (5, 4 and 15 for the signed-off cell and the two
+       variants) and ``tests/test_array_edge.py`` holds the bench's e-folds to
+       the sizing code.
+   * - R11
+     - With VG at a rise-start level and ACTIVE rising, the code 1 current of
+       the extracted array took 11 to 13 us to settle within 1% at 4.2
+       e-folds. At each corner's own rise start (6.13 e-folds, about 14 nA at
+       fast_cold) it takes tens of microseconds, because X floats 0.16 to
+       0.28 V above its set-point in idle and steps up by 0.08 to 0.10 V more
+       when the leg gates rise, and the gain-boost amplifier pulls the cascode
+       gate down until the legs have discharged X.
+     - edge_settling and the low-code exponential and charge rows at risk.
+     - A 20 us arm slot, and every leg on for the first microsecond of the
+       arm at nonzero codes (the sequencer drives every code bit high), with
+       the kick's charge in the pulse charge law and the charge check. Met at
+       tt and slow_hot. At fast_cold, code 1 still misses. After the kick the
+       gain-boost loop rings at about 120 kHz, and however it is compensated
+       its decay time cannot be shorter than 2 C_X / gm of the cascode, the
+       pole at X. A 2 mV step of VSET at code 1 rang down with a time
+       constant of about 2.6 us on the schematic netlist, so the large
+       disturbance of the turn-on needs about 20 us. Scratch runs of ``benches/array_edge.sp`` at fast_cold on
+       2026-12-23, not kept in the project, tried other fixes. On the
+       extracted netlist, kicks of 2 and 3 us gave 22.2 and 23.4 us. On the
+       schematic netlist, sensing the replica during the kick gave 11.3 to
+       22.4 us for kicks of 1.5 to 4 us, with no trend, a second hold with a
+       replica at the code's density gave 14.2 to 27.6 us, and 100 nA of
+       amplifier bias gave 12.8 to 18.4 us at a loop margin below the
+       architecture's. The extracted netlist with the rise start 4.7 e-folds
+       below rect, which a ramp swing proportional to absolute temperature
+       gives at fast_cold, settled in 9.0 us, and at 5.2 e-folds in 13.8 us.
+       The open case is therefore passed to the design of the ramp and the
+       arm.
+     - ``benches/array_edge.sp`` with rows array_settle_code1 and
+       array_settle_code15 (16 us) of ``signoff/primitives.toml``, VG at each
+       corner's own rise start, run by ``signoff run
+       signoff/primitives.toml`` on 2026-12-23. Code 15 settles in 0.95 to
+       7.4 us. Code 1 settles in 7.9 us (tt) and 4.1 us (slow_hot) but takes
+       21.6 us at fast_cold, so its row is printed only (stretch) while the locked
+       pending list can take no new row, and the miss is named in the
+       reasons of ``stimulator:spec:exponential`` and
+       ``stimulator:spec:charge``.
+
 Second review
 =============
 
@@ -166,16 +243,20 @@ row stays in ``signoff/pending`` until a bench shows the rule is met.
      - Rule
      - Pending row
    * - Low-code rise start
-     - At fast_cold and code 1 the rise starts from about 12 nA. After a long
-       idle, X has drifted about 0.2 V above its 0.20 V set-point, and its
-       2 pF or so holds about 0.4 pC that must be removed. The 10 us arm slot
-       removes only about 0.12 pC, while the gain-boost amplifier drives the
-       cascode gate down. Iout stays near zero into the rise, and the
-       ln(Iout) fit fails at code 1 although code 15 passes.
-     - Not built yet.
-     - In idle X is held at its set-point, with the gain-boost amplifier in
-       regulation, until the legs turn on. The pulse bench runs the
-       exponential and charge rows at code 1 as well as at code 15.
+     - At fast_cold and code 1 the rise starts from about 14 nA. After a long
+       idle, X has drifted about 0.25 V above its 0.20 V set-point, and its
+       capacitance holds charge that must be removed before the rise. The
+       10 us arm slot removed only part of it, while the gain-boost amplifier
+       drives the cascode gate down. Iout stays near zero into the rise, and
+       the ln(Iout) fit fails at code 1 although code 15 passes.
+     - Array built, settling missed at fast_cold (R11).
+     - X is not held in idle, because the pre-biased cascode would then pass
+       the rise-start current into the electrode. The arm slot is 20 us, and
+       every leg is on for its first microsecond at nonzero codes. The output
+       must be within 1% of its settled value 16 us after ACTIVE rises, at
+       codes 1 and 15, with VG at each corner's own rise-start level. The
+       pulse bench runs the exponential and charge rows at code 1 as well as
+       at code 15.
      - ``stimulator:spec:exponential``, ``stimulator:spec:charge``
    * - Control inputs
      - One PRIME level cannot encode both the tracking step and the 100 us

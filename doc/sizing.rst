@@ -24,16 +24,20 @@ e-folds of current. The charge of a phase is equation (1), Q = I T.
 
 Over a whole pulse the gate waits a below its rect level during the arm slot,
 climbs a e-folds linearly in ln(I) during the rise, holds during rect and
-descends a e-folds during the fall. With I the current of the code at rect
-(code / 15 of the code 15 current), the charge of one pulse is
+descends a e-folds during the fall. For the first T_kick of the arm every leg
+is on, whatever the code, so that node X is pulled down from its idle level
+(see the binary_array datasheet). With I the current of the code at rect
+(code / 15 of the code 15 current I_15), the charge of one pulse is
 
 .. code-block:: text
 
-   Q = I (T_arm exp(-a) + (T_rise + T_fall) (1 - exp(-a)) / a + T_rect)
+   Q = (I (T_arm - T_kick) + I_15 T_kick) exp(-a) + I ((T_rise + T_fall) (1 - exp(-a)) / a + T_rect)
 
 ``pulse_charge`` evaluates it. It refuses a code outside 0 to 15, a rise, rect
-or fall time that is zero or negative, a negative arm time and a swing that is
-not positive. An arm time of zero is a pulse without an arm slot.
+or fall time that is zero or negative, a negative arm or kick time, a kick
+longer than the arm, and a swing that is not positive. An arm time of zero is a
+pulse without an arm slot. Code 0 carries no charge, because the sequencer
+gives it no kick.
 
 The fit
 =======
@@ -217,14 +221,15 @@ Charge check
 ``python3 -m bazaarcells.checks.charge`` runs ``benches/charge.sp`` at each
 locked corner. The four legs of the code 15 array (1, 2, 4 and 8 units, ideal
 sources, drains at 0.2 V) are driven by a gate that steps to its arm level,
-waits 10 us, rises linearly by the corner's swing in 100 us, holds for
+waits 20 us, rises linearly by the corner's swing in 100 us, holds for
 100 us and falls again in 100 us. The rect level is the law's gate voltage
 for 100 uA. The script integrates the current over the whole run (trapezoids
 on the 0.1 us steps) and compares it with ``pulse_charge``, which takes the
 current that the bench measured during rect and the corner's fitted n. The
-check fails above 5%. Code 1 is leg 1 alone in the same run.
+check fails above 5%. Code 1 is leg 1 alone in the same run, with the other
+three legs added for the first microsecond of the arm, the kick.
 
-Figures from ``python3 -m bazaarcells.checks.charge`` run on 2026-12-22 with
+Figures from ``python3 -m bazaarcells.checks.charge`` run on 2026-12-23 with
 ngspice-45:
 
 .. list-table::
@@ -243,56 +248,58 @@ ngspice-45:
      - 99.06
      - 150.0
      - 4.25
-     - 14.515
-     - 14.572
+     - 14.529
+     - 14.586
      - +0.39%
    * - tt
      - 1
      - 6.604
      - 150.0
      - 4.25
-     - 0.9676
-     - 0.9715
-     - +0.39%
+     - 0.9699
+     - 0.9733
+     - +0.35%
    * - slow_hot
      - 15
      - 99.77
      - 136.5
      - 3.18
-     - 16.041
-     - 16.077
+     - 16.083
+     - 16.119
      - +0.23%
    * - slow_hot
      - 1
      - 6.651
      - 136.5
      - 3.18
-     - 1.0694
-     - 1.0718
-     - +0.23%
+     - 1.0761
+     - 1.0778
+     - +0.16%
    * - fast_cold
      - 15
      - 98.38
      - 166.5
      - 6.13
-     - 13.045
-     - 13.112
+     - 13.047
+     - 13.114
      - +0.52%
    * - fast_cold
      - 1
      - 6.559
      - 166.5
      - 6.13
-     - 0.8697
-     - 0.8741
-     - +0.52%
+     - 0.8700
+     - 0.8742
+     - +0.48%
 
 The integrated charge is above the law at every corner because n rises with
 the current (in the fit's gate sweep at tt the local n is 1.36 at 1 nA per
 square and 1.42 at 20 nA per square). ln(I) is then concave in VG, and the
 law draws it as a straight line with one n fitted over the whole window, so
 the bend is left out of the law. Every leg runs at the same current per square, so code 1 carries
-the same error as code 15. The swing differs between corners only by the
+about the same error as code 15. The kick adds 14 / 15 of the code 15
+rise-start current for 1 us, 1.3 pC at tt, which is 0.14% of the code 1 pulse
+and is in both the law and the integral. The swing differs between corners only by the
 cap_cmim corner here (10% on the area term of each unit, none on its
 perimeter term), because the spread of the ramp current belongs to the
 reference, which is not built yet.

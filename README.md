@@ -43,7 +43,7 @@ stands in `signoff/pending` with its reason.
 | guard_ring | `bazaarcells/primitives/guard_ring.py` | DRC, LVS and extraction pass |
 | mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
-| binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic and array_compliance met, 74% over its area budget |
+| binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance and array_settle_code15 met, array_settle_code1 missed at fast_cold (21.6 us against 16 us, printed only), 74% over its area budget |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
 | stimulator | not built | every row open |
 
