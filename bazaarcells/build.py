@@ -4,16 +4,20 @@ from pathlib import Path
 
 from .kit import KitError
 from .layout import Canvas
-from .primitives import BinaryArray, DiffPair, GuardRing, Mirror, RuleError
+from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RuleError
 
 SOURCES = {
     GuardRing: "bazaarcells/primitives/guard_ring.py",
     Mirror: "bazaarcells/primitives/mirror.py",
     DiffPair: "bazaarcells/primitives/diff_pair.py",
     BinaryArray: "bazaarcells/primitives/binary_array.py",
+    CapArray: "bazaarcells/primitives/cap_array.py",
 }
 
-SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray())
+# the channel's ramp capacitor: sizing.ramp() gives 27 units of 10 um for 4 pF
+RAMP = CapArray(groups=(27,), tops=("VC",), bottom="VSS", name="cap_ramp")
+
+SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP)
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml
 SMALL_RING = GuardRing(width=0.3, clearance=0.27)

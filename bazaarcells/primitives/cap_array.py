@@ -1,0 +1,325 @@
+import math
+import re
+from dataclasses import dataclass
+
+from ..layout import GRID, RuleError, check_grid, snap
+from .rows import check_net
+
+# spacing of the Vmim cuts that the kit's cmim PCell draws (not in the rule file)
+VMIM_SPACE = 0.84
+
+MAX_GAP = 10.0
+MAX_GROUPS = 8
+MAX_ROW_UNITS = 32
+MAX_UNITS = 256
+
+# TopMetal2 feeds and TopMetal1 buses of a ratioed array
+FEED = 2.0
+BUS = 2.0
+BUS_SPACE = 3.0
+
+# the dummy tie: TopMetal1 tab beyond the plate with one TopVia1 down to the Metal5 sheet
+TIE_CLEARANCE = 0.6
+SHEET_MARGIN = 0.3
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+def si_value(text):
+    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([fpnum]?)\s*", str(text))
+    if not match:
+        raise RuleError(f"cannot read the kit value {text!r}")
+    return float(match.group(1)) * SI[match.group(2)]
+
+
+def side_limits(kit):
+    """Smallest and largest unit side (um) that the cmim PCell draws clean."""
+    cut = kit.rule("TV1_a")
+    # one column of Vmim cuts leaves a TopMetal1 plate narrower than TM1.a
+    least = max(kit.rule("Mim_a"), 2 * cut + VMIM_SPACE + 2 * kit.rule("Mim_d"), math.sqrt(kit.rule("Mim_f")))
+    area = si_value(kit.rules["cmim_caspec"]) * 1e-12
+    perimeter = si_value(kit.rules["cmim_cpspec"]) * 1e-6
+    most_c = si_value(kit.rules["cmim_maxC"])
+    # largest side whose capacitance stays under cmim_maxC and whose area under MIM.g
+    by_c = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * most_c)) / (2 * area)
+    most = min(math.sqrt(kit.rule("Mim_g")), by_c)
+    return round(math.ceil(least / GRID - 1e-6) * GRID, 6), round(math.floor(most / GRID + 1e-6) * GRID, 6)
+
+
+def gap_limit(kit):
+    """Least MIM to MIM gap: the PCell's plate reaches past its MIM by up to TV1.d - MIM.d,
+    and plates of two nets need TM1.b between them."""
+    overhang = kit.rule("TV1_d") - kit.rule("Mim_d")
+    return round(max(kit.rule("Mim_b"), kit.rule("TM1_b") + 2 * overhang), 6)
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """cap_cmim units in a common-centroid core, closed by a ring of dummy units.
+
+    The bottom plates share one Metal5 sheet. A single group joins its top plates
+    with TopMetal1 over the core. Several groups sit in one row, each unit feeding
+    up on TopMetal2 over the dummy above it to its group's TopMetal1 bus.
+    """
+
+    side: float = 10.0
+    groups: tuple = (1, 2, 4, 8)
+    tops: tuple = ()
+    bottom: str = "B"
+    gap: float = 1.8
+    name: str = "cap_array"
+
+    def check(self, kit):
+        least, most = side_limits(kit)
+        check_grid("cap array", "side", self.side)
+        if not least - 1e-9 <= self.side <= most + 1e-9:
+            raise RuleError(
+                f"cap array side {self.side:g} um is outside {least:g} to {most:g} um "
+                "(two Vmim columns for a TM1.a plate, cmim_maxC and MIM.g)"
+            )
+        check_grid("cap array", "gap", self.gap)
+        if not gap_limit(kit) - 1e-9 <= self.gap <= MAX_GAP + 1e-9:
+            raise RuleError(f"cap array gap {self.gap:g} um is outside {gap_limit(kit):g} (TM1.b between plates) to {MAX_GAP:g} um")
+        if not isinstance(self.groups, tuple) or not 1 <= len(self.groups) <= MAX_GROUPS:
+            raise RuleError(f"cap array groups must be a tuple of 1 to {MAX_GROUPS} unit counts, got {self.groups!r}")
+        for count in self.groups:
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise RuleError(f"cap array groups must hold whole unit counts of at least 1, got {count!r} in {self.groups!r}")
+        total = sum(self.groups)
+        if len(self.groups) > 1:
+            odd = [count for count in self.groups if count % 2]
+            if len(odd) > 1:
+                raise RuleError(f"cap array groups {self.groups!r} hold {len(odd)} odd counts, but only one group can take the centre unit")
+            if total > MAX_ROW_UNITS:
+                raise RuleError(f"cap array groups {self.groups!r} hold {total} units, more than the {MAX_ROW_UNITS} of one ratioed row")
+        elif total > MAX_UNITS:
+            raise RuleError(f"cap array group of {total} units is more than {MAX_UNITS}")
+        if self.tops and len(self.tops) != len(self.groups):
+            raise RuleError(f"cap array tops {self.tops!r} must name each of the {len(self.groups)} groups")
+        for net in (*self.ports()[:-1], self.bottom):
+            check_net(net)
+        if len(set(self.ports())) != len(self.ports()):
+            raise RuleError(f"cap array ports repeat in {' '.join(self.ports())}")
+        if not NAME.match(str(self.name)):
+            raise RuleError(f"cap array name {self.name!r} must be a letter followed by letters, digits or underscores")
+
+    def top_names(self):
+        if self.tops:
+            return tuple(self.tops)
+        counts = [f"C{count}" for count in self.groups]
+        if len(set(counts)) == len(counts):
+            return tuple(counts)
+        return tuple(f"C{index}" for index in range(len(self.groups)))
+
+    def ports(self):
+        return (*self.top_names(), self.bottom)
+
+    def shape(self):
+        """Rows and columns of the core."""
+        total = sum(self.groups)
+        if len(self.groups) > 1:
+            return 1, total
+        rows = min((rows for rows in range(1, total + 1) if total % rows == 0 and rows <= total // rows),
+                   key=lambda rows: (rows + 2) * (total // rows + 2))
+        return rows, total // rows
+
+    def core(self):
+        """Group index of every core unit, keyed by (row, column)."""
+        rows, columns = self.shape()
+        if len(self.groups) == 1:
+            return {(row, column): 0 for row in range(rows) for column in range(columns)}
+        row = [None] * columns
+        middle = columns // 2
+        order = sorted(range(len(self.groups)), key=lambda index: (self.groups[index], index))
+        left = []
+        for index in order:
+            count = self.groups[index]
+            if count % 2:
+                row[middle] = index
+                count -= 1
+            left += [index] * (count // 2)
+        # pairs fill outward from the middle, the right half mirroring the left
+        for distance, index in enumerate(left):
+            low = middle - 1 - distance
+            high = columns - 1 - low
+            row[low], row[high] = index, index
+        return {(0, column): index for column, index in enumerate(row)}
+
+    def grid(self):
+        """Role of every unit, dummies included: a group index or None, keyed by (row, column)."""
+        rows, columns = self.shape()
+        core = self.core()
+        return {(row, column): core.get((row, column))
+                for row in range(-1, rows + 1) for column in range(-1, columns + 1)}
+
+    def netlist(self):
+        names = self.top_names()
+        size = f"w={self.side:g}u l={self.side:g}u"
+        lines = [f".subckt {self.name} {' '.join(self.ports())}"]
+        for (row, column), role in sorted(self.grid().items()):
+            tag = f"r{row + 1}c{column + 1}"
+            if role is None:
+                lines.append(f"xd_{tag} {self.bottom} {self.bottom} cap_cmim {size}")
+            else:
+                lines.append(f"xc_{tag} {names[role]} {self.bottom} cap_cmim {size}")
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def pitch(self):
+        return snap(self.side + self.gap)
+
+    def bus_length(self):
+        """Length of the smallest group's share of bus, so each bus is long in proportion to its units."""
+        pitch = self.pitch()
+        spans = {}
+        for (_, column), index in self.core().items():
+            low, high = spans.get(index, (column, column))
+            spans[index] = (min(low, column), max(high, column))
+        share = max(((high - low) * pitch + FEED) / self.groups[index] for index, (low, high) in spans.items())
+        return math.ceil(share / (2 * GRID) - 1e-6) * 2 * GRID
+
+    def draw(self, canvas):
+        kit = canvas.kit
+        self.check(kit)
+        cell = canvas.cell(self.name)
+        unit = canvas.pcell("cmim", w=f"{self.side:g}u", l=f"{self.side:g}u")
+        plate = unit.dbbox_per_layer(canvas.index("TopMetal1"))
+        pitch = self.pitch()
+        rows, columns = self.shape()
+        grid = self.grid()
+
+        for (row, column) in grid:
+            canvas.place(cell, unit, column * pitch, row * pitch)
+
+        # dummy ties on the outer side of each ring unit
+        cut, cut_metal, cut_sheet = kit.rule("TV1_a"), kit.rule("TV1_d"), kit.rule("TV1_c")
+        tab = max(kit.rule("TM1_a"), cut + 2 * cut_metal)
+        reach = TIE_CLEARANCE + cut + cut_metal
+        for (row, column), role in grid.items():
+            if role is not None:
+                continue
+            x, y = column * pitch, row * pitch
+            middle_x, middle_y = x + self.side / 2, y + self.side / 2
+            # ring units with more than one outer side tie on the top or bottom
+            if row == -1:
+                box = (middle_x - tab / 2, y - reach, middle_x + tab / 2, y + plate.bottom)
+                via = (middle_x, y - TIE_CLEARANCE - cut / 2)
+            elif row == rows:
+                ceiling = self.bus_floor(kit) if len(self.groups) > 1 else y + self.side + reach
+                box = (middle_x - tab / 2, y + plate.top, middle_x + tab / 2, ceiling)
+                via = (middle_x, y + self.side + TIE_CLEARANCE + cut / 2)
+            elif column == -1:
+                box = (x - reach, middle_y - tab / 2, x + plate.left, middle_y + tab / 2)
+                via = (x - TIE_CLEARANCE - cut / 2, middle_y)
+            else:
+                box = (x + plate.right, middle_y - tab / 2, x + self.side + reach, middle_y + tab / 2)
+                via = (x + self.side + TIE_CLEARANCE + cut / 2, middle_y)
+            canvas.box(cell, "TopMetal1", *box)
+            canvas.box(cell, "TopVia1", via[0] - cut / 2, via[1] - cut / 2, via[0] + cut / 2, via[1] + cut / 2)
+
+        # one Metal5 sheet under every unit and tie; a wider sheet under the buses would need slits (Slt.c)
+        edge = max(kit.rule("Mim_c"), TIE_CLEARANCE + cut + cut_sheet) + SHEET_MARGIN
+        sheet = (-pitch - edge, -pitch - edge, columns * pitch + self.side + edge, rows * pitch + self.side + edge)
+        canvas.box(cell, "Metal5", *sheet)
+        canvas.pin(cell, "Metal5", self.bottom, sheet[0], sheet[1] + edge, sheet[0] + edge, sheet[3] - edge)
+
+        names = self.top_names()
+        if len(self.groups) == 1:
+            canvas.box(cell, "TopMetal1", plate.left, plate.bottom, (columns - 1) * pitch + plate.right, (rows - 1) * pitch + plate.top)
+            middle = ((columns - 1) * pitch + self.side) / 2, ((rows - 1) * pitch + self.side) / 2
+            canvas.pin(cell, "TopMetal1", names[0], middle[0] - 1, middle[1] - 1, middle[0] + 1, middle[1] + 1)
+            return cell
+
+        if self.gap_lines(kit):
+            line = kit.rule("TM1_a")
+            for boundary in range(columns + 1):
+                centre = boundary * pitch - self.gap / 2
+                canvas.box(cell, "TopMetal1", centre - line / 2, plate.bottom, centre + line / 2, plate.top)
+                canvas.box(cell, "TopVia1", centre - cut / 2, self.side / 2 - cut / 2, centre + cut / 2, self.side / 2 + cut / 2)
+        self.draw_buses(canvas, cell)
+        return cell
+
+    def gap_lines(self, kit):
+        """Whether a grounded TopMetal1 line fits between the plates of the row, so every plate
+        has the bottom plate's net on both sides and none couples to its neighbour's group."""
+        overhang = kit.rule("TV1_d") - kit.rule("Mim_d")
+        return self.gap >= kit.rule("TM1_a") + 2 * (kit.rule("TM1_b") + overhang) - 1e-9
+
+    def bus_floor(self, kit):
+        """Top of the dummy ties above a ratioed row, where the lowest shield begins, TM1.b clear of the plates."""
+        tie = TIE_CLEARANCE + kit.rule("TV1_a") + kit.rule("TV1_d")
+        overhang = kit.rule("TV1_d") - kit.rule("Mim_d")
+        return self.pitch() + self.side + max(tie, overhang + kit.rule("TM1_b"))
+
+    def shield_span(self, kit):
+        """Left and right edges of the TopMetal1 shields: past the longest bus and over every column gap."""
+        pitch = self.pitch()
+        columns = self.shape()[1]
+        middle = ((columns - 1) * pitch + self.side) / 2
+        reach = max(self.groups) * self.bus_length() / 2 + FEED + 2 * kit.rule("TM1_b") + BUS
+        return min(middle - reach, -pitch), max(middle + reach, columns * pitch + self.side)
+
+    def bus_pitch(self, kit):
+        return 2 * BUS + 2 * kit.rule("TM1_b")
+
+    def feed_shields(self, kit):
+        """Whether a TopMetal2 shield fits in each column gap between the feeds."""
+        return self.pitch() >= 2 * FEED + 2 * kit.rule("TM2_b") - 1e-9
+
+    def draw_buses(self, canvas, cell):
+        """TopMetal2 feeds from each core unit over the dummy above it to its group's bus.
+
+        Each bus lies between two TopMetal1 shields on the bottom plate's net, so
+        it sees the same neighbours along its whole length whatever its group.
+        """
+        kit = canvas.kit
+        pitch = self.pitch()
+        columns = self.shape()[1]
+        via, via_metal = kit.rule("TV2_a"), max(kit.rule("TV2_c"), kit.rule("TV2_d"))
+        space = kit.rule("TM1_b")
+        names = self.top_names()
+
+        floor = self.bus_floor(kit)
+        order = sorted(range(len(self.groups)), key=lambda index: (self.groups[index], index))
+        buses = {index: floor + BUS + space + position * self.bus_pitch(kit) for position, index in enumerate(order)}
+        ceiling = floor + len(order) * self.bus_pitch(kit) + BUS
+        middle = ((columns - 1) * pitch + self.side) / 2
+        share = self.bus_length()
+        left, right = self.shield_span(kit)
+
+        # shields below, between and above the buses, joined at both ends and to the dummy ties below
+        for position in range(len(order) + 1):
+            low = floor + position * self.bus_pitch(kit)
+            canvas.box(cell, "TopMetal1", left, low, right, low + BUS)
+        for outer in (left, right - BUS):
+            canvas.box(cell, "TopMetal1", outer, floor, outer + BUS, ceiling)
+
+        # the rest of each bus's track is grounded, so every feed crosses one line in every track
+        feeds = [column * pitch + self.side / 2 for column in range(columns)]
+        for index, bottom in buses.items():
+            end = self.groups[index] * share / 2
+            # a bus ends in a column gap, short of the feed beyond its own
+            crossed = [feed for feed in feeds
+                       if feed - FEED / 2 < middle + end + space - 1e-6 and feed + FEED / 2 > middle + end + 1e-6]
+            if crossed:
+                end = min(crossed) - FEED / 2 - space - middle
+            canvas.box(cell, "TopMetal1", middle - end, bottom, middle + end, bottom + BUS)
+            canvas.box(cell, "TopMetal1", left, bottom, middle - end - space, bottom + BUS)
+            canvas.box(cell, "TopMetal1", middle + end + space, bottom, right, bottom + BUS)
+            canvas.pin(cell, "TopMetal1", names[index], middle - end, bottom, middle - end + BUS, bottom + BUS)
+
+        start = self.side / 2 - via / 2 - via_metal
+        for (_, column), index in self.core().items():
+            centre = column * pitch + self.side / 2
+            canvas.box(cell, "TopMetal2", centre - FEED / 2, start, centre + FEED / 2, ceiling)
+            for y in (self.side / 2, buses[index] + BUS / 2):
+                canvas.box(cell, "TopVia2", centre - via / 2, y - via / 2, centre + via / 2, y + via / 2)
+
+        # a grounded line in every column gap gives each feed the same neighbours, whatever the groups beside it
+        if self.feed_shields(kit):
+            for boundary in range(columns + 1):
+                centre = boundary * pitch - self.gap / 2
+                canvas.box(cell, "TopMetal2", centre - FEED / 2, start, centre + FEED / 2, ceiling)
+                low = floor + BUS / 2
+                canvas.box(cell, "TopVia2", centre - via / 2, low - via / 2, centre + via / 2, low + via / 2)
