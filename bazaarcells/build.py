@@ -44,6 +44,14 @@ VARIANTS = (
                 name="binary_array_smallest"),
     BinaryArray(unit_fingers=24, cascode_fingers=24, cascode_units=24, tail_units=8, replica_fingers=24,
                 pair=DiffPair(w=10, l=4, units=4, fingers=2), name="binary_array_largest"),
+    CapArray(side=2.4, gap=1.76, groups=(1, 2), name="cap_array_smallest"),
+    CapArray(side=72.975, gap=10.0, groups=(1, 2), name="cap_array_largest"),
+    # three groups, one of them odd and larger than one unit
+    CapArray(side=5.0, gap=5.04, groups=(2, 3, 6), name="cap_array_odd"),
+    # no odd group, so the row has no centre unit
+    CapArray(side=4.0, groups=(2, 4), bottom="VSS", name="cap_array_even"),
+    # a side of an odd number of 5 nm steps, in one group of two rows
+    CapArray(side=7.005, groups=(6,), tops=("TOP",), name="cap_array_single"),
 )
 
 

@@ -1,14 +1,14 @@
 cap array bench: group capacitances from the AC current, group 8 checked by a transient charge
-* each copy drives one group with the others and the bottom plate at ground
-vg1 g1 0 dc 0 ac 1
+* each copy drives one group, biased at half the supply, with the others and the bottom plate at ground
+vg1 g1 0 dc {vdd / 2} ac 1
 x1 g1 0 0 0 0 cap_array
-vg2 g2 0 dc 0 ac 1
+vg2 g2 0 dc {vdd / 2} ac 1
 x2 0 g2 0 0 0 cap_array
-vg4 g4 0 dc 0 ac 1
+vg4 g4 0 dc {vdd / 2} ac 1
 x4 0 0 g4 0 0 cap_array
-vg8 g8 0 dc 0 ac 1
+vg8 g8 0 dc {vdd / 2} ac 1
 x8 0 0 0 g8 0 cap_array
-vramp vc 0 dc 0 ac 1
+vramp vc 0 dc {vdd / 2} ac 1
 xramp vc 0 cap_ramp
 * the same group 8 charged by a 1 V ramp in 1 us
 vq8 q8 0 dc 0 pwl(0 0 1u 1)

@@ -403,7 +403,10 @@ def main(argv=None):
     choice = parser.add_mutually_exclusive_group()
     choice.add_argument("--ring-only", action="store_true", help="check the guard ring alone, for cells with no matched devices")
     choice.add_argument("--array", action="store_true", help="check the 1:2:4:8 legs of a binary array")
+    choice.add_argument("--caps", action="store_true", help="check the dummy ring and common centroid of a cap_cmim array")
     args = parser.parse_args(argv)
+    if args.caps:
+        return main_caps(args.layouts)
     mode = "ring" if args.ring_only else "array" if args.array else "matched"
     failed = False
     for path in args.layouts:
@@ -414,6 +417,26 @@ def main(argv=None):
             failed = True
             continue
         print(summary(report, mode))
+        for problem in report.problems:
+            print(f"  {problem}")
+        print(f"layout check {'PASS' if report.passed else 'FAIL'} {report.cell}")
+        failed = failed or not report.passed
+    return 1 if failed else 0
+
+
+def main_caps(layouts):
+    from . import cap_layout
+
+    failed = False
+    for path in layouts:
+        try:
+            report = cap_layout.check_caps(path)
+        # run as a script, this module's CheckError is not the one that cap_layout imports
+        except (CheckError, cap_layout.CheckError, KitError) as error:
+            print(f"layout check ERROR {path}: {error}")
+            failed = True
+            continue
+        print(cap_layout.summary(report))
         for problem in report.problems:
             print(f"  {problem}")
         print(f"layout check {'PASS' if report.passed else 'FAIL'} {report.cell}")

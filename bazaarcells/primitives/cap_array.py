@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from ..layout import GRID, RuleError, check_grid, snap
+from ..layout import GRID, RuleError, check_grid, grid_point, snap
 from .rows import check_net
 
 # spacing of the Vmim cuts that the kit's cmim PCell draws (not in the rule file)
@@ -31,6 +31,13 @@ def si_value(text):
     if not match:
         raise RuleError(f"cannot read the kit value {text!r}")
     return float(match.group(1)) * SI[match.group(2)]
+
+
+def square(canvas, cell, layer, x, y, size):
+    """A cut of the given size centred on the grid point nearest (x, y)."""
+    # a centre halfway between grid points would round the cut to one step under its size
+    x, y = grid_point(x), grid_point(y)
+    canvas.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def side_limits(kit):
@@ -179,18 +186,30 @@ class CapArray:
         share = max(((high - low) * pitch + FEED) / self.groups[index] for index, (low, high) in spans.items())
         return math.ceil(share / (2 * GRID) - 1e-6) * 2 * GRID
 
+    def offset(self, index, count, inner):
+        """Lower edge of core row or column index, or of the ring beyond either end."""
+        if index < 0:
+            return -(self.side + self.gap)
+        if index >= count:
+            return (count - 1) * (self.side + inner) + self.side + self.gap
+        return index * (self.side + inner)
+
     def draw(self, canvas):
         kit = canvas.kit
         self.check(kit)
         cell = canvas.cell(self.name)
         unit = canvas.pcell("cmim", w=f"{self.side:g}u", l=f"{self.side:g}u")
         plate = unit.dbbox_per_layer(canvas.index("TopMetal1"))
-        pitch = self.pitch()
         rows, columns = self.shape()
         grid = self.grid()
+        # one group's plates are joined, so its units need only MIM.b between them
+        inner = kit.rule("Mim_b") if len(self.groups) == 1 else self.gap
+
+        def at(row, column):
+            return self.offset(column, columns, inner), self.offset(row, rows, inner)
 
         for (row, column) in grid:
-            canvas.place(cell, unit, column * pitch, row * pitch)
+            canvas.place(cell, unit, *at(row, column))
 
         # dummy ties on the outer side of each ring unit
         cut, cut_metal, cut_sheet = kit.rule("TV1_a"), kit.rule("TV1_d"), kit.rule("TV1_c")
@@ -199,7 +218,7 @@ class CapArray:
         for (row, column), role in grid.items():
             if role is not None:
                 continue
-            x, y = column * pitch, row * pitch
+            x, y = at(row, column)
             middle_x, middle_y = x + self.side / 2, y + self.side / 2
             # ring units with more than one outer side tie on the top or bottom
             if row == -1:
@@ -216,27 +235,34 @@ class CapArray:
                 box = (x + plate.right, middle_y - tab / 2, x + self.side + reach, middle_y + tab / 2)
                 via = (x + self.side + TIE_CLEARANCE + cut / 2, middle_y)
             canvas.box(cell, "TopMetal1", *box)
-            canvas.box(cell, "TopVia1", via[0] - cut / 2, via[1] - cut / 2, via[0] + cut / 2, via[1] + cut / 2)
+            square(canvas, cell, "TopVia1", via[0], via[1], cut)
 
         # one Metal5 sheet under every unit and tie; a wider sheet under the buses would need slits (Slt.c)
         edge = max(kit.rule("Mim_c"), TIE_CLEARANCE + cut + cut_sheet) + SHEET_MARGIN
-        sheet = (-pitch - edge, -pitch - edge, columns * pitch + self.side + edge, rows * pitch + self.side + edge)
+        low, high = at(-1, -1), at(rows, columns)
+        sheet = (low[0] - edge, low[1] - edge, high[0] + self.side + edge, high[1] + self.side + edge)
         canvas.box(cell, "Metal5", *sheet)
         canvas.pin(cell, "Metal5", self.bottom, sheet[0], sheet[1] + edge, sheet[0] + edge, sheet[3] - edge)
 
         names = self.top_names()
         if len(self.groups) == 1:
-            canvas.box(cell, "TopMetal1", plate.left, plate.bottom, (columns - 1) * pitch + plate.right, (rows - 1) * pitch + plate.top)
-            middle = ((columns - 1) * pitch + self.side) / 2, ((rows - 1) * pitch + self.side) / 2
+            last = at(rows - 1, columns - 1)
+            canvas.box(cell, "TopMetal1", plate.left, plate.bottom, last[0] + plate.right, last[1] + plate.top)
+            middle = (last[0] + self.side) / 2, (last[1] + self.side) / 2
             canvas.pin(cell, "TopMetal1", names[0], middle[0] - 1, middle[1] - 1, middle[0] + 1, middle[1] + 1)
+            # the ring's plates lie MIM.b apart too, so they are joined into one ring
+            for x1, y1, x2, y2 in ((low[0], low[1], high[0], low[1]), (low[0], high[1], high[0], high[1]),
+                                   (low[0], low[1], low[0], high[1]), (high[0], low[1], high[0], high[1])):
+                canvas.box(cell, "TopMetal1", x1 + plate.left, y1 + plate.bottom, x2 + plate.right, y2 + plate.top)
             return cell
 
+        pitch = self.pitch()
         if self.gap_lines(kit):
             line = kit.rule("TM1_a")
             for boundary in range(columns + 1):
                 centre = boundary * pitch - self.gap / 2
                 canvas.box(cell, "TopMetal1", centre - line / 2, plate.bottom, centre + line / 2, plate.top)
-                canvas.box(cell, "TopVia1", centre - cut / 2, self.side / 2 - cut / 2, centre + cut / 2, self.side / 2 + cut / 2)
+                square(canvas, cell, "TopVia1", centre, self.side / 2, cut)
         self.draw_buses(canvas, cell)
         return cell
 
@@ -314,7 +340,7 @@ class CapArray:
             centre = column * pitch + self.side / 2
             canvas.box(cell, "TopMetal2", centre - FEED / 2, start, centre + FEED / 2, ceiling)
             for y in (self.side / 2, buses[index] + BUS / 2):
-                canvas.box(cell, "TopVia2", centre - via / 2, y - via / 2, centre + via / 2, y + via / 2)
+                square(canvas, cell, "TopVia2", centre, y, via)
 
         # a grounded line in every column gap gives each feed the same neighbours, whatever the groups beside it
         if self.feed_shields(kit):
@@ -322,4 +348,4 @@ class CapArray:
                 centre = boundary * pitch - self.gap / 2
                 canvas.box(cell, "TopMetal2", centre - FEED / 2, start, centre + FEED / 2, ceiling)
                 low = floor + BUS / 2
-                canvas.box(cell, "TopVia2", centre - via / 2, low - via / 2, centre + via / 2, low + via / 2)
+                square(canvas, cell, "TopVia2", centre, low, via)
