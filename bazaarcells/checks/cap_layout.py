@@ -31,6 +31,7 @@ class CapReport:
     problems: list = field(default_factory=list)
     rows: int = 0
     columns: int = 0
+    labels: set = field(default_factory=set)
 
     @property
     def passed(self):
@@ -71,6 +72,9 @@ def read_units(path, kit=None):
 
     dbu = layout.dbu
     report = CapReport(cell=top.name)
+    for name in ("TopMetal1", "TopMetal2"):
+        for shape in top.each_shape(layout.layer(*kit.layer(name, "text"))):
+            report.labels.add(shape.text.string)
     for shape in mim.merged().each():
         box = shape.bbox().to_dtype(dbu)
         centre = db.DPoint((box.left + box.right) / 2, (box.bottom + box.top) / 2)
@@ -165,6 +169,8 @@ def check_caps(path, kit=None):
     centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
     triples = {name: [(unit.x, unit.y, unit.area) for unit in units] for name, units in groups.items()}
     report.problems += check_centroid(triples, centre)
+    for label in sorted(report.labels - set(groups)):
+        report.problems.append(f"port {label} reaches no unit's top plate")
     bottoms = {unit.bottom for unit in report.units}
     if len(bottoms) > 1:
         report.problems.append(f"bottom plates are on {len(bottoms)} nets ({', '.join(sorted(bottoms))}), not one sheet")

@@ -278,13 +278,28 @@ class CapArray:
         overhang = kit.rule("TV1_d") - kit.rule("Mim_d")
         return self.pitch() + self.side + max(tie, overhang + kit.rule("TM1_b"))
 
-    def shield_span(self, kit):
-        """Left and right edges of the TopMetal1 shields: past the longest bus and over every column gap."""
-        pitch = self.pitch()
-        columns = self.shape()[1]
-        middle = ((columns - 1) * pitch + self.side) / 2
-        reach = max(self.groups) * self.bus_length() / 2 + FEED + 2 * kit.rule("TM1_b") + BUS
-        return min(middle - reach, -pitch), max(middle + reach, columns * pitch + self.side)
+    def bus_spans(self, kit):
+        """Left and right end of each group's bus, centred on its feeds and long in proportion to its units."""
+        pitch, space = self.pitch(), kit.rule("TM1_b")
+        feeds = [column * pitch + self.side / 2 for column in range(self.shape()[1])]
+        own = {}
+        for (_, column), index in self.core().items():
+            own.setdefault(index, []).append(feeds[column])
+        share = self.bus_length()
+        spans = {}
+        for index, xs in own.items():
+            centre = (min(xs) + max(xs)) / 2
+            half = self.groups[index] * share / 2
+            left, right = centre - half, centre + half
+            # a bus ends in a column gap, short of the feed beyond its own
+            beyond = [feed for feed in feeds if feed - FEED / 2 < right + space - 1e-6 and feed + FEED / 2 > right + 1e-6]
+            if beyond:
+                right = min(beyond) - FEED / 2 - space
+            beyond = [feed for feed in feeds if feed + FEED / 2 > left - space + 1e-6 and feed - FEED / 2 < left - 1e-6]
+            if beyond:
+                left = max(beyond) + FEED / 2 + space
+            spans[index] = (left, right)
+        return spans
 
     def bus_pitch(self, kit):
         return 2 * BUS + 2 * kit.rule("TM1_b")
@@ -310,9 +325,9 @@ class CapArray:
         order = sorted(range(len(self.groups)), key=lambda index: (self.groups[index], index))
         buses = {index: floor + BUS + space + position * self.bus_pitch(kit) for position, index in enumerate(order)}
         ceiling = floor + len(order) * self.bus_pitch(kit) + BUS
-        middle = ((columns - 1) * pitch + self.side) / 2
-        share = self.bus_length()
-        left, right = self.shield_span(kit)
+        spans = self.bus_spans(kit)
+        left = min(-pitch, min(low for low, _ in spans.values()) - space - BUS)
+        right = max(columns * pitch + self.side, max(high for _, high in spans.values()) + space + BUS)
 
         # shields below, between and above the buses, joined at both ends and to the dummy ties below
         for position in range(len(order) + 1):
@@ -322,18 +337,12 @@ class CapArray:
             canvas.box(cell, "TopMetal1", outer, floor, outer + BUS, ceiling)
 
         # the rest of each bus's track is grounded, so every feed crosses one line in every track
-        feeds = [column * pitch + self.side / 2 for column in range(columns)]
         for index, bottom in buses.items():
-            end = self.groups[index] * share / 2
-            # a bus ends in a column gap, short of the feed beyond its own
-            crossed = [feed for feed in feeds
-                       if feed - FEED / 2 < middle + end + space - 1e-6 and feed + FEED / 2 > middle + end + 1e-6]
-            if crossed:
-                end = min(crossed) - FEED / 2 - space - middle
-            canvas.box(cell, "TopMetal1", middle - end, bottom, middle + end, bottom + BUS)
-            canvas.box(cell, "TopMetal1", left, bottom, middle - end - space, bottom + BUS)
-            canvas.box(cell, "TopMetal1", middle + end + space, bottom, right, bottom + BUS)
-            canvas.pin(cell, "TopMetal1", names[index], middle - end, bottom, middle - end + BUS, bottom + BUS)
+            low, high = spans[index]
+            canvas.box(cell, "TopMetal1", low, bottom, high, bottom + BUS)
+            canvas.box(cell, "TopMetal1", left, bottom, low - space, bottom + BUS)
+            canvas.box(cell, "TopMetal1", high + space, bottom, right, bottom + BUS)
+            canvas.pin(cell, "TopMetal1", names[index], low, bottom, low + BUS, bottom + BUS)
 
         start = self.side / 2 - via / 2 - via_metal
         for (_, column), index in self.core().items():
