@@ -52,6 +52,8 @@ VARIANTS = (
     CapArray(side=4.0, groups=(2, 4), bottom="VSS", name="cap_array_even"),
     # a side of an odd number of 5 nm steps, in one group of two rows
     CapArray(side=7.005, groups=(6,), tops=("TOP",), name="cap_array_single"),
+    # one group of the least side, at which the ring's ties once stood closer than TM1.b
+    CapArray(side=2.4, gap=1.76, groups=(2,), name="cap_array_single_smallest"),
 )
 
 

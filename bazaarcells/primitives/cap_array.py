@@ -16,7 +16,6 @@ MAX_UNITS = 256
 # TopMetal2 feeds and TopMetal1 buses of a ratioed array
 FEED = 2.0
 BUS = 2.0
-BUS_SPACE = 3.0
 
 # the dummy tie: TopMetal1 tab beyond the plate with one TopVia1 down to the Metal5 sheet
 TIE_CLEARANCE = 0.6
@@ -250,10 +249,14 @@ class CapArray:
             canvas.box(cell, "TopMetal1", plate.left, plate.bottom, last[0] + plate.right, last[1] + plate.top)
             middle = (last[0] + self.side) / 2, (last[1] + self.side) / 2
             canvas.pin(cell, "TopMetal1", names[0], middle[0] - 1, middle[1] - 1, middle[0] + 1, middle[1] + 1)
-            # the ring's plates lie MIM.b apart too, so they are joined into one ring
-            for x1, y1, x2, y2 in ((low[0], low[1], high[0], low[1]), (low[0], high[1], high[0], high[1]),
-                                   (low[0], low[1], low[0], high[1]), (high[0], low[1], high[0], high[1])):
-                canvas.box(cell, "TopMetal1", x1 + plate.left, y1 + plate.bottom, x2 + plate.right, y2 + plate.top)
+            # the ring's plates lie MIM.b apart too, so they are joined into one ring as wide as the
+            # ties, because ties that close would leave notches under TM1.b between them
+            left, bottom = low[0] + min(plate.left, -reach), low[1] + min(plate.bottom, -reach)
+            right, top = high[0] + max(plate.right, self.side + reach), high[1] + max(plate.top, self.side + reach)
+            canvas.box(cell, "TopMetal1", left, bottom, right, low[1] + plate.top)
+            canvas.box(cell, "TopMetal1", left, high[1] + plate.bottom, right, top)
+            canvas.box(cell, "TopMetal1", left, bottom, low[0] + plate.right, top)
+            canvas.box(cell, "TopMetal1", high[0] + plate.left, bottom, right, top)
             return cell
 
         pitch = self.pitch()

@@ -44,6 +44,7 @@ stands in `signoff/pending` with its reason.
 | mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
 | binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance and array_settle_code15 met, array_settle_code1 missed at fast_cold (21.6 us against 16 us, printed only), 74% over its area budget |
+| cap_array, cap_ramp | `bazaarcells/primitives/cap_array.py` | DRC, LVS and extraction pass, cap_ratio met (0.090% at worst), the ramp capacitor 6995 um2 |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
 | stimulator | not built | every row open |
 
@@ -63,6 +64,9 @@ centroid, orientations and row-end dummies, and ignores the other devices. It
 runs on every mirror, guard ring, diff pair and binary array, variants
 included, in `make check`, and is the check behind the `guard_ring_removed`
 fault, which extraction cannot see.
+With `--caps` it checks a cap_cmim array instead: units of one size on a full
+grid, dummies (both plates on one net) all around it, every group's centroid at
+the array's centre and every labelled top net reaching a unit.
 
 The generators share a row placer (`bazaarcells/primitives/rows.py`): devices
 in rows with a dummy at each end, source and drain nets on Metal2 tracks over
