@@ -242,12 +242,19 @@ for DRC and LVS.
      - 7.005, 1.8
      - 6 (``TOP``)
      - 1498.9
+   * - cap_array_single_smallest
+     - 2.4, 1.76
+     - 2
+     - 225.8
 
 ``cap_array_odd`` has three groups, one of odd count larger than one unit,
 ``cap_array_even`` has no odd group, so its row has no middle unit, and
 ``cap_array_single`` has a side of an odd number of 5 nm steps. At that side
 every cut was once centred halfway between grid points and drawn one step
 narrow (TV1.a and TV2.a), and cuts are now centred on the nearest grid point.
+In ``cap_array_single_smallest`` the ties of neighbouring dummies once stood
+1.36 um apart, under TM1.b, and the ties of a joined ring now form one band
+around it.
 ``cap_array_smallest`` and ``cap_array_even`` have a gap too narrow for the
 lines between plates and feeds, so their wiring is not equal per unit. No
 ratio is judged on the variants.
