@@ -18,10 +18,12 @@ endif
 
 all: layouts fit
 
-# the package, klayout and pytest are installed on first use; -I keeps the
-# project's root off the path, so only an installed package is found
+# the package, klayout and pytest are installed when klayout or pytest is
+# missing. The package itself is not looked for, because every target runs it
+# with -m from this tree: a copy of the tree (sign-off plants each fault in one)
+# that found it missing would point the editable install at itself.
 install: $(if $(BASE_PYTHON),.venv/bin/python)
-	@$(PYTHON) -I -c "import bazaarcells, klayout.db, pytest" 2>/dev/null || \
+	@$(PYTHON) -I -c "import klayout.db, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -e ".[test]"
 
 # a half-made environment (venv stops after its links when ensurepip is
