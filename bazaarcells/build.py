@@ -4,16 +4,20 @@ from pathlib import Path
 
 from .kit import KitError
 from .layout import Canvas
-from .primitives import BinaryArray, DiffPair, GuardRing, Mirror, RuleError
+from .primitives import BinaryArray, DiffPair, GuardRing, Mirror, RuleError, Transistor
 
 SOURCES = {
     GuardRing: "bazaarcells/primitives/guard_ring.py",
     Mirror: "bazaarcells/primitives/mirror.py",
     DiffPair: "bazaarcells/primitives/diff_pair.py",
     BinaryArray: "bazaarcells/primitives/binary_array.py",
+    Transistor: "bazaarcells/primitives/device.py",
 }
 
-SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray())
+# the NMOS is the VG and trim switch, the PMOS the enable and ramp-source switch
+DEVICES = (Transistor(kind="nmos", w=5, l=0.6, fingers=2), Transistor(kind="pmos", w=2, l=0.4, fingers=1))
+
+SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray(), *DEVICES)
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml
 SMALL_RING = GuardRing(width=0.3, clearance=0.27)
@@ -40,6 +44,15 @@ VARIANTS = (
                 name="binary_array_smallest"),
     BinaryArray(unit_fingers=24, cascode_fingers=24, cascode_units=24, tail_units=8, replica_fingers=24,
                 pair=DiffPair(w=10, l=4, units=4, fingers=2), name="binary_array_largest"),
+    Transistor(kind="nmos", w=0.3, l=0.45, fingers=1, name="device_nmos_smallest"),
+    Transistor(kind="pmos", w=0.3, l=0.4, fingers=1, name="device_pmos_smallest"),
+    Transistor(kind="nmos", w=10, l=10, fingers=64, name="device_nmos_largest"),
+    Transistor(kind="pmos", w=10, l=10, fingers=64, name="device_pmos_largest"),
+    Transistor(kind="nmos", w=1, l=0.5, fingers=16, name="device_nmos_many_fingers"),
+    Transistor(kind="pmos", w=1, l=0.4, fingers=16, name="device_pmos_many_fingers"),
+    # odd numbers of 5 nm steps in the length with an odd finger count put the gate's column between grid points
+    Transistor(kind="nmos", w=2, l=0.455, fingers=3, name="device_nmos_odd_length"),
+    Transistor(kind="pmos", w=2, l=0.405, fingers=3, name="device_pmos_odd_length"),
 )
 
 

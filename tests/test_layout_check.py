@@ -9,7 +9,7 @@ from drawn import (
 from bazaarcells.build import SIGNED_OFF, VARIANTS
 from bazaarcells.checks.layout import CheckError, check_layout, main, outside_every_ring
 from bazaarcells.layout import Canvas
-from bazaarcells.primitives import BinaryArray, GuardRing, Mirror, binary_array
+from bazaarcells.primitives import BinaryArray, GuardRing, Mirror, Transistor, binary_array
 
 
 class Reordered(Mirror):
@@ -470,7 +470,8 @@ def test_array_order_off_the_centre_fails(write_cell, monkeypatch):
     ids=lambda instance: instance.name,
 )
 def test_built_cells_pass(write_cell, instance):
-    mode = "array" if isinstance(instance, BinaryArray) else "matched"
+    # a lone device has nothing to match and no dummies, so only its rings are judged
+    mode = "array" if isinstance(instance, BinaryArray) else "ring" if isinstance(instance, Transistor) else "matched"
     report = check_layout(write_cell(instance.draw), mode=mode)
     assert report.passed, report.problems
     if mode == "array":

@@ -85,7 +85,7 @@ class Device:
 
 @dataclass(frozen=True)
 class Row:
-    """Devices left to right with a dummy at each end, on one body net.
+    """Devices left to right with a dummy at each end, on one body net, or without dummies if asked.
 
     Source and drain nets run on Metal2 tracks over the row, gate nets on
     tracks below it, and an NMOS row has a p+ tap strip under its gate tracks.
@@ -99,8 +99,11 @@ class Row:
     gap: float = DEVICE_GAP
     widths: tuple = ()
     gate_levels: int = 0
+    dummies: bool = True
 
     def placed(self):
+        if not self.dummies:
+            return tuple(self.devices)
         first, last = self.devices[0], self.devices[-1]
         body = self.body
         left = Device(f"{self.name}_dl", body, body, body, first.w, first.l, self.dummy_fingers)
@@ -116,6 +119,8 @@ class Row:
         if not kit.rule("Act_b") - 1e-9 <= self.gap <= MAX_GAP + 1e-9:
             raise RuleError(f"row {self.name}: device gap {self.gap} um is outside {kit.rule('Act_b')} (Act.b) to {MAX_GAP:g} um")
         check_count(f"row {self.name} dummy_fingers", self.dummy_fingers, 1, MAX_DUMMY_FINGERS)
+        if not isinstance(self.dummies, bool):
+            raise RuleError(f"row {self.name}: dummies must be True or False, got {self.dummies!r}")
         check_count(f"row {self.name} gate_levels", self.gate_levels, 0, MAX_GATE_LEVELS)
         names = [device.name for device in self.placed()]
         repeated = sorted({name for name in names if names.count(name) > 1})

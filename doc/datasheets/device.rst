@@ -1,0 +1,207 @@
+======
+device
+======
+
+The device is one hv NMOS or hv PMOS drawn with the kit's nmosHV or pmosHV
+PCell, for the switches and source followers of the channel. Its fingers lie
+in one row that the row placer of the other primitives draws, with source and
+drain on alternate strips, the source first. The row has no dummies, because
+nothing is matched to a lone device. The fingers share one poly bar below the
+row, and every source, drain and gate strip lands on a Metal2 track, from which
+a Metal3 trunk runs to the pin at the top edge of the cell.
+
+The NMOS sits in a p+ guard ring on its body B, with a p+ tap strip under its
+gate track. Because that ring ties the substrate, B must be joined to VSS at
+the level above, as for the NMOS diff pair. The PMOS sits in an NWell on B with
+a closed n+ tie ring, and a p+ ring on VSS encloses the well.
+
+The layout and the SPICE subcircuit (``cells/device_nmos.spice``,
+``cells/device_pmos.spice``) are both written by
+``bazaarcells.primitives.Transistor`` from one set of parameters. The
+subcircuit holds one device line with the total width and ``ng`` set to the
+finger count, and no ``m``.
+
+Signed-off instances
+====================
+
+Two instances are signed off. device_nmos is sized as the switch on the
+0.4 to 0.7 V nodes of the gate drive, which are VG (switched between VGR and
+VGF), the ramp capacitor's switches and the trim switches of the reference.
+It is 10 um wide in two fingers, so the drain strip between them is shared.
+Its length is 0.6 um rather than the kit's least 0.45 um to keep the off
+leakage of a capacitor switch small. ngspice on the schematic device at ff and
+85 C, outside the locked corners, gives 63 pA at 0.45 um and 14 pA at 0.6 um
+with 0.7 V on the drain. device_pmos is sized as the enable switch that pulls a
+PMOS mirror's gate to VDDH and as the switch in series with the up ramp source,
+where a few kOhm are of no consequence.
+
+Ports
+=====
+
+Every port is a Metal3 pin at the top edge of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - D
+     - drain
+   * - G
+     - gate
+   * - S
+     - source
+   * - B
+     - body: the p+ ring and tap strip (NMOS), or the NWell and its n+ ring (PMOS)
+   * - VSS
+     - the p+ ring around the NWell, PMOS only
+
+Parameters
+==========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - device_nmos
+     - device_pmos
+     - Legal range
+   * - ``kind``
+     - nmos
+     - pmos
+     - nmos or pmos
+   * - ``w``, finger width
+     - 5 um
+     - 2 um
+     - 0.3 to 10 um, in steps of 10 nm
+   * - ``l``, length
+     - 0.6 um
+     - 0.4 um
+     - 0.45 (nmos) or 0.4 (pmos) to 10 um, on the 5 nm grid
+   * - ``fingers``
+     - 2
+     - 1
+     - 1 to 64
+   * - ``name``
+     - device_nmos
+     - device_pmos
+     - a letter followed by letters, digits or underscores, ``device_`` and the kind when empty
+
+The guard rings are 0.5 um wide with 0.65 um of clearance, and the n+ tie ring
+of the PMOS is 0.5 um wide. Sizes outside these ranges raise ``RuleError``
+naming the parameter and its range before anything is drawn.
+
+Figures
+=======
+
+The figures are from ``signoff run signoff/primitives.toml`` on 2026-12-23, on
+the netlists extracted with wire resistance. ``benches/device.sp`` drives each
+switch with its gate at the rail that turns it on (the corner's supply for the
+NMOS, 0 V for the PMOS) and passes 10 mV through it. The NMOS is measured with
+its source at 0 V and at 0.7 V, the top of the VC range. Its off leakage is the
+drain current with gate, source and body at 0 V and 0.7 V on the drain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - device_nmos on-resistance, source at 0 V
+     - 218 Ohm
+     - 295 Ohm
+     - 159 Ohm
+     -
+   * - device_nmos on-resistance, source at 0.7 V
+     - 269 Ohm
+     - 407 Ohm
+     - 180 Ohm
+     -
+   * - device_nmos off leakage
+     - 0.060 pA
+     - 1.37 pA
+     - 0.002 pA
+     - 6 pA (device_nmos_off)
+   * - device_pmos on-resistance, source at the supply
+     - 2250 Ohm
+     - 3486 Ohm
+     - 1473 Ohm
+     -
+
+The gate is driven from the corner's own supply, so slow_hot has 2.97 V on the
+gate and fast_cold 3.63 V. An off switch on the ramp capacitor adds its
+leakage to one ramp source, whose ratio to the other is held to 1% (60 pA of
+the 6 nA I_ramp), and the device_nmos_off row holds the leakage to a tenth of
+that.
+
+The same bench on the schematic netlist at tt gives 189 Ohm for device_nmos
+and 2216 Ohm for device_pmos, and a drain sweep of the bare devices through
+zero agrees with both within 0.2% (``tests/test_device.py``). The extracted
+NMOS is 15% higher than its schematic because of the resistance of its drain
+and source wiring (16 and 13 Ohm in the extracted netlist),
+while the PMOS, at ten times the resistance, is 1.5% higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Extracted wiring capacitance (fF)
+   * - device_nmos
+     - 59.6
+     - 6.1
+   * - device_pmos
+     - 86.6
+     - 4.9
+
+Non-default instances
+=====================
+
+``signoff run signoff/variants.toml`` on 2026-12-23 signed these off for DRC
+and LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - kind, w, l (um)
+     - fingers
+     - Area (um2)
+   * - device_nmos_smallest
+     - nmos, 0.3, 0.45
+     - 1
+     - 30.8
+   * - device_pmos_smallest
+     - pmos, 0.3, 0.4
+     - 1
+     - 79.0
+   * - device_nmos_largest
+     - nmos, 10, 10
+     - 64
+     - 10,625
+   * - device_pmos_largest
+     - pmos, 10, 10
+     - 64
+     - 12,283
+   * - device_nmos_many_fingers
+     - nmos, 1, 0.5
+     - 16
+     - 125.0
+   * - device_pmos_many_fingers
+     - pmos, 1, 0.4
+     - 16
+     - 188.7
+   * - device_nmos_odd_length
+     - nmos, 2, 0.455
+     - 3
+     - 47.5
+   * - device_pmos_odd_length
+     - pmos, 2, 0.405
+     - 3
+     - 102.7
+
+With an odd number of fingers and a length of an odd number of 5 nm steps, the
+middle of the gate lies halfway between grid points, and its via column is
+placed on the lower one, as in the diff pair.

@@ -44,6 +44,7 @@ stands in `signoff/pending` with its reason.
 | mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
 | binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance and array_settle_code15 met, array_settle_code1 missed at fast_cold (21.6 us against 16 us, printed only), 74% over its area budget |
+| device | `bazaarcells/primitives/device.py` | DRC, LVS and extraction pass for device_nmos and device_pmos, device_nmos_off met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
 | stimulator | not built | every row open |
 
@@ -61,13 +62,14 @@ orientations in each matched group. With `--array` it finds the legs of a
 binary array by connectivity and checks their 1:2:4:8 gate areas, common
 centroid, orientations and row-end dummies, and ignores the other devices. It
 runs on every mirror, guard ring, diff pair and binary array, variants
-included, in `make check`, and is the check behind the `guard_ring_removed`
-fault, which extraction cannot see.
+included, and with `--ring-only` on every device, in `make check`, and is the
+check behind the `guard_ring_removed` fault, which extraction cannot see.
 
 The generators share a row placer (`bazaarcells/primitives/rows.py`): devices
-in rows with a dummy at each end, source and drain nets on Metal2 tracks over
-each row, gate nets on tracks below it, a p+ tap strip under every NMOS row,
-and a Metal3 trunk over the rows for every net that leaves one.
+in rows with a dummy at each end (the lone device's row has none), source and
+drain nets on Metal2 tracks over each row, gate nets on tracks below it, a p+
+tap strip under every NMOS row, and a Metal3 trunk over the rows for every net
+that leaves one.
 
 ## Sizing
 
