@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .kit import KitError
 from .layout import Canvas
-from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RuleError
+from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RuleError, Transistor
 
 SOURCES = {
     GuardRing: "bazaarcells/primitives/guard_ring.py",
@@ -12,12 +12,16 @@ SOURCES = {
     DiffPair: "bazaarcells/primitives/diff_pair.py",
     BinaryArray: "bazaarcells/primitives/binary_array.py",
     CapArray: "bazaarcells/primitives/cap_array.py",
+    Transistor: "bazaarcells/primitives/device.py",
 }
 
 # the channel's ramp capacitor: sizing.ramp() gives 27 units of 10 um for 4 pF
 RAMP = CapArray(groups=(27,), tops=("VC",), bottom="VSS", name="cap_ramp")
 
-SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP)
+# the NMOS is the VG and trim switch, the PMOS the enable and ramp-source switch
+DEVICES = (Transistor(kind="nmos", w=5, l=0.6, fingers=2), Transistor(kind="pmos", w=2, l=0.4, fingers=1))
+
+SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES)
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml
 SMALL_RING = GuardRing(width=0.3, clearance=0.27)
@@ -54,6 +58,15 @@ VARIANTS = (
     CapArray(side=7.005, groups=(6,), tops=("TOP",), name="cap_array_single"),
     # one group of the least side, at which the ring's ties once stood closer than TM1.b
     CapArray(side=2.4, gap=1.76, groups=(2,), name="cap_array_single_smallest"),
+    Transistor(kind="nmos", w=0.3, l=0.45, fingers=1, name="device_nmos_smallest"),
+    Transistor(kind="pmos", w=0.3, l=0.4, fingers=1, name="device_pmos_smallest"),
+    Transistor(kind="nmos", w=10, l=10, fingers=64, name="device_nmos_largest"),
+    Transistor(kind="pmos", w=10, l=10, fingers=64, name="device_pmos_largest"),
+    Transistor(kind="nmos", w=1, l=0.5, fingers=16, name="device_nmos_many_fingers"),
+    Transistor(kind="pmos", w=1, l=0.4, fingers=16, name="device_pmos_many_fingers"),
+    # odd numbers of 5 nm steps in the length with an odd finger count put the gate's column between grid points
+    Transistor(kind="nmos", w=2, l=0.455, fingers=3, name="device_nmos_odd_length"),
+    Transistor(kind="pmos", w=2, l=0.405, fingers=3, name="device_pmos_odd_length"),
 )
 
 

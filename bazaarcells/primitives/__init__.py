@@ -1,8 +1,9 @@
 from ..layout import RuleError
 from .binary_array import BinaryArray
 from .cap_array import CapArray
+from .device import Transistor
 from .diff_pair import DiffPair
 from .guard_ring import GuardRing
 from .mirror import Mirror
 
-__all__ = ["BinaryArray", "CapArray", "DiffPair", "GuardRing", "Mirror", "RuleError"]
+__all__ = ["BinaryArray", "CapArray", "DiffPair", "GuardRing", "Mirror", "RuleError", "Transistor"]
