@@ -51,6 +51,7 @@ check-layout: layouts
 	$(PYTHON) -m bazaarcells.checks.layout build/gds/diff_pair.gds build/gds/variants/diff_pair_*.gds || status=1; \
 	$(PYTHON) -m bazaarcells.checks.layout --ring-only build/gds/guard_ring.gds build/gds/variants/guard_ring_*.gds || status=1; \
 	$(PYTHON) -m bazaarcells.checks.layout --array build/gds/binary_array.gds build/gds/variants/binary_array_*.gds || status=1; \
+	$(PYTHON) -m bazaarcells.checks.layout --resistor build/gds/resistor_*.gds build/gds/variants/resistor_*.gds || status=1; \
 	exit $$status
 
 test: layouts fit

@@ -4,16 +4,21 @@ from pathlib import Path
 
 from .kit import KitError
 from .layout import Canvas
-from .primitives import BinaryArray, DiffPair, GuardRing, Mirror, RuleError
+from .primitives import BinaryArray, DiffPair, GuardRing, Mirror, Resistor, RuleError
 
 SOURCES = {
     GuardRing: "bazaarcells/primitives/guard_ring.py",
     Mirror: "bazaarcells/primitives/mirror.py",
     DiffPair: "bazaarcells/primitives/diff_pair.py",
     BinaryArray: "bazaarcells/primitives/binary_array.py",
+    Resistor: "bazaarcells/primitives/resistor.py",
 }
 
-SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray())
+SIGNED_OFF = (
+    GuardRing(), Mirror(), DiffPair(), BinaryArray(),
+    Resistor(segments=2, ratio=4, bits=0, name="resistor_ratio"),
+    Resistor(name="resistor_trim"),
+)
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml
 SMALL_RING = GuardRing(width=0.3, clearance=0.27)
@@ -40,6 +45,15 @@ VARIANTS = (
                 name="binary_array_smallest"),
     BinaryArray(unit_fingers=24, cascode_fingers=24, cascode_units=24, tail_units=8, replica_fingers=24,
                 pair=DiffPair(w=10, l=4, units=4, fingers=2), name="binary_array_largest"),
+    Resistor(w=0.5, l=0.5, segments=1, bits=0, space=0.18, ring=GuardRing(width=0.3, clearance=0.5),
+             name="resistor_smallest"),
+    Resistor(w=10, l=100, segments=2, bits=3, space=5.0, switch_w=10, switch_l=10,
+             ring=GuardRing(width=2.0, clearance=5.0), name="resistor_largest"),
+    Resistor(w=0.5, l=2, segments=64, bits=0, name="resistor_longest_string"),
+    Resistor(l=10, segments=4, bits=0, name="resistor_no_switch"),
+    Resistor(l=10, segments=4, bits=1, switch_w=0.3, switch_l=0.45, name="resistor_one_switch"),
+    Resistor(l=10, segments=1, ratio=8, bits=0, name="resistor_ratio_largest"),
+    Resistor(l=10, segments=2, ratio=3, bits=0, name="resistor_ratio_odd"),
 )
 
 

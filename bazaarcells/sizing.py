@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from functools import cache
@@ -470,3 +471,152 @@ def mismatch_sigma(device, width, length, n=None, overdrive=None, temp=27.0, tab
         positive("overdrive", overdrive)
         gain = 2 / overdrive
     return math.hypot(gain * threshold, mobility)
+
+
+# trimmed rppd resistor of the reference
+
+PTAT_RATIO = 8
+RPPD_CORNERS = {"tt": "typ", "slow_hot": "wcs", "fast_cold": "bcs"}
+RPPD_NOMINAL_TEMP = 27.0
+LENGTH_GRID = 0.005
+
+
+@dataclass(frozen=True)
+class RppdModel:
+    """Sheet and head resistance of rppd, as the kit's ngspice model computes them.
+
+    The subcircuit widens w by width_offset and the r3_cmc model by a second
+    xw, and each end adds head / w (Ohm um) with its own temperature coefficient.
+    """
+
+    sheet: dict
+    width_offset: float
+    head: float
+    tc1: float
+    tc2: float
+    head_tc1: float
+
+    def resistance(self, width, length, corner="typ", temp=RPPD_NOMINAL_TEMP):
+        positive("rppd width", width)
+        positive("rppd length", length)
+        if corner not in self.sheet:
+            raise SizingError(f"no rppd corner '{corner}': the model holds {', '.join(self.sheet)}")
+        delta = temp - RPPD_NOMINAL_TEMP
+        body = self.sheet[corner] * length / (width + self.width_offset) * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
+        return body + 2 * self.head / width * (1 + self.head_tc1 * delta)
+
+
+def model_number(text, name, path):
+    found = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise SizingError(f"cannot read {name} from {path}")
+    return float(found[1])
+
+
+def read_rppd(kit=None):
+    """Reads rppd's sheet resistance at typ, bcs and wcs and its head and width terms from the kit."""
+    from bazaarcells.kit import find_kit
+
+    kit = kit or find_kit()
+    corners_path = kit.ngspice_dir / "models" / "cornerRES.lib"
+    model_path = kit.ngspice_dir / "models" / "resistors_mod.lib"
+    try:
+        corners, model = corners_path.read_text(), model_path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read the rppd model: {error}") from None
+    sheet = {}
+    for name in ("typ", "bcs", "wcs"):
+        section = re.search(rf"^\.LIB res_{name}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+        if not section:
+            raise SizingError(f"{corners_path} has no section res_{name}")
+        sheet[name] = model_number(section[1], "rsh_rppd", corners_path)
+    body = re.search(r"^\.subckt rppd\b(.*?)^\.ends rppd", model, re.M | re.S)
+    if not body:
+        raise SizingError(f"{model_path} has no subcircuit rppd")
+    text = body[1]
+    offset = re.search(r"\bweff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", text)
+    if not offset:
+        raise SizingError(f"cannot read weff from {model_path}")
+    return RppdModel(
+        sheet=sheet,
+        width_offset=float(offset[1]) * 1e6 + model_number(text, "xw", model_path),
+        head=model_number(text, "rzspec", model_path) * 1e6,
+        tc1=model_number(text, "tc1", model_path),
+        tc2=model_number(text, "tc2", model_path),
+        head_tc1=model_number(text, "tc1rc", model_path),
+    )
+
+
+@cache
+def default_rppd():
+    return read_rppd()
+
+
+def ptat_resistance(current, n, temp):
+    """R1 of the reference, whose PTAT branch carries current: n UT ln 8 / I."""
+    positive("reference current", current)
+    positive("n", n)
+    return n * thermal_voltage(temp) * math.log(PTAT_RATIO) / current
+
+
+@dataclass(frozen=True)
+class TrimDesign:
+    current: float
+    resistance: float
+    width: float
+    length: float
+    segments: int
+    bits: int
+    rppd: RppdModel
+
+    @property
+    def mid_code(self):
+        return 2 ** (self.bits - 1) if self.bits else 0
+
+    def count(self, code):
+        """Segments in the string at a code: the fixed ones and every group whose bit is low."""
+        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < 2 ** self.bits:
+            raise SizingError(f"trim code must be an integer from 0 to {2 ** self.bits - 1}, not {code!r}")
+        return self.segments + (2 ** self.bits - 1 - code)
+
+    def segment(self, corner="typ", temp=RPPD_NOMINAL_TEMP):
+        return self.rppd.resistance(self.width, self.length, corner, temp)
+
+    def value(self, code, corner="typ", temp=RPPD_NOMINAL_TEMP):
+        """String resistance at a code with ideal switches."""
+        return self.count(code) * self.segment(corner, temp)
+
+    @property
+    def step(self):
+        """One segment as a share of the string at the mid code."""
+        return 1 / self.count(self.mid_code)
+
+    def nearest_code(self, target, corner="typ", temp=RPPD_NOMINAL_TEMP):
+        """The code whose string is nearest target at an rppd corner and temperature."""
+        return min(range(2 ** self.bits), key=lambda code: abs(self.value(code, corner, temp) - target))
+
+
+def trimmed_resistor(current=400e-9, width=0.5, step=0.06, bits=3, corner="tt", table=None, rppd=None):
+    """Sizes the reference's PTAT resistor R1 as a string of equal rppd segments with binary trim groups.
+
+    The mid code holds round(1 / step) segments, so one segment is a step, and
+    the segment length gives R1 / segments at the typical sheet resistance.
+    """
+    table = table or default_table()
+    rppd = rppd or default_rppd()
+    positive("segment width", width)
+    positive("trim step", step)
+    if not isinstance(bits, int) or isinstance(bits, bool) or not 1 <= bits <= 3:
+        raise SizingError(f"trim bits must be an integer from 1 to 3, not {bits!r}")
+    law = table.law(corner)
+    resistance = ptat_resistance(current, law.n, law.temp)
+    count = round(1 / step)
+    segments = count - (2 ** (bits - 1) - 1)
+    if segments < 1:
+        raise SizingError(f"a step of {step:g} leaves no fixed segment beside {bits} trim bits")
+    head = 2 * rppd.head / width
+    body = resistance / count - head
+    if body <= 0:
+        raise SizingError(f"a segment of {resistance / count:.0f} Ohm is below the heads' {head:.0f} Ohm at w = {width:g} um")
+    length = round(body * (width + rppd.width_offset) / rppd.sheet["typ"] / LENGTH_GRID) * LENGTH_GRID
+    return TrimDesign(current, resistance, width, round(length, 6), segments, bits, rppd)

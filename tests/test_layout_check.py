@@ -9,7 +9,7 @@ from drawn import (
 from bazaarcells.build import SIGNED_OFF, VARIANTS
 from bazaarcells.checks.layout import CheckError, check_layout, main, outside_every_ring
 from bazaarcells.layout import Canvas
-from bazaarcells.primitives import BinaryArray, GuardRing, Mirror, binary_array
+from bazaarcells.primitives import BinaryArray, GuardRing, Mirror, Resistor, binary_array
 
 
 class Reordered(Mirror):
@@ -466,7 +466,7 @@ def test_array_order_off_the_centre_fails(write_cell, monkeypatch):
 
 @pytest.mark.parametrize(
     "instance",
-    [instance for instance in SIGNED_OFF + VARIANTS if not isinstance(instance, GuardRing)],
+    [instance for instance in SIGNED_OFF + VARIANTS if not isinstance(instance, (GuardRing, Resistor))],
     ids=lambda instance: instance.name,
 )
 def test_built_cells_pass(write_cell, instance):

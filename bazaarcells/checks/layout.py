@@ -403,7 +403,12 @@ def main(argv=None):
     choice = parser.add_mutually_exclusive_group()
     choice.add_argument("--ring-only", action="store_true", help="check the guard ring alone, for cells with no matched devices")
     choice.add_argument("--array", action="store_true", help="check the 1:2:4:8 legs of a binary array")
+    choice.add_argument("--resistor", action="store_true", help="check the rppd strings of a resistor")
     args = parser.parse_args(argv)
+    if args.resistor:
+        from .resistor_layout import run
+
+        return run(args.layouts)
     mode = "ring" if args.ring_only else "array" if args.array else "matched"
     failed = False
     for path in args.layouts:
