@@ -410,3 +410,72 @@ with ngspice-45.
      - the stack check above, and the textbook law, where the stack of k
        segments equals one device of length k L
      - 0.4% and 1e-3
+
+The reference's trimmed resistor
+================================
+
+The PTAT branch of the reference carries the difference of the gate voltages
+of two weak-inversion hv NMOS devices of width ratio 8 across R1, so with the
+branch at I_REF
+
+.. code-block:: text
+
+   R1 = n UT ln 8 / I_REF
+
+``ptat_resistance`` evaluates it with n from the fit table and UT at the
+corner's temperature. For I_REF = 400 nA at tt (n = 1.364, UT = 25.86 mV) it
+gives 73.38 mV / 400 nA = 183.45 kOhm. R1 rather than R2 is signed off as the
+trimmed resistor, because its law holds only the fitted n and no gate voltage.
+
+``trimmed_resistor`` draws R1 as a string of equal rppd segments. The mid code
+(4) holds round(1 / 0.06) = 17 segments, which are 14 fixed segments and the
+trim groups of 1 and 2 segments, so one segment is a step of 5.88%. Each code
+then holds 21 - code segments, from +23.5% at code 0 to -17.6% at code 7. The
+segment length follows from the kit's model, read by ``read_rppd`` from
+``cornerRES.lib`` and ``resistors_mod.lib``:
+
+.. code-block:: text
+
+   R_segment = R_sheet (1 + tc1 dT + tc2 dT^2) l / (w + 0.012 um) + 2 (35 Ohm um / w) (1 + tc1rc dT)
+
+where 0.012 um is the 6 nm of the subcircuit's weff and the 6 nm of the
+r3_cmc model's xw, 35 Ohm um is rzspec for each head, tc1 = 170 ppm/K,
+tc2 = 0.4 ppm/K2, tc1rc = -950 ppm/K and dT is taken from 27 C. The sheet
+resistance is 260 Ohm per square at typ, 234 at bcs and 286 at wcs. The law
+agreed with ngspice to the seven digits it printed on single segments of
+1 um by 41.48 um and 0.5 um by 10 um (op with 1 uA, 2026-12-23), at typ
+(-40, 27 and 85 C), bcs (-40 and 27 C) and wcs (27 and 85 C), within
+4e-7. At w = 0.5 um a segment must be 183.45 kOhm / 17 = 10.791 kOhm, of
+which the heads are 140 Ohm, so l = 10651.3 Ohm x 0.512 um / 260 Ohm =
+20.975 um on the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rppd
+     - R1 for 400 nA in the PTAT branch (kOhm)
+     - String at code 4 (kOhm)
+   * - tt (27 C)
+     - typ
+     - 183.45
+     - 183.45
+   * - slow_hot (85 C)
+     - wcs
+     - 223.51
+     - 203.66
+   * - fast_cold (-40 C)
+     - bcs
+     - 141.27
+     - 163.93
+
+The string's value at each corner comes from the model alone, with ideal
+switches. The PTAT branch alone would need R1 to follow n UT, which rises by
+22% from tt to slow_hot, while rppd rises by 11%. The CTAT branch is weighted
+to cancel that difference, so the string is not trimmed to the third column. ``TrimDesign.nearest_code`` gives the code whose string is nearest a
+target. ``tests/test_resistor_sizing.py`` compares the law, the segment and
+the trim step with the hand values above, and ``tests/test_resistor_sim.py``
+compares the string at every code with sheet x squares + heads in ngspice at
+each locked corner (within 3%) and the step with the architecture's 6% (one
+segment of 17, within 0.25 points). The resistor datasheet gives the figures
+of the drawn cell.

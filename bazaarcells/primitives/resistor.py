@@ -5,7 +5,7 @@ import klayout.db as db
 from ..layout import RuleError, check_grid, snap
 from .guard_ring import GuardRing
 from .rows import CUT, TRACK, TRACK_SPACE, VIA2_ARRAY_SPACE, VIA2_ENCLOSURE, Block, Device, Row, check_count, via_column
-from .unit import check_size, micron
+from .unit import micron
 
 MODEL = "rppd"
 

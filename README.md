@@ -44,6 +44,7 @@ stands in `signoff/pending` with its reason.
 | mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
 | binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance and array_settle_code15 met, array_settle_code1 missed at fast_cold (21.6 us against 16 us, printed only), 74% over its area budget |
+| resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
 | stimulator | not built | every row open |
 
@@ -59,10 +60,13 @@ tie ring in NWell around every PMOS, dummies at both ends of every device row,
 a common centroid of the matched devices and equal numbers of both source-drain
 orientations in each matched group. With `--array` it finds the legs of a
 binary array by connectivity and checks their 1:2:4:8 gate areas, common
-centroid, orientations and row-end dummies, and ignores the other devices. It
-runs on every mirror, guard ring, diff pair and binary array, variants
-included, in `make check`, and is the check behind the `guard_ring_removed`
-fault, which extraction cannot see.
+centroid, orientations and row-end dummies, and ignores the other devices.
+With `--resistor` it finds the rppd segments and their strings and checks a
+dummy segment at each end of every row, one segment size per row and a common
+centroid of the strings that share a row. It runs on every mirror, guard ring,
+diff pair, binary array and resistor, variants included, in `make check`, and
+is the check behind the `guard_ring_removed` fault, which extraction cannot
+see.
 
 The generators share a row placer (`bazaarcells/primitives/rows.py`): devices
 in rows with a dummy at each end, source and drain nets on Metal2 tracks over
