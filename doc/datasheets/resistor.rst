@@ -145,7 +145,8 @@ Figures
 =======
 
 The figures below are from ``signoff run signoff/primitives.toml`` on
-2026-12-23, on netlists that Magic extracted with wire resistance
+2026-12-23, which ended SIGNOFF OPEN with only the cap_ratio row of the cap
+array open, on netlists that Magic extracted with wire resistance
 (``parasitics = "rc"``). Magic's rc extraction ran on ``resistor_ratio``,
 which holds no MOS, without a failure, so no cell falls back to "c". The
 resistor bench (``benches/resistor.sp``) holds each string of
@@ -183,8 +184,8 @@ at each code with its TRIM inputs at VSS or VDDH.
      - at most 8% (trim_step_max)
 
 The ratio error is the same sign at every corner (R_a low, -0.020% to
--0.025%). It comes from the wiring, because the schematic gives 6e-7% on the
-same bench.
+-0.025%). It comes from the extracted wires and contacts, because the schematic
+gives 6e-7% on the same bench.
 
 .. list-table:: resistor_trim at each code (kOhm), same run
    :header-rows: 1
