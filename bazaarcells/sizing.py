@@ -476,7 +476,6 @@ def mismatch_sigma(device, width, length, n=None, overdrive=None, temp=27.0, tab
 # trimmed rppd resistor of the reference
 
 PTAT_RATIO = 8
-RPPD_CORNERS = {"tt": "typ", "slow_hot": "wcs", "fast_cold": "bcs"}
 RPPD_NOMINAL_TEMP = 27.0
 LENGTH_GRID = 0.005
 
