@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .kit import KitError
 from .layout import Canvas
-from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RuleError, Transistor
+from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, Resistor, RuleError, Transistor
 
 SOURCES = {
     GuardRing: "bazaarcells/primitives/guard_ring.py",
@@ -13,6 +13,7 @@ SOURCES = {
     BinaryArray: "bazaarcells/primitives/binary_array.py",
     CapArray: "bazaarcells/primitives/cap_array.py",
     Transistor: "bazaarcells/primitives/device.py",
+    Resistor: "bazaarcells/primitives/resistor.py",
 }
 
 # the channel's ramp capacitor: sizing.ramp() gives 27 units of 10 um for 4 pF
@@ -21,7 +22,11 @@ RAMP = CapArray(groups=(27,), tops=("VC",), bottom="VSS", name="cap_ramp")
 # the NMOS is the VG and trim switch, the PMOS the enable and ramp-source switch
 DEVICES = (Transistor(kind="nmos", w=5, l=0.6, fingers=2), Transistor(kind="pmos", w=2, l=0.4, fingers=1))
 
-SIGNED_OFF = (GuardRing(), Mirror(), DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES)
+SIGNED_OFF = (
+    GuardRing(), Mirror(), DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES,
+    Resistor(segments=2, ratio=4, bits=0, name="resistor_ratio"),
+    Resistor(name="resistor_trim"),
+)
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml
 SMALL_RING = GuardRing(width=0.3, clearance=0.27)
@@ -67,6 +72,15 @@ VARIANTS = (
     # odd numbers of 5 nm steps in the length with an odd finger count put the gate's column between grid points
     Transistor(kind="nmos", w=2, l=0.455, fingers=3, name="device_nmos_odd_length"),
     Transistor(kind="pmos", w=2, l=0.405, fingers=3, name="device_pmos_odd_length"),
+    Resistor(w=0.5, l=0.5, segments=1, bits=0, space=0.18, ring=GuardRing(width=0.3, clearance=0.5),
+             name="resistor_smallest"),
+    Resistor(w=10, l=100, segments=2, bits=3, space=5.0, switch_w=10, switch_l=10,
+             ring=GuardRing(width=2.0, clearance=5.0), name="resistor_largest"),
+    Resistor(w=0.5, l=2, segments=64, bits=0, name="resistor_longest_string"),
+    Resistor(l=10, segments=4, bits=0, name="resistor_no_switch"),
+    Resistor(l=10, segments=4, bits=1, switch_w=0.3, switch_l=0.45, name="resistor_one_switch"),
+    Resistor(l=10, segments=1, ratio=8, bits=0, name="resistor_ratio_largest"),
+    Resistor(l=10, segments=2, ratio=3, bits=0, name="resistor_ratio_odd"),
 )
 
 

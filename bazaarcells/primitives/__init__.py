@@ -5,5 +5,6 @@ from .device import Transistor
 from .diff_pair import DiffPair
 from .guard_ring import GuardRing
 from .mirror import Mirror
+from .resistor import Resistor
 
-__all__ = ["BinaryArray", "CapArray", "DiffPair", "GuardRing", "Mirror", "RuleError", "Transistor"]
+__all__ = ["BinaryArray", "CapArray", "DiffPair", "GuardRing", "Mirror", "Resistor", "RuleError", "Transistor"]
