@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from bazaarcells.checks.layout import main
@@ -81,3 +82,31 @@ def test_main_passes_and_fails_file_by_file(write_cell, capsys):
     assert main(["--resistor", str(good), str(bad)]) == 1
     out = capsys.readouterr().out
     assert "layout check PASS good" in out and "layout check FAIL bad" in out
+
+
+def strap(path, segment):
+    """Joins both heads of a segment with Metal1 along its body, in the written layout."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    metal1 = layout.layer(8, 0)
+    half_width, half_length = segment.width / 2, segment.length / 2 + 0.3
+    top.shapes(metal1).insert(db.DBox(segment.x - half_width, segment.y - half_length,
+                                      segment.x + half_width, segment.y + half_length))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("index", [1, 2])
+def test_segment_shorted_inside_a_row_fails(write_cell, index):
+    path = write_cell(Resistor(name="shorted", **SHORT).draw)
+    row = sorted(check_resistor(path).segments, key=lambda segment: segment.x)
+    found = problems(strap(path, row[index]))
+    assert any(f"x = {row[index].x:.3f} um inside the row" in problem for problem in found), found
+
+
+def test_shorted_segment_at_a_row_end_fails(write_cell):
+    path = write_cell(Reordered("DAAAA", name="shorted_end", **SHORT).draw)
+    row = sorted(check_resistor(path).segments, key=lambda segment: segment.x)
+    found = problems(strap(path, row[-1]))
+    assert any("a net of a string" in problem for problem in found), found

@@ -88,12 +88,24 @@ def check_resistor(path, kit=None):
         return report
 
     report.strings = strings_of(report.segments)
+    # a segment shorted end to end looks like a dummy, so a dummy must sit at a row's end
+    # and on a net that no string reaches
+    string_nets = {net for segment in report.segments if not segment.dummy() for net in segment.ends}
     for row in rows_of(report.segments):
         for end, segment in (("left", row[0]), ("right", row[-1])):
             if not segment.dummy():
                 report.problems.append(
                     f"row at y = {segment.y:.3f} um has no dummy segment at its {end} end "
                     f"(segment on {'/'.join(segment.ends)} at x = {segment.x:.3f})")
+            elif segment.ends[0] in string_nets:
+                report.problems.append(
+                    f"dummy at the {end} end of the row at y = {segment.y:.3f} um is on {segment.ends[0]}, "
+                    "a net of a string, so it may be a shorted segment")
+        for segment in row[1:-1]:
+            if segment.dummy():
+                report.problems.append(
+                    f"segment at x = {segment.x:.3f} um inside the row at y = {segment.y:.3f} um has both ends "
+                    f"on {segment.ends[0]}")
         sizes = {(round(segment.width, 3), round(segment.length, 3)) for segment in row}
         if len(sizes) > 1:
             shown = ", ".join(f"{width:g} x {length:g}" for width, length in sorted(sizes))

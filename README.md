@@ -70,7 +70,8 @@ With `--caps` it checks a cap_cmim array instead: units of one size on a full
 grid, dummies (both plates on one net) all around it, every group's centroid at
 the array's centre and every labelled top net reaching a unit. With
 `--resistor` it finds the rppd segments and their strings and checks a dummy
-segment at each end of every row, one segment size per row and a common
+segment at each end of every row on a net that no string reaches, no segment
+shorted end to end inside a row, one segment size per row and a common
 centroid of the strings that share a row. Both run on every cap array and
 resistor, variants included, in `make check`.
 
