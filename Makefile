@@ -49,7 +49,7 @@ check-sizing: fit
 
 check-layout: layouts
 	@status=0; \
-	$(PYTHON) -m bazaarcells.checks.layout build/gds/mirror.gds build/gds/variants/mirror_*.gds || status=1; \
+	$(PYTHON) -m bazaarcells.checks.layout build/gds/mirror*.gds build/gds/variants/mirror_*.gds || status=1; \
 	$(PYTHON) -m bazaarcells.checks.layout build/gds/diff_pair.gds build/gds/variants/diff_pair_*.gds || status=1; \
 	$(PYTHON) -m bazaarcells.checks.layout --ring-only build/gds/guard_ring.gds build/gds/variants/guard_ring_*.gds || status=1; \
 	$(PYTHON) -m bazaarcells.checks.layout --array build/gds/binary_array.gds build/gds/variants/binary_array_*.gds || status=1; \

@@ -4,11 +4,12 @@ from pathlib import Path
 
 from .kit import KitError
 from .layout import Canvas
-from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, Resistor, RuleError, Transistor
+from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RatioMirror, Resistor, RuleError, Transistor
 
 SOURCES = {
     GuardRing: "bazaarcells/primitives/guard_ring.py",
     Mirror: "bazaarcells/primitives/mirror.py",
+    RatioMirror: "bazaarcells/primitives/mirror.py",
     DiffPair: "bazaarcells/primitives/diff_pair.py",
     BinaryArray: "bazaarcells/primitives/binary_array.py",
     CapArray: "bazaarcells/primitives/cap_array.py",
@@ -22,8 +23,16 @@ RAMP = CapArray(groups=(27,), tops=("VC",), bottom="VSS", name="cap_ramp")
 # the NMOS is the VG and trim switch, the PMOS the enable and ramp-source switch
 DEVICES = (Transistor(kind="nmos", w=5, l=0.6, fingers=2), Transistor(kind="pmos", w=2, l=0.4, fingers=1))
 
+# the reference's PMOS mirrors carry 400 nA, and the ratioed mirrors a unit of 200 nA
+# for the bank's smallest users, each at an overdrive of about 0.3 V
+MIRRORS = (
+    RatioMirror(kind="pmos", w=2, l=10, units=(1, 1), name="mirror_pmos"),
+    RatioMirror(kind="nmos", w=0.4, l=10, units=(1, 1, 4, 12), rows=2, name="mirror_nmos_bank"),
+    RatioMirror(kind="pmos", w=1, l=10, units=(1, 1, 4, 12), rows=2, name="mirror_pmos_bank"),
+)
+
 SIGNED_OFF = (
-    GuardRing(), Mirror(), DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES,
+    GuardRing(), Mirror(), *MIRRORS, DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES,
     Resistor(segments=2, ratio=4, bits=0, name="resistor_ratio"),
     Resistor(name="resistor_trim"),
 )
@@ -42,6 +51,17 @@ VARIANTS = (
     Mirror(w=0.5, l=2, units=6, gap=0.3, name="mirror_six_units"),
     # a ring width of an odd number of grid steps once put the tie's via column between grid points
     Mirror(ring=GuardRing(width=0.305), name="mirror_odd_ring"),
+    RatioMirror(kind="nmos", w=0.3, l=0.45, units=(1, 1), ring=GuardRing(width=0.3, clearance=0.4),
+                name="mirror_nmos_smallest"),
+    RatioMirror(kind="pmos", w=0.3, l=0.4, units=(1, 1), ring=GuardRing(width=0.3, clearance=0.62),
+                name="mirror_pmos_smallest"),
+    RatioMirror(kind="nmos", w=10, l=10, units=(16, 4, 4, 4, 2, 2), fingers=4, rows=2,
+                ring=GuardRing(width=2.0, clearance=5.0), name="mirror_nmos_largest"),
+    RatioMirror(kind="pmos", w=10, l=10, units=(16, 4, 4, 4, 2, 2), fingers=4, rows=2,
+                ring=GuardRing(width=2.0, clearance=5.0), name="mirror_pmos_largest"),
+    # odd counts and odd fingers, so the orientations balance only across the two halves
+    RatioMirror(kind="nmos", w=1, l=2, units=(3, 5, 1), fingers=3, rows=2, name="mirror_nmos_odd"),
+    RatioMirror(kind="pmos", w=1.5, l=0.405, units=(1, 3), name="mirror_pmos_odd"),
     DiffPair(kind="nmos", name="diff_pair_nmos"),
     DiffPair(kind="pmos", w=0.3, l=0.4, units=2, fingers=1, ring=GuardRing(width=0.3, clearance=0.65),
              name="diff_pair_smallest"),

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from bazaarcells.layout import RuleError, grid_point
-from bazaarcells.primitives import BinaryArray, DiffPair, GuardRing, Mirror
+from bazaarcells.primitives import BinaryArray, DiffPair, GuardRing, Mirror, RatioMirror
 
 RANGE = re.compile(r"outside (?:the kit's range )?(?P<low>[\d.]+) to (?P<high>[\d.]+) um")
 PAIR_RING_CLEARANCE = 0.65
@@ -17,6 +17,8 @@ def steps(low, high):
 
 RING_WIDTHS = steps(0.3, 0.4)
 LENGTHS = steps(0.4, 0.5)
+NMOS_CLEARANCES = steps(0.3, 0.45)
+UNIT_SETS = [(1, 1), (1, 16), (16, 16), (1,) * 6, (2, 7), (3, 5, 1), (1, 1, 4, 12), (16, 4, 4, 4, 2, 2), (5, 5, 5, 5, 5, 7)]
 
 
 def sweep():
@@ -33,6 +35,27 @@ def sweep():
             for length in LENGTHS:
                 cases.append(pytest.param(DiffPair(kind=kind, l=length, fingers=fingers), "l", length,
                                           id=f"{kind}-l{length:g}-f{fingers}"))
+    for kind in ("pmos", "nmos"):
+        for width in RING_WIDTHS:
+            ring = GuardRing(width=width, clearance=PAIR_RING_CLEARANCE)
+            cases.append(pytest.param(RatioMirror(kind=kind, units=(1, 3), ring=ring), "width", width,
+                                      id=f"mirror-{kind}-ring{width:g}"))
+        for fingers in (1, 3):
+            for rows in (1, 2):
+                for length in LENGTHS:
+                    mirror = RatioMirror(kind=kind, w=1, l=length, units=(1, 2), fingers=fingers, rows=rows)
+                    cases.append(pytest.param(mirror, "l", length, id=f"mirror-{kind}-l{length:g}-f{fingers}-r{rows}"))
+        for width in steps(0.3, 0.5)[::2]:
+            cases.append(pytest.param(RatioMirror(kind=kind, w=width, l=0.5, units=(2, 3), fingers=2), "w", width,
+                                      id=f"mirror-{kind}-w{width:g}"))
+        for units in UNIT_SETS:
+            for rows in (1, 2):
+                mirror = RatioMirror(kind=kind, w=0.5, l=0.5, units=units, rows=rows)
+                cases.append(pytest.param(mirror, "units", sum(units), id=f"mirror-{kind}-units{units}-r{rows}"))
+    for clearance in NMOS_CLEARANCES:
+        ring = GuardRing(clearance=clearance)
+        cases.append(pytest.param(RatioMirror(kind="nmos", units=(1, 3), ring=ring), "clearance", clearance,
+                                  id=f"mirror-nmos-clearance{clearance:g}"))
     return cases
 
 

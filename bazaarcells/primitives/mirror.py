@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
 from ..layout import RuleError, check_grid
-from .guard_ring import GuardRing
-from .rows import via_column
+from .guard_ring import MAX_CLEARANCE, GuardRing
+from .rows import MODELS, NET_NAME, OUTLINE, TGO_MARGIN, Block, Device, Row, check_count, via_column
 from .unit import GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, STRIP_WIDTH, check_size, place_unit
 
 MAX_UNITS = 8
@@ -131,3 +131,124 @@ class Mirror:
         canvas.pin(cell, "Metal2", "OUT", ring_right - 0.5, out_y, ring_right, out_y + self.bus)
         canvas.pin(cell, "Metal2", "VSS", ring_left, source_y, ring_left + self.ring.width, source_y + self.bus)
         return cell
+
+
+MAX_SIDES = 6
+MAX_COUNT = 16
+MAX_TOTAL = 32
+MAX_FINGERS = 4
+MAX_ROWS = 2
+RING_CLEARANCE = 0.65
+
+
+def tap_clearance(kit):
+    """The least ring clearance around NMOS rows, at which the tap strip's pSD and the ring's lie pSD.b apart."""
+    return round(2 * kit.rule("pSD_c") + kit.rule("pSD_b") - min(OUTLINE["nmos"][0], TGO_MARGIN), 6)
+
+
+@dataclass(frozen=True)
+class RatioMirror:
+    """Common-centroid hv NMOS or PMOS mirror with one diode input and ratioed outputs.
+
+    units holds the unit count of the input and then of each output. Every unit
+    is drawn as two devices, one on each side of the array's centre and mirrored,
+    so every side shares the array's centroid whatever its count. The NMOS mirror
+    has its sources on VSS inside a p+ ring on VSS. The PMOS mirror has its
+    sources and NWell on VDDH with an n+ tie ring, inside a p+ ring on VSS.
+    """
+
+    kind: str = "pmos"
+    w: float = 2.0
+    l: float = 10.0
+    units: tuple = (1, 1)
+    fingers: int = 1
+    rows: int = 1
+    ring: GuardRing = field(default_factory=lambda: GuardRing(clearance=RING_CLEARANCE))
+    name: str = ""
+
+    def __post_init__(self):
+        if not self.name:
+            object.__setattr__(self, "name", f"mirror_{self.kind}")
+
+    @property
+    def supply(self):
+        return "VSS" if self.kind == "nmos" else "VDDH"
+
+    def check(self, kit):
+        if not isinstance(self.kind, str) or self.kind not in MODELS:
+            raise RuleError(f"mirror kind must be nmos or pmos, not {self.kind!r}")
+        if not isinstance(self.name, str) or not NET_NAME.match(self.name):
+            raise RuleError(f"mirror cell name {self.name!r} must be a letter followed by letters, digits or underscores")
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise RuleError(f"mirror {name} must be a number of microns, got {value!r}")
+        self.check_units()
+        check_count("mirror fingers", self.fingers, 1, MAX_FINGERS)
+        check_count("mirror rows", self.rows, 1, MAX_ROWS)
+        self.ring.check(kit)
+        least = tap_clearance(kit)
+        if self.kind == "nmos" and self.ring.clearance < least - 1e-9:
+            raise RuleError(f"mirror ring clearance {self.ring.clearance} um is outside {least:g} to {MAX_CLEARANCE:g} um "
+                            "around NMOS rows, whose p+ tap strip would bring its implant closer to the ring's than pSD.b")
+        self.block().check(kit)
+
+    def check_units(self):
+        units = self.units
+        if not isinstance(units, tuple) or not 2 <= len(units) <= MAX_SIDES:
+            raise RuleError(
+                f"mirror units must be a tuple of 2 to {MAX_SIDES} unit counts, the input first, got {units!r}"
+            )
+        for side, count in enumerate(units):
+            check_count(f"mirror units[{side}]", count, 1, MAX_COUNT)
+        if sum(units) > MAX_TOTAL:
+            raise RuleError(f"mirror units add up to {sum(units)}, more than {MAX_TOTAL}")
+
+    def outputs(self):
+        count = len(self.units) - 1
+        return ["OUT"] if count == 1 else [f"OUT{index}" for index in range(1, count + 1)]
+
+    def ports(self):
+        return ("IN", *self.outputs(), *(() if self.kind == "nmos" else (self.supply,)), "VSS")
+
+    def half(self):
+        """Sides of the devices left of the centre: each side's units spread evenly over the half."""
+        total = sum(self.units)
+        slots = []
+        for side, count in enumerate(self.units):
+            slots += [((index + 0.5) * total / count, side) for index in range(count)]
+        return [side for _, side in sorted(slots)]
+
+    def order(self):
+        """Sides of every device, in rows of equal length, point-symmetric about the array's centre."""
+        half = self.half()
+        sequence = half + half[::-1]
+        length = len(sequence) // self.rows
+        return [sequence[index * length:(index + 1) * length] for index in range(self.rows)]
+
+    def row_list(self):
+        drains = ["IN", *self.outputs()]
+        total = sum(self.units)
+        rows, index = [], 0
+        for number, sides in enumerate(self.order()):
+            devices = []
+            for side in sides:
+                # the second half is the first turned about the centre, so it is flipped
+                devices.append(Device(f"m{index}", drains[side], "IN", self.supply, self.w, self.l, self.fingers,
+                                      flip=index >= total))
+                index += 1
+            rows.append(Row(f"row{number}", self.kind, self.supply, tuple(devices), dummy_fingers=self.fingers))
+        return tuple(rows)
+
+    def block(self):
+        rows = self.row_list()
+        if self.kind == "nmos":
+            return Block(self.name, self.ports(), nmos=rows, substrate="VSS", ring=self.ring)
+        return Block(self.name, self.ports(), nmos=(), pmos=rows, substrate="VSS", well=self.supply, ring=self.ring)
+
+    def netlist(self):
+        return self.block().netlist()
+
+    def draw(self, canvas):
+        self.check(canvas.kit)
+        return self.block().draw(canvas)
