@@ -41,7 +41,7 @@ stands in `signoff/pending` with its reason.
 | cell | source | status |
 | --- | --- | --- |
 | guard_ring | `bazaarcells/primitives/guard_ring.py` | DRC, LVS and extraction pass |
-| mirror | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio and mirror_sigma met |
+| mirror, mirror_pmos, mirror_nmos_bank, mirror_pmos_bank | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio, mirror_sigma, mirror_pmos_ratio, mirror_pmos_sigma (0.861% against 1%), mirror_nmos_bank_ratio and mirror_pmos_bank_ratio met |
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
 | binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance and array_settle_code15 met, array_settle_code1 missed at fast_cold (21.6 us against 16 us, printed only), 74% over its area budget |
 | cap_array, cap_ramp | `bazaarcells/primitives/cap_array.py` | DRC, LVS and extraction pass, cap_ratio met (0.090% at worst), the ramp capacitor 6995 um2 |
