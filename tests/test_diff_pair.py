@@ -31,6 +31,7 @@ def width(device):
         (DiffPair(l=0.453), "grid"),
         (DiffPair(ring=GuardRing(clearance=0.615)), "NW.f1"),
         (DiffPair(kind="nmos", ring=GuardRing(clearance=0.265)), "clearance 0.265"),
+        (DiffPair(kind="nmos", ring=GuardRing(clearance=0.395)), "clearance 0.395 um is outside 0.4 to 5 um"),
     ],
 )
 def test_illegal_pairs_fail(kit, pair, message):
@@ -40,7 +41,7 @@ def test_illegal_pairs_fail(kit, pair, message):
 
 def test_limits_themselves_pass(kit):
     DiffPair(w=0.3, l=0.4, units=2, fingers=1, ring=GuardRing(width=0.3, clearance=0.62)).check(kit)
-    DiffPair(kind="nmos", w=0.3, l=0.45, ring=GuardRing(clearance=0.27)).check(kit)
+    DiffPair(kind="nmos", w=0.3, l=0.45, ring=GuardRing(clearance=0.4)).check(kit)
     DiffPair(w=10, l=10, units=8, fingers=8, ring=GuardRing(width=2.0, clearance=5.0)).check(kit)
 
 

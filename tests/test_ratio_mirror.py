@@ -8,8 +8,8 @@ from bazaarcells.checks.layout import check_layout
 from bazaarcells.layout import RuleError
 from bazaarcells.primitives import GuardRing, RatioMirror
 from bazaarcells.primitives.guard_ring import MAX_CLEARANCE, MAX_WIDTH
-from bazaarcells.primitives.mirror import MAX_COUNT, MAX_FINGERS, MAX_ROWS, MAX_SIDES, MAX_TOTAL, tap_clearance
-from bazaarcells.primitives.rows import WELL_MARGIN
+from bazaarcells.primitives.mirror import MAX_COUNT, MAX_FINGERS, MAX_ROWS, MAX_SIDES, MAX_TOTAL
+from bazaarcells.primitives.rows import WELL_MARGIN, tap_clearance
 from bazaarcells.spice import figures, run as run_ngspice
 from conftest import ROOT
 

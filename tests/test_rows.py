@@ -134,6 +134,8 @@ def test_flipped_device_starts_with_its_drain():
         (Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", 0.613),)), "grid"),
         (Block("b", ("D",), nmos=(), pmos=(pmos_row(),), ring=GuardRing(clearance=0.615)), "NW.f1"),
         (Block("b", ("D",), nmos=(nmos_row(),), ring=GuardRing(width=0.295)), "width 0.295"),
+        (Block("b", ("D",), nmos=(nmos_row(),), ring=GuardRing(clearance=0.395)),
+         "clearance 0.395 um is outside 0.4 to 5 um"),
         (Block("b", ("D",), nmos=(nmos_row(gap=0.205),)), "Act.b"),
     ],
 )
@@ -143,7 +145,7 @@ def test_block_just_past_its_limits_fails(kit, block, message):
 
 
 def test_block_limits_themselves_pass(kit):
-    Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", TRUNK),), ring=GuardRing(clearance=0.27)).check(kit)
+    Block("b", ("D",), nmos=(nmos_row(),), trunks=(("D", TRUNK),), ring=GuardRing(clearance=0.4)).check(kit)
     Block("b", ("D",), nmos=(), pmos=(pmos_row(),), ring=GuardRing(clearance=0.62)).check(kit)
 
 

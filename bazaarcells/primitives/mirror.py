@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
 from ..layout import RuleError, check_grid
-from .guard_ring import MAX_CLEARANCE, GuardRing
-from .rows import MODELS, NET_NAME, OUTLINE, TGO_MARGIN, Block, Device, Row, check_count, via_column
+from .guard_ring import GuardRing
+from .rows import MODELS, NET_NAME, Block, Device, Row, check_count, via_column
 from .unit import GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, STRIP_WIDTH, check_size, place_unit
 
 MAX_UNITS = 8
@@ -141,11 +141,6 @@ MAX_ROWS = 2
 RING_CLEARANCE = 0.65
 
 
-def tap_clearance(kit):
-    """The least ring clearance around NMOS rows, at which the tap strip's pSD and the ring's lie pSD.b apart."""
-    return round(2 * kit.rule("pSD_c") + kit.rule("pSD_b") - min(OUTLINE["nmos"][0], TGO_MARGIN), 6)
-
-
 @dataclass(frozen=True)
 class RatioMirror:
     """Common-centroid hv NMOS or PMOS mirror with one diode input and ratioed outputs.
@@ -186,11 +181,6 @@ class RatioMirror:
         self.check_units()
         check_count("mirror fingers", self.fingers, 1, MAX_FINGERS)
         check_count("mirror rows", self.rows, 1, MAX_ROWS)
-        self.ring.check(kit)
-        least = tap_clearance(kit)
-        if self.kind == "nmos" and self.ring.clearance < least - 1e-9:
-            raise RuleError(f"mirror ring clearance {self.ring.clearance} um is outside {least:g} to {MAX_CLEARANCE:g} um "
-                            "around NMOS rows, whose p+ tap strip would bring its implant closer to the ring's than pSD.b")
         self.block().check(kit)
 
     def check_units(self):

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 
 from ..layout import RuleError, check_grid, grid_point, snap
-from .guard_ring import GuardRing, grow
+from .guard_ring import MAX_CLEARANCE, GuardRing, grow
 from .unit import CUT_BOTTOM, GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, PAD_TOP, STRIP_INSET, STRIP_WIDTH, check_size
 
 # multi-finger geometry of the kit's nmosHV and pmosHV PCells
@@ -205,6 +205,11 @@ class Row:
         return [device.line(self.kind, self.body) for device in self.placed()]
 
 
+def tap_clearance(kit):
+    """The least ring clearance around NMOS rows, at which a tap strip's pSD and the ring's lie pSD.b apart."""
+    return round(2 * kit.rule("pSD_c") + kit.rule("pSD_b") - min(OUTLINE["nmos"][0], TGO_MARGIN), 6)
+
+
 def check_count(name, value, least, most):
     if isinstance(value, bool) or not isinstance(value, int) or not least <= value <= most:
         raise RuleError(f"{name} must be a whole number from {least} to {most}, got {value!r}")
@@ -357,6 +362,11 @@ class Block:
         if self.ring.clearance < WELL_MARGIN - 1e-9 and self.pmos:
             raise RuleError(f"block {self.name}: ring clearance must be at least {WELL_MARGIN} um beside an NWell (NW.f1)")
         self.ring.check(kit)
+        least = tap_clearance(kit)
+        if self.ring.clearance < least - 1e-9 and self.nmos:
+            raise RuleError(f"block {self.name}: ring clearance {self.ring.clearance} um is outside {least:g} to "
+                            f"{MAX_CLEARANCE:g} um around NMOS rows, whose tap strips would bring their pSD closer "
+                            "to the ring's than pSD.b")
 
     def nets(self):
         nets = {self.substrate}

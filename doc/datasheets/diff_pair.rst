@@ -65,7 +65,7 @@ Parameters
      - 1 to 8
    * - ``ring``
      - width 0.5 um, clearance 0.65 um
-     - see the guard_ring datasheet; at least 0.62 um beside an NWell (NW.f1)
+     - see the guard_ring datasheet; at least 0.62 um beside an NWell (NW.f1), and at least 0.4 um around the NMOS pair, where the tap strip's implant must stay 0.31 um from the ring's (pSD.b)
 
 Sizes outside these ranges raise ``RuleError`` before anything is drawn.
 
