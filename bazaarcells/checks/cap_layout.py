@@ -2,8 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..kit import find_kit
-from .layout import CheckError, read_top
+from .layout import CheckError, Tracer, net_name
 
 CENTROID_TOLERANCE = 0.01
 GRID_TOLERANCE = 0.01
@@ -47,17 +46,9 @@ class CapReport:
 
 def read_units(path, kit=None):
     """The cap_cmim units of a layout, each with the nets of its two plates, traced from the labels."""
-    kit = kit or find_kit()
-    layout, top = read_top(path)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name, purpose="drawing"):
-        number, datatype = kit.layer(name, purpose)
-        return l2n.make_layer(layout.layer(number, datatype), f"{name}.{purpose}")
-
-    def text(name):
-        number, datatype = kit.layer(name, "text")
-        return l2n.make_text_layer(layout.layer(number, datatype), f"{name}.text")
+    tracer = Tracer(path, kit)
+    kit, layout, top, l2n = tracer.kit, tracer.layout, tracer.top, tracer.l2n
+    layer, text = tracer.layer, tracer.text
 
     mim, vmim, metal5 = layer("MIM"), layer("Vmim"), layer("Metal5")
     top1, via1, via2, top2 = layer("TopMetal1"), layer("TopVia1"), layer("TopVia2"), layer("TopMetal2")
@@ -87,12 +78,6 @@ def read_units(path, kit=None):
         if lower is None:
             report.problems.append(f"unit at ({box.left:.3f}, {box.bottom:.3f}) has no Metal5 under it")
     return report
-
-
-def net_name(net):
-    if net is None:
-        return "?"
-    return net.name or f"net{net.cluster_id}"
 
 
 def positions(values):

@@ -77,21 +77,30 @@ def read_top(path):
     return layout, tops[0]
 
 
+class Tracer:
+    """The connectivity of a layout's top cell, with the kit's layers taken by name."""
+
+    def __init__(self, path, kit=None):
+        self.kit = kit or find_kit()
+        self.layout, self.top = read_top(path)
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+
+    def layer(self, name, purpose="drawing"):
+        number, datatype = self.kit.layer(name, purpose)
+        return self.l2n.make_layer(self.layout.layer(number, datatype), f"{name}.{purpose}")
+
+    def text(self, name):
+        number, datatype = self.kit.layer(name, "text")
+        return self.l2n.make_text_layer(self.layout.layer(number, datatype), f"{name}.text")
+
+
 def check_layout(path, kit=None, mode="matched"):
     if mode not in MODES:
         raise CheckError(f"unknown check mode {mode!r}, expected one of {', '.join(MODES)}")
-    kit = kit or find_kit()
-    layout, top = read_top(path)
+    tracer = Tracer(path, kit)
+    kit, layout, top, l2n = tracer.kit, tracer.layout, tracer.top, tracer.l2n
+    layer, text = tracer.layer, tracer.text
     report = Report(cell=top.name)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name, purpose="drawing"):
-        number, datatype = kit.layer(name, purpose)
-        return l2n.make_layer(layout.layer(number, datatype), f"{name}.{purpose}")
-
-    def text(name):
-        number, datatype = kit.layer(name, "text")
-        return l2n.make_text_layer(layout.layer(number, datatype), f"{name}.text")
 
     activ, psd, poly, cont, nwell = layer("Activ"), layer("pSD"), layer("GatPoly"), layer("Cont"), layer("NWell")
     metals = [layer(f"Metal{index}") for index in (1, 2, 3)]

@@ -2,8 +2,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..kit import KitError, find_kit
-from .layout import ROW_TOLERANCE, CheckError, net_name, read_top
+from ..kit import KitError
+from .layout import ROW_TOLERANCE, CheckError, Tracer, net_name
 
 CENTROID_TOLERANCE = 0.01
 # the probe points sit this far beyond each end of a body, on its head
@@ -38,18 +38,10 @@ def check_resistor(path, kit=None):
     """Finds the rppd segments of a layout by their bodies, traces each head to its net and
     checks every row of segments for a dummy at both ends, and the strings that share a row
     for a common centre."""
-    kit = kit or find_kit()
-    layout, top = read_top(path)
+    tracer = Tracer(path, kit)
+    kit, layout, top, l2n = tracer.kit, tracer.layout, tracer.top, tracer.l2n
+    layer, text = tracer.layer, tracer.text
     report = ResistorReport(cell=top.name)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name, purpose="drawing"):
-        number, datatype = kit.layer(name, purpose)
-        return l2n.make_layer(layout.layer(number, datatype), f"{name}.{purpose}")
-
-    def text(name):
-        number, datatype = kit.layer(name, "text")
-        return l2n.make_text_layer(layout.layer(number, datatype), f"{name}.text")
 
     poly, cont = layer("GatPoly"), layer("Cont")
     number, datatype = kit.layer("PolyRes")
