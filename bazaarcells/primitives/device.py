@@ -1,8 +1,7 @@
 from dataclasses import dataclass
 
-from ..layout import RuleError
 from .guard_ring import GuardRing
-from .rows import MAX_FINGERS, MODELS, NET_NAME, Block, Device, Row, check_count
+from .rows import MAX_FINGERS, Block, Device, Row, check_count, check_device_fields
 
 RING_CLEARANCE = 0.65
 
@@ -27,14 +26,7 @@ class Transistor:
             object.__setattr__(self, "name", f"device_{self.kind}")
 
     def check(self, kit):
-        if not isinstance(self.kind, str) or self.kind not in MODELS:
-            raise RuleError(f"device kind must be nmos or pmos, not {self.kind!r}")
-        if not isinstance(self.name, str) or not NET_NAME.match(self.name):
-            raise RuleError(f"device cell name {self.name!r} must be a letter followed by letters, digits or underscores")
-        for name in ("w", "l"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise RuleError(f"device {name} must be a number of microns, got {value!r}")
+        check_device_fields("device", self.kind, self.name, self.w, self.l)
         check_count("device fingers", self.fingers, 1, MAX_FINGERS)
         self.block().check(kit)
 

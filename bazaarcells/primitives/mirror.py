@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..layout import RuleError, check_grid
 from .guard_ring import GuardRing
-from .rows import MODELS, NET_NAME, Block, Device, Row, check_count, via_column
+from .rows import Block, Device, Row, check_count, check_device_fields, via_column
 from .unit import GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, STRIP_WIDTH, check_size, place_unit
 
 MAX_UNITS = 8
@@ -170,14 +170,7 @@ class RatioMirror:
         return "VSS" if self.kind == "nmos" else "VDDH"
 
     def check(self, kit):
-        if not isinstance(self.kind, str) or self.kind not in MODELS:
-            raise RuleError(f"mirror kind must be nmos or pmos, not {self.kind!r}")
-        if not isinstance(self.name, str) or not NET_NAME.match(self.name):
-            raise RuleError(f"mirror cell name {self.name!r} must be a letter followed by letters, digits or underscores")
-        for name in ("w", "l"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise RuleError(f"mirror {name} must be a number of microns, got {value!r}")
+        check_device_fields("mirror", self.kind, self.name, self.w, self.l)
         self.check_units()
         check_count("mirror fingers", self.fingers, 1, MAX_FINGERS)
         check_count("mirror rows", self.rows, 1, MAX_ROWS)

@@ -210,6 +210,16 @@ def tap_clearance(kit):
     return round(2 * kit.rule("pSD_c") + kit.rule("pSD_b") - min(OUTLINE["nmos"][0], TGO_MARGIN), 6)
 
 
+def check_device_fields(owner, kind, name, w, l):
+    """The kind, cell name and size fields that a one-kind primitive takes, before its rows are checked."""
+    if not isinstance(kind, str) or kind not in MODELS:
+        raise RuleError(f"{owner} kind must be nmos or pmos, not {kind!r}")
+    if not isinstance(name, str) or not NET_NAME.match(name):
+        raise RuleError(f"{owner} cell name {name!r} must be a letter followed by letters, digits or underscores")
+    for field_name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RuleError(f"{owner} {field_name} must be a number of microns, got {value!r}")
+
 def check_count(name, value, least, most):
     if isinstance(value, bool) or not isinstance(value, int) or not least <= value <= most:
         raise RuleError(f"{name} must be a whole number from {least} to {most}, got {value!r}")
