@@ -1,11 +1,12 @@
 import math
 import re
+import statistics
 import tomllib
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
-from bazaarcells.fit import DRAIN_VOLTAGE, TABLE, thermal_voltage, weak_drain_term
+from bazaarcells.fit import DRAIN_VOLTAGE, TABLE, ZERO_CELSIUS, thermal_voltage, weak_drain_term
 from bazaarcells.waveform import WaveformError, value_at
 
 LOCKED = ("tt", "slow_hot", "fast_cold")
@@ -619,3 +620,227 @@ def trimmed_resistor(current=400e-9, width=0.5, step=0.06, bits=3, corner="tt", 
         raise SizingError(f"a segment of {resistance / count:.0f} Ohm is below the heads' {head:.0f} Ohm at w = {width:g} um")
     length = round(body * (width + rppd.width_offset) / rppd.sheet["typ"] / LENGTH_GRID) * LENGTH_GRID
     return TrimDesign(current, resistance, width, round(length, 6), segments, bits, rppd)
+
+
+# reference core: CTAT resistor, temperature weights and mirror units
+
+DIODE_DRAIN = 0.4
+MOST_UNITS = 8
+
+
+def ctat_resistance(current, gate):
+    """R2 of the reference, which carries current with the diode's gate voltage across it."""
+    positive("CTAT current", current)
+    positive("gate voltage", gate)
+    return gate / current
+
+
+def diode_gate(law, squares, current, drain=DIODE_DRAIN):
+    """Gate voltage of a diode of fitted fingers at a current, with its drain at drain volts."""
+    factor = law.drain(drain)
+    if factor <= 0:
+        raise SizingError(f"the diode needs a drain voltage above 0 V, not {drain!r}")
+    return law.gate_voltage(squares * factor, current)
+
+
+def resistor_tc(rppd, width, length, corner="typ"):
+    """First-order temperature coefficient (1/K) of one rppd segment at 27 C, heads included."""
+    low = rppd.resistance(width, length, corner, RPPD_NOMINAL_TEMP - 1)
+    high = rppd.resistance(width, length, corner, RPPD_NOMINAL_TEMP + 1)
+    return (high - low) / 2 / rppd.resistance(width, length, corner)
+
+
+@dataclass(frozen=True)
+class Weights:
+    """First-order temperature coefficients (1/K) of the two currents at tt, and the PTAT share of I_REF that cancels them."""
+
+    ptat_tc: float
+    ctat_tc: float
+    gate: float
+    gate_slope: float
+    n_slope: float
+
+    @property
+    def ptat_share(self):
+        return -self.ctat_tc / (self.ptat_tc - self.ctat_tc)
+
+    @property
+    def ctat_share(self):
+        return 1 - self.ptat_share
+
+
+def temperature_weights(squares, current, ptat_resistor_tc, ctat_resistor_tc=None, drain=DIODE_DRAIN, table=None):
+    """Temperature coefficients of n UT ln 8 / R1 and VGS / R2 at tt, 27 C.
+
+    The fit holds tt only at 27 C, so the slopes of n and of the diode's gate
+    voltage over temperature are the mean of the ss pair (slow_cold, slow_hot)
+    and the ff pair (fast_cold, fast_hot), each taken from -40 to 85 C. The
+    diode carries the PTAT current, so its current follows n T / R1 over the
+    pair's temperatures. R2 takes R1's coefficient unless it is given.
+    """
+    table = table or default_table()
+    positive("W/L", squares)
+    positive("PTAT current", current)
+    if ctat_resistor_tc is None:
+        ctat_resistor_tc = ptat_resistor_tc
+    for name, value in (("R1", ptat_resistor_tc), ("R2", ctat_resistor_tc)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"the temperature coefficient of {name} must be a number, not {value!r}")
+    typical = table.law("tt")
+    gate = diode_gate(typical, squares, current, drain)
+    kelvin = typical.temp + ZERO_CELSIUS
+
+    n_slopes, gate_slopes = [], []
+    for cold_name, hot_name in (("slow_cold", "slow_hot"), ("fast_cold", "fast_hot")):
+        cold, hot = table.law(cold_name), table.law(hot_name)
+        span = hot.temp - cold.temp
+        if span <= 0:
+            raise SizingError(f"{hot_name} is not hotter than {cold_name}")
+        n_slopes.append((hot.n - cold.n) / span)
+        gates = []
+        for law in (cold, hot):
+            delta = law.temp - typical.temp
+            scale = (law.temp + ZERO_CELSIUS) / kelvin * law.n / typical.n / (1 + ptat_resistor_tc * delta)
+            gates.append(diode_gate(law, squares, current * scale, drain))
+        gate_slopes.append((gates[1] - gates[0]) / span)
+    n_slope = statistics.fmean(n_slopes)
+    gate_slope = statistics.fmean(gate_slopes)
+
+    return Weights(
+        ptat_tc=1 / kelvin + n_slope / typical.n - ptat_resistor_tc,
+        ctat_tc=gate_slope / gate - ctat_resistor_tc,
+        gate=gate, gate_slope=gate_slope, n_slope=n_slope,
+    )
+
+
+def mirror_units(weight, most=MOST_UNITS):
+    """The PMOS mirror (output units, input units) whose ratio is nearest weight, with at most most input units.
+
+    Of two ratios equally near, the one with fewer input units is taken.
+    """
+    positive("mirror weight", weight)
+    if isinstance(most, bool) or not isinstance(most, int) or most < 1:
+        raise SizingError(f"most units must be a positive integer, not {most!r}")
+    best = None
+    for inputs in range(1, most + 1):
+        out = round(weight * inputs)
+        if out < 1:
+            continue
+        error = abs(out / inputs - weight)
+        if best is None or error < best[0] - 1e-12:
+            best = (error, out, inputs)
+    if best is None:
+        raise SizingError(f"a weight of {weight:g} needs more than {most} input units")
+    return best[1], best[2]
+
+
+def trimmed_string(resistance, width=0.5, step=0.06, bits=3, current=0.0, rppd=None):
+    """One rppd string of resistance at its mid code, cut like trimmed_resistor() into equal segments."""
+    rppd = rppd or default_rppd()
+    positive("string resistance", resistance)
+    positive("segment width", width)
+    positive("trim step", step)
+    if not isinstance(bits, int) or isinstance(bits, bool) or not 1 <= bits <= 3:
+        raise SizingError(f"trim bits must be an integer from 1 to 3, not {bits!r}")
+    count = round(1 / step)
+    segments = count - (2 ** (bits - 1) - 1)
+    if segments < 1:
+        raise SizingError(f"a step of {step:g} leaves no fixed segment beside {bits} trim bits")
+    head = 2 * rppd.head / width
+    body = resistance / count - head
+    if body <= 0:
+        raise SizingError(f"a segment of {resistance / count:.0f} Ohm is below the heads' {head:.0f} Ohm at w = {width:g} um")
+    length = round(body * (width + rppd.width_offset) / rppd.sheet["typ"] / LENGTH_GRID) * LENGTH_GRID
+    return TrimDesign(current, resistance, width, round(length, 6), segments, bits, rppd)
+
+
+@dataclass(frozen=True)
+class ReferenceDesign:
+    current: float
+    ptat_current: float
+    pair_squares: float
+    weights: Weights
+    ptat_units: tuple
+    ctat_units: tuple
+    ctat_current: float
+    r1: TrimDesign
+    r2: TrimDesign
+    strings: int
+
+    @property
+    def gate(self):
+        return self.weights.gate
+
+    @property
+    def ptat_weight(self):
+        return self.ptat_units[0] / self.ptat_units[1]
+
+    @property
+    def ctat_weight(self):
+        return self.ctat_units[0] / self.ctat_units[1]
+
+    @property
+    def r2_value(self):
+        return self.strings * self.r2.value(self.r2.mid_code)
+
+    @property
+    def ptat_share(self):
+        """The PTAT share of I_REF that the rounded mirror units give."""
+        return self.ptat_weight * self.ptat_current / self.current
+
+    @property
+    def residual_tc(self):
+        """First-order temperature coefficient (1/K) of I_REF left by the rounding of the units."""
+        share = self.ptat_share
+        return share * self.weights.ptat_tc + (1 - share) * self.weights.ctat_tc
+
+    @property
+    def supply(self):
+        """Current of the core's own branches: the PTAT pair and the CTAT branch."""
+        return 2 * self.ptat_current + self.ctat_current
+
+
+def reference_core(current=400e-9, ptat_current=400e-9, pair_fingers=20, ctat_units=(1, 2), strings=2,
+                   most_units=MOST_UNITS, step=0.06, bits=3, width=0.5, table=None, rppd=None):
+    """Sizes the PTAT plus CTAT core for I_REF = current at tt.
+
+    The PTAT branch is R1 at ptat_current (trimmed_resistor). The CTAT branch
+    is the diode of the pair, pair_fingers fingers of the fitted size, whose
+    gate voltage sits across R2. The PTAT mirror's units are the nearest ratio
+    to the share that cancels the first-order temperature coefficient, the
+    CTAT mirror has ctat_units (output, input), and R2 is set so that the two
+    sum to current. R2 is strings equal trimmed strings in series.
+    """
+    table = table or default_table()
+    rppd = rppd or default_rppd()
+    positive("reference current", current)
+    if isinstance(pair_fingers, bool) or not isinstance(pair_fingers, int) or pair_fingers < 1:
+        raise SizingError(f"pair fingers must be a positive integer, not {pair_fingers!r}")
+    if isinstance(strings, bool) or not isinstance(strings, int) or strings < 1:
+        raise SizingError(f"R2 strings must be a positive integer, not {strings!r}")
+    if (not isinstance(ctat_units, tuple) or len(ctat_units) != 2
+            or any(isinstance(unit, bool) or not isinstance(unit, int) or unit < 1 for unit in ctat_units)):
+        raise SizingError(f"CTAT units must be two positive integers (output, input), not {ctat_units!r}")
+
+    r1 = trimmed_resistor(ptat_current, width, step, bits, "tt", table, rppd)
+    squares = pair_fingers * table.finger_width / table.length
+    ptat_tc = resistor_tc(rppd, width, r1.length)
+
+    # R2's segment is longer than R1's, so its heads weigh less in its
+    # coefficient: size once with R1's, then again with R2's own
+    ctat_tc = ptat_tc
+    for _ in range(2):
+        weights = temperature_weights(squares, ptat_current, ptat_tc, ctat_tc, table=table)
+        share = weights.ptat_share
+        if not 0 < share < 1:
+            raise SizingError(f"the PTAT share that cancels the temperature coefficient is {share:.3f}, outside 0 to 1")
+        ptat_units = mirror_units(share * current / ptat_current, most_units)
+        ptat_part = ptat_units[0] / ptat_units[1] * ptat_current
+        if ptat_part >= current:
+            raise SizingError(f"the PTAT mirror alone gives {ptat_part * 1e9:.0f} nA of the {current * 1e9:.0f} nA")
+        ctat_current = (current - ptat_part) * ctat_units[1] / ctat_units[0]
+        resistance = ctat_resistance(ctat_current, weights.gate)
+        r2 = trimmed_string(resistance / strings, width, step, bits, ctat_current, rppd)
+        ctat_tc = resistor_tc(rppd, width, r2.length)
+    return ReferenceDesign(current, ptat_current, squares, weights, ptat_units, ctat_units, ctat_current,
+                           r1, r2, strings)

@@ -1,0 +1,103 @@
+import argparse
+import math
+import statistics
+import sys
+from pathlib import Path
+
+from bazaarcells import spice
+from bazaarcells.blocks import Reference
+from bazaarcells.fit import CROSSINGS, locked_corners
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+BENCHES = ROOT / "benches"
+FOLDER = ROOT / "build" / "reference"
+
+SAMPLES = 40
+SEED = 23
+
+# the corner study's slow and cold supply, which the start-up row names as well
+SLOW_COLD = CROSSINGS[0]
+
+
+def deck(bench, cell=None, corner=True):
+    """A bench's deck with the corner's lines and the reference's netlist after its title."""
+    title, body = (BENCHES / bench).read_text().split("\n", 1)
+    lines = [title, ".include corner.inc" if corner else ".param vdd=3.3", (cell or Reference()).netlist()]
+    return "\n".join(lines + [body])
+
+
+def run(bench, corner, folder=FOLDER, cell=None):
+    output = spice.run(deck(bench, cell), Path(folder) / bench.removesuffix(".sp") / corner.name, corner)
+    return spice.figures(output)
+
+
+def mismatch_deck(seed, cell=None):
+    """The reference at tt and code 4 with the kit's mismatch drawn from one seed, into a 1 V node."""
+    return "\n".join([
+        "reference mismatch bench: one sample of the reference at code 4 with the kit's mismatch",
+        ".lib cornerMOShv.lib mos_tt_mismatch",
+        ".lib cornerRES.lib res_typ_mismatch",
+        ".lib cornerCAP.lib cap_typ",
+        f".options seed={seed}",
+        ".temp 27",
+        (cell or Reference()).netlist(),
+        "vsup vddh 0 3.3",
+        "vout iref 0 1.0",
+        "xref vddh 0 vddh 0 0 vddh iref reference",
+        ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
+        ".control", "op", "let iref_na = i(vout) * 1e9", "print iref_na", ".endc", ".end", "",
+    ])
+
+
+def mismatch(folder=FOLDER, cell=None, samples=SAMPLES, seed=SEED):
+    """Mean (nA), sigma / mean (%) and every sample of I_REF, one run per seed as sign-off runs its samples."""
+    currents = []
+    for index in range(samples):
+        output = spice.run(mismatch_deck(seed + index, cell), Path(folder) / "mismatch" / f"sample{index}")
+        currents.append(spice.figures(output)["iref_na"])
+    mean = statistics.fmean(currents)
+    return mean, statistics.stdev(currents) / mean * 100, currents
+
+
+def corners():
+    return {corner.name: corner for corner in locked_corners()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="runs the reference's schematic benches at the locked corners")
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--no-mismatch", action="store_true")
+    args = parser.parse_args(argv)
+
+    locked = corners()
+    rows = []
+    try:
+        for name, corner in locked.items():
+            figures = run("reference.sp", corner, args.folder)
+            figures.update(run("reference_trim.sp", corner, args.folder))
+            figures.update(run("reference_off.sp", corner, args.folder))
+            figures.update(run("reference_startup.sp", corner, args.folder))
+            rows.append((name, figures))
+        rows.append((f"{SLOW_COLD.name} (start-up)", run("reference_startup.sp", SLOW_COLD, args.folder)))
+        temperature = run("reference_temperature.sp", locked["tt"], args.folder)
+        spread = None if args.no_mismatch else mismatch(args.folder)
+    except spice.SpiceError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    names = ("iref_na", "iref_line_pct", "supply_ua", "off_current_na", "trim_step_min_pct", "trim_step_max_pct",
+             "trim_monotonic", "startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "vctat", "vptat_mv")
+    print("figure " + " ".join(f"{name:>24}" for name, _ in rows))
+    for figure in names:
+        values = [figures.get(figure, math.nan) for _, figures in rows]
+        print(f"{figure:<22} " + " ".join(f"{value:24.4g}" for value in values))
+    print(f"iref_temperature_pct = {temperature['iref_temperature_pct']:.4g}")
+    print(f"iref_drift_pct = {temperature['iref_drift_pct']:.4g}")
+    if spread is not None:
+        print(f"iref_mean_na = {spread[0]:.4g}")
+        print(f"iref_sigma_pct = {spread[1]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

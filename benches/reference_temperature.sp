@@ -1,0 +1,21 @@
+reference temperature bench: I_REF at code 4 over -40 to 85 C in 1 C steps, against its 27 C value
+vsup vddh 0 {vdd}
+vout iref 0 1.0
+xref vddh 0 vddh 0 0 vddh iref reference
+.nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
+.control
+dc temp -40 85 1
+let iref = i(vout) * 1e9
+let iref_cold_na = iref[0]
+let iref_room_na = iref[67]
+let iref_hot_na = iref[125]
+let cold_pct = (iref_cold_na / iref_room_na - 1) * 100
+let hot_pct = (iref_hot_na / iref_room_na - 1) * 100
+let ends = vector(2)
+let ends[0] = abs(cold_pct)
+let ends[1] = abs(hot_pct)
+let iref_temperature_pct = vecmax(ends)
+let iref_drift_pct = vecmax(abs(iref / iref_room_na - 1)) * 100
+print iref_cold_na iref_room_na iref_hot_na cold_pct hot_pct iref_temperature_pct iref_drift_pct
+.endc
+.end

@@ -1,0 +1,137 @@
+import math
+
+import pytest
+
+from bazaarcells import sizing, spice
+from bazaarcells.blocks import Reference
+from bazaarcells.checks import reference as benches
+from bazaarcells.fit import thermal_voltage
+
+DESIGN_NA = 400.0
+CORNERS = benches.corners()
+
+
+class Sensed(Reference):
+    """The reference with zero-volt sources in series with R1 and R2, for the comparisons only."""
+
+    def netlist(self):
+        text = super().netlist()
+        text = text.replace("xr1 ptat VSS", "vptat ptat ptat_sense 0\nxr1 ptat_sense VSS")
+        return text.replace("xr2_0 ctat r2_1", "vctat ctat ctat_sense 0\nxr2_0 ctat_sense r2_1")
+
+
+class Unstarted(Reference):
+    """The reference without its start-up device."""
+
+    def netlist(self):
+        return "\n".join(line for line in super().netlist().splitlines() if not line.startswith("xstart ")) + "\n"
+
+
+def branch_deck(analysis):
+    return "\n".join([
+        "branch bench: the reference at code 4 with its PTAT and CTAT currents sensed",
+        ".include corner.inc",
+        Sensed().netlist(),
+        "vsup vddh 0 {vdd}",
+        "vout iref 0 1.0",
+        "xref vddh 0 vddh 0 0 vddh iref reference",
+        ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
+        ".control", analysis, ".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.reference_core()
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_rows_at_locked_corners(tmp_path, name):
+    corner = CORNERS[name]
+    figures = benches.run("reference.sp", corner, tmp_path)
+    figures.update(benches.run("reference_trim.sp", corner, tmp_path))
+    figures.update(benches.run("reference_off.sp", corner, tmp_path))
+    assert abs(figures["iref_na"] / DESIGN_NA - 1) <= 0.07
+    assert figures["iref_line_pct"] <= 1
+    assert figures["supply_ua"] <= (1.6 if name == "tt" else 2.0)
+    assert 0 <= figures["off_current_na"] <= 10
+    assert 4 <= figures["trim_step_min_pct"] <= figures["trim_step_max_pct"] <= 8
+    assert figures["trim_monotonic"] == 1
+    # the trim bench's code 4 is the reference bench's own point
+    assert figures["iref_code4_na"] == pytest.approx(figures["iref_na"], rel=1e-4)
+
+
+@pytest.mark.parametrize("name", [*CORNERS, benches.SLOW_COLD.name])
+def test_startup(tmp_path, name):
+    corner = CORNERS.get(name, benches.SLOW_COLD)
+    figures = benches.run("reference_startup.sp", corner, tmp_path)
+    for figure in ("startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "startup_en_again_us"):
+        assert 0 <= figures[figure] <= 50, figure
+    # every copy ends at the operating point, EN low leaves no current, and the start-up device is off
+    assert figures["final_fast_na"] == pytest.approx(figures["final_slow_na"], rel=1e-3)
+    assert figures["final_en_na"] == pytest.approx(figures["final_fast_na"], rel=1e-3)
+    if name in CORNERS:
+        assert abs(figures["final_fast_na"] / DESIGN_NA - 1) <= 0.07
+    assert abs(figures["off_en_na"]) < 1
+    assert abs(figures["kick_end_v"]) < 0.01
+
+
+def test_startup_bench_fails_without_the_start_up_device(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        benches.run("reference_startup.sp", CORNERS["tt"], tmp_path, cell=Unstarted())
+
+
+def test_temperature_at_tt(tmp_path):
+    figures = benches.run("reference_temperature.sp", CORNERS["tt"], tmp_path)
+    assert figures["iref_temperature_pct"] <= 4
+    assert figures["iref_room_na"] == pytest.approx(benches.run("reference.sp", CORNERS["tt"], tmp_path)["iref_na"],
+                                                    rel=1e-4)
+
+
+def test_sigma_over_forty_samples(tmp_path):
+    mean, sigma, currents = benches.mismatch(tmp_path)
+    assert len(set(currents)) == benches.SAMPLES
+    assert abs(mean / DESIGN_NA - 1) <= 0.07
+    assert 0.2 < sigma <= 2
+
+
+def test_ptat_and_ctat_currents_against_their_laws(tmp_path, design):
+    analysis = "\n".join([
+        "op",
+        "let ptat_na = i(v.xref.vptat) * 1e9",
+        "let ctat_na = i(v.xref.vctat) * 1e9",
+        "let gate = v(xref.ctat)",
+        "let iref_na = i(vout) * 1e9",
+        "print ptat_na ctat_na gate iref_na",
+    ])
+    figures = spice.figures(spice.run(branch_deck(analysis), tmp_path, CORNERS["tt"]))
+    law = sizing.default_table().law("tt")
+
+    # n UT ln 8 / R1 with the fit's n at tt: 73.38 mV / 183.45 kOhm = 400 nA
+    ptat = law.n * thermal_voltage(27) * math.log(8) / design.r1.value(4) * 1e9
+    assert ptat == pytest.approx(400, rel=1e-3)
+    assert figures["ptat_na"] == pytest.approx(ptat, rel=0.05)
+
+    # the diode's gate voltage over R2
+    assert figures["gate"] == pytest.approx(design.gate, rel=0.02)
+    assert figures["ctat_na"] == pytest.approx(design.gate / design.r2_value * 1e9, rel=0.05)
+
+    # the mirrors sum 3 / 7 of the PTAT current and 1 / 2 of the CTAT current
+    assert figures["iref_na"] == pytest.approx(3 / 7 * figures["ptat_na"] + figures["ctat_na"] / 2, rel=0.01)
+
+
+def test_temperature_weights_against_simulation(tmp_path, design):
+    analysis = "\n".join([
+        "dc temp -40 85 1",
+        "let ptat = i(v.xref.vptat)",
+        "let ctat = i(v.xref.vctat)",
+        "let ptat_tc = (ptat[125] - ptat[0]) / 125 / ptat[67]",
+        "let ctat_tc = (ctat[125] - ctat[0]) / 125 / ctat[67]",
+        "print ptat_tc ctat_tc",
+    ])
+    figures = spice.figures(spice.run(branch_deck(analysis), tmp_path, CORNERS["tt"]))
+    weights = design.weights
+    # within 15%, so a factor of 2 or a swapped sign fails
+    assert figures["ptat_tc"] == pytest.approx(weights.ptat_tc, rel=0.15)
+    assert figures["ctat_tc"] == pytest.approx(weights.ctat_tc, rel=0.15)
+    share = -figures["ctat_tc"] / (figures["ptat_tc"] - figures["ctat_tc"])
+    assert share == pytest.approx(weights.ptat_share, abs=0.03)

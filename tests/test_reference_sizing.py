@@ -1,0 +1,115 @@
+import math
+
+import pytest
+
+from bazaarcells import sizing
+from bazaarcells.sizing import SizingError
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.reference_core()
+
+
+def test_ctat_resistor_by_hand():
+    # 0.45 V across R2 at 450 nA
+    assert sizing.ctat_resistance(450e-9, 0.45) == pytest.approx(1e6)
+
+
+def test_diode_gate_by_hand():
+    law = sizing.default_table().law("tt")
+    # n UT = 1.36435 x 25.8649 mV = 35.2888 mV; 400 nA over 400 squares is 1 nA per square, and the drain
+    # at 0.4 V gives 1.10863 times the current at 0.2 V: ln(1e-9 / (2.43134e-15 x 1.10863)) = 12.8239
+    assert sizing.diode_gate(law, 400, 400e-9) == pytest.approx(0.035288811 * 12.82390, rel=1e-5)
+    assert sizing.diode_gate(law, 400, 400e-9) == pytest.approx(0.45254, abs=1e-5)
+
+
+def test_temperature_weights_by_hand(design):
+    weights = design.weights
+    # n rises by (1.39308 - 1.35798) / 125 K over ss and (1.40032 - 1.35258) / 125 K over ff
+    n_slope = (0.03510 / 125 + 0.04774 / 125) / 2
+    assert weights.n_slope == pytest.approx(n_slope, rel=1e-6)
+    # R1's 20.975 um segment: 170 ppm/K on the body, -950 ppm/K on the 140 Ohm of heads
+    body = 260 * 20.975 / 0.512
+    r1_tc = (body * 170e-6 - 140 * 950e-6) / (body + 140)
+    assert r1_tc == pytest.approx(155.47e-6, rel=1e-3)
+    assert weights.ptat_tc == pytest.approx(1 / 300.15 + n_slope / 1.36435 - r1_tc, rel=1e-4)
+    assert weights.ptat_tc == pytest.approx(3.419e-3, rel=1e-3)
+
+    # gate of the diode at 400 nA, scaled by n T / R1, at -40 and 85 C: 0.59101 and 0.43928 V (ss),
+    # 0.46596 and 0.31328 V (ff)
+    gate_slope = ((0.43928 - 0.59101) / 125 + (0.31328 - 0.46596) / 125) / 2
+    assert weights.gate_slope == pytest.approx(gate_slope, rel=1e-3)
+    # R2's 57.06 um segment
+    body = 260 * 57.06 / 0.512
+    r2_tc = (body * 170e-6 - 140 * 950e-6) / (body + 140)
+    assert weights.ctat_tc == pytest.approx(gate_slope / 0.45254 - r2_tc, rel=1e-3)
+    assert weights.ctat_tc == pytest.approx(-2.855e-3, rel=1e-3)
+
+    # the shares weigh the two coefficients to zero
+    share = 2.855 / (3.419 + 2.855)
+    assert weights.ptat_share == pytest.approx(share, rel=1e-3)
+    assert weights.ptat_share * weights.ptat_tc + weights.ctat_share * weights.ctat_tc == pytest.approx(0, abs=1e-12)
+
+
+def test_weights_have_the_right_signs_and_size(design):
+    # a PTAT current rises near 1 / T, a CTAT current falls
+    weights = design.weights
+    assert 0.8 / 300 < weights.ptat_tc < 1.5 / 300
+    assert -0.005 < weights.ctat_tc < -0.001
+    assert 0.3 < weights.ptat_share < 0.6
+
+
+def test_reference_core_by_hand(design):
+    # share 0.455 of 400 nA from the 400 nA PTAT branch: 3 / 7 is the nearest ratio of at most 8 units
+    assert design.ptat_units == (3, 7)
+    assert design.ctat_units == (1, 2)
+    # (400 - 3 / 7 x 400) nA through a 1:2 mirror
+    assert design.ctat_current == pytest.approx(2 * 400e-9 * 4 / 7)
+    # 0.45254 V / 457.14 nA = 989.9 kOhm, two strings of 17 segments of 29.115 kOhm:
+    # (29115 - 140) x 0.512 / 260 = 57.06 um
+    assert design.r2.resistance == pytest.approx(0.45254 / (3200e-9 / 7) / 2, rel=1e-4)
+    assert design.r2.length == pytest.approx(57.06)
+    assert design.r2.count(design.r2.mid_code) == 17
+    assert design.r2_value == pytest.approx(989937, rel=1e-5)
+    assert design.r1.length == pytest.approx(20.975)
+    assert design.supply == pytest.approx(800e-9 + 3200e-9 / 7)
+    # the rounding to 3 / 7 leaves the CTAT side 166 ppm/K heavier
+    assert design.residual_tc == pytest.approx(3 / 7 * 3.419e-3 - 4 / 7 * 2.855e-3, rel=2e-3)
+
+
+@pytest.mark.parametrize("weight, units", [(0.455, (3, 7)), (0.5, (1, 2)), (1.0, (1, 1)), (0.26, (1, 4)), (2.5, (5, 2))])
+def test_mirror_units(weight, units):
+    assert sizing.mirror_units(weight) == units
+
+
+def test_mirror_units_prefer_fewer_inputs():
+    # 2 / 4 and 4 / 8 are as near as 1 / 2
+    assert sizing.mirror_units(0.5, most=8) == (1, 2)
+
+
+@pytest.mark.parametrize(
+    "call, message",
+    [
+        (lambda: sizing.ctat_resistance(0, 0.45), "CTAT current"),
+        (lambda: sizing.ctat_resistance(400e-9, -0.45), "gate voltage"),
+        (lambda: sizing.mirror_units(0), "mirror weight"),
+        (lambda: sizing.mirror_units(0.5, most=0), "most units"),
+        (lambda: sizing.mirror_units(0.01, most=8), "more than 8 input units"),
+        (lambda: sizing.trimmed_string(1000.0), "below the heads"),
+        (lambda: sizing.trimmed_string(-1.0), "string resistance"),
+        (lambda: sizing.trimmed_string(1e6, bits=4), "trim bits"),
+        (lambda: sizing.temperature_weights(400, 400e-9, math.nan), "temperature coefficient of R1"),
+        (lambda: sizing.temperature_weights(400, 400e-9, 170e-6, "hot"), "temperature coefficient of R2"),
+        (lambda: sizing.reference_core(current=0), "reference current"),
+        (lambda: sizing.reference_core(pair_fingers=0), "pair fingers"),
+        (lambda: sizing.reference_core(strings=0), "R2 strings"),
+        (lambda: sizing.reference_core(ctat_units=(0, 2)), "CTAT units"),
+        (lambda: sizing.reference_core(ctat_units=(1, 2, 3)), "CTAT units"),
+        (lambda: sizing.reference_core(most_units=1), "more than 1 input units"),
+        (lambda: sizing.reference_core(current=10e-9), "more than 8 input units"),
+    ],
+)
+def test_refusals(call, message):
+    with pytest.raises(SizingError, match=message):
+        call()
