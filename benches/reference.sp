@@ -1,4 +1,4 @@
-reference bench: I_REF into a node held at 1 V at code 4, the core's own supply current, and I_REF over VDDH from 2.97 to 3.63 V
+reference bench: I_REF into a node held at 1 V at code 4, the core's own supply current, I_REF over VDDH from 2.97 to 3.63 V and over its node from 0.5 to 1.5 V
 vsup vddh 0 {vdd}
 vout iref 0 1.0
 xref vddh 0 vddh 0 0 vddh iref reference
@@ -15,5 +15,10 @@ let iref_low_na = i(vout)[0] * 1e9
 let iref_high_na = i(vout)[1] * 1e9
 let iref_line_pct = abs(iref_high_na - iref_low_na) / (iref_high_na + iref_low_na) * 200
 print iref_low_na iref_high_na iref_line_pct
+dc vout 0.5 1.5 1.0
+let compliance_low_na = i(vout)[0] * 1e9
+let compliance_high_na = i(vout)[1] * 1e9
+let iref_compliance_pct = abs(compliance_high_na - compliance_low_na) / (compliance_high_na + compliance_low_na) * 200
+print iref_compliance_pct
 .endc
 .end

@@ -274,7 +274,12 @@ row stays in ``signoff/pending`` until a bench shows the rule is met.
        from a DC operating point, and a start-up circuit that fails (too weak
        at ss, -40 C, 2.97 V, or not re-arming after EN toggles) passes every
        row.
-     - Not built yet.
+     - Reference core built as a schematic. ``benches/reference_startup.sp``
+       ramps VDDH from 0 V in 10 us and in 1 ms with every node at 0 V and
+       raises EN twice, at the locked corners and at ss, -40 C, 2.97 V.
+       I_REF is within 1% in at most 3.81 us, and without its start-up
+       device the reference stays below 9 nA and the bench fails
+       (``doc/datasheets/reference.rst``). The stimulator is not built.
      - A transient bench ramps VDDH from 0 V with every node discharged and
        then toggles EN, at every locked corner and at ss, -40 C, 2.97 V.
        I_REF must settle within a stated time from EN to the prime.

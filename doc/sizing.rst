@@ -479,3 +479,117 @@ compares the string at every code with sheet x squares + heads in ngspice at
 each locked corner (within 3%) and the step with the architecture's 6% (one
 segment of 17, within 0.25 points). The resistor datasheet gives the figures
 of the drawn cell.
+
+The reference core
+==================
+
+The reference sums a PTAT and a CTAT current in hv PMOS mirrors. The PTAT
+branch is R1 under the wider device of the pair (8 times the fingers of the
+other), so its current is n UT ln 8 / R1 as above. The smaller device of the
+pair is also the CTAT diode. Its gate node is driven by a follower, and R2
+hangs from that node to VSS, so R2 carries the diode's gate voltage at the
+PTAT current:
+
+.. code-block:: text
+
+   I_CTAT = VGS(I_PTAT) / R2
+   I_REF  = (p_out / p_in) I_PTAT + (c_out / c_in) I_CTAT
+
+``diode_gate`` takes VGS from the fitted law of the tt corner, with the drain
+factor at 0.4 V (the top of the fitted drain sweep), because the cascodes of
+the pair hold both drains near 0.43 V. ``ctat_resistance`` is then VGS / I.
+
+First-order temperature coefficients at 27 C are
+
+.. code-block:: text
+
+   TC_PTAT = 1 / T + (dn/dT) / n - tc(R1)
+   TC_CTAT = (dVGS/dT) / VGS - tc(R2)
+   share of I_REF from the PTAT branch = -TC_CTAT / (TC_PTAT - TC_CTAT)
+
+The fit holds tt only at 27 C, so ``temperature_weights`` takes dn/dT and
+dVGS/dT as the mean of the ss pair (slow_cold and slow_hot) and the ff pair
+(fast_cold and fast_hot), each from -40 to 85 C. The diode's current at those
+temperatures follows n T / R1, as the PTAT branch does. tc(R) is the slope of
+one segment of the kit's rppd model at 27 C, heads included, so it is
+155.5 ppm/K for R1's segment and 164.6 ppm/K for R2's longer one.
+
+``mirror_units`` turns the PTAT weight into the nearest ratio of whole PMOS
+units with at most 8 input units, the fewer inputs winning a tie. The CTAT
+mirror is 1:2. ``reference_core`` then sets the CTAT current so that the two
+add up to I_REF at tt, and cuts R2 into two equal trimmed strings, each of 17
+segments at code 4 like R1, so that one code moves R1 and R2 by the same
+share.
+
+.. list-table:: Figures of ``reference_core()`` for I_REF = 400 nA, 400 nA in the PTAT branch
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - diode (20 fingers of 10 um by 0.5 um, 400 squares), VGS at 400 nA
+     - 0.45254 V
+   * - dn/dT, dVGS/dT
+     - 3.314e-4 per K, -1.2177 mV/K
+   * - TC_PTAT, TC_CTAT
+     - +3419 ppm/K, -2855 ppm/K
+   * - PTAT share that cancels them
+     - 0.4551
+   * - PTAT mirror
+     - 3 of 7 units (0.4286)
+   * - CTAT mirror, CTAT current
+     - 1 of 2 units, 457.14 nA
+   * - R2
+     - 989.94 kOhm, two strings of 17 segments of 0.5 um by 57.06 um
+   * - I_REF temperature coefficient left by the rounding to 3 / 7
+     - -166 ppm/K
+   * - current of the core's branches (2 I_PTAT + I_CTAT)
+     - 1.257 uA
+
+Every function refuses a current, gate voltage, width, weight or count that
+is not positive, a unit count below one, a weight that needs more than the
+allowed input units, a string whose segment would be shorter than its heads,
+and trim bits outside 1 to 3. ``tests/test_reference_sizing.py`` works each
+figure above by hand.
+
+``tests/test_reference_sim.py`` compares the laws with the block's netlist on
+the schematic at tt (code 4, I_REF held at 1 V), with zero-volt sources in
+series with R1 and R2. Figures from that test's decks, run on 2026-12-23 with
+ngspice-45:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Law
+     - ngspice
+     - Test bound
+   * - PTAT current, n UT ln 8 / R1
+     - 400.0 nA
+     - 392.4 nA (-1.9%)
+     - 5%
+   * - diode gate voltage
+     - 0.4525 V
+     - 0.4513 V (-0.3%)
+     - 2%
+   * - CTAT current, VGS / R2
+     - 457.1 nA
+     - 455.7 nA (-0.3%)
+     - 5%
+   * - TC_PTAT, -40 to 85 C
+     - +3419 ppm/K
+     - +3539 ppm/K
+     - 15%
+   * - TC_CTAT, -40 to 85 C
+     - -2855 ppm/K
+     - -2794 ppm/K
+     - 15%
+   * - PTAT share that cancels them
+     - 0.455
+     - 0.441
+     - 0.03
+
+The PTAT current is low because the wider device's drain sits 72 mV nearer
+its source than the diode's (0.365 V against 0.434 V). The fitted drain
+factor is then about 3.8% lower for the wider device, which takes
+n UT ln 1.038 = 1.3 mV from the 73.4 mV across R1 (72.0 mV in ngspice). The block's datasheet
+(``doc/datasheets/reference.rst``) gives the figures of the whole reference.

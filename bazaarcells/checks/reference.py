@@ -85,14 +85,16 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 1
 
-    names = ("iref_na", "iref_line_pct", "supply_ua", "off_current_na", "trim_step_min_pct", "trim_step_max_pct",
-             "trim_monotonic", "startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "vctat", "vptat_mv")
+    names = ("iref_na", "iref_line_pct", "iref_compliance_pct", "supply_ua", "off_current_na", "trim_step_min_pct",
+             "trim_step_max_pct", "step_min_code4_pct", "step_max_code4_pct", "trim_monotonic", "range_low_pct",
+             "range_high_pct", "startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "startup_en_again_us",
+             "final_fast_na", "kick_end_v", "vctat", "vptat_mv")
     print("figure " + " ".join(f"{name:>24}" for name, _ in rows))
     for figure in names:
         values = [figures.get(figure, math.nan) for _, figures in rows]
         print(f"{figure:<22} " + " ".join(f"{value:24.4g}" for value in values))
-    print(f"iref_temperature_pct = {temperature['iref_temperature_pct']:.4g}")
-    print(f"iref_drift_pct = {temperature['iref_drift_pct']:.4g}")
+    for figure in ("iref_cold_na", "iref_room_na", "iref_hot_na", "iref_temperature_pct", "iref_drift_pct"):
+        print(f"{figure} = {temperature[figure]:.4g}")
     if spread is not None:
         print(f"iref_mean_na = {spread[0]:.4g}")
         print(f"iref_sigma_pct = {spread[1]:.4g}")

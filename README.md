@@ -48,6 +48,7 @@ stands in `signoff/pending` with its reason.
 | device | `bazaarcells/primitives/device.py` | DRC, LVS and extraction pass for device_nmos and device_pmos, device_nmos_off met |
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
+| reference | `bazaarcells/blocks/reference.py` | schematic only: the schematic benches (`python3 -m bazaarcells.checks.reference`) meet the issue's rows at the locked corners; no layout, no sign-off configuration |
 | stimulator | not built | every row open |
 
 Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
@@ -97,7 +98,7 @@ figures are in `doc/sizing.rst`.
 
 | path | content |
 | --- | --- |
-| `bazaarcells/` | the package: `kit.py`, `layout.py`, `sizing.py`, `fit.py`, `spice.py`, `waveform.py`, `primitives/`, `checks/`, `build.py`, and `data/` with the generated sizing table |
+| `bazaarcells/` | the package: `kit.py`, `layout.py`, `sizing.py`, `fit.py`, `spice.py`, `waveform.py`, `primitives/`, `blocks/`, `checks/`, `build.py`, and `data/` with the generated sizing table |
 | `cells/` | generated netlists, committed (`cells/variants/` for the non-default instances) |
 | `benches/` | ngspice testbenches that `signoff` runs, and those of the fit and the sizing checks |
 | `signoff/` | configurations, the locked limits and the pending list |
