@@ -635,6 +635,23 @@ def ctat_resistance(current, gate):
     return gate / current
 
 
+def pair_voltage(law, drain=DIODE_DRAIN, ratio=PTAT_RATIO):
+    """Voltage across R1 when both drains of the pair sit at drain volts.
+
+    The wider device's drain-source voltage is drain less the voltage across
+    R1, so the fitted drain factor gives it less current per square than the
+    diode: V = n UT ln(ratio f(drain - V) / f(drain)).
+    """
+    positive("drain voltage", drain)
+    positive("pair ratio", ratio)
+    voltage = law.slope_voltage * math.log(ratio)
+    for _ in range(40):
+        if voltage >= drain:
+            raise SizingError(f"the pair's drains at {drain:g} V leave the wider device no drain voltage")
+        voltage = law.slope_voltage * math.log(ratio * law.drain(drain - voltage) / law.drain(drain))
+    return voltage
+
+
 def diode_gate(law, squares, current, drain=DIODE_DRAIN):
     """Gate voltage of a diode of fitted fingers at a current, with its drain at drain volts."""
     factor = law.drain(drain)
@@ -758,6 +775,7 @@ def trimmed_string(resistance, width=0.5, step=0.06, bits=3, current=0.0, rppd=N
 class ReferenceDesign:
     current: float
     ptat_current: float
+    ptat_voltage: float
     pair_squares: float
     weights: Weights
     ptat_units: tuple
@@ -800,16 +818,18 @@ class ReferenceDesign:
         return 2 * self.ptat_current + self.ctat_current
 
 
-def reference_core(current=400e-9, ptat_current=400e-9, pair_fingers=20, ctat_units=(1, 2), strings=2,
-                   most_units=MOST_UNITS, step=0.06, bits=3, width=0.5, table=None, rppd=None):
+def reference_core(current=400e-9, ptat_current=400e-9, pair_fingers=20, ctat_units=(2, 4), strings=2,
+                   most_units=MOST_UNITS, step=0.06, bits=3, width=0.5, drain=DIODE_DRAIN, table=None, rppd=None):
     """Sizes the PTAT plus CTAT core for I_REF = current at tt.
 
-    The PTAT branch is R1 at ptat_current (trimmed_resistor). The CTAT branch
-    is the diode of the pair, pair_fingers fingers of the fitted size, whose
-    gate voltage sits across R2. The PTAT mirror's units are the nearest ratio
-    to the share that cancels the first-order temperature coefficient, the
-    CTAT mirror has ctat_units (output, input), and R2 is set so that the two
-    sum to current. R2 is strings equal trimmed strings in series.
+    R1 is sized for ptat_current by n UT ln 8 / I (trimmed_resistor), and
+    the PTAT branch then carries pair_voltage() / R1 with the pair's drains at
+    drain volts. The CTAT branch is the diode of the pair, pair_fingers
+    fingers of the fitted size, whose gate voltage at that current sits
+    across R2. The PTAT mirror's units are the nearest ratio to the share that
+    cancels the first-order temperature coefficient, the CTAT mirror has
+    ctat_units (output, input), and R2 is set so that the two sum to current.
+    R2 is strings equal trimmed strings in series.
     """
     table = table or default_table()
     rppd = rppd or default_rppd()
@@ -823,6 +843,8 @@ def reference_core(current=400e-9, ptat_current=400e-9, pair_fingers=20, ctat_un
         raise SizingError(f"CTAT units must be two positive integers (output, input), not {ctat_units!r}")
 
     r1 = trimmed_resistor(ptat_current, width, step, bits, "tt", table, rppd)
+    voltage = pair_voltage(table.law("tt"), drain)
+    branch = voltage / r1.value(r1.mid_code)
     squares = pair_fingers * table.finger_width / table.length
     ptat_tc = resistor_tc(rppd, width, r1.length)
 
@@ -830,17 +852,17 @@ def reference_core(current=400e-9, ptat_current=400e-9, pair_fingers=20, ctat_un
     # coefficient: size once with R1's, then again with R2's own
     ctat_tc = ptat_tc
     for _ in range(2):
-        weights = temperature_weights(squares, ptat_current, ptat_tc, ctat_tc, table=table)
+        weights = temperature_weights(squares, branch, ptat_tc, ctat_tc, drain, table)
         share = weights.ptat_share
         if not 0 < share < 1:
             raise SizingError(f"the PTAT share that cancels the temperature coefficient is {share:.3f}, outside 0 to 1")
-        ptat_units = mirror_units(share * current / ptat_current, most_units)
-        ptat_part = ptat_units[0] / ptat_units[1] * ptat_current
+        ptat_units = mirror_units(share * current / branch, most_units)
+        ptat_part = ptat_units[0] / ptat_units[1] * branch
         if ptat_part >= current:
             raise SizingError(f"the PTAT mirror alone gives {ptat_part * 1e9:.0f} nA of the {current * 1e9:.0f} nA")
         ctat_current = (current - ptat_part) * ctat_units[1] / ctat_units[0]
         resistance = ctat_resistance(ctat_current, weights.gate)
         r2 = trimmed_string(resistance / strings, width, step, bits, ctat_current, rppd)
         ctat_tc = resistor_tc(rppd, width, r2.length)
-    return ReferenceDesign(current, ptat_current, squares, weights, ptat_units, ctat_units, ctat_current,
+    return ReferenceDesign(current, branch, voltage, squares, weights, ptat_units, ctat_units, ctat_current,
                            r1, r2, strings)

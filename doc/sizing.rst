@@ -485,19 +485,30 @@ The reference core
 
 The reference sums a PTAT and a CTAT current in hv PMOS mirrors. The PTAT
 branch is R1 under the wider device of the pair (8 times the fingers of the
-other), so its current is n UT ln 8 / R1 as above. The smaller device of the
-pair is also the CTAT diode. Its gate node is driven by a follower, and R2
-hangs from that node to VSS, so R2 carries the diode's gate voltage at the
-PTAT current:
+other). The smaller device of the pair is also the CTAT diode. Its gate node
+is driven by a follower, and R2 hangs from that node to VSS, so R2 carries the
+diode's gate voltage at the PTAT current:
 
 .. code-block:: text
 
+   I_PTAT = V_pair / R1
    I_CTAT = VGS(I_PTAT) / R2
    I_REF  = (p_out / p_in) I_PTAT + (c_out / c_in) I_CTAT
 
-``diode_gate`` takes VGS from the fitted law of the tt corner, with the drain
-factor at 0.4 V (the top of the fitted drain sweep), because the cascodes of
-the pair hold both drains near 0.43 V. ``ctat_resistance`` is then VGS / I.
+R1 is the trimmed resistor above, sized by n UT ln 8 / 400 nA. Cascodes hold
+both drains of the pair near 0.43 V, so the wider device, whose source sits on
+R1, has that much less drain-source voltage than the diode, and the fitted
+drain factor gives it less current per square. ``pair_voltage`` solves
+
+.. code-block:: text
+
+   V_pair = n UT ln(8 f(V_D - V_pair) / f(V_D))
+
+with f the drain factor and V_D = 0.4 V, the top of the fitted drain sweep.
+At tt, f is 1.10863 at 0.4 V and 1.06958 at 0.328 V, so V_pair is 72.12 mV
+against n UT ln 8 = 73.38 mV, and I_PTAT is 393.10 nA in R1's 183.45 kOhm.
+``diode_gate`` takes VGS from the fitted law with the same drain factor, and
+``ctat_resistance`` is VGS / I.
 
 First-order temperature coefficients at 27 C are
 
@@ -512,43 +523,46 @@ dVGS/dT as the mean of the ss pair (slow_cold and slow_hot) and the ff pair
 (fast_cold and fast_hot), each from -40 to 85 C. The diode's current at those
 temperatures follows n T / R1, as the PTAT branch does. tc(R) is the slope of
 one segment of the kit's rppd model at 27 C, heads included, so it is
-155.5 ppm/K for R1's segment and 164.6 ppm/K for R2's longer one.
+155.5 ppm/K for R1's segment and 164.5 ppm/K for R2's longer one.
 
 ``mirror_units`` turns the PTAT weight into the nearest ratio of whole PMOS
 units with at most 8 input units, the fewer inputs winning a tie. The CTAT
-mirror is 1:2. ``reference_core`` then sets the CTAT current so that the two
+mirror is 2:4. ``reference_core`` then sets the CTAT current so that the two
 add up to I_REF at tt, and cuts R2 into two equal trimmed strings, each of 17
 segments at code 4 like R1, so that one code moves R1 and R2 by the same
 share.
 
-.. list-table:: Figures of ``reference_core()`` for I_REF = 400 nA, 400 nA in the PTAT branch
+.. list-table:: Figures of ``reference_core()`` for I_REF = 400 nA and R1 sized for 400 nA
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - diode (20 fingers of 10 um by 0.5 um, 400 squares), VGS at 400 nA
-     - 0.45254 V
+   * - PTAT branch, V_pair / R1
+     - 72.12 mV / 183.45 kOhm = 393.10 nA
+   * - diode (20 fingers of 10 um by 0.5 um, 400 squares), VGS at 393.10 nA
+     - 0.45193 V
    * - dn/dT, dVGS/dT
-     - 3.314e-4 per K, -1.2177 mV/K
+     - 3.314e-4 per K, -1.2199 mV/K
    * - TC_PTAT, TC_CTAT
-     - +3419 ppm/K, -2855 ppm/K
+     - +3419 ppm/K, -2864 ppm/K
    * - PTAT share that cancels them
-     - 0.4551
+     - 0.4558
    * - PTAT mirror
-     - 3 of 7 units (0.4286)
+     - 3 of 7 units (a share of 0.4212 of 400 nA)
    * - CTAT mirror, CTAT current
-     - 1 of 2 units, 457.14 nA
+     - 2 of 4 units, 463.06 nA
    * - R2
-     - 989.94 kOhm, two strings of 17 segments of 0.5 um by 57.06 um
+     - 975.95 kOhm, two strings of 17 segments of 0.5 um by 56.25 um
    * - I_REF temperature coefficient left by the rounding to 3 / 7
-     - -166 ppm/K
+     - -218 ppm/K
    * - current of the core's branches (2 I_PTAT + I_CTAT)
-     - 1.257 uA
+     - 1.249 uA
 
-Every function refuses a current, gate voltage, width, weight or count that
-is not positive, a unit count below one, a weight that needs more than the
-allowed input units, a string whose segment would be shorter than its heads,
-and trim bits outside 1 to 3. ``tests/test_reference_sizing.py`` works each
+Every function refuses a current, gate voltage, drain voltage, width, weight
+or count that is not positive, a unit count below one, a weight that needs
+more than the allowed input units, a string whose segment would be shorter
+than its heads, trim bits outside 1 to 3, and drains too low to leave the
+wider device any drain voltage. ``tests/test_reference_sizing.py`` works each
 figure above by hand.
 
 ``tests/test_reference_sim.py`` compares the laws with the block's netlist on
@@ -567,29 +581,32 @@ ngspice-45:
      - 400.0 nA
      - 392.4 nA (-1.9%)
      - 5%
+   * - PTAT current, V_pair / R1
+     - 393.1 nA
+     - 392.4 nA (-0.17%)
+     - 1%
    * - diode gate voltage
-     - 0.4525 V
-     - 0.4513 V (-0.3%)
+     - 0.4519 V
+     - 0.4513 V (-0.14%)
      - 2%
    * - CTAT current, VGS / R2
-     - 457.1 nA
-     - 455.7 nA (-0.3%)
+     - 463.1 nA
+     - 462.3 nA (-0.17%)
      - 5%
    * - TC_PTAT, -40 to 85 C
      - +3419 ppm/K
      - +3539 ppm/K
      - 15%
    * - TC_CTAT, -40 to 85 C
-     - -2855 ppm/K
+     - -2864 ppm/K
      - -2794 ppm/K
      - 15%
    * - PTAT share that cancels them
-     - 0.455
+     - 0.456
      - 0.441
      - 0.03
 
-The PTAT current is low because the wider device's drain sits 72 mV nearer
-its source than the diode's (0.365 V against 0.434 V). The fitted drain
-factor is then about 3.8% lower for the wider device, which takes
-n UT ln 1.038 = 1.3 mV from the 73.4 mV across R1 (72.0 mV in ngspice). The block's datasheet
-(``doc/datasheets/reference.rst``) gives the figures of the whole reference.
+In ngspice the wider device's drain-source voltage is 0.365 V and the diode's
+0.434 V. The simulated PTAT coefficient is 3.5% above the law's, so the share
+that ngspice would cancel with is 0.441, and the 0.421 of the 3 / 7 mirror
+leaves I_REF 1% lower at 85 C than at 27 C (``doc/datasheets/reference.rst``).

@@ -59,7 +59,7 @@ def test_pair_ratio_and_mirror_units():
     # the wide device's body is on its source, the node over R1
     assert devices["xpair8"].split()[1:5] == ["drain8", "ctat", "ptat", "ptat"]
     assert (fingers("xptat_out"), fingers("xptat_in"), fingers("xptat_copy")) == (3, 7, 7)
-    assert (fingers("xctat_out"), fingers("xctat_in")) == (1, 2)
+    assert (fingers("xctat_out"), fingers("xctat_in")) == (2, 4)
     assert devices["xr1"].split()[1:3] == ["ptat", "VSS"]
     assert [devices[f"xr2_{index}"].split()[1:3] for index in range(2)] == [["ctat", "r2_1"], ["r2_1", "VSS"]]
 

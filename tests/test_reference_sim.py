@@ -110,6 +110,8 @@ def test_ptat_and_ctat_currents_against_their_laws(tmp_path, design):
     ptat = law.n * thermal_voltage(27) * math.log(8) / design.r1.value(4) * 1e9
     assert ptat == pytest.approx(400, rel=1e-3)
     assert figures["ptat_na"] == pytest.approx(ptat, rel=0.05)
+    # and with the drain factor of the wider device, which sizes R2
+    assert figures["ptat_na"] == pytest.approx(design.ptat_current * 1e9, rel=0.01)
 
     # the diode's gate voltage over R2
     assert figures["gate"] == pytest.approx(design.gate, rel=0.02)

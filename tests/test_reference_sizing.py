@@ -24,6 +24,14 @@ def test_diode_gate_by_hand():
     assert sizing.diode_gate(law, 400, 400e-9) == pytest.approx(0.45254, abs=1e-5)
 
 
+def test_pair_voltage_by_hand():
+    law = sizing.default_table().law("tt")
+    # the drain factor is 1.10863 at 0.4 V and 1.06958 at 0.4 V less the 72.1 mV across R1:
+    # 35.2888 mV x ln(8 x 1.06958 / 1.10863) = 72.12 mV, against n UT ln 8 = 73.38 mV
+    assert sizing.pair_voltage(law) == pytest.approx(0.0352888 * math.log(8 * 1.06958 / 1.10863), rel=1e-5)
+    assert sizing.pair_voltage(law) == pytest.approx(0.072116, abs=1e-6)
+
+
 def test_temperature_weights_by_hand(design):
     weights = design.weights
     # n rises by (1.39308 - 1.35798) / 125 K over ss and (1.40032 - 1.35258) / 125 K over ff
@@ -36,18 +44,19 @@ def test_temperature_weights_by_hand(design):
     assert weights.ptat_tc == pytest.approx(1 / 300.15 + n_slope / 1.36435 - r1_tc, rel=1e-4)
     assert weights.ptat_tc == pytest.approx(3.419e-3, rel=1e-3)
 
-    # gate of the diode at 400 nA, scaled by n T / R1, at -40 and 85 C: 0.59101 and 0.43928 V (ss),
-    # 0.46596 and 0.31328 V (ff)
-    gate_slope = ((0.43928 - 0.59101) / 125 + (0.31328 - 0.46596) / 125) / 2
+    # gate of the diode at 393.10 nA, 0.45193 V at 27 C, and scaled by n T / R1 at -40 and 85 C:
+    # 0.59054 and 0.43853 V (ss), 0.46549 and 0.31253 V (ff)
+    assert weights.gate == pytest.approx(0.45193, abs=1e-5)
+    gate_slope = ((0.43853 - 0.59054) / 125 + (0.31253 - 0.46549) / 125) / 2
     assert weights.gate_slope == pytest.approx(gate_slope, rel=1e-3)
-    # R2's 57.06 um segment
-    body = 260 * 57.06 / 0.512
+    # R2's 56.25 um segment
+    body = 260 * 56.25 / 0.512
     r2_tc = (body * 170e-6 - 140 * 950e-6) / (body + 140)
-    assert weights.ctat_tc == pytest.approx(gate_slope / 0.45254 - r2_tc, rel=1e-3)
-    assert weights.ctat_tc == pytest.approx(-2.855e-3, rel=1e-3)
+    assert weights.ctat_tc == pytest.approx(gate_slope / 0.45193 - r2_tc, rel=1e-3)
+    assert weights.ctat_tc == pytest.approx(-2.864e-3, rel=1e-3)
 
     # the shares weigh the two coefficients to zero
-    share = 2.855 / (3.419 + 2.855)
+    share = 2.864 / (3.419 + 2.864)
     assert weights.ptat_share == pytest.approx(share, rel=1e-3)
     assert weights.ptat_share * weights.ptat_tc + weights.ctat_share * weights.ctat_tc == pytest.approx(0, abs=1e-12)
 
@@ -61,21 +70,27 @@ def test_weights_have_the_right_signs_and_size(design):
 
 
 def test_reference_core_by_hand(design):
-    # share 0.455 of 400 nA from the 400 nA PTAT branch: 3 / 7 is the nearest ratio of at most 8 units
+    # R1 of the 400 nA law carries 72.116 mV / 183.453 kOhm = 393.10 nA
+    assert design.ptat_current == pytest.approx(0.072116 / 183453.2, rel=1e-5)
+    # share 0.456 of 400 nA from 393.10 nA, a weight of 0.464: 3 / 7 is the nearest ratio of at most 8 units
     assert design.ptat_units == (3, 7)
-    assert design.ctat_units == (1, 2)
-    # (400 - 3 / 7 x 400) nA through a 1:2 mirror
-    assert design.ctat_current == pytest.approx(2 * 400e-9 * 4 / 7)
-    # 0.45254 V / 457.14 nA = 989.9 kOhm, two strings of 17 segments of 29.115 kOhm:
-    # (29115 - 140) x 0.512 / 260 = 57.06 um
-    assert design.r2.resistance == pytest.approx(0.45254 / (3200e-9 / 7) / 2, rel=1e-4)
-    assert design.r2.length == pytest.approx(57.06)
+    assert design.ctat_units == (2, 4)
+    # (400 - 3 / 7 x 393.10) nA through a 2:4 mirror
+    ctat = 2 * (400e-9 - 3 / 7 * design.ptat_current)
+    assert design.ctat_current == pytest.approx(ctat)
+    assert design.ctat_current == pytest.approx(463.06e-9, rel=1e-4)
+    # 0.45193 V / 463.06 nA = 975.96 kOhm, two strings of 17 segments of 28.705 kOhm:
+    # (28705 - 140) x 0.512 / 260 = 56.25 um
+    assert design.r2.resistance == pytest.approx(0.45193 / 463.06e-9 / 2, rel=1e-4)
+    assert design.r2.length == pytest.approx(56.25)
     assert design.r2.count(design.r2.mid_code) == 17
-    assert design.r2_value == pytest.approx(989937, rel=1e-5)
+    assert design.r2_value == pytest.approx(975951, rel=1e-5)
     assert design.r1.length == pytest.approx(20.975)
-    assert design.supply == pytest.approx(800e-9 + 3200e-9 / 7)
-    # the rounding to 3 / 7 leaves the CTAT side 166 ppm/K heavier
-    assert design.residual_tc == pytest.approx(3 / 7 * 3.419e-3 - 4 / 7 * 2.855e-3, rel=2e-3)
+    assert design.supply == pytest.approx(2 * design.ptat_current + ctat)
+    # the rounding to 3 / 7 leaves the CTAT side 218 ppm/K heavier
+    share = 3 / 7 * 393.10 / 400
+    assert design.residual_tc == pytest.approx(share * 3.419e-3 - (1 - share) * 2.864e-3, rel=3e-3)
+    assert design.residual_tc == pytest.approx(-218e-6, rel=0.01)
 
 
 @pytest.mark.parametrize("weight, units", [(0.455, (3, 7)), (0.5, (1, 2)), (1.0, (1, 1)), (0.26, (1, 4)), (2.5, (5, 2))])
@@ -101,6 +116,8 @@ def test_mirror_units_prefer_fewer_inputs():
         (lambda: sizing.trimmed_string(1e6, bits=4), "trim bits"),
         (lambda: sizing.temperature_weights(400, 400e-9, math.nan), "temperature coefficient of R1"),
         (lambda: sizing.temperature_weights(400, 400e-9, 170e-6, "hot"), "temperature coefficient of R2"),
+        (lambda: sizing.pair_voltage(sizing.default_table().law("tt"), drain=0.05), "no drain voltage"),
+        (lambda: sizing.pair_voltage(sizing.default_table().law("tt"), drain=0), "drain voltage"),
         (lambda: sizing.reference_core(current=0), "reference current"),
         (lambda: sizing.reference_core(pair_fingers=0), "pair fingers"),
         (lambda: sizing.reference_core(strings=0), "R2 strings"),

@@ -38,11 +38,11 @@ class Reference:
     unit_w: float = 4.0
     unit_l: float = 10.0
     cascode_unit_w: float = 4.0
-    cascode_unit_l: float = 2.5
+    cascode_unit_l: float = 1.0
     ptat_units: tuple = (3, 7)
-    ctat_units: tuple = (1, 2)
+    ctat_units: tuple = (2, 4)
     r1: Resistor = field(default_factory=lambda: Resistor(name="reference_r1"))
-    r2: Resistor = field(default_factory=lambda: Resistor(l=57.06, name="reference_r2"))
+    r2: Resistor = field(default_factory=lambda: Resistor(l=56.25, name="reference_r2"))
     r2_strings: int = 2
     switch_w: float = 1.0
     switch_l: float = 0.5

@@ -21,9 +21,9 @@ and pair8 with 160, on one gate node CTAT. R1 lies between the source of
 pair8 and VSS, and the body of pair8 is tied to its own source. When both
 devices carry the same current, the difference of their gate-source voltages,
 n UT ln 8, stands across R1, so the PTAT current is n UT ln 8 / R1. With the
-body on VSS the source voltage would instead be about UT ln 8, and I_REF falls
-to 353 nA at tt with a temperature drift of 5.3% (a scratch run of the
-reference bench with that one change).
+body on VSS the voltage across R1 would instead be about UT ln 8 (55.7 mV), and
+I_REF falls to 356.6 nA at tt with a temperature drift of 5.4% (scratch runs
+of the reference and temperature benches with that one change).
 
 The drains of the pair are held at one voltage by two equal NMOS cascodes
 (10 um by 1 um) whose gates are on node SENSE. The cascode over pair1 is
@@ -35,13 +35,18 @@ strings in series) hangs from CTAT to VSS, so the follower carries the CTAT
 current, VGS / R2, into the CTAT mirror.
 
 Both mirrors are hv PMOS units of 4 um by 10 um under cascodes of 4 um by
-2.5 um. Each input is two diodes in series, the unit and its cascode, and
+1 um. Each input is two diodes in series, the unit and its cascode, and
 every output's cascode takes its gate from the input's cascode, so the output
 units sit at the input's source-drain voltage whatever the output node does.
 The PTAT input (7 units) and its copy to SENSE (7 units) close the PTAT loop,
-and 3 units copy 3/7 of the PTAT current to IREF. The CTAT input has 2 units
-and 1 unit copies half the CTAT current to IREF. The sizes follow
-``sizing.reference_core`` (``doc/sizing.rst``). These mirrors are plain device
+and 3 units copy 3/7 of the PTAT current to IREF. The CTAT input has 4 units
+and 2 units copy half the CTAT current to IREF. The CTAT units run at about
+twice the current of the PTAT units, so their cascode gate is the lowest node
+of the mirrors. It sets the least supply, at which I_REF is still within 1% of
+its value at 3.63 V: 2.63 V at ss, -40 C, and below 2.4 V (the end of the
+sweep) at the three locked corners. With 2 CTAT input units and cascodes
+2.5 um long it was 2.82 V at ss, -40 C (scratch DC sweeps of VDDH). The sizes
+follow ``sizing.reference_core`` (``doc/sizing.rst``). These mirrors are plain device
 lines until the mirror primitive draws hv PMOS with ratioed outputs.
 
 Start-up and enable
@@ -49,8 +54,9 @@ Start-up and enable
 
 With EN low, two PMOS switches pull the gates of both mirrors to VDDH and an
 NMOS switch in series with the follower opens, so no branch conducts. Without
-that switch the follower and the mirror cascodes held CTAT at 0.16 V from the
-pulled-up gates, and 181 nA flowed at fast_cold.
+that switch the follower, fed through the mirror cascodes from the pulled-up
+gates, held CTAT up, and 187 nA flowed at fast_cold (a scratch run of the off
+bench).
 
 The start-up device pulls the PTAT cascode gate down while node KICK is high,
 through a switch that is open while EN is low. KICK is charged to VDDH by a
@@ -58,9 +64,12 @@ PMOS while EN is low, and a 10 um by 10 um cap_cmim from VDDH lifts it when
 VDDH ramps with EN already high. Once CTAT has risen, the detector NMOS (gate
 on CTAT) discharges KICK and the start-up device turns off. In operation KICK
 sits at 0 V, so the start-up path carries only the leakage of an off device,
-and nothing in it draws current while EN is low. A reference whose start-up
-device is removed stays at 0 to 9 nA after the same ramps, and the start-up
-bench then fails (``tests/test_reference_sim.py``).
+and nothing in it draws current while EN is low. With the start-up device
+removed, the same bench ends (1.1 ms) with 9.4 nA, 10.8 nA and 0.3 pA in the
+three copies at tt, and fails (``tests/test_reference_sim.py``). At slow_hot
+the copy of the 10 us ramp then starts by itself, and at fast_cold all three
+copies did, so the bench shows the start-up device at work at tt and slow_hot
+only.
 
 The start-up is armed only by a VDDH ramp or by EN going low and high. A
 reference that fell into its zero-current state with EN high and VDDH steady
@@ -116,19 +125,19 @@ Parameters
      - 4 um, 10 um
      - one hv PMOS mirror unit
    * - ``cascode_unit_w``, ``cascode_unit_l``
-     - 4 um, 2.5 um
+     - 4 um, 1 um
      - the cascode of one mirror unit
    * - ``ptat_units``
      - (3, 7)
      - PTAT mirror, output units and input units
    * - ``ctat_units``
-     - (1, 2)
+     - (2, 4)
      - CTAT mirror, output units and input units
    * - ``r1``
      - ``Resistor(name="reference_r1")``, 14 fixed segments of 0.5 um by 20.975 um, 3 trim bits
      - R1, the signed-off resistor_trim under its own name
    * - ``r2``, ``r2_strings``
-     - ``Resistor(l=57.06, name="reference_r2")``, 2
+     - ``Resistor(l=56.25, name="reference_r2")``, 2
      - each string of R2, and the strings in series
    * - ``switch_w``, ``switch_l``
      - 1 um, 0.5 um
@@ -175,19 +184,23 @@ same deck, 2026-12-23).
      - 55.1 mV
    * - drains of the pair
      - 0.434, 0.437 V
-     - 0.408, 0.410 V
+     - 0.408, 0.409 V
      - 0.458, 0.463 V
    * - SENSE
      - 1.119 V
      - 1.082 V
      - 1.148 V
    * - PTAT and CTAT mirror gates below VDDH
-     - 0.721, 0.847 V
-     - 0.709, 0.828 V
-     - 0.730, 0.857 V
+     - 0.721, 0.778 V
+     - 0.709, 0.753 V
+     - 0.730, 0.797 V
+   * - CTAT cascode gate (the follower's drain)
+     - 1.580 V
+     - 1.301 V
+     - 1.875 V
 
-At tt the PTAT branch carries 392.4 nA and the CTAT branch 455.7 nA, and
-3/7 x 392.4 + 455.7 / 2 = 396.0 nA is I_REF.
+At tt the PTAT branch carries 392.4 nA and the CTAT branch 462.3 nA, and
+3/7 x 392.4 + 462.3 / 2 = 399.3 nA is I_REF.
 
 Figures
 =======
@@ -206,9 +219,9 @@ rows of any sign-off configuration.
      - fast_cold
      - Bound
    * - I_REF
-     - 396.0 nA (-1.0%)
-     - 382.8 nA (-4.3%)
-     - 408.3 nA (+2.1%)
+     - 399.3 nA (-0.2%)
+     - 385.6 nA (-3.6%)
+     - 412.1 nA (+3.0%)
      - within 7% of 400 nA
    * - change of I_REF for VDDH from 2.97 to 3.63 V
      - 0.054%
@@ -217,18 +230,18 @@ rows of any sign-off configuration.
      - at most 1%
    * - change of I_REF for IREF from 0.5 to 1.5 V
      - 0.0002%
-     - 0.0005%
-     - 0.0054%
+     - 0.0006%
+     - 0.0068%
      -
    * - supply current with EN high, I_REF not counted
-     - 1.240 uA
-     - 1.260 uA
-     - 1.201 uA
+     - 1.247 uA
+     - 1.266 uA
+     - 1.208 uA
      - at most 1.6 uA at tt, 2.0 uA at any corner
    * - supply current with EN low
-     - 0.013 nA
-     - 0.037 nA
-     - 0.002 nA
+     - 0.014 nA
+     - 0.038 nA
+     - 0.003 nA
      - at most 10 nA
    * - smallest and largest trim step
      - 5.17%, 7.38%
@@ -241,9 +254,9 @@ rows of any sign-off configuration.
      - yes
      - monotonic
    * - start-up after a 10 us VDDH ramp
-     - 0.99 us
-     - 1.94 us
-     - 0.53 us
+     - 0 us
+     - 0.97 us
+     - 0 us
      - at most 50 us
    * - start-up after a 1 ms VDDH ramp
      - 0 us
@@ -251,27 +264,28 @@ rows of any sign-off configuration.
      - 0 us
      - at most 50 us
    * - start-up after EN rises, first and second time
-     - 2.93, 2.98 us
-     - 3.48, 3.54 us
-     - 2.56, 2.43 us
+     - 2.47, 2.50 us
+     - 3.04, 3.06 us
+     - 2.20, 2.10 us
      - at most 50 us
 
-At ss, -40 C and 2.97 V (typical rppd), the start-up bench gives 2.91 us after
-the 10 us ramp, 0 us after the 1 ms ramp and 3.74 and 3.81 us after EN rises,
-and I_REF settles at 429.0 nA there.
+At ss, -40 C and 2.97 V (typical rppd), the start-up bench gives 1.75 us after
+the 10 us ramp, 0 us after the 1 ms ramp and 2.59 and 2.67 us after EN rises,
+and I_REF settles at 433.3 nA there.
 
-Over -40, 27 and 85 C at tt, I_REF is 398.0, 396.0 and 392.7 nA, so it moves by
-at most 0.83% from its 27 C value (bound 4%). The drift over the whole sweep
-in 1 C steps is also 0.83%. Over 40 samples of the kit's mismatch at tt (seeds
+Over -40, 27 and 85 C at tt, I_REF is 401.8, 399.3 and 395.5 nA, so it moves by
+at most 0.96% from its 27 C value (bound 4%). The drift over the whole sweep
+in 1 C steps is also 0.96%. Over 40 samples of the kit's mismatch at tt (seeds
 23 to 62, one run per seed, ``mos_tt_mismatch`` and ``res_typ_mismatch``) the
-mean is 395.5 nA and sigma / mean is 1.13% (bound 2%).
+mean is 399.3 nA and sigma / mean is 1.09% (bound 2%).
 
-A trim step is one code's move as a share of the current it moves from, the
-steps of the figure table. Because I_REF goes with 1 / R and each code removes
-one segment of 17 from both resistors, the steps grow toward code 7. As a
-share of the code 4 current they run from 4.15% (code 0 to 1) to 8.40%
-(code 6 to 7) at tt, and the largest would miss an 8% bound read that way.
-The range is -19.7% (code 0) to +22.3% (code 7) at every corner.
+In the figure table a trim step is one code's move as a share of the current
+it moves from. Because I_REF goes with 1 / R and each code removes one segment
+of 17 from both resistors, the steps grow toward code 7. Taken as a share of
+the code 4 current instead, as the resistor's steps are, they run from 4.15%
+(code 0 to 1) to 8.40% (code 6 to 7) at tt and from 4.14% to 8.41% over the
+three corners, and the largest would then miss the 8% bound. The range is
+-19.7% (code 0) to +22.3% (code 7) at every corner.
 
 .. list-table:: I_REF at each trim code (nA), same run
    :header-rows: 1
@@ -281,44 +295,44 @@ The range is -19.7% (code 0) to +22.3% (code 7) at every corner.
      - slow_hot
      - fast_cold
    * - 0
-     - 317.9
-     - 307.1
-     - 328.2
+     - 320.6
+     - 309.3
+     - 331.2
    * - 1
-     - 334.4
-     - 323.0
-     - 345.1
+     - 337.1
+     - 325.4
+     - 348.3
    * - 2
-     - 352.7
-     - 340.8
-     - 363.9
+     - 355.6
+     - 343.3
+     - 367.3
    * - 3
-     - 373.0
-     - 360.3
-     - 384.7
+     - 376.1
+     - 363.0
+     - 388.3
    * - 4
-     - 396.0
-     - 382.8
-     - 408.3
+     - 399.3
+     - 385.6
+     - 412.1
    * - 5
-     - 421.6
-     - 407.5
-     - 434.6
+     - 425.1
+     - 410.5
+     - 438.6
    * - 6
-     - 450.9
-     - 435.9
-     - 464.6
+     - 454.6
+     - 439.1
+     - 468.9
    * - 7
-     - 484.1
-     - 468.1
-     - 498.7
+     - 488.2
+     - 471.6
+     - 503.4
 
 Start-up is timed from the end of each ramp and from each EN rise until I_REF
 last crosses 1% of its value at the end of the run (1.1 ms). The three copies
-of the bench start with every node at 0 V. After the 1 ms ramp the reference is
-already within 1% when VDDH reaches its corner value (it settles 726 us into
-the ramp at tt), so the figure is 0. At the end of the run KICK sits below
-2 uV at every corner.
+of the bench start with every node at 0 V. A copy that is already within 1%
+when its ramp ends reads 0: after the 1 ms ramp at every corner (it settles at
+VDDH of 2.1 to 2.7 V), and after the 10 us ramp at tt and fast_cold. At the end
+of the run KICK sits below 2 uV at every corner.
 
 Benches
 =======
@@ -357,6 +371,12 @@ Open items
   done.
 - The PMOS mirrors are written as device lines, to become the mirror
   primitive's hv PMOS form.
+- The MOS devices hold 1972 um2 of gate, which at the 2.1 times of the kit's
+  PCell is about 4100 um2 before R1 (985 um2 as drawn for resistor_trim) and
+  R2, whose 42 segments have 5.4 times R1's length of poly. The reference will
+  therefore not fit the architecture's 4,500 um2 share. This is a count from
+  the netlist, not a drawn layout.
 - Stability was looked at only in a scratch transient at the three corners and
-  at ss, -40 C: a 10 nA step into CTAT moved I_REF with an overshoot of 2.6%
-  to 3.5% of the step and no ringing. No loop bench is kept.
+  at ss, -40 C: a 10 nA step into CTAT moved I_REF by 5 nA with an overshoot
+  of 1.4% to 1.6% of the step and no ringing, and a 1 nA step into SENSE with
+  no overshoot. No loop bench is kept.
