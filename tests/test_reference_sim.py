@@ -60,6 +60,15 @@ def test_rows_at_locked_corners(tmp_path, name):
     assert figures["iref_code4_na"] == pytest.approx(figures["iref_na"], rel=1e-4)
 
 
+@pytest.mark.xfail(strict=True, reason="as a share of the code 4 current, the reading of the resistor's trim rows, the "
+                   "step from code 6 to 7 is 8.40% at tt; with 17 equal segments at code 4 and I_REF going with 1 / R it "
+                   "is 17 / (14 x 15) = 8.10% even with ideal switches, so a 4% to 8% bound read that way is out of reach "
+                   "for the architecture's resistor trim")
+def test_trim_steps_as_a_share_of_code_4(tmp_path):
+    figures = benches.run("reference_trim.sp", CORNERS["tt"], tmp_path)
+    assert 4 <= figures["step_min_code4_pct"] <= figures["step_max_code4_pct"] <= 8
+
+
 @pytest.mark.parametrize("name", [*CORNERS, benches.SLOW_COLD.name])
 def test_startup(tmp_path, name):
     corner = CORNERS.get(name, benches.SLOW_COLD)

@@ -277,14 +277,22 @@ Over -40, 27 and 85 C at tt, I_REF is 401.8, 399.3 and 395.5 nA, so it moves by
 at most 0.96% from its 27 C value (bound 4%). The drift over the whole sweep
 in 1 C steps is also 0.96%. Over 40 samples of the kit's mismatch at tt (seeds
 23 to 62, one run per seed, ``mos_tt_mismatch`` and ``res_typ_mismatch``) the
-mean is 399.3 nA and sigma / mean is 1.09% (bound 2%).
+mean is 399.3 nA and sigma / mean is 1.09% (bound 2%). ``signoff sim`` with
+``--schematic --samples 40`` on a scratch configuration that lists the
+reference and its benches (2026-12-23) drew its own 40 samples and gave a
+sigma of 3.67 nA, 0.92%. Its runs of the reference bench at tt and of the trim
+and start-up benches at the three corners printed the figures of the table
+above.
 
 In the figure table a trim step is one code's move as a share of the current
 it moves from. Because I_REF goes with 1 / R and each code removes one segment
 of 17 from both resistors, the steps grow toward code 7. Taken as a share of
 the code 4 current instead, as the resistor's steps are, they run from 4.15%
 (code 0 to 1) to 8.40% (code 6 to 7) at tt and from 4.14% to 8.41% over the
-three corners, and the largest would then miss the 8% bound. The range is
+three corners, and the largest would then miss the 8% bound. Even with ideal
+switches that step is 17 / (14 x 15) = 8.10%, so under that reading the bound
+is out of reach for a trim that removes equal segments from R1 and R2, and
+``tests/test_reference_sim.py`` keeps it as an expected failure. The range is
 -19.7% (code 0) to +22.3% (code 7) at every corner.
 
 .. list-table:: I_REF at each trim code (nA), same run
