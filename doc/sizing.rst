@@ -496,9 +496,10 @@ diode's gate voltage at the PTAT current:
    I_REF  = (p_out / p_in) I_PTAT + (c_out / c_in) I_CTAT
 
 R1 is the trimmed resistor above, sized by n UT ln 8 / 400 nA. Cascodes hold
-both drains of the pair near 0.43 V, so the wider device, whose source sits on
-R1, has that much less drain-source voltage than the diode, and the fitted
-drain factor gives it less current per square. ``pair_voltage`` solves
+both drains of the pair near 0.43 V. The wider device's source sits on R1, so
+its drain-source voltage is short of the diode's by the voltage across R1, and
+the fitted drain factor gives it less current per square. ``pair_voltage``
+solves
 
 .. code-block:: text
 
@@ -525,9 +526,9 @@ temperatures follows n T / R1, as the PTAT branch does. tc(R) is the slope of
 one segment of the kit's rppd model at 27 C, heads included, so it is
 155.5 ppm/K for R1's segment and 164.5 ppm/K for R2's longer one.
 
-``mirror_units`` turns the PTAT weight into the nearest ratio of whole PMOS
-units with at most 8 input units, the fewer inputs winning a tie. The CTAT
-mirror is 2:4. ``reference_core`` then sets the CTAT current so that the two
+``mirror_units`` turns the PTAT weight (the share times I_REF / I_PTAT) into
+the nearest ratio of whole PMOS units with at most 8 input units, the fewer
+inputs winning a tie. The CTAT mirror is 2:4. ``reference_core`` then sets the CTAT current so that the two
 add up to I_REF at tt, and cuts R2 into two equal trimmed strings, each of 17
 segments at code 4 like R1, so that one code moves R1 and R2 by the same
 share.

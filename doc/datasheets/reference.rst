@@ -342,6 +342,38 @@ when its ramp ends reads 0: after the 1 ms ramp at every corner (it settles at
 VDDH of 2.1 to 2.7 V), and after the 10 us ramp at tt and fast_cold. At the end
 of the run KICK sits below 2 uV at every corner.
 
+Crossings
+=========
+
+Outside CI, the trim and start-up benches were run once at the crossings of
+resistor and MOS corners (``bazaarcells.checks.reference.run`` with four own
+corners, 2026-12-23). The code that a production test would set brings I_REF
+back within 2.4% of 400 nA, and the start-up takes at most 3.1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - I_REF at code 4
+     - Nearest code
+     - I_REF there
+   * - ss MOS, bcs rppd, -40 C, 3.63 V
+     - 482.8 nA (+20.7%)
+     - 1
+     - 408.4 nA (+2.1%)
+   * - ss MOS, bcs rppd, 85 C, 3.63 V
+     - 475.0 nA (+18.8%)
+     - 1
+     - 400.8 nA (+0.2%)
+   * - ff MOS, wcs rppd, -40 C, 2.97 V
+     - 335.2 nA (-16.2%)
+     - 7
+     - 409.5 nA (+2.4%)
+   * - ff MOS, wcs rppd, 85 C, 2.97 V
+     - 329.9 nA (-17.5%)
+     - 7
+     - 404.2 nA (+1.0%)
+
 Benches
 =======
 
@@ -376,7 +408,8 @@ Open items
   No primitive draws one yet. The kit's Magic technology file names nBuLay as
   DNWELL.
 - The layout, the mirror bank and the sign-off on extracted netlists are not
-  done.
+  done. The benches read CTAT, PTAT and KICK inside the cell and set SENSE
+  with ``.nodeset``, so the layout must label those four nets.
 - The PMOS mirrors are written as device lines, to become the mirror
   primitive's hv PMOS form.
 - The MOS devices hold 1972 um2 of gate, which at the 2.1 times of the kit's
