@@ -277,8 +277,8 @@ row stays in ``signoff/pending`` until a bench shows the rule is met.
      - Reference core built as a schematic. ``benches/reference_startup.sp``
        ramps VDDH from 0 V in 10 us and in 1 ms with every node at 0 V and
        raises EN twice, at the locked corners and at ss, -40 C, 2.97 V.
-       I_REF is within 1% in at most 3.81 us, and without its start-up
-       device the reference stays below 9 nA and the bench fails
+       I_REF is within 1% in at most 3.06 us. Without its start-up device
+       the reference stays below 11 nA at tt and the bench fails
        (``doc/datasheets/reference.rst``). The stimulator is not built.
      - A transient bench ramps VDDH from 0 V with every node discharged and
        then toggles EN, at every locked corner and at ss, -40 C, 2.97 V.
