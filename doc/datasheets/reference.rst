@@ -207,8 +207,8 @@ Figures
 
 The figures below are from ``python3 -m bazaarcells.checks.reference`` run on
 2026-12-23 with ngspice-45, on the schematic netlist, at trim code 4 with
-IREF held at 1 V. The issue's bounds are given beside them. They are not yet
-rows of any sign-off configuration.
+IREF held at 1 V. Beside them are the bounds that the reference's sign-off
+configuration will hold, which has not been written yet.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ stands in `signoff/pending` with its reason.
 | device | `bazaarcells/primitives/device.py` | DRC, LVS and extraction pass for device_nmos and device_pmos, device_nmos_off met |
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
-| reference | `bazaarcells/blocks/reference.py` | schematic only: the schematic benches (`python3 -m bazaarcells.checks.reference`) meet the issue's rows at the locked corners, with the trim step taken between adjacent codes (as a share of code 4 the largest step is 8.4%); no layout, no sign-off configuration |
+| reference | `bazaarcells/blocks/reference.py` | schematic only: the schematic benches (`python3 -m bazaarcells.checks.reference`) meet the bounds in its datasheet at the locked corners, with the trim step taken between adjacent codes (as a share of code 4 the largest step is 8.4%); no layout, no sign-off configuration |
 | stimulator | not built | every row open |
 
 Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
