@@ -603,23 +603,8 @@ def trimmed_resistor(current=400e-9, width=0.5, step=0.06, bits=3, corner="tt", 
     the segment length gives R1 / segments at the typical sheet resistance.
     """
     table = table or default_table()
-    rppd = rppd or default_rppd()
-    positive("segment width", width)
-    positive("trim step", step)
-    if not isinstance(bits, int) or isinstance(bits, bool) or not 1 <= bits <= 3:
-        raise SizingError(f"trim bits must be an integer from 1 to 3, not {bits!r}")
     law = table.law(corner)
-    resistance = ptat_resistance(current, law.n, law.temp)
-    count = round(1 / step)
-    segments = count - (2 ** (bits - 1) - 1)
-    if segments < 1:
-        raise SizingError(f"a step of {step:g} leaves no fixed segment beside {bits} trim bits")
-    head = 2 * rppd.head / width
-    body = resistance / count - head
-    if body <= 0:
-        raise SizingError(f"a segment of {resistance / count:.0f} Ohm is below the heads' {head:.0f} Ohm at w = {width:g} um")
-    length = round(body * (width + rppd.width_offset) / rppd.sheet["typ"] / LENGTH_GRID) * LENGTH_GRID
-    return TrimDesign(current, resistance, width, round(length, 6), segments, bits, rppd)
+    return trimmed_string(ptat_resistance(current, law.n, law.temp), width, step, bits, current, rppd)
 
 
 # reference core: CTAT resistor, temperature weights and mirror units
