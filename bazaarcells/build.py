@@ -23,6 +23,9 @@ RAMP = CapArray(groups=(27,), tops=("VC",), bottom="VSS", name="cap_ramp")
 # the NMOS is the VG and trim switch, the PMOS the enable and ramp-source switch
 DEVICES = (Transistor(kind="nmos", w=5, l=0.6, fingers=2), Transistor(kind="pmos", w=2, l=0.4, fingers=1))
 
+# a tile of the reference's pair8 (160 fingers of 10 um by 0.5 um, body on its source), which eight of them make
+ISOLATED = Transistor(kind="nmos", w=10, l=0.5, fingers=20, isolated=True)
+
 # the reference's PMOS mirrors carry 400 nA, and the ratioed mirrors a unit of 200 nA
 # for the bank's smallest users, each at an overdrive of about 0.3 V
 MIRRORS = (
@@ -32,7 +35,7 @@ MIRRORS = (
 )
 
 SIGNED_OFF = (
-    GuardRing(), Mirror(), *MIRRORS, DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES,
+    GuardRing(), Mirror(), *MIRRORS, DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES, ISOLATED,
     Resistor(segments=2, ratio=4, bits=0, name="resistor_ratio"),
     Resistor(name="resistor_trim"),
 )
@@ -92,6 +95,15 @@ VARIANTS = (
     # odd numbers of 5 nm steps in the length with an odd finger count put the gate's column between grid points
     Transistor(kind="nmos", w=2, l=0.455, fingers=3, name="device_nmos_odd_length"),
     Transistor(kind="pmos", w=2, l=0.405, fingers=3, name="device_pmos_odd_length"),
+    Transistor(kind="nmos", w=0.3, l=0.45, fingers=1, isolated=True, iso_tie=0.3, iso_space=0.39,
+               name="device_nmos_isolated_smallest"),
+    Transistor(kind="nmos", w=10, l=10, fingers=64, isolated=True, iso_tie=2.0, iso_space=4.0,
+               name="device_nmos_isolated_largest"),
+    # the NWell width set by the tie alone, and by the nBuLay's reach alone
+    Transistor(kind="nmos", w=1, l=0.5, fingers=2, isolated=True, iso_tie=2.0, iso_space=0.39,
+               name="device_nmos_isolated_wide_tie"),
+    Transistor(kind="nmos", w=1, l=0.5, fingers=2, isolated=True, iso_tie=0.3, iso_space=4.0,
+               name="device_nmos_isolated_far_well"),
     Resistor(w=0.5, l=0.5, segments=1, bits=0, space=0.18, ring=GuardRing(width=0.3, clearance=0.5),
              name="resistor_smallest"),
     Resistor(w=10, l=100, segments=2, bits=3, space=5.0, switch_w=10, switch_l=10,

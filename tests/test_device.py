@@ -1,17 +1,20 @@
 import re
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
 
 from bazaarcells import spice
-from bazaarcells.build import DEVICES, VARIANTS
+from bazaarcells.build import DEVICES, ISOLATED, VARIANTS
 from bazaarcells.layout import Canvas, RuleError
 from bazaarcells.primitives import Transistor
-from bazaarcells.primitives.rows import MAX_FINGERS, Device, Row
+from bazaarcells.primitives.isolation import MAX_SPACE, Isolation
+from bazaarcells.primitives.rows import MAX_FINGERS, PIN, Device, Row
 from conftest import ROOT
 
 RANGE = re.compile(r"outside (?:the kit's range )?(?P<low>[\d.]+) to (?P<high>[\d.]+) um")
 TT = spice.Corner("tt", "tt", 3.3, 27)
+SIGNED = DEVICES + (ISOLATED,)
 
 
 def steps(low, high):
@@ -71,6 +74,50 @@ def test_device_limits_themselves_pass(kit, device):
     device.check(kit)
 
 
+@pytest.mark.parametrize(
+    "device, message",
+    [
+        (Transistor(kind="pmos", isolated=True), r"device isolated applies to nmos only, not pmos"),
+        (Transistor(isolated=1), r"device isolated must be True or False, got 1"),
+        (Transistor(isolated="yes"), r"got 'yes'"),
+        (Transistor(isolated=None), r"got None"),
+        (Transistor(iso_tie=1.0), r"iso_tie and iso_space apply only to an isolated device"),
+        (Transistor(kind="pmos", iso_space=1.0), r"apply only to an isolated device"),
+        (Transistor(isolated=True, iso_tie=0.295), r"isolation tie 0.295 um is outside 0.3 to 2 um"),
+        (Transistor(isolated=True, iso_tie=2.005), r"isolation tie 2.005 um is outside 0.3 to 2 um"),
+        (Transistor(isolated=True, iso_space=0.385), r"isolation space 0.385 um is outside 0.39 to 4 um"),
+        (Transistor(isolated=True, iso_space=4.005), r"isolation space 4.005 um is outside 0.39 to 4 um"),
+        (Transistor(isolated=True, iso_tie=0.502), r"isolation tie = 0.502 um is off the kit's 5 nm grid"),
+        (Transistor(isolated=True, iso_space="1"), r"isolation space must be a number of microns, got '1'"),
+        (Transistor(isolated=True, iso_tie=True), r"isolation tie must be a number of microns, got True"),
+    ],
+)
+def test_isolated_device_past_its_limits_is_refused(kit, device, message):
+    with pytest.raises(RuleError, match=message):
+        device.check(kit)
+
+
+@pytest.mark.parametrize("isolation", [Isolation(net="D"), Isolation(net="VSS"), Isolation(substrate="B"),
+                                       Isolation(net="2nd")], ids=["drain", "substrate", "body", "bad name"])
+def test_isolation_nets_must_be_their_own(kit, isolation):
+    block = replace(Transistor(isolated=True).block(), ports=("D", "G", "S", "B"), isolation=isolation)
+    with pytest.raises(RuleError, match=r"isolation net|net name"):
+        block.check(kit)
+
+
+def test_isolation_limits_come_from_the_kit(kit):
+    (least_tie, most_tie), (least_space, most_space) = Isolation().limits(kit)
+    assert least_tie == pytest.approx(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c"))
+    assert least_space == pytest.approx(max(kit.rule("nmosi_c"), kit.rule("NW_f")))
+    assert (most_tie, most_space) == (2.0, MAX_SPACE)
+    assert (Isolation().tie, Isolation().space) == (0.5, least_space)
+
+
+@pytest.mark.parametrize("tie, space", [(0.3, 0.39), (2.0, 4.0), (2.0, 0.39), (0.3, 4.0)])
+def test_isolation_limits_themselves_pass(kit, tie, space):
+    Transistor(isolated=True, iso_tie=tie, iso_space=space).check(kit)
+
+
 def test_refused_device_draws_nothing(canvas):
     with pytest.raises(RuleError):
         Transistor(l=0.445, name="refused").draw(canvas)
@@ -102,6 +149,15 @@ def test_variants_hold_the_smallest_and_largest_of_each_kind(kit, kind, least_l)
     assert any(round(device.l / 0.005) % 2 and device.fingers % 2 for device in devices)
 
 
+def test_variants_hold_the_smallest_and_largest_isolation(kit):
+    devices = [instance for instance in VARIANTS if isinstance(instance, Transistor) and instance.isolated]
+    (least_tie, most_tie), (least_space, most_space) = Isolation().limits(kit)
+    ties = {(device.iso_tie, device.iso_space) for device in devices}
+    assert {(least_tie, least_space), (most_tie, most_space), (most_tie, least_space), (least_tie, most_space)} <= ties
+    sizes = [(device.w, device.l, device.fingers) for device in devices]
+    assert (0.3, 0.45, 1) in sizes and (10, 10, MAX_FINGERS) in sizes
+
+
 # netlist
 
 @pytest.mark.parametrize("kind, model, ports", [("nmos", "sg13_hv_nmos", "D G S B"),
@@ -119,15 +175,33 @@ def test_netlist_is_one_device_on_the_ports(kind, model, ports, w, l, fingers):
     assert not any(field.startswith("m=") for field in fields)
 
 
+def test_isolated_netlist_has_its_body_on_b_and_no_other_element():
+    device = Transistor(w=10, l=0.5, fingers=20, isolated=True)
+    assert device.name == "device_nmos_isolated"
+    assert device.netlist() == (
+        ".subckt device_nmos_isolated D G S B ISO VSS\n"
+        "xm D G S B sg13_hv_nmos w=200u l=0.5u ng=20\n"
+        ".ends device_nmos_isolated\n"
+    )
+
+
+def test_non_isolated_netlists_are_unchanged():
+    assert Transistor(isolated=False) == Transistor()
+    assert Transistor().netlist() == ".subckt device_nmos D G S B\nxm D G S B sg13_hv_nmos w=10u l=0.6u ng=2\n.ends device_nmos\n"
+    assert Transistor(kind="pmos", w=2, l=0.4, fingers=1).netlist() == (
+        ".subckt device_pmos D G S B VSS\nxm D G S B sg13_hv_pmos w=2u l=0.4u ng=1\n.ends device_pmos\n"
+    )
+
+
 def test_committed_netlists_match_the_generator():
-    for device in DEVICES:
+    for device in SIGNED:
         text = (ROOT / "cells" / f"{device.name}.spice").read_text()
         assert text.endswith(device.netlist())
 
 
 # drawn cell
 
-@pytest.mark.parametrize("device", DEVICES, ids=lambda device: device.name)
+@pytest.mark.parametrize("device", SIGNED, ids=lambda device: device.name)
 def test_every_port_is_a_labelled_metal3_pin(device):
     canvas = Canvas()
     cell = device.draw(canvas)
@@ -141,9 +215,11 @@ def test_every_port_is_a_labelled_metal3_pin(device):
         probe = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
         assert metal3.interacting(probe).count() == 1
         assert pins.interacting(probe).count() == 1
+        # every pin ends at the top edge of the metal
+        assert (metal3.bbox().top - text.y) * canvas.layout.dbu == pytest.approx(PIN / 2)
 
 
-@pytest.mark.parametrize("device", DEVICES, ids=lambda device: device.name)
+@pytest.mark.parametrize("device", SIGNED, ids=lambda device: device.name)
 def test_drawn_gates_match_the_fingers(device):
     canvas = Canvas()
     cell = device.draw(canvas)
@@ -212,6 +288,34 @@ def test_any_size_draws_or_is_refused_by_its_range(device, name, value):
             assert not float(found["low"]) <= value <= float(found["high"]), message
 
 
+def isolation_sweep():
+    cases = []
+    for tie in (0.295, 0.3, 0.305, 1.0, 1.995, 2.0, 2.005):
+        cases.append(pytest.param(Transistor(w=0.5, l=0.5, fingers=1, isolated=True, iso_tie=tie), "tie", tie,
+                                  id=f"tie{tie:g}"))
+    for space in (0.385, 0.39, 0.395, 0.85, 1.24, 3.995, 4.0, 4.005):
+        cases.append(pytest.param(Transistor(w=0.5, l=0.5, fingers=1, isolated=True, iso_space=space), "space", space,
+                                  id=f"space{space:g}"))
+    return cases
+
+
+@pytest.mark.parametrize("device, name, value", isolation_sweep())
+def test_any_isolation_draws_or_is_refused_by_its_range(device, name, value):
+    canvas = Canvas()
+    try:
+        cell = device.draw(canvas)
+    except RuleError as error:
+        message = str(error)
+        assert f"isolation {name} {value:g} um is outside" in message, message
+        found = RANGE.search(message)
+        assert found and not float(found["low"]) <= value <= float(found["high"]), message
+        return
+    canvas.flatten(cell)
+    labels = {text.string for text in (shape.text for shape in cell.shapes(canvas.index("Metal3", "text")).each())}
+    assert labels == set(device.ports())
+    assert not db.Region(cell.shapes(canvas.index("nBuLay"))).is_empty()
+
+
 # the bench against a second simulation
 
 def bench_deck():
@@ -255,3 +359,45 @@ def test_bench_on_resistance_matches_a_drain_sweep_of_the_bare_devices(tmp_path)
     # the switch at the VG level sees less drive, so it is the weaker of the two
     assert bench["nmos_ron_vg_ohm"] > bench["nmos_ron_ohm"]
     assert 0 < bench["nmos_off_pa"] < 6
+
+
+# the isolated body
+
+ISO_DECK = (ROOT / "benches" / "device_iso.sp").read_text().splitlines()
+
+BARE_ISO_DECK = """body effect of the bare device of device_nmos_isolated
+.include corner.inc
+vs s 0 0.1
+vg g s 0.45
+vdb db 0 1
+xb db g s s sg13_hv_nmos w={w}u l={l}u ng={ng}
+vdv dv 0 1
+xv dv g s 0 sg13_hv_nmos w={w}u l={l}u ng={ng}
+.control
+op
+let bare_body_ratio = i(vdb) / i(vdv)
+print bare_body_ratio
+.endc
+.end
+"""
+
+
+def iso_bench(cell_text, folder):
+    deck = "\n".join([ISO_DECK[0], ".include corner.inc", cell_text, *ISO_DECK[1:]]) + "\n"
+    return spice.figures(spice.run(deck, folder, corner=TT))
+
+
+def test_isolated_body_follows_the_model_and_a_body_on_vss_shows(tmp_path):
+    schematic = iso_bench((ROOT / "cells" / "device_nmos_isolated.spice").read_text(), tmp_path / "schematic")
+    size = {"w": f"{ISOLATED.w * ISOLATED.fingers:g}", "l": f"{ISOLATED.l:g}", "ng": ISOLATED.fingers}
+    bare = spice.figures(spice.run(BARE_ISO_DECK.format(**size), tmp_path / "bare", corner=TT))
+    assert schematic["iso_body_ratio"] == pytest.approx(bare["bare_body_ratio"], rel=1e-3)
+
+    # the same cell with its body on the substrate, as a layout without the isolation would extract
+    grounded = ISOLATED.netlist().replace(" S B sg13_hv_nmos", " S VSS sg13_hv_nmos")
+    assert grounded != ISOLATED.netlist()
+    on_vss = iso_bench(grounded, tmp_path / "grounded")
+    assert on_vss["iso_body_ratio"] == pytest.approx(1, abs=1e-3)
+
+    # the device_nmos_isolated_body row (at least 1.5) lies between the two
+    assert on_vss["iso_body_ratio"] < 1.5 < schematic["iso_body_ratio"]

@@ -341,6 +341,7 @@ class Block:
     well: str = "VDDH"
     trunks: tuple = ()
     ring: GuardRing = field(default_factory=lambda: GuardRing(clearance=0.65))
+    isolation: object = None
 
     def check(self, kit):
         rows = self.nmos + self.pmos
@@ -372,6 +373,16 @@ class Block:
         if self.ring.clearance < WELL_MARGIN - 1e-9 and self.pmos:
             raise RuleError(f"block {self.name}: ring clearance must be at least {WELL_MARGIN} um beside an NWell (NW.f1)")
         self.ring.check(kit)
+        if self.isolation is not None:
+            if self.pmos:
+                raise RuleError(f"block {self.name}: only NMOS rows can be isolated")
+            self.isolation.check(kit)
+            inner = {self.substrate} | {net for row in self.nmos for device in row.placed()
+                                        for net in (device.drain, device.gate, device.source)}
+            for net in (self.isolation.net, self.isolation.substrate):
+                check_net(net)
+                if net in inner or self.isolation.net == self.isolation.substrate:
+                    raise RuleError(f"block {self.name}: isolation net {net} must differ from every other net")
         least = tap_clearance(kit)
         if self.ring.clearance < least - 1e-9 and self.nmos:
             raise RuleError(f"block {self.name}: ring clearance {self.ring.clearance} um is outside {least:g} to "
@@ -382,6 +393,8 @@ class Block:
         nets = {self.substrate}
         if self.pmos:
             nets.add(self.well)
+        if self.isolation is not None:
+            nets.update((self.isolation.net, self.isolation.substrate))
         for row in self.nmos + self.pmos:
             for device in row.placed():
                 nets.update((device.drain, device.gate, device.source))
@@ -443,6 +456,8 @@ class Block:
         width = self.ring.width
         via_column(canvas, cell, "Via1", outer[0] + width / 2, outer[1], outer[1] + width, metal1=False)
         tracks.append(Track(self.substrate, outer[1], outer[1] + width, outer[0], outer[0] + width))
+        if self.isolation is not None:
+            outer = self.isolation.enclose(canvas, cell, outer, tracks)
 
         self.route(canvas, cell, tracks, outer)
         return cell

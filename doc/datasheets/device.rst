@@ -16,7 +16,7 @@ the level above, as for the NMOS diff pair. The PMOS sits in an NWell on B with
 a closed n+ tie ring, and a p+ ring on VSS encloses the well.
 
 The layout and the SPICE subcircuit (``cells/device_nmos.spice``,
-``cells/device_pmos.spice``) are both written by
+``cells/device_pmos.spice``, ``cells/device_nmos_isolated.spice``) are both written by
 ``bazaarcells.primitives.Transistor`` from one set of parameters. The
 subcircuit holds one device line with the total width and ``ng`` set to the
 finger count, and no ``m``.
@@ -156,6 +156,139 @@ while the PMOS, at ten times the resistance, is 1.5% higher.
      - 86.6
      - 4.9
 
+Isolated NMOS
+=============
+
+With ``isolated=True`` the NMOS and its p+ ring on B sit in a p-well that is
+isolated from the substrate, so that B can be tied to the source or to any
+other node. The isolated p-well is closed below by nBuLay and at its sides by
+a ring of NWell, which carries a closed n+ tie ring on the port ISO, and a p+
+ring on VSS encloses the NWell. ISO must be tied to VDDH, or to the highest
+voltage that B and the drain reach, so that both junctions of the isolation
+stay reverse biased. VSS ties the substrate, and B no longer needs to be
+joined to VSS at the level above.
+
+device_nmos_isolated is sized as a tile of the reference's pair8, which has
+160 fingers of 10 um by 0.5 um with its body on its source. It holds 20 such
+fingers, so eight tiles make pair8, each in its own isolated p-well with B
+joined to S at the level above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - D, G, S
+     - drain, gate and source
+   * - B
+     - body: the p+ ring and tap strip inside the isolated p-well
+   * - ISO
+     - the NWell ring with its n+ tie and the nBuLay below the p-well, to VDDH
+   * - VSS
+     - the p+ ring around the NWell, the substrate
+
+Every port is a Metal3 pin at the top edge of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - device_nmos_isolated
+     - Legal range
+   * - ``isolated``
+     - True
+     - True or False, and True for nmos only
+   * - ``w``, ``l``, ``fingers``
+     - 10 um, 0.5 um, 20
+     - as for device_nmos
+   * - ``iso_tie``, width of the n+ tie ring
+     - 0.5 um
+     - 0.3 um (one contact in Activ and Metal1) to 2 um
+   * - ``iso_space``, space from the body ring's Activ to the NWell
+     - 0.39 um
+     - 0.39 um (nmosi.c, and NW.f at 0.24 um) to 4 um
+   * - ``name``
+     - device_nmos_isolated
+     - ``device_nmos_isolated`` when empty
+
+``iso_tie`` and ``iso_space`` are refused on a device that is not isolated.
+The other dimensions follow from these two and the kit's rules, which
+``bazaarcells.primitives.isolation`` reads from the technology file.
+
+- The nBuLay reaches into the NWell by the larger of nmosi.d (0.62 um) and
+  nmosi.b (1.24 um) less ``iso_space``, so that it encloses every Activ of the
+  isolated p-well by nmosi.b. At the default space the reach is 0.85 um.
+- The NWell encloses the n+ tie by NW.e (0.24 um) on both sides and is at
+  least as wide as the nBuLay's reach and NW.a, so the nBuLay ends inside the
+  NWell. At the default tie the NWell is 0.98 um wide.
+- The p+ ring on VSS is 0.5 um wide and lies NW.f (0.24 um) from the NWell and
+  NBL.f (0.5 um) from the nBuLay, and at least TGO.b (0.27 um) from the NWell.
+  At the defaults that space is 0.37 um.
+
+The isolation and the body ring are drawn around the same row as in
+device_nmos, and a design with the option off is drawn exactly as before.
+
+Extraction and LVS
+------------------
+
+Magic reads nBuLay as its deep n-well (DNWELL), and the kit's extraction
+takes a p-well over it out of the substrate, so the device's body is the
+net of the p+ ring on B. With ``parasitics = "rc"`` the body of each finger
+reaches B through the p-well resistance of the kit's extraction. Magic
+extracts no junction of the wells, so the subcircuit holds the one
+sg13_hv_nmos on D G S B and no diode, and ISO and VSS reach no device in
+either netlist. With the nBuLay removed from the smallest variant's layout,
+``signoff run --only lvs`` on a scratch configuration failed with "the ports
+B and VSS are shorted (that net is the substrate's)", which is the error a
+body left on the substrate gives.
+
+The junctions of the isolation are therefore missing from every simulation
+of the extracted cell. For the size of device_nmos_isolated, the kit's
+isolbox model (``diodes.lib``, isolbox w = 23.62 um, l = 18.43 um, the
+isolated p-well plus 1.05 um on each side) gives 0.21 pF and 19 pA from B to
+ISO at 0.1 V on B and 3.3 V on ISO, in a scratch ngspice run at 27 C. Eight
+tiles load pair8's source with about eight times that.
+
+Figures
+-------
+
+``benches/device_iso.sp`` measures two copies of the extracted cell with
+their sources 0.1 V above VSS, 0.45 V from gate to source, 1 V on the drain
+and ISO at the corner's supply. One has its body on its source and the other
+its body on VSS. The device_nmos_isolated_body row holds the ratio of their
+drain currents to at least 1.5, because a body left on the substrate gives a
+ratio of exactly 1. The figures are from ``signoff run signoff/primitives.toml``
+on 2026-12-23, on the netlist extracted with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - drain current, body on source
+     - 474.2 nA
+     - 756.5 nA
+     - 235.5 nA
+     -
+   * - drain current, body on VSS
+     - 213.6 nA
+     - 363.6 nA
+     - 93.1 nA
+     -
+   * - ratio of the two
+     - 2.220
+     - 2.081
+     - 2.530
+     - at least 1.5 (device_nmos_isolated_body)
+
+The same bench on the schematic netlist gives 2.2199, 2.0809 and 2.5298, and
+at tt the schematic agrees with the bare sg13_hv_nmos within 0.1%
+(``tests/test_device.py``). The cell is 521.6 um2 with 58.5 fF of extracted
+wiring capacitance.
+
 Non-default instances
 =====================
 
@@ -201,6 +334,35 @@ and LVS.
      - pmos, 2, 0.405
      - 3
      - 102.7
+
+The isolated variants take the least and greatest ``iso_tie`` and
+``iso_space`` together and crossed. In device_nmos_isolated_wide_tie the
+NWell's width is set by the tie, and in device_nmos_isolated_far_well by the
+nBuLay's reach of 0.62 um (nmosi.d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - w, l (um), fingers
+     - iso_tie, iso_space (um)
+     - Area (um2)
+   * - device_nmos_isolated_smallest
+     - 0.3, 0.45, 1
+     - 0.3, 0.39
+     - 102.1
+   * - device_nmos_isolated_largest
+     - 10, 10, 64
+     - 2, 4
+     - 20,749
+   * - device_nmos_isolated_wide_tie
+     - 1, 0.5, 2
+     - 2, 0.39
+     - 180.5
+   * - device_nmos_isolated_far_well
+     - 1, 0.5, 2
+     - 0.3, 4
+     - 302.8
 
 With an odd number of fingers and a length of an odd number of 5 nm steps, the
 middle of the gate lies halfway between grid points, and its via column is

@@ -405,8 +405,10 @@ Open items
 ==========
 
 - pair8 has its body on its source, so its layout needs an isolated p-well.
-  No primitive draws one yet. The kit's Magic technology file names nBuLay as
-  DNWELL.
+  The device primitive draws one with ``isolated=True``, and
+  device_nmos_isolated, 20 of pair8's fingers, is signed off as its tile
+  (``doc/datasheets/device.rst``). The junctions of the isolation (about
+  0.21 pF per tile from the source to ISO) are in no extracted netlist.
 - The layout, the mirror bank and the sign-off on extracted netlists are not
   done. The benches read CTAT, PTAT and KICK inside the cell and set SENSE
   with ``.nodeset``, so the layout must label those four nets.

@@ -45,7 +45,7 @@ stands in `signoff/pending` with its reason.
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
 | binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance and array_settle_code15 met, array_settle_code1 missed at fast_cold (21.6 us against 16 us, printed only), 74% over its area budget |
 | cap_array, cap_ramp | `bazaarcells/primitives/cap_array.py` | DRC, LVS and extraction pass, cap_ratio met (0.090% at worst), the ramp capacitor 6995 um2 |
-| device | `bazaarcells/primitives/device.py` | DRC, LVS and extraction pass for device_nmos and device_pmos, device_nmos_off met |
+| device, device_nmos_isolated | `bazaarcells/primitives/device.py`, `bazaarcells/primitives/isolation.py` | DRC, LVS and extraction pass for device_nmos, device_pmos and device_nmos_isolated (an hv NMOS in an isolated p-well), device_nmos_off and device_nmos_isolated_body met |
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
 | reference | `bazaarcells/blocks/reference.py` | schematic only: the schematic benches (`python3 -m bazaarcells.checks.reference`) meet the bounds in its datasheet at the locked corners, with the trim step taken between adjacent codes (as a share of code 4 the largest step is 8.4%); no layout, no sign-off configuration |
@@ -67,6 +67,9 @@ centroid, orientations and row-end dummies, and ignores the other devices.
 It runs on every mirror, guard ring, diff pair and binary array, variants
 included, and with `--ring-only` on every device, in `make check`, and is the
 check behind the `guard_ring_removed` fault, which extraction cannot see.
+On an isolated device it judges the p+ ring on the body and cannot see the
+isolation, whose closed NWell ring and nBuLay are judged by the kit's DRC
+(nmosi.b, nmosi.d) and by LVS, where a body on the substrate shorts B to VSS.
 With `--caps` it checks a cap_cmim array instead: units of one size on a full
 grid, dummies (both plates on one net) all around it, every group's centroid at
 the array's centre and every labelled top net reaching a unit. With
