@@ -163,9 +163,9 @@ With ``isolated=True`` the NMOS and its p+ ring on B sit in a p-well that is
 isolated from the substrate, so that B can be tied to the source or to any
 other node. The isolated p-well is closed below by nBuLay and at its sides by
 a ring of NWell, which carries a closed n+ tie ring on the port ISO, and a p+
-ring on VSS encloses the NWell. ISO must be tied to VDDH, or to the highest
-voltage that B and the drain reach, so that both junctions of the isolation
-stay reverse biased. VSS ties the substrate, and B no longer needs to be
+ring on VSS encloses the NWell. ISO must stay at least as high as B and VSS,
+so that both junctions of the isolation stay reverse biased, and is normally
+tied to VDDH. VSS ties the substrate, and B no longer needs to be
 joined to VSS at the level above.
 
 device_nmos_isolated is sized as a tile of the reference's pair8, which has
@@ -221,9 +221,9 @@ The other dimensions follow from these two and the kit's rules, which
 - The NWell encloses the n+ tie by NW.e (0.24 um) on both sides and is at
   least as wide as the nBuLay's reach and NW.a, so the nBuLay ends inside the
   NWell. At the default tie the NWell is 0.98 um wide.
-- The p+ ring on VSS is 0.5 um wide and lies NW.f (0.24 um) from the NWell and
-  NBL.f (0.5 um) from the nBuLay, and at least TGO.b (0.27 um) from the NWell.
-  At the defaults that space is 0.37 um.
+- The p+ ring on VSS is 0.5 um wide. It lies at least NW.f (0.24 um) and the
+  guard ring's least clearance (0.27 um) from the NWell, and NBL.f (0.5 um)
+  from the nBuLay. At the defaults it lies 0.37 um from the NWell.
 
 The isolation and the body ring are drawn around the same row as in
 device_nmos, and a design with the option off is drawn exactly as before.
