@@ -589,3 +589,47 @@ def test_pmos_without_its_nwell_fails(tmp_path, kit):
     edit(path, kit, "NWell", bounds(path, kit, "NWell"))
     found = problems(path)
     assert "gate over p+ Activ outside NWell at (-0.500, -1.000)" in found, found
+
+
+# isolated NMOS
+
+def write_isolated(tmp_path, change):
+    """The smallest isolated device, with change applied to its flattened NWell and nBuLay regions."""
+    canvas = Canvas()
+    cell = Transistor(w=0.3, l=0.45, fingers=1, isolated=True, iso_tie=0.3).draw(canvas)
+    canvas.flatten(cell)
+    nwell, floor = canvas.index("NWell"), canvas.index("nBuLay")
+    wells, floors = change(db.Region(cell.shapes(nwell)).merged(), db.Region(cell.shapes(floor)).merged())
+    for index, region in ((nwell, wells), (floor, floors)):
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(region)
+    path = tmp_path / "isolated.gds"
+    canvas.write(cell, path)
+    return path
+
+
+def opened(wells, floors):
+    box = wells.bbox()
+    gap = db.Region(db.Box(box.left, box.center().y - 1000, box.left + 3000, box.center().y + 1000))
+    return wells - gap, floors
+
+
+def floor_cut(wells, floors):
+    box = floors.bbox()
+    return wells, floors - db.Region(db.Box(box.center().x, box.bottom, box.right, box.top))
+
+
+def test_isolated_device_passes(tmp_path):
+    report = check_layout(write_isolated(tmp_path, lambda wells, floors: (wells, floors)), mode="ring")
+    assert report.passed, report.problems
+
+
+def test_open_isolation_ring_fails(tmp_path):
+    # the kit's deck and Magic both pass such a ring when its tie is cut back cleanly
+    found = problems(write_isolated(tmp_path, opened), mode="ring")
+    assert any("lies in no closed NWell ring, so its p-well is not isolated" in problem for problem in found), found
+
+
+def test_isolation_without_a_full_floor_fails(tmp_path):
+    found = problems(write_isolated(tmp_path, floor_cut), mode="ring")
+    assert any("is not floored by nBuLay all over" in problem for problem in found), found

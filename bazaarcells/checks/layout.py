@@ -165,6 +165,7 @@ def check_layout(path, kit=None, mode="matched"):
 
     if report.of_kind("pmos"):
         check_ring(report, kit, "pmos", ntype & nwell, ndiff, ptype & nwell, cont, metals[0], nwell, dbu, probe)
+    check_isolation(report, ngates, nwell, layer("nBuLay"), dbu)
 
     report.ring_net = ring_net
     if not report.devices:
@@ -266,6 +267,23 @@ def check_ring(report, kit, kind, tie, conductor, guarded, cont, metal1, nwell, 
             report.problems.append(f"{title} at ({box.left:.3f}, {box.bottom:.3f}) has no label naming its net")
         names.append(net_name(net))
     return names[0]
+
+
+def check_isolation(report, gates, nwell, floor, dbu):
+    """Every NMOS over nBuLay must lie in the hole of a closed NWell ring, and nBuLay must fill that hole."""
+    # the kit's deck judges only the width of the NWell over nBuLay (nmosi.d), and Magic
+    # takes any p-well over nBuLay out of the substrate, so an open ring passes both
+    if floor.is_empty():
+        return
+    holes = [holes_of(polygon) for polygon in nwell.merged().each() if polygon.holes() > 0]
+    for gate in gates.merged().interacting(floor).each():
+        box = gate.bbox().to_dtype(dbu)
+        where = f"({(box.left + box.right) / 2:.3f}, {(box.bottom + box.top) / 2:.3f})"
+        hole = next((hole for hole in holes if not db.Region(gate).inside(hole).is_empty()), None)
+        if hole is None:
+            report.problems.append(f"NMOS gate at {where} over nBuLay lies in no closed NWell ring, so its p-well is not isolated")
+        elif not (hole - floor).is_empty():
+            report.problems.append(f"the NWell ring around the NMOS gate at {where} is not floored by nBuLay all over")
 
 
 def rows_of(devices):

@@ -67,9 +67,11 @@ centroid, orientations and row-end dummies, and ignores the other devices.
 It runs on every mirror, guard ring, diff pair and binary array, variants
 included, and with `--ring-only` on every device, in `make check`, and is the
 check behind the `guard_ring_removed` fault, which extraction cannot see.
-On an isolated device it judges the p+ ring on the body and cannot see the
-isolation, whose closed NWell ring and nBuLay are judged by the kit's DRC
-(nmosi.b, nmosi.d) and by LVS, where a body on the substrate shorts B to VSS.
+On an isolated device it also checks that every NMOS over nBuLay lies in the
+hole of a closed NWell ring and that nBuLay fills that hole. Neither the kit's
+DRC deck nor LVS judges this: an NWell ring opened on one side, with its tie cut
+back cleanly, passed both in a scratch run. It is the check behind the
+`isolation_ring_opened` fault.
 With `--caps` it checks a cap_cmim array instead: units of one size on a full
 grid, dummies (both plates on one net) all around it, every group's centroid at
 the array's centre and every labelled top net reaching a unit. With
