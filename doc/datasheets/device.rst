@@ -242,6 +242,13 @@ either netlist. With the nBuLay removed from the smallest variant's layout,
 B and VSS are shorted (that net is the substrate's)", which is the error a
 body left on the substrate gives.
 
+The junctions of the isolation are missing from every simulation
+of the extracted cell. For the size of device_nmos_isolated, the kit's
+isolbox model (``diodes.lib``, isolbox w = 23.62 um, l = 18.43 um, the
+isolated p-well plus 1.05 um on each side) gives 0.21 pF and 19 pA from B to
+ISO at 0.1 V on B and 3.3 V on ISO, in a scratch ngspice run at 27 C. Eight
+tiles load pair8's source with about eight times that.
+
 An NWell ring that is open on one side is not seen by sign-off. The kit's
 deck judges only the width of the NWell over nBuLay (nmosi.d), and Magic takes
 any p-well over nBuLay out of the substrate. With a 2 um gap cut through the
@@ -251,13 +258,6 @@ scratch ``signoff run --only drc,lvs`` passed both. The layout check
 NMOS over nBuLay to lie in the hole of a closed NWell ring that nBuLay fills,
 and the isolation_ring_opened fault of ``signoff/primitives.toml`` draws the
 NWell without its left side to show that it does.
-
-The junctions of the isolation are therefore missing from every simulation
-of the extracted cell. For the size of device_nmos_isolated, the kit's
-isolbox model (``diodes.lib``, isolbox w = 23.62 um, l = 18.43 um, the
-isolated p-well plus 1.05 um on each side) gives 0.21 pF and 19 pA from B to
-ISO at 0.1 V on B and 3.3 V on ISO, in a scratch ngspice run at 27 C. Eight
-tiles load pair8's source with about eight times that.
 
 Figures
 -------
