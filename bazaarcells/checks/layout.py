@@ -93,19 +93,30 @@ class Tracer:
         number, datatype = self.kit.layer(name, "text")
         return self.l2n.make_text_layer(self.layout.layer(number, datatype), f"{name}.text")
 
+    def metal_stack(self):
+        """Metal1 to Metal3, joined through Via1 and Via2 and to their labels."""
+        names = ("Metal1", "Metal2", "Metal3")
+        metals = [self.layer(name) for name in names]
+        vias = [self.layer(name) for name in ("Via1", "Via2")]
+        for metal, name in zip(metals, names):
+            self.l2n.connect(metal)
+            self.l2n.connect(metal, self.text(name))
+        for lower, cut, upper in zip(metals, vias, metals[1:]):
+            self.l2n.connect(lower, cut)
+            self.l2n.connect(cut, upper)
+        return metals
+
 
 def check_layout(path, kit=None, mode="matched"):
     if mode not in MODES:
         raise CheckError(f"unknown check mode {mode!r}, expected one of {', '.join(MODES)}")
     tracer = Tracer(path, kit)
     kit, layout, top, l2n = tracer.kit, tracer.layout, tracer.top, tracer.l2n
-    layer, text = tracer.layer, tracer.text
+    layer = tracer.layer
     report = Report(cell=top.name)
 
     activ, psd, poly, cont, nwell = layer("Activ"), layer("pSD"), layer("GatPoly"), layer("Cont"), layer("NWell")
-    metals = [layer(f"Metal{index}") for index in (1, 2, 3)]
-    vias = [layer(f"Via{index}") for index in (1, 2)]
-    metal_texts = [text(f"Metal{index}") for index in (1, 2, 3)]
+    metals = tracer.metal_stack()
 
     ntype = activ - psd
     ptype = activ & psd
@@ -116,16 +127,11 @@ def check_layout(path, kit=None, mode="matched"):
     for name, region in (("ndiff", ndiff), ("pdiff", pdiff), ("ngates", ngates), ("pgates", pgates)):
         l2n.register(region, name)
 
-    for conductor in (ndiff, pdiff, poly, nwell, *metals):
+    for conductor in (ndiff, pdiff, poly, nwell):
         l2n.connect(conductor)
     for diffusion in (ndiff, pdiff, poly):
         l2n.connect(diffusion, cont)
     l2n.connect(cont, metals[0])
-    for lower, cut, upper in zip(metals, vias, metals[1:]):
-        l2n.connect(lower, cut)
-        l2n.connect(cut, upper)
-    for metal, label in zip(metals, metal_texts):
-        l2n.connect(metal, label)
     l2n.connect(poly, ngates)
     l2n.connect(poly, pgates)
     # the n+ ties in the well give the PMOS body its net

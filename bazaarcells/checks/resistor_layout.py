@@ -40,24 +40,16 @@ def check_resistor(path, kit=None):
     for a common centre."""
     tracer = Tracer(path, kit)
     kit, layout, top, l2n = tracer.kit, tracer.layout, tracer.top, tracer.l2n
-    layer, text = tracer.layer, tracer.text
+    layer = tracer.layer
     report = ResistorReport(cell=top.name)
 
     poly, cont = layer("GatPoly"), layer("Cont")
     number, datatype = kit.layer("PolyRes")
     bodies = db.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
-    metals = [layer(f"Metal{index}") for index in (1, 2, 3)]
-    vias = [layer(f"Via{index}") for index in (1, 2)]
-    labels = [text(f"Metal{index}") for index in (1, 2, 3)]
-    for conductor in (poly, *metals):
-        l2n.connect(conductor)
+    metals = tracer.metal_stack()
+    l2n.connect(poly)
     l2n.connect(poly, cont)
     l2n.connect(cont, metals[0])
-    for lower, cut, upper in zip(metals, vias, metals[1:]):
-        l2n.connect(lower, cut)
-        l2n.connect(cut, upper)
-    for metal, label in zip(metals, labels):
-        l2n.connect(metal, label)
     l2n.extract_netlist()
 
     for body in bodies.each():
