@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .blocks import Reference
 from .kit import KitError
 from .layout import Canvas
 from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RatioMirror, Resistor, RuleError, Transistor
@@ -15,6 +16,7 @@ SOURCES = {
     CapArray: "bazaarcells/primitives/cap_array.py",
     Transistor: "bazaarcells/primitives/device.py",
     Resistor: "bazaarcells/primitives/resistor.py",
+    Reference: "bazaarcells/blocks/reference.py",
 }
 
 # the channel's ramp capacitor: sizing.ramp() gives 27 units of 10 um for 4 pF
@@ -38,6 +40,8 @@ SIGNED_OFF = (
     GuardRing(), Mirror(), *MIRRORS, DiffPair(), BinaryArray(), CapArray(gap=5.04), RAMP, *DEVICES, ISOLATED,
     Resistor(segments=2, ratio=4, bits=0, name="resistor_ratio"),
     Resistor(name="resistor_trim"),
+    # the channel's blocks, each signed off in its own configuration
+    Reference(),
 )
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml

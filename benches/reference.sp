@@ -1,23 +1,52 @@
-reference bench: I_REF into a node held at 1 V at code 4, the core's own supply current, I_REF over VDDH from 2.97 to 3.63 V and over its node from 0.5 to 1.5 V
+reference bench: I_REF at the stack port and every bank output, each held at its operating voltage, at code 4; the core's supply current; I_REF over VDDH from 2.97 to 3.63 V and over the stack port from 0.5 to 1.5 V
 vsup vddh 0 {vdd}
-vout iref 0 1.0
-xref vddh 0 vddh 0 0 vddh iref reference
+vstack istack 0 1.2
+vbufr ibufr 0 0.6
+vbuff ibuff 0 0.6
+vota iota 0 {vdd - 1}
+vboost iboost 0 {vdd - 1}
+vreplica ireplica 0 {vdd - 1}
+vramp iramp 0 {vdd - 1}
+vxbias ixbias 0 0.5
+xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference
 .nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
 .control
 op
-let iref_na = i(vout) * 1e9
-let supply_ua = (-i(vsup) - i(vout)) * 1e6
+* sourced currents leave the cell into their source, sunk ones leave the source into the cell
+let iref_na = i(vstack) * 1e9
+let ibufr_na = -i(vbufr) * 1e9
+let ibuff_na = -i(vbuff) * 1e9
+let iota_na = -i(vota) * 1e9
+let iboost_na = -i(vboost) * 1e9
+let ireplica_na = -i(vreplica) * 1e9
+let iramp_na = -i(vramp) * 1e9
+let ixbias_na = i(vxbias) * 1e9
+* each output against the stack port, as a share of its design ratio (300, 50 and 200 nA against 400 nA)
+let errors = vector(7)
+let errors[0] = ibufr_na / iref_na / 0.75 - 1
+let errors[1] = ibuff_na / iref_na / 0.75 - 1
+let errors[2] = iota_na / iref_na / 0.125 - 1
+let errors[3] = iboost_na / iref_na / 0.125 - 1
+let errors[4] = ireplica_na / iref_na / 0.125 - 1
+let errors[5] = iramp_na / iref_na / 0.125 - 1
+let errors[6] = ixbias_na / iref_na / 0.5 - 1
+let bank_ratio_pct = vecmax(abs(errors)) * 100
+let bank_ratio_signed_min_pct = vecmin(errors) * 100
+let bank_ratio_signed_max_pct = vecmax(errors) * 100
+* the core and start-up: the bank's own copy of I_REF and its PMOS feed are counted by the outputs they equal
+let supply_ua = (-i(vsup) - 2 * i(vstack) - 2 * i(vxbias)) * 1e6
+let total_supply_ua = -i(vsup) * 1e6
 let vctat = v(xref.ctat)
-let vptat_mv = v(xref.ptat) * 1e3
-print iref_na supply_ua vctat vptat_mv
+print iref_na ibufr_na ibuff_na iota_na iboost_na ireplica_na iramp_na ixbias_na
+print bank_ratio_pct bank_ratio_signed_min_pct bank_ratio_signed_max_pct supply_ua total_supply_ua vctat
 dc vsup 2.97 3.63 0.66
-let iref_low_na = i(vout)[0] * 1e9
-let iref_high_na = i(vout)[1] * 1e9
+let iref_low_na = i(vstack)[0] * 1e9
+let iref_high_na = i(vstack)[1] * 1e9
 let iref_line_pct = abs(iref_high_na - iref_low_na) / (iref_high_na + iref_low_na) * 200
 print iref_low_na iref_high_na iref_line_pct
-dc vout 0.5 1.5 1.0
-let compliance_low_na = i(vout)[0] * 1e9
-let compliance_high_na = i(vout)[1] * 1e9
+dc vstack 0.5 1.5 1.0
+let compliance_low_na = i(vstack)[0] * 1e9
+let compliance_high_na = i(vstack)[1] * 1e9
 let iref_compliance_pct = abs(compliance_high_na - compliance_low_na) / (compliance_high_na + compliance_low_na) * 200
 print iref_compliance_pct
 .endc

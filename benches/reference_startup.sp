@@ -3,12 +3,16 @@ vfast vfast 0 pwl(0 0 10u {vdd})
 vslow vslow 0 pwl(0 0 1m {vdd})
 vsup vsup 0 {vdd}
 ven en 0 pwl(0 0 20u 0 20.1u {vdd} 300u {vdd} 300.1u 0 400u 0 400.1u {vdd})
-vout_fast ifast 0 1.0
-vout_slow islow 0 1.0
-vout_en ien 0 1.0
-xfast vfast 0 vfast 0 0 vfast ifast reference
-xslow vslow 0 vslow 0 0 vslow islow reference
-xen vsup 0 en 0 0 vsup ien reference
+vout_fast ifast 0 1.2
+vout_slow islow 0 1.2
+vout_en ien 0 1.2
+vbufr ibufr 0 0.6
+vbuff ibuff 0 0.6
+vxbias ixbias 0 0.5
+* the outputs that sink from near VDDH are held at each copy's own supply
+xfast vfast 0 vfast 0 0 vfast ifast ibufr ibuff vfast vfast vfast vfast ixbias reference
+xslow vslow 0 vslow 0 0 vslow islow ibufr ibuff vslow vslow vslow vslow ixbias reference
+xen vsup 0 en 0 0 vsup ien ibufr ibuff vsup vsup vsup vsup ixbias reference
 .control
 * gear, because trapezoidal steps ring between points on the source currents
 option method=gear

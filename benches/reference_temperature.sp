@@ -1,7 +1,14 @@
-reference temperature bench: I_REF at code 4 over -40 to 85 C in 1 C steps, against its 27 C value
+reference temperature bench: I_REF at the stack port, held at 1.2 V, at code 4 over -40 to 85 C in 1 C steps, against its 27 C value
 vsup vddh 0 {vdd}
-vout iref 0 1.0
-xref vddh 0 vddh 0 0 vddh iref reference
+vout istack 0 1.2
+vbufr ibufr 0 0.6
+vbuff ibuff 0 0.6
+vota iota 0 {vdd - 1}
+vboost iboost 0 {vdd - 1}
+vreplica ireplica 0 {vdd - 1}
+vramp iramp 0 {vdd - 1}
+vxbias ixbias 0 0.5
+xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference
 .nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
 .control
 dc temp -40 85 1

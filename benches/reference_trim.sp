@@ -1,23 +1,31 @@
-reference trim bench: I_REF into 1 V at each of the eight trim codes
+reference trim bench: I_REF at the stack port, held at 1.2 V, at each of the eight trim codes, the bank's other outputs on shared held nodes
 vsup vddh 0 {vdd}
-v0 i0 0 1.0
-v1 i1 0 1.0
-v2 i2 0 1.0
-v3 i3 0 1.0
-v4 i4 0 1.0
-v5 i5 0 1.0
-v6 i6 0 1.0
-v7 i7 0 1.0
-xcode0 vddh 0 vddh 0 0 0 i0 reference
-xcode1 vddh 0 vddh vddh 0 0 i1 reference
-xcode2 vddh 0 vddh 0 vddh 0 i2 reference
-xcode3 vddh 0 vddh vddh vddh 0 i3 reference
-xcode4 vddh 0 vddh 0 0 vddh i4 reference
-xcode5 vddh 0 vddh vddh 0 vddh i5 reference
-xcode6 vddh 0 vddh 0 vddh vddh i6 reference
-xcode7 vddh 0 vddh vddh vddh vddh i7 reference
+vbufr ibufr 0 0.6
+vbuff ibuff 0 0.6
+vota iota 0 {vdd - 1}
+vboost iboost 0 {vdd - 1}
+vreplica ireplica 0 {vdd - 1}
+vramp iramp 0 {vdd - 1}
+vxbias ixbias 0 0.5
+v0 i0 0 1.2
+v1 i1 0 1.2
+v2 i2 0 1.2
+v3 i3 0 1.2
+v4 i4 0 1.2
+v5 i5 0 1.2
+v6 i6 0 1.2
+v7 i7 0 1.2
+xcode0 vddh 0 vddh 0 0 0 i0 ibufr ibuff iota iboost ireplica iramp ixbias reference
+xcode1 vddh 0 vddh vddh 0 0 i1 ibufr ibuff iota iboost ireplica iramp ixbias reference
+xcode2 vddh 0 vddh 0 vddh 0 i2 ibufr ibuff iota iboost ireplica iramp ixbias reference
+xcode3 vddh 0 vddh vddh vddh 0 i3 ibufr ibuff iota iboost ireplica iramp ixbias reference
+xcode4 vddh 0 vddh 0 0 vddh i4 ibufr ibuff iota iboost ireplica iramp ixbias reference
+xcode5 vddh 0 vddh vddh 0 vddh i5 ibufr ibuff iota iboost ireplica iramp ixbias reference
+xcode6 vddh 0 vddh 0 vddh vddh i6 ibufr ibuff iota iboost ireplica iramp ixbias reference
+xcode7 vddh 0 vddh vddh vddh vddh i7 ibufr ibuff iota iboost ireplica iramp ixbias reference
 .nodeset v(xcode0.ctat)=0.45 v(xcode1.ctat)=0.45 v(xcode2.ctat)=0.45 v(xcode3.ctat)=0.45
 .nodeset v(xcode4.ctat)=0.45 v(xcode5.ctat)=0.45 v(xcode6.ctat)=0.45 v(xcode7.ctat)=0.45
+.nodeset v(xcode0.sense)=1.1 v(xcode1.sense)=1.1 v(xcode2.sense)=1.1 v(xcode3.sense)=1.1 v(xcode4.sense)=1.1 v(xcode5.sense)=1.1 v(xcode6.sense)=1.1 v(xcode7.sense)=1.1
 .control
 op
 let iref_code0_na = i(v0) * 1e9

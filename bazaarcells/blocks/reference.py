@@ -1,10 +1,26 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..layout import RuleError
-from ..primitives import Resistor
-from ..primitives.rows import Device
+from ..primitives import RatioMirror, Resistor
+from ..primitives.isolation import Isolation
+from ..primitives.rows import Block, Device, Row
+from .assembly import CELL_GAP, Placed, assemble
 
-PORTS = ("VDDH", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "IREF")
+# the mirror bank's ports: what each sources or sinks at code 4 and the voltage it is
+# held at in the benches, from the architecture's table of users
+BANK = {
+    "ISTACK": ("source", 400.0, 1.2, "reference stack of the rect loop"),
+    "IBUFR": ("sink", 300.0, 0.6, "rect-loop buffer, the current of its source follower"),
+    "IBUFF": ("sink", 300.0, 0.6, "OTA follower buffer, the current of its source follower"),
+    "IOTA": ("sink", 50.0, -1.0, "bias input of the shared OTA, into its PMOS diode"),
+    "IBOOST": ("sink", 50.0, -1.0, "bias input of the gain-boost amplifier (binary_array IBIAS)"),
+    "IREPLICA": ("sink", 50.0, -1.0, "bias input of the replica boost amplifier"),
+    "IRAMP": ("sink", 50.0, -1.0, "branch from which the ramp sources are scaled"),
+    "IXBIAS": ("source", 200.0, 0.5, "X set-point and idle cascode bias, into diode-connected devices"),
+}
+PORTS = ("VDDH", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", *BANK)
+# inner nets that the benches set or read, labelled in the layout
+PROBES = ("sense", "kick")
 
 
 def check_units(name, value):
@@ -22,8 +38,13 @@ class Reference:
     the PTAT current. R1 sits in the source of the wider device and R2, in
     r2_strings equal strings, from CTAT to VSS. hv PMOS mirrors of unit devices
     copy ptat_units[0] / ptat_units[1] of the PTAT current and
-    ctat_units[0] / ctat_units[1] of the R2 current into IREF, which sources
-    I_REF into the mirror bank.
+    ctat_units[0] / ctat_units[1] of the R2 current into ISTACK, which sources
+    I_REF to the rect loop's stack, and once more into the mirror bank, whose
+    hv NMOS and PMOS mirrors serve the other users (BANK).
+
+    The layout places the isolated PTAT pair's wide device, the core (every
+    other MOS, in one block of NMOS rows and PMOS rows), R1 and the two
+    strings of R2 side by side, and joins them in a channel above.
     """
 
     pair_fingers: int = 20
@@ -52,7 +73,15 @@ class Reference:
     detect_w: float = 10.0
     detect_l: float = 0.5
     detect_fingers: int = 2
-    kick_side: float = 10.0
+    kick_w: float = 10.0
+    kick_l: float = 5.0
+    bank_w: float = 0.5
+    bank_l: float = 5.0
+    bank_pmos_w: float = 1.0
+    bank_pmos_l: float = 5.0
+    bank_cascode_w: float = 10.0
+    bank_cascode_l: float = 1.0
+    pair_rows: int = 2
     name: str = "reference"
 
     def check(self):
@@ -69,7 +98,7 @@ class Reference:
             raise RuleError(f"reference resistors R1 and R2 need their own cell names, both are {self.r1.name!r}")
 
     def devices(self):
-        """Every MOS of the core as (device, kind, body)."""
+        """Every MOS of the core block as (device, kind, body), the bank aside."""
         unit = self.unit_w
         cascode = self.cascode_unit_w
         ptat_out, ptat_in = self.ptat_units
@@ -78,22 +107,19 @@ class Reference:
         def pmos(name, drain, gate, source, units, width, length):
             return Device(name, drain, gate, source, width, length, units), "pmos", "VDDH"
 
-        def nmos(name, drain, gate, source, width, length, fingers=1, body="VSS"):
-            return Device(name, drain, gate, source, width, length, fingers), "nmos", body
+        def nmos(name, drain, gate, source, width, length, fingers=1):
+            return Device(name, drain, gate, source, width, length, fingers), "nmos", "VSS"
 
         return [
-            # PTAT pair; the wide device's body is on its own source, so that the
-            # pair's gate difference n UT ln 8 stands across R1, and it must be
-            # drawn in an isolated p-well
+            # the PTAT pair's small device; the wide one (pair8) sits in its own isolated p-well
             nmos("pair1", "drain1", "ctat", "VSS", self.pair_w, self.pair_l, self.pair_fingers),
-            nmos("pair8", "drain8", "ctat", "ptat", self.pair_w, self.pair_l, self.ratio * self.pair_fingers,
-                 body="ptat"),
             # the diode-connected cascode holds both pair drains at one voltage
             nmos("cascode1", "sense", "sense", "drain1", self.cascode_w, self.cascode_l),
             nmos("cascode8", "pcascode", "sense", "drain8", self.cascode_w, self.cascode_l),
             nmos("follower", "ccascode", "sense", "follow", self.follower_w, self.follower_l, self.follower_fingers),
 
-            # PMOS mirrors, plain devices until the mirror primitive draws hv PMOS ratios
+            # PMOS mirrors: the PTAT input and its copy close the loop, and two equal
+            # outputs of each mirror sum I_REF into ISTACK and into the bank
             pmos("ptat_in", "pgate", "pgate", "VDDH", ptat_in, unit, self.unit_l),
             pmos("ptat_in_cascode", "pcascode", "pcascode", "pgate", ptat_in, cascode, self.cascode_unit_l),
             pmos("ptat_copy", "pcopy", "pgate", "VDDH", ptat_in, unit, self.unit_l),
@@ -101,9 +127,13 @@ class Reference:
             pmos("ctat_in", "cgate", "cgate", "VDDH", ctat_in, unit, self.unit_l),
             pmos("ctat_in_cascode", "ccascode", "ccascode", "cgate", ctat_in, cascode, self.cascode_unit_l),
             pmos("ptat_out", "pout", "pgate", "VDDH", ptat_out, unit, self.unit_l),
-            pmos("ptat_out_cascode", "IREF", "pcascode", "pout", ptat_out, cascode, self.cascode_unit_l),
+            pmos("ptat_out_cascode", "ISTACK", "pcascode", "pout", ptat_out, cascode, self.cascode_unit_l),
             pmos("ctat_out", "cout", "cgate", "VDDH", ctat_out, unit, self.unit_l),
-            pmos("ctat_out_cascode", "IREF", "ccascode", "cout", ctat_out, cascode, self.cascode_unit_l),
+            pmos("ctat_out_cascode", "ISTACK", "ccascode", "cout", ctat_out, cascode, self.cascode_unit_l),
+            pmos("ptat_bank", "pbank", "pgate", "VDDH", ptat_out, unit, self.unit_l),
+            pmos("ptat_bank_cascode", "ibank", "pcascode", "pbank", ptat_out, cascode, self.cascode_unit_l),
+            pmos("ctat_bank", "cbank", "cgate", "VDDH", ctat_out, unit, self.unit_l),
+            pmos("ctat_bank_cascode", "ibank", "ccascode", "cbank", ctat_out, cascode, self.cascode_unit_l),
 
             # enable: EN low turns every mirror off at its gate and opens the
             # follower, whose path through the mirrors' cascodes would
@@ -113,24 +143,128 @@ class Reference:
             nmos("follower_enable", "follow", "EN", "ctat", self.enable_w, self.switch_l),
 
             # start-up: KICK is charged while EN is low, or lifted by the kick
-            # capacitor as VDDH rises, and pulls the PTAT cascode gate down until
-            # the gate node CTAT comes up and the detector discharges KICK
+            # capacitor (the gate of an hv PMOS on VDDH) as VDDH rises, and pulls
+            # the PTAT cascode gate down until the gate node CTAT comes up and
+            # the detector discharges KICK
             pmos("precharge", "kick", "EN", "VDDH", 1, self.switch_w, self.switch_l),
+            pmos("kick", "VDDH", "kick", "VDDH", 1, self.kick_w, self.kick_l),
             nmos("detect", "kick", "ctat", "VSS", self.detect_w, self.detect_l, self.detect_fingers),
             nmos("start", "pcascode", "kick", "start", self.start_w, self.start_l),
             nmos("start_enable", "start", "EN", "VSS", self.start_w, self.switch_l),
         ]
 
+    def bank(self):
+        """The bank's mirrors as (mirror, its nets for IN and each output, prefix).
+
+        I_REF from the second copy enters the NMOS diode on ibank, shared by
+        two NMOS mirrors; one output feeds the PMOS diode that sources IXBIAS.
+        """
+        nmos = dict(kind="nmos", w=self.bank_w, l=self.bank_l)
+        return (
+            (RatioMirror(units=(4, 6, 6, 4), rows=2, **nmos), ("ibank", "IBUFR", "IBUFF", "xfeed_c"), "bank_a"),
+            (RatioMirror(units=(4, 1, 1, 1, 1), **nmos), ("ibank", "iota_c", "iboost_c", "ireplica_c", "iramp_c"),
+             "bank_b"),
+            (RatioMirror(kind="pmos", w=self.bank_pmos_w, l=self.bank_pmos_l, units=(4, 4)), ("xfeed", "ixbias_c"),
+             "bank_c"),
+        )
+
+    def bank_cascodes(self):
+        """Cascodes on the bank outputs that sit far from their diode's voltage: the NMOS ones under
+        SENSE, the PMOS one under the PTAT mirrors' cascode gate. The buffers' outputs sit near
+        the NMOS diode's voltage and need none."""
+        w, l = self.bank_cascode_w, self.bank_cascode_l
+        nmos = [Device(f"{port.lower()}_cascode", port, "sense", f"{port.lower()}_c", w, l)
+                for port in ("IOTA", "IBOOST", "IREPLICA", "IRAMP")]
+        nmos.append(Device("xfeed_cascode", "xfeed", "sense", "xfeed_c", w, l, 4))
+        pmos = [Device("ixbias_cascode", "IXBIAS", "pcascode", "ixbias_c", self.cascode_unit_w, self.cascode_unit_l)]
+        return nmos, pmos
+
+    def bank_rows(self):
+        """The bank's rows, with the mirrors' nets and device names made the reference's own."""
+        rows = {"nmos": [], "pmos": []}
+        for mirror, nets, prefix in self.bank():
+            names = dict(zip(["IN", *mirror.outputs()], nets))
+            for row in mirror.row_list():
+                devices = tuple(replace(device, name=f"{prefix}_{device.name}", drain=names.get(device.drain, device.drain),
+                                        gate=names[device.gate]) for device in row.devices)
+                rows[mirror.kind].append(replace(row, name=f"{prefix}_{row.name}", devices=devices))
+        return rows
+
+    def core(self):
+        """Every MOS but pair8 in one block: NMOS rows on VSS, PMOS rows in an NWell on VDDH."""
+        devices = {device.name: device for device, _, _ in self.devices()}
+
+        def row(name, kind, names, dummies=False):
+            return Row(name, kind, "VSS" if kind == "nmos" else "VDDH", tuple(devices[item] for item in names),
+                       dummies=dummies, well_tap=kind == "pmos")
+
+        bank = self.bank_rows()
+        bank_nmos, bank_pmos = self.bank_cascodes()
+        nmos = (
+            row("pair", "nmos", ("pair1", "cascode1", "cascode8", "follower", "follower_enable", "detect", "start",
+                                 "start_enable")),
+            *bank["nmos"],
+            Row("bank_cascodes", "nmos", "VSS", tuple(bank_nmos), dummies=False),
+        )
+        pmos = (
+            row("ptat", "pmos", ("ptat_in", "ptat_copy"), dummies=True),
+            row("outputs", "pmos", ("ptat_out", "ptat_bank", "ctat_in", "ctat_out", "ctat_bank"), dummies=True),
+            row("cascodes", "pmos", ("ptat_in_cascode", "ptat_copy_cascode", "ptat_out_cascode", "ptat_bank_cascode",
+                                     "ctat_in_cascode", "ctat_out_cascode", "ctat_bank_cascode")),
+            Row("switches", "pmos", "VDDH", (*(devices[item] for item in ("ptat_off", "ctat_off", "precharge", "kick")),
+                                             *bank_pmos), dummies=False, well_tap=True),
+            *(replace(row, well_tap=True) for row in bank["pmos"]),
+        )
+        # sense and kick are ports only so that the benches can reach them by name
+        ports = ("VDDH", "VSS", "EN", "ctat", "drain8", "sense", "kick", *BANK)
+        return Block(f"{self.name}_core", ports, nmos=nmos, pmos=pmos)
+
+    def pair(self):
+        """pair8 in tiles of pair_fingers, in an isolated p-well on its source, with the NWell ring on VDDH."""
+        tiles = [Device(f"pair8_{index}", "drain8", "ctat", "ptat", self.pair_w, self.pair_l, self.pair_fingers)
+                 for index in range(self.ratio)]
+        per_row = -(-self.ratio // self.pair_rows)
+        rows = tuple(Row(f"pair8_row{index}", "nmos", "ptat", tuple(tiles[index * per_row:(index + 1) * per_row]))
+                     for index in range(self.pair_rows) if tiles[index * per_row:(index + 1) * per_row])
+        return Block(f"{self.name}_pair8", ("drain8", "ctat", "ptat", "VDDH", "VSS"), nmos=rows, substrate="ptat",
+                     isolation=Isolation(net="VDDH", substrate="VSS"))
+
+    def ports(self):
+        return PORTS
+
     def netlist(self):
         self.check()
         trim = "TRIM0 TRIM1 TRIM2"
         lines = [f".subckt {self.name} {' '.join(PORTS)}"]
-        for device, kind, body in self.devices():
-            lines.append(device.line(kind, body))
+        for block in (self.pair(), self.core()):
+            lines += block.netlist().splitlines()[1:-1]
         lines.append(f"xr1 ptat VSS {trim} VSS {self.r1.name}")
         nodes = ["ctat"] + [f"r2_{index}" for index in range(1, self.r2_strings)] + ["VSS"]
         for index in range(self.r2_strings):
             lines.append(f"xr2_{index} {nodes[index]} {nodes[index + 1]} {trim} VSS {self.r2.name}")
-        lines.append(f"xkick VDDH kick cap_cmim w={self.kick_side:g}u l={self.kick_side:g}u")
         lines.append(f".ends {self.name}")
         return self.r1.netlist() + self.r2.netlist() + "\n".join(lines) + "\n"
+
+    def draw(self, canvas):
+        self.check()
+        kit = canvas.kit
+        self.pair().check(kit)
+        self.core().check(kit)
+        pair = self.pair().draw(canvas)
+        core = self.core().draw(canvas)
+        r1 = self.r1.draw(canvas)
+        r2 = self.r2.draw(canvas)
+        trim = {f"TRIM{bit}": f"TRIM{bit}" for bit in range(3)}
+        placed = [
+            (pair, {net: net for net in ("drain8", "ctat", "ptat", "VDDH", "VSS")}),
+            (core, {net: net for net in self.core().ports}),
+            (r1, {"PLUS": "ptat", "MINUS": "VSS", "VSS": "VSS", **trim}),
+        ]
+        nodes = ["ctat"] + [f"r2_{index}" for index in range(1, self.r2_strings)] + ["VSS"]
+        for index in range(self.r2_strings):
+            placed.append((r2, {"PLUS": nodes[index], "MINUS": nodes[index + 1], "VSS": "VSS", **trim}))
+        x, items = 0.0, []
+        for cell, nets in placed:
+            items.append(Placed(cell, x, nets))
+            x += cell.dbbox().width() + CELL_GAP
+        return assemble(canvas, self.name, items, PORTS, probes=PROBES)

@@ -47,6 +47,8 @@ WELL_MARGIN = 0.62
 WELL_TIE = 0.5
 WELL_CLEARANCE = 0.6
 WELL_GAP = 1.0
+# the farthest p+ Activ inside an NWell may lie from an n+ tie (LU.a)
+LATCH_UP = 20.0
 
 
 @dataclass(frozen=True)
@@ -100,6 +102,7 @@ class Row:
     widths: tuple = ()
     gate_levels: int = 0
     dummies: bool = True
+    well_tap: bool = False
 
     def placed(self):
         if not self.dummies:
@@ -121,6 +124,8 @@ class Row:
         check_count(f"row {self.name} dummy_fingers", self.dummy_fingers, 1, MAX_DUMMY_FINGERS)
         if not isinstance(self.dummies, bool):
             raise RuleError(f"row {self.name}: dummies must be True or False, got {self.dummies!r}")
+        if not isinstance(self.well_tap, bool) or self.well_tap and self.kind != "pmos":
+            raise RuleError(f"row {self.name}: well_tap is True or False, and True only for a pmos row, got {self.well_tap!r}")
         check_count(f"row {self.name} gate_levels", self.gate_levels, 0, MAX_GATE_LEVELS)
         names = [device.name for device in self.placed()]
         repeated = sorted({name for name in names if names.count(name) > 1})
@@ -183,15 +188,18 @@ class Row:
     def height(self):
         return max(device.w for device in self.devices)
 
+    def tapped(self):
+        return self.kind == "nmos" or self.well_tap
+
     def tap(self):
-        """Bottom and top of the p+ tap strip, for an NMOS row."""
+        """Bottom and top of the tap strip: p+ on the substrate under an NMOS row, n+ on the well under a PMOS row."""
         top = self.gate_floor() - TAP_SPACE
         return top - TAP, top
 
     def band(self):
         """Bottom and top of everything the row draws, from its device bottom at 0."""
         bottom = min(PAD_BOTTOM - OUTLINE[self.kind][1], self.gate_floor())
-        if self.kind == "nmos":
+        if self.tapped():
             bottom = self.tap()[0] - TGO_MARGIN
         tops = [top for _, top in self.source_tracks().values()]
         top = max([self.height() + OUTLINE[self.kind][1]] + tops)
@@ -389,6 +397,20 @@ class Block:
                             f"{MAX_CLEARANCE:g} um around NMOS rows, whose tap strips would bring their pSD closer "
                             "to the ring's than pSD.b")
 
+    def check_latch_up(self, rows_box, positions):
+        """Refuses PMOS rows whose p+ lies farther from an n+ tie than LU.a allows: the tie ring
+        beside and around the rows, and the tap strips of tapped rows."""
+        ties = [rows_box[1] - WELL_CLEARANCE, rows_box[3] + WELL_CLEARANCE]
+        ties += [y0 + sum(row.tap()) / 2 for row, y0 in zip(self.pmos, positions) if row.well_tap]
+        for row, y0 in zip(self.pmos, positions):
+            # the farthest p+ of a row lies at its middle, unless the ring's sides are nearer
+            across = row.length() / 2 + WELL_CLEARANCE
+            for y in (y0, y0 + row.height()):
+                distance = min(across, min(abs(y - tie) for tie in ties))
+                if distance > LATCH_UP:
+                    raise RuleError(f"block {self.name}: p+ of row {row.name} lies {distance:.1f} um from the nearest "
+                                    f"n+ tie, more than {LATCH_UP:g} um (LU.a); give a row between a well_tap")
+
     def nets(self):
         nets = {self.substrate}
         if self.pmos:
@@ -419,13 +441,23 @@ class Block:
         if self.pmos:
             inner_bottom = y - ROW_SPACE + WELL_GAP + WELL_MARGIN + WELL_TIE
             pmos_outlines = []
-            _, y = stack(canvas, cell, self.pmos, inner_bottom + WELL_CLEARANCE, tracks, pmos_outlines)
+            pmos_positions, y = stack(canvas, cell, self.pmos, inner_bottom + WELL_CLEARANCE, tracks, pmos_outlines)
             rows_box = (
                 min(box[0] for box in pmos_outlines), inner_bottom + WELL_CLEARANCE,
                 max(box[2] for box in pmos_outlines), y - ROW_SPACE,
             )
+            self.check_latch_up(rows_box, pmos_positions)
             ring = GuardRing(width=WELL_TIE, clearance=WELL_CLEARANCE, net=self.well, kind="n")
             tie_outer = ring.enclose(canvas, cell, rows_box, label=False)
+            # n+ tap strips under tapped PMOS rows, joined to the tie ring on Metal1
+            for row, y0 in zip(self.pmos, pmos_positions):
+                if row.well_tap:
+                    low, high = row.tap()
+                    canvas.box(cell, "Activ", 0.0, y0 + low, row.length(), y0 + high)
+                    canvas.cuts(cell, "Cont", 0.0, y0 + low, row.length(), y0 + high, kit.rule("Cnt_a"),
+                                kit.rule("Cnt_b"), kit.rule("Cnt_c"))
+                    canvas.box(cell, "Metal1", rows_box[0] - WELL_CLEARANCE - 0.05, y0 + low,
+                               rows_box[2] + WELL_CLEARANCE + 0.05, y0 + high)
             via_column(canvas, cell, "Via1", tie_outer[0] + WELL_TIE / 2, tie_outer[1], tie_outer[1] + WELL_TIE,
                        metal1=False)
             tracks.append(Track(self.well, tie_outer[1], tie_outer[1] + WELL_TIE, tie_outer[0], tie_outer[0] + WELL_TIE))
