@@ -81,7 +81,7 @@ class Reference:
     bank_pmos_l: float = 5.0
     bank_cascode_w: float = 10.0
     bank_cascode_l: float = 1.0
-    pair_rows: int = 2
+    pair_rows: int = 4
     name: str = "reference"
 
     def check(self):
@@ -201,18 +201,19 @@ class Reference:
         bank = self.bank_rows()
         bank_nmos, bank_pmos = self.bank_cascodes()
         nmos = (
-            row("pair", "nmos", ("pair1", "cascode1", "cascode8", "follower", "follower_enable", "detect", "start",
-                                 "start_enable")),
+            Row("pair", "nmos", "VSS", (*(devices[item] for item in (
+                "pair1", "cascode1", "cascode8", "follower", "follower_enable", "detect", "start", "start_enable")),
+                *bank_nmos), dummies=False),
             *bank["nmos"],
-            Row("bank_cascodes", "nmos", "VSS", tuple(bank_nmos), dummies=False),
         )
         pmos = (
-            row("ptat", "pmos", ("ptat_in", "ptat_copy"), dummies=True),
-            row("outputs", "pmos", ("ptat_out", "ptat_bank", "ctat_in", "ctat_out", "ctat_bank"), dummies=True),
-            row("cascodes", "pmos", ("ptat_in_cascode", "ptat_copy_cascode", "ptat_out_cascode", "ptat_bank_cascode",
-                                     "ctat_in_cascode", "ctat_out_cascode", "ctat_bank_cascode")),
-            Row("switches", "pmos", "VDDH", (*(devices[item] for item in ("ptat_off", "ctat_off", "precharge", "kick")),
-                                             *bank_pmos), dummies=False, well_tap=True),
+            row("ptat_in", "pmos", ("ptat_in", "ptat_out"), dummies=True),
+            row("ptat_copy", "pmos", ("ptat_copy", "ptat_bank"), dummies=True),
+            row("ctat", "pmos", ("ctat_out", "ctat_in", "ctat_bank"), dummies=True),
+            Row("cascodes", "pmos", "VDDH", (*(devices[item] for item in (
+                "ptat_in_cascode", "ptat_copy_cascode", "ptat_out_cascode", "ptat_bank_cascode", "ctat_in_cascode",
+                "ctat_out_cascode", "ctat_bank_cascode", "ptat_off", "ctat_off", "precharge", "kick")), *bank_pmos),
+                dummies=False, well_tap=True),
             *(replace(row, well_tap=True) for row in bank["pmos"]),
         )
         # sense and kick are ports only so that the benches can reach them by name
