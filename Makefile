@@ -56,6 +56,7 @@ check-layout: layouts
 	$(PYTHON) -m bazaarcells.checks.layout --caps build/gds/cap_array.gds build/gds/cap_ramp.gds build/gds/variants/cap_array_*.gds || status=1; \
 	$(PYTHON) -m bazaarcells.checks.layout --ring-only build/gds/device_*.gds build/gds/variants/device_*.gds || status=1; \
 	$(PYTHON) -m bazaarcells.checks.layout --resistor build/gds/resistor_*.gds build/gds/variants/resistor_*.gds || status=1; \
+	$(PYTHON) -m bazaarcells.checks.layout --ring-only build/gds/reference.gds || status=1; \
 	exit $$status
 
 test: layouts fit

@@ -1,4 +1,4 @@
-reference bench: I_REF at the stack port and every bank output, each held at its operating voltage, at code 4; the core's supply current; I_REF over VDDH from 2.97 to 3.63 V and over the stack port from 0.5 to 1.5 V
+reference bench: I_REF at the stack port and every bank output, each held at its operating voltage, at code 4; the core's supply current
 vsup vddh 0 {vdd}
 vstack istack 0 1.2
 vbufr ibufr 0 0.6
@@ -39,15 +39,5 @@ let total_supply_ua = -i(vsup) * 1e6
 let vctat = v(xref.ctat)
 print iref_na ibufr_na ibuff_na iota_na iboost_na ireplica_na iramp_na ixbias_na
 print bank_ratio_pct bank_ratio_signed_min_pct bank_ratio_signed_max_pct supply_ua total_supply_ua vctat
-dc vsup 2.97 3.63 0.66
-let iref_low_na = i(vstack)[0] * 1e9
-let iref_high_na = i(vstack)[1] * 1e9
-let iref_line_pct = abs(iref_high_na - iref_low_na) / (iref_high_na + iref_low_na) * 200
-print iref_low_na iref_high_na iref_line_pct
-dc vstack 0.5 1.5 1.0
-let compliance_low_na = i(vstack)[0] * 1e9
-let compliance_high_na = i(vstack)[1] * 1e9
-let iref_compliance_pct = abs(compliance_high_na - compliance_low_na) / (compliance_high_na + compliance_low_na) * 200
-print iref_compliance_pct
 .endc
 .end

@@ -1,5 +1,6 @@
-reference trim bench: I_REF at the stack port, held at 1.2 V, at each of the eight trim codes, the bank's other outputs on shared held nodes
+reference trim bench: I_REF at the stack port, held at 1.2 V, at each of the eight trim codes, set one after the other on one copy
 vsup vddh 0 {vdd}
+vout istack 0 1.2
 vbufr ibufr 0 0.6
 vbuff ibuff 0 0.6
 vota iota 0 {vdd - 1}
@@ -7,35 +8,57 @@ vboost iboost 0 {vdd - 1}
 vreplica ireplica 0 {vdd - 1}
 vramp iramp 0 {vdd - 1}
 vxbias ixbias 0 0.5
-v0 i0 0 1.2
-v1 i1 0 1.2
-v2 i2 0 1.2
-v3 i3 0 1.2
-v4 i4 0 1.2
-v5 i5 0 1.2
-v6 i6 0 1.2
-v7 i7 0 1.2
-xcode0 vddh 0 vddh 0 0 0 i0 ibufr ibuff iota iboost ireplica iramp ixbias reference
-xcode1 vddh 0 vddh vddh 0 0 i1 ibufr ibuff iota iboost ireplica iramp ixbias reference
-xcode2 vddh 0 vddh 0 vddh 0 i2 ibufr ibuff iota iboost ireplica iramp ixbias reference
-xcode3 vddh 0 vddh vddh vddh 0 i3 ibufr ibuff iota iboost ireplica iramp ixbias reference
-xcode4 vddh 0 vddh 0 0 vddh i4 ibufr ibuff iota iboost ireplica iramp ixbias reference
-xcode5 vddh 0 vddh vddh 0 vddh i5 ibufr ibuff iota iboost ireplica iramp ixbias reference
-xcode6 vddh 0 vddh 0 vddh vddh i6 ibufr ibuff iota iboost ireplica iramp ixbias reference
-xcode7 vddh 0 vddh vddh vddh vddh i7 ibufr ibuff iota iboost ireplica iramp ixbias reference
-.nodeset v(xcode0.ctat)=0.45 v(xcode1.ctat)=0.45 v(xcode2.ctat)=0.45 v(xcode3.ctat)=0.45
-.nodeset v(xcode4.ctat)=0.45 v(xcode5.ctat)=0.45 v(xcode6.ctat)=0.45 v(xcode7.ctat)=0.45
-.nodeset v(xcode0.sense)=1.1 v(xcode1.sense)=1.1 v(xcode2.sense)=1.1 v(xcode3.sense)=1.1 v(xcode4.sense)=1.1 v(xcode5.sense)=1.1 v(xcode6.sense)=1.1 v(xcode7.sense)=1.1
+* each trim input is VDDH times its bit, which the control block sets to 0 or 1
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+btrim0 trim0 0 v = v(vddh) * v(bit0)
+btrim1 trim1 0 v = v(vddh) * v(bit1)
+btrim2 trim2 0 v = v(vddh) * v(bit2)
+xref vddh 0 vddh trim0 trim1 trim2 istack ibufr ibuff iota iboost ireplica iramp ixbias reference
+.nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
 .control
+alter vbit0 dc = 0
+alter vbit1 dc = 0
+alter vbit2 dc = 0
 op
-let iref_code0_na = i(v0) * 1e9
-let iref_code1_na = i(v1) * 1e9
-let iref_code2_na = i(v2) * 1e9
-let iref_code3_na = i(v3) * 1e9
-let iref_code4_na = i(v4) * 1e9
-let iref_code5_na = i(v5) * 1e9
-let iref_code6_na = i(v6) * 1e9
-let iref_code7_na = i(v7) * 1e9
+alter vbit0 dc = 1
+alter vbit1 dc = 0
+alter vbit2 dc = 0
+op
+alter vbit0 dc = 0
+alter vbit1 dc = 1
+alter vbit2 dc = 0
+op
+alter vbit0 dc = 1
+alter vbit1 dc = 1
+alter vbit2 dc = 0
+op
+alter vbit0 dc = 0
+alter vbit1 dc = 0
+alter vbit2 dc = 1
+op
+alter vbit0 dc = 1
+alter vbit1 dc = 0
+alter vbit2 dc = 1
+op
+alter vbit0 dc = 0
+alter vbit1 dc = 1
+alter vbit2 dc = 1
+op
+alter vbit0 dc = 1
+alter vbit1 dc = 1
+alter vbit2 dc = 1
+op
+* each op leaves its own plot, op1 for code 0 to op8 for code 7
+let iref_code0_na = op1.vout#branch * 1e9
+let iref_code1_na = op2.vout#branch * 1e9
+let iref_code2_na = op3.vout#branch * 1e9
+let iref_code3_na = op4.vout#branch * 1e9
+let iref_code4_na = op5.vout#branch * 1e9
+let iref_code5_na = op6.vout#branch * 1e9
+let iref_code6_na = op7.vout#branch * 1e9
+let iref_code7_na = op8.vout#branch * 1e9
 let steps = vector(7)
 let steps[0] = iref_code1_na - iref_code0_na
 let steps[1] = iref_code2_na - iref_code1_na

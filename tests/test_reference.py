@@ -1,13 +1,23 @@
 import dataclasses
 import re
+from collections import namedtuple
 
 import pytest
 
 from bazaarcells import sizing
 from bazaarcells.blocks import Reference
+from bazaarcells.blocks.reference import BANK, PORTS, PROBES
+from bazaarcells.layout import Canvas
 from bazaarcells.primitives import Resistor, RuleError
 
-MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
+MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd"}
+# nets that join two or more cells and are no port, labelled on their channel track
+JOINED = {"drain8", "ctat", "ptat", "r2_1"}
+# the bank's diode nets and the gates of the cascodes over its outputs
+DIODES = ("ibank", "xfeed")
+CASCODE_GATES = ("sense", "pcascode")
+
+Mos = namedtuple("Mos", "drain gate source body model w l fingers")
 
 
 def subcircuits(text):
@@ -17,10 +27,24 @@ def subcircuits(text):
     return cells
 
 
+def transistors():
+    """The reference's MOS lines by instance name, widths as the total over the fingers."""
+    devices = {}
+    for line in subcircuits(Reference().netlist())["reference"][1]:
+        words = line.split()
+        if words[5] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            continue
+        size = dict(word.split("=") for word in words[6:])
+        devices[words[0]] = Mos(*words[1:6], float(size["w"].rstrip("u")), float(size["l"].rstrip("u")), int(size["ng"]))
+    return devices
+
+
 def test_ports_and_cells():
     cells = subcircuits(Reference().netlist())
     assert set(cells) == {"reference", "reference_r1", "reference_r2"}
-    assert cells["reference"][0] == ["VDDH", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "IREF"]
+    assert cells["reference"][0] == ["VDDH", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "ISTACK", "IBUFR", "IBUFF", "IOTA",
+                                     "IBOOST", "IREPLICA", "IRAMP", "IXBIAS"]
+    assert cells["reference"][0] == list(PORTS) == list(Reference().ports())
 
 
 def test_only_kit_devices_and_own_cells():
@@ -48,20 +72,89 @@ def test_sizes_follow_the_sizing_code():
     assert dataclasses.replace(reference.r1, name="resistor_trim") == Resistor(name="resistor_trim")
 
 
-def test_pair_ratio_and_mirror_units():
-    lines = subcircuits(Reference().netlist())["reference"][1]
-    devices = {line.split()[0]: line for line in lines}
+def test_pair8_is_eight_tiles_on_its_own_source():
+    reference = Reference()
+    devices = transistors()
+    pair1 = devices["xpair1"]
+    tiles = [device for name, device in devices.items() if re.fullmatch(r"xpair8_\d+", name)]
+    assert len(tiles) == reference.ratio == 8
+    assert sum(tile.fingers for tile in tiles) == 8 * pair1.fingers
+    assert sum(tile.w for tile in tiles) == pytest.approx(8 * pair1.w)
+    for tile in tiles:
+        # the body is on the source, the node over R1, in the isolated p-well
+        assert (tile.drain, tile.gate, tile.source, tile.body) == ("drain8", "ctat", "ptat", "ptat")
+        assert (tile.model, tile.l, tile.w / tile.fingers) == (pair1.model, pair1.l, pair1.w / pair1.fingers)
+    assert (pair1.drain, pair1.gate, pair1.source, pair1.body) == ("drain1", "ctat", "VSS", "VSS")
 
-    def fingers(name):
-        return int(re.search(r"ng=(\d+)", devices[name])[1])
 
-    assert fingers("xpair8") == 8 * fingers("xpair1")
-    # the wide device's body is on its source, the node over R1
-    assert devices["xpair8"].split()[1:5] == ["drain8", "ctat", "ptat", "ptat"]
-    assert (fingers("xptat_out"), fingers("xptat_in"), fingers("xptat_copy")) == (3, 7, 7)
-    assert (fingers("xctat_out"), fingers("xctat_in")) == (2, 4)
-    assert devices["xr1"].split()[1:3] == ["ptat", "VSS"]
-    assert [devices[f"xr2_{index}"].split()[1:3] for index in range(2)] == [["ctat", "r2_1"], ["r2_1", "VSS"]]
+def test_mirror_units_and_resistors():
+    devices = transistors()
+    lines = {line.split()[0]: line for line in subcircuits(Reference().netlist())["reference"][1]}
+    assert (devices["xptat_out"].fingers, devices["xptat_in"].fingers, devices["xptat_copy"].fingers) == (3, 7, 7)
+    assert (devices["xctat_out"].fingers, devices["xctat_in"].fingers) == (2, 4)
+    assert lines["xr1"].split()[1:3] == ["ptat", "VSS"]
+    assert [lines[f"xr2_{index}"].split()[1:3] for index in range(2)] == [["ctat", "r2_1"], ["r2_1", "VSS"]]
+
+
+def test_kick_is_the_gate_of_a_pmos_on_vddh():
+    kick = transistors()["xkick"]
+    assert (kick.drain, kick.gate, kick.source, kick.body, kick.model) == ("VDDH", "kick", "VDDH", "VDDH", "sg13_hv_pmos")
+    assert "cap_cmim" not in Reference().netlist()
+
+
+def test_every_bank_port_is_in_the_netlist():
+    ports = subcircuits(Reference().netlist())["reference"][0]
+    drains = {device.drain for device in transistors().values()}
+    for port in BANK:
+        assert port in ports
+        assert port in drains, port
+
+
+def test_bank_copy_of_iref_equals_the_stack_copy():
+    devices = transistors().values()
+
+    def copy(net):
+        cascodes = [device for device in devices if device.drain == net and device.gate in ("pcascode", "ccascode")]
+        feeds = {device.source for device in cascodes}
+        sources = sorted((device.gate, device.w, device.l) for device in devices if device.drain in feeds)
+        return sorted((device.gate, device.w, device.l) for device in cascodes), sources
+
+    stack = copy("ISTACK")
+    assert stack == copy("ibank")
+    assert stack[1] == [("cgate", 8.0, 10.0), ("pgate", 12.0, 10.0)]
+
+
+def output_current(devices, net, iref):
+    """The current of a bank output from its unit devices against its diode's, with I_REF into ibank."""
+    feed = next((device.source for device in devices if device.drain == net and device.gate in CASCODE_GATES), net)
+    units = [device for device in devices if device.drain == feed and device.gate in DIODES and device.gate != feed]
+    (gate,) = {device.gate for device in units}
+    diode = [device for device in devices if device.drain == device.gate == gate]
+    # the units must match their diode to count them
+    assert {(device.w, device.l, device.fingers) for device in units + diode} == {(diode[0].w, diode[0].l, 1)}
+    into = iref if gate == "ibank" else output_current(devices, gate, iref)
+    return into * len(units) / len(diode)
+
+
+@pytest.mark.parametrize("port", [port for port in BANK if port != "ISTACK"])
+def test_bank_units_give_the_design_ratio(port):
+    devices = list(transistors().values())
+    iref = BANK["ISTACK"][1]
+    assert output_current(devices, port, iref) == pytest.approx(BANK[port][1])
+
+
+def test_drawn_top_cell_labels_the_ports_as_pins():
+    canvas = Canvas()
+    top = Reference().draw(canvas)
+    assert top.name == "reference"
+    labels = []
+    for layer in canvas.layout.layer_indexes():
+        labels += [(shape.text_string, shape.dtext.position()) for shape in top.shapes(layer).each() if shape.is_text()]
+    pins = [shape.dbbox() for shape in top.shapes(canvas.index("Metal3", "pin")).each()]
+    pinned = sorted(text for text, point in labels if any(box.contains(point) for box in pins))
+
+    assert sorted(text for text, _ in labels) == sorted([*PORTS, *PROBES, *JOINED])
+    assert pinned == sorted(PORTS)
 
 
 @pytest.mark.parametrize(

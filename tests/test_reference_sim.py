@@ -11,20 +11,28 @@ DESIGN_NA = 400.0
 CORNERS = benches.corners()
 
 
+def replace_once(text, old, new):
+    assert text.count(old) == 1, f"{old!r} is not in the reference's netlist exactly once"
+    return text.replace(old, new)
+
+
 class Sensed(Reference):
     """The reference with zero-volt sources in series with R1 and R2, for the comparisons only."""
 
     def netlist(self):
         text = super().netlist()
-        text = text.replace("xr1 ptat VSS", "vptat ptat ptat_sense 0\nxr1 ptat_sense VSS")
-        return text.replace("xr2_0 ctat r2_1", "vctat ctat ctat_sense 0\nxr2_0 ctat_sense r2_1")
+        text = replace_once(text, "\nxr1 ptat VSS ", "\nvptat ptat ptat_sense 0\nxr1 ptat_sense VSS ")
+        return replace_once(text, "\nxr2_0 ctat r2_1 ", "\nvctat ctat ctat_sense 0\nxr2_0 ctat_sense r2_1 ")
 
 
 class Unstarted(Reference):
     """The reference without its start-up device."""
 
     def netlist(self):
-        return "\n".join(line for line in super().netlist().splitlines() if not line.startswith("xstart ")) + "\n"
+        lines = super().netlist().splitlines()
+        kept = [line for line in lines if not line.startswith("xstart ")]
+        assert len(kept) == len(lines) - 1
+        return "\n".join(kept) + "\n"
 
 
 def branch_deck(analysis):
@@ -33,8 +41,15 @@ def branch_deck(analysis):
         ".include corner.inc",
         Sensed().netlist(),
         "vsup vddh 0 {vdd}",
-        "vout iref 0 1.0",
-        "xref vddh 0 vddh 0 0 vddh iref reference",
+        "vstack istack 0 1.2",
+        "vbufr ibufr 0 0.6",
+        "vbuff ibuff 0 0.6",
+        "vota iota 0 {vdd - 1}",
+        "vboost iboost 0 {vdd - 1}",
+        "vreplica ireplica 0 {vdd - 1}",
+        "vramp iramp 0 {vdd - 1}",
+        "vxbias ixbias 0 0.5",
+        "xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference",
         ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
         ".control", analysis, ".endc", ".end", ""])
 
@@ -48,10 +63,12 @@ def design():
 def test_rows_at_locked_corners(tmp_path, name):
     corner = CORNERS[name]
     figures = benches.run("reference.sp", corner, tmp_path)
+    figures.update(benches.run("reference_line.sp", corner, tmp_path))
     figures.update(benches.run("reference_trim.sp", corner, tmp_path))
     figures.update(benches.run("reference_off.sp", corner, tmp_path))
     assert abs(figures["iref_na"] / DESIGN_NA - 1) <= 0.07
     assert figures["iref_line_pct"] <= 1
+    assert figures["bank_ratio_pct"] <= 2
     assert figures["supply_ua"] <= (1.6 if name == "tt" else 2.0)
     assert 0 <= figures["off_current_na"] <= 10
     assert 4 <= figures["trim_step_min_pct"] <= figures["trim_step_max_pct"] <= 8
@@ -72,7 +89,7 @@ def test_trim_steps_as_a_share_of_code_4(tmp_path):
 @pytest.mark.parametrize("name", [*CORNERS, benches.SLOW_COLD.name])
 def test_startup(tmp_path, name):
     corner = CORNERS.get(name, benches.SLOW_COLD)
-    figures = benches.run("reference_startup.sp", corner, tmp_path)
+    figures = benches.startup(corner, tmp_path)
     for figure in ("startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "startup_en_again_us"):
         assert 0 <= figures[figure] <= 50, figure
     # every copy ends at the operating point, EN low leaves no current, and the start-up device is off
@@ -85,8 +102,10 @@ def test_startup(tmp_path, name):
 
 
 def test_startup_bench_fails_without_the_start_up_device(tmp_path):
-    with pytest.raises(spice.SpiceError):
-        benches.run("reference_startup.sp", CORNERS["tt"], tmp_path, cell=Unstarted())
+    # the copy stays near its zero-current state, so the bench reads it as not started
+    figures = benches.run("reference_ramp.sp", CORNERS["tt"], tmp_path, cell=Unstarted())
+    assert figures["final_fast_na"] < 0.1 * DESIGN_NA
+    assert figures["startup_ramp_fast_us"] > 50
 
 
 def test_temperature_at_tt(tmp_path):
@@ -109,7 +128,7 @@ def test_ptat_and_ctat_currents_against_their_laws(tmp_path, design):
         "let ptat_na = i(v.xref.vptat) * 1e9",
         "let ctat_na = i(v.xref.vctat) * 1e9",
         "let gate = v(xref.ctat)",
-        "let iref_na = i(vout) * 1e9",
+        "let iref_na = i(vstack) * 1e9",
         "print ptat_na ctat_na gate iref_na",
     ])
     figures = spice.figures(spice.run(branch_deck(analysis), tmp_path, CORNERS["tt"]))

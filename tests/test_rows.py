@@ -5,7 +5,8 @@ import pytest
 
 from bazaarcells.layout import RuleError
 from bazaarcells.primitives import GuardRing
-from bazaarcells.primitives.rows import OUTLINE, TAP, TAP_SPACE, TRUNK, Block, Device, Row, Track
+from bazaarcells.primitives.rows import (LATCH_UP, OUTLINE, ROW_SPACE, TAP, TAP_SPACE, TGO_MARGIN, TRUNK, WELL_CLEARANCE,
+                                          Block, Device, Row, Track)
 
 SWITCH = Device("m1", "D", "G", "S", 2.0, 0.5)
 
@@ -40,6 +41,8 @@ def pmos_row(*devices, name="p", **options):
         (nmos_row(dataclasses.replace(SWITCH, fingers=1.5)), "fingers must be a whole number"),
         (nmos_row(dummy_fingers=0), "dummy_fingers must be a whole number"),
         (nmos_row(gate_levels=-1), "gate_levels must be a whole number"),
+        (nmos_row(well_tap=True), "well_tap .* only for a pmos row, got True"),
+        (pmos_row(well_tap=1), "well_tap .* got 1"),
     ],
 )
 def test_row_just_past_its_limits_fails(kit, row, message):
@@ -111,6 +114,13 @@ def test_tap_lies_below_the_lowest_gate_track(gates):
     assert row.tap() == pytest.approx((lowest - TAP_SPACE - TAP, lowest - TAP_SPACE))
 
 
+def test_tapped_pmos_row_reaches_below_its_tap():
+    row = pmos_row(well_tap=True)
+    assert row.tap() == pmos_row().tap()
+    assert row.band() == pytest.approx((row.tap()[0] - TGO_MARGIN, pmos_row().band()[1]))
+    assert row.band()[0] < pmos_row().band()[0]
+
+
 def test_flipped_device_starts_with_its_drain():
     device = dataclasses.replace(SWITCH, fingers=3)
     assert device.strips() == ["S", "D", "S", "D"]
@@ -176,6 +186,56 @@ def test_block_netlist_lists_the_rows_in_order():
     block = Block("b", ("D", "VDDH"), nmos=(nmos_row(),), pmos=(pmos_row(),))
     names = [line.split()[0] for line in block.netlist().splitlines()]
     assert names == [".subckt", "xr_dl", "xm1", "xr_dr", "xp_dl", "xp1", "xp_dr", ".ends"]
+
+
+# latch-up in the NWell
+
+LONG = Device("m", "D", "G", "S", 10.0, 10.0, 8)
+
+
+def long_rows(count, w=10.0, well_tap=False):
+    return tuple(Row(f"p{index}", "pmos", "VDDH", (dataclasses.replace(LONG, name=f"m{index}", w=w),), well_tap=well_tap)
+                 for index in range(count))
+
+
+def farthest_from_ring(rows):
+    """The farthest device edge of untapped rows from the tie ring below and above them, stacked as Block.draw does."""
+    y, edges = 0.0, []
+    for row in rows:
+        bottom, top = row.band()
+        edges += [y - bottom, y - bottom + row.height()]
+        y += top - bottom + ROW_SPACE
+    ties = (-WELL_CLEARANCE, y - ROW_SPACE + WELL_CLEARANCE)
+    return max(min(abs(edge - tie) for tie in ties) for edge in edges)
+
+
+def test_long_untapped_rows_fail_latch_up(canvas):
+    with pytest.raises(RuleError, match=r"n\+ tie, more than 20 um \(LU\.a\)"):
+        Block("b", ("D",), nmos=(), pmos=long_rows(5)).draw(canvas)
+
+
+def test_the_same_rows_with_well_taps_draw(canvas):
+    rows = long_rows(5, well_tap=True)
+    cell = Block("b", ("D",), nmos=(), pmos=rows).draw(canvas)
+    strips = [shape.dbbox() for shape in cell.shapes(canvas.index("Activ")).each()
+              if shape.dbbox().width() == pytest.approx(rows[0].length()) and shape.dbbox().height() == pytest.approx(TAP)]
+    assert len(strips) == len(rows)
+
+
+# a row's length puts its middle far beyond LU.a from the ring's sides, so the
+# ring below and above decides, and 0.1 um of device width moves it by 0.2 um
+@pytest.mark.parametrize("w, fits", [(6.1, True), (6.2, False)])
+def test_untapped_rows_either_side_of_latch_up(canvas, w, fits):
+    rows = long_rows(5, w=w)
+    distance = farthest_from_ring(rows)
+    assert rows[0].length() / 2 > LATCH_UP
+    assert abs(distance - LATCH_UP) < 0.2 and (distance <= LATCH_UP) == fits
+    block = Block("b", ("D",), nmos=(), pmos=rows)
+    if fits:
+        block.draw(canvas)
+    else:
+        with pytest.raises(RuleError, match=r"LU\.a"):
+            block.draw(canvas)
 
 
 # trunk routing

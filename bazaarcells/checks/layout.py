@@ -94,10 +94,10 @@ class Tracer:
         return self.l2n.make_text_layer(self.layout.layer(number, datatype), f"{name}.text")
 
     def metal_stack(self):
-        """Metal1 to Metal3, joined through Via1 and Via2 and to their labels."""
-        names = ("Metal1", "Metal2", "Metal3")
+        """Metal1 to Metal4, joined through Via1 to Via3 and to their labels; blocks route on Metal4."""
+        names = ("Metal1", "Metal2", "Metal3", "Metal4")
         metals = [self.layer(name) for name in names]
-        vias = [self.layer(name) for name in ("Via1", "Via2")]
+        vias = [self.layer(name) for name in ("Via1", "Via2", "Via3")]
         for metal, name in zip(metals, names):
             self.l2n.connect(metal)
             self.l2n.connect(metal, self.text(name))

@@ -32,7 +32,8 @@ def run(bench, corner, folder=FOLDER, cell=None):
 
 
 def mismatch_deck(seed, cell=None):
-    """The reference at tt and code 4 with the kit's mismatch drawn from one seed, into a 1 V node."""
+    """The reference at tt and code 4 with the kit's mismatch drawn from one seed, every
+    port held as in the reference bench and I_REF read at the stack port."""
     return "\n".join([
         "reference mismatch bench: one sample of the reference at code 4 with the kit's mismatch",
         ".lib cornerMOShv.lib mos_tt_mismatch",
@@ -40,12 +41,20 @@ def mismatch_deck(seed, cell=None):
         ".lib cornerCAP.lib cap_typ",
         f".options seed={seed}",
         ".temp 27",
+        ".param vdd=3.3",
         (cell or Reference()).netlist(),
-        "vsup vddh 0 3.3",
-        "vout iref 0 1.0",
-        "xref vddh 0 vddh 0 0 vddh iref reference",
+        "vsup vddh 0 {vdd}",
+        "vstack istack 0 1.2",
+        "vbufr ibufr 0 0.6",
+        "vbuff ibuff 0 0.6",
+        "vota iota 0 {vdd - 1}",
+        "vboost iboost 0 {vdd - 1}",
+        "vreplica ireplica 0 {vdd - 1}",
+        "vramp iramp 0 {vdd - 1}",
+        "vxbias ixbias 0 0.5",
+        "xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference",
         ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
-        ".control", "op", "let iref_na = i(vout) * 1e9", "print iref_na", ".endc", ".end", "",
+        ".control", "op", "let iref_na = i(vstack) * 1e9", "print iref_na", ".endc", ".end", "",
     ])
 
 
@@ -57,6 +66,17 @@ def mismatch(folder=FOLDER, cell=None, samples=SAMPLES, seed=SEED):
         currents.append(spice.figures(output)["iref_na"])
     mean = statistics.fmean(currents)
     return mean, statistics.stdev(currents) / mean * 100, currents
+
+
+STARTUP = ("reference_ramp.sp", "reference_slow_ramp.sp", "reference_enable.sp")
+
+
+def startup(corner, folder=FOLDER, cell=None):
+    """The figures of the three start-up benches: VDDH ramped in 10 us and in 1 ms, and EN raised twice."""
+    figures = {}
+    for bench in STARTUP:
+        figures.update(run(bench, corner, folder, cell))
+    return figures
 
 
 def corners():
@@ -74,21 +94,23 @@ def main(argv=None):
     try:
         for name, corner in locked.items():
             figures = run("reference.sp", corner, args.folder)
+            figures.update(run("reference_line.sp", corner, args.folder))
             figures.update(run("reference_trim.sp", corner, args.folder))
             figures.update(run("reference_off.sp", corner, args.folder))
-            figures.update(run("reference_startup.sp", corner, args.folder))
+            figures.update(startup(corner, args.folder))
             rows.append((name, figures))
-        rows.append((f"{SLOW_COLD.name} (start-up)", run("reference_startup.sp", SLOW_COLD, args.folder)))
+        rows.append((f"{SLOW_COLD.name} (start-up)", startup(SLOW_COLD, args.folder)))
         temperature = run("reference_temperature.sp", locked["tt"], args.folder)
         spread = None if args.no_mismatch else mismatch(args.folder)
     except spice.SpiceError as error:
         print(error, file=sys.stderr)
         return 1
 
-    names = ("iref_na", "iref_line_pct", "iref_compliance_pct", "supply_ua", "off_current_na", "trim_step_min_pct",
-             "trim_step_max_pct", "step_min_code4_pct", "step_max_code4_pct", "trim_monotonic", "range_low_pct",
-             "range_high_pct", "startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "startup_en_again_us",
-             "final_fast_na", "kick_end_v", "vctat", "vptat_mv")
+    names = ("iref_na", "ibufr_na", "ibuff_na", "iota_na", "iboost_na", "ireplica_na", "iramp_na", "ixbias_na",
+             "bank_ratio_pct", "iref_line_pct", "iref_compliance_pct", "supply_ua", "total_supply_ua", "off_current_na",
+             "trim_step_min_pct", "trim_step_max_pct", "step_min_code4_pct", "step_max_code4_pct", "trim_monotonic",
+             "range_low_pct", "range_high_pct", "startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us",
+             "startup_en_again_us", "final_fast_na", "final_slow_na", "final_en_na", "off_en_na", "kick_end_v", "vctat")
     print("figure " + " ".join(f"{name:>24}" for name, _ in rows))
     for figure in names:
         values = [figures.get(figure, math.nan) for _, figures in rows]

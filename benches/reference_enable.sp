@@ -1,0 +1,39 @@
+reference start-up bench, enable: VDDH steady with EN low, EN raised at 10 us, lowered at 150 us and raised again at 200 us
+vsup vddh 0 {vdd}
+ven en 0 pwl(0 0 10u 0 10.1u {vdd} 150u {vdd} 150.1u 0 200u 0 200.1u {vdd})
+vout istack 0 1.2
+vbufr ibufr 0 0.6
+vbuff ibuff 0 0.6
+vxbias ixbias 0 0.5
+xref vddh 0 en 0 0 vddh istack ibufr ibuff vddh vddh vddh vddh ixbias reference
+.control
+option method=gear
+option reltol=1e-4
+* 1 TOhm from every node to ground, 3.3 pA at most each: without it the time step collapsed at node
+* ptat (the isolated pair's source and body, the top of R1) in some runs, at EN's edges and where the
+* slow ramp starts the core
+option rshunt=1e12
+tran 0.1u 290u 0 0.5u
+let stack = i(vout)
+meas tran final find stack at=290u
+meas tran first_final find stack at=145u
+let error = abs(stack / final - 1)
+meas tran first when error=0.01 cross=last from=10u to=145u
+meas tran again when error=0.01 cross=last from=200u
+meas tran off_en find stack at=195u
+* times from each rise of EN
+* a copy that ends below half of 400 nA has not left its zero-current state: it reads 1e6 us
+let startup_en_us = abs((first - 10.1u) * 1e6 * ((first - 10.1u) gt 0))
+let startup_en_us = startup_en_us + 1e6 * (first_final lt 200n)
+let startup_en_again_us = abs((again - 200.1u) * 1e6 * ((again - 200.1u) gt 0))
+let startup_en_again_us = startup_en_again_us + 1e6 * (final lt 200n)
+let times = vector(2)
+let times[0] = startup_en_us
+let times[1] = startup_en_again_us
+let startup_en_worst_us = vecmax(times)
+let final_en_na = final * 1e9
+let first_final_na = first_final * 1e9
+let off_en_na = off_en * 1e9
+print startup_en_us startup_en_again_us startup_en_worst_us final_en_na first_final_na off_en_na
+.endc
+.end

@@ -1,0 +1,31 @@
+reference start-up bench, slow ramp: every node at 0 V, VDDH ramped to its corner value in 1 ms with EN tied to VDDH
+vsup vddh 0 pwl(0 0 1m {vdd})
+vout istack 0 1.2
+vbufr ibufr 0 0.6
+vbuff ibuff 0 0.6
+vxbias ixbias 0 0.5
+* the outputs that sink from near VDDH are held at the supply
+xref vddh 0 vddh 0 0 vddh istack ibufr ibuff vddh vddh vddh vddh ixbias reference
+.control
+* gear, because trapezoidal steps ring on the source currents; steps of up to 5 us
+* while VDDH creeps up, which the end of the ramp brings down to what the edge needs
+option method=gear
+option reltol=1e-4
+* 1 TOhm from every node to ground, 3.3 pA at most each: without it the time step collapsed at node
+* ptat (the isolated pair's source and body, the top of R1) in some runs, at EN's edges and where the
+* slow ramp starts the core
+option rshunt=1e12
+tran 1u 1.08m 0 2u
+let stack = i(vout)
+meas tran final find stack at=1.08m
+let error = abs(stack / final - 1)
+meas tran settled when error=0.01 cross=last
+* the time from the end of the ramp; a copy already within 1% then reads 0
+* a copy that ends below half of 400 nA has not left its zero-current state: it reads 1e6 us
+let startup_ramp_slow_us = abs((settled - 1m) * 1e6 * ((settled - 1m) gt 0))
+let startup_ramp_slow_us = startup_ramp_slow_us + 1e6 * (final lt 200n)
+let slow_settled_at_us = settled * 1e6
+let final_slow_na = final * 1e9
+print startup_ramp_slow_us slow_settled_at_us final_slow_na
+.endc
+.end
