@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CONFIGS := primitives stimulator variants
+CONFIGS := primitives stimulator variants reference
 
 # an interpreter that will not take packages is swapped for a virtual
 # environment in .venv: one that is externally managed (PEP 668's marker file

@@ -7,13 +7,16 @@ vbuff ibuff 0 0.6
 vxbias ixbias 0 0.5
 xref vddh 0 en 0 0 vddh istack ibufr ibuff vddh vddh vddh vddh ixbias reference
 .control
+* gear integration with the KLU solver, steps of at most 0.25 us, and 1 fF from every node to ground.
+* Other settings stopped with too small a time step in some runs of the extracted netlist at EN's
+* edges, and undamped trapezoidal steps rang on the source currents; a sweep of three settings over
+* six corners (tt, slow_hot, fast_cold and each at -40 C, 2.97 V) on the extracted netlist found this
+* one passing in all of them
+option klu
 option method=gear
 option reltol=1e-4
-* 1 TOhm from every node to ground, 3.3 pA at most each: without it the time step collapsed at node
-* ptat (the isolated pair's source and body, the top of R1) in some runs, at EN's edges and where the
-* slow ramp starts the core
-option rshunt=1e12
-tran 0.1u 290u 0 0.5u
+option cshunt=1e-15
+tran 0.1u 290u 0 0.25u
 let stack = i(vout)
 meas tran final find stack at=290u
 meas tran first_final find stack at=145u

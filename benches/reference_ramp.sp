@@ -7,14 +7,15 @@ vxbias ixbias 0 0.5
 * the outputs that sink from near VDDH are held at the supply
 xref vddh 0 vddh 0 0 vddh istack ibufr ibuff vddh vddh vddh vddh ixbias reference
 .control
-* gear, because trapezoidal steps ring on the source currents
+* gear integration with the KLU solver, steps of at most 0.25 us, and 1 fF from every node to ground.
+* Other settings stopped with too small a time step in some runs of the extracted netlist as the
+* core starts; a sweep of three settings over six corners (tt, slow_hot, fast_cold and each at -40 C,
+* 2.97 V) on the extracted netlist found this one passing in all of them
+option klu
 option method=gear
 option reltol=1e-4
-* 1 TOhm from every node to ground, 3.3 pA at most each: without it the time step collapsed at node
-* ptat (the isolated pair's source and body, the top of R1) in some runs, at EN's edges and where the
-* slow ramp starts the core
-option rshunt=1e12
-tran 0.1u 90u 0 0.5u
+option cshunt=1e-15
+tran 0.1u 90u 0 0.25u
 let stack = i(vout)
 meas tran final find stack at=90u
 let error = abs(stack / final - 1)

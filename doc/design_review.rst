@@ -274,12 +274,17 @@ row stays in ``signoff/pending`` until a bench shows the rule is met.
        from a DC operating point, and a start-up circuit that fails (too weak
        at ss, -40 C, 2.97 V, or not re-arming after EN toggles) passes every
        row.
-     - Reference core built as a schematic. ``benches/reference_startup.sp``
-       ramps VDDH from 0 V in 10 us and in 1 ms with every node at 0 V and
-       raises EN twice, at the locked corners and at ss, -40 C, 2.97 V.
-       I_REF is within 1% in at most 3.06 us. Without its start-up device
-       the reference stays below 11 nA at tt and the bench fails
-       (``doc/datasheets/reference.rst``). The stimulator is not built.
+     - Reference drawn and signed off on its extracted netlist in
+       ``signoff/reference.toml``. ``benches/reference_ramp.sp`` and
+       ``benches/reference_slow_ramp.sp`` ramp VDDH from 0 V in 10 us and in
+       1 ms with every node at 0 V, and ``benches/reference_enable.sp``
+       raises EN twice, each at the locked corners (rows ``startup_ramp``,
+       ``startup_slow_ramp``, ``startup_enable``) and at ss, -40 C, 2.97 V
+       (the same rows with ``_slow_cold``). A copy that ends below half of
+       I_REF reads 1e6 us. The fault ``startup_gate_grounded`` (the start-up
+       device's gate on VSS) must fail ``startup_ramp``
+       (``doc/datasheets/reference.rst``). The channel's own EN toggle bench
+       waits for the stimulator.
      - A transient bench ramps VDDH from 0 V with every node discharged and
        then toggles EN, at every locked corner and at ss, -40 C, 2.97 V.
        I_REF must settle within a stated time from EN to the prime.

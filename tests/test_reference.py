@@ -15,7 +15,9 @@ MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd"}
 JOINED = {"drain8", "ctat", "ptat", "r2_1"}
 # the bank's diode nets and the gates of the cascodes over its outputs
 DIODES = ("ibank", "xfeed")
-CASCODE_GATES = ("sense", "pcascode")
+CASCODE_GATES = ("ibank_top", "xfeed_low")
+# the node that feeds each diode, through the diode-connected cascode above it
+DIODE_FEEDS = {"xfeed": "xfeed_low"}
 
 Mos = namedtuple("Mos", "drain gate source body model w l fingers")
 
@@ -120,7 +122,7 @@ def test_bank_copy_of_iref_equals_the_stack_copy():
         return sorted((device.gate, device.w, device.l) for device in cascodes), sources
 
     stack = copy("ISTACK")
-    assert stack == copy("ibank")
+    assert stack == copy("ibank_top")
     assert stack[1] == [("cgate", 8.0, 10.0), ("pgate", 12.0, 10.0)]
 
 
@@ -132,7 +134,7 @@ def output_current(devices, net, iref):
     diode = [device for device in devices if device.drain == device.gate == gate]
     # the units must match their diode to count them
     assert {(device.w, device.l, device.fingers) for device in units + diode} == {(diode[0].w, diode[0].l, 1)}
-    into = iref if gate == "ibank" else output_current(devices, gate, iref)
+    into = iref if gate == "ibank" else output_current(devices, DIODE_FEEDS[gate], iref)
     return into * len(units) / len(diode)
 
 
@@ -171,3 +173,16 @@ def test_drawn_top_cell_labels_the_ports_as_pins():
 def test_refusals(change, message):
     with pytest.raises(RuleError, match=message):
         dataclasses.replace(Reference(), **change).netlist()
+
+
+@pytest.mark.parametrize("diode, currents", [
+    ("ibank_top", {"ibank_top": 400.0, "IOTA": 50.0, "IBOOST": 50.0, "IREPLICA": 50.0, "IRAMP": 50.0, "xfeed_low": 200.0}),
+    ("xfeed_low", {"xfeed_low": 200.0, "IXBIAS": 200.0}),
+])
+def test_bank_cascodes_run_at_their_diode_cascode_density(diode, currents):
+    # each cascode on the diode's gate carries fingers in proportion to its design current, so its source
+    # sits at the diode's voltage; widths are totals over the fingers
+    cascodes = {device.drain: device for device in transistors().values() if device.gate == diode}
+    assert set(cascodes) == set(currents)
+    density = {net: device.w / device.l / currents[net] for net, device in cascodes.items()}
+    assert max(density.values()) == pytest.approx(min(density.values()))

@@ -131,9 +131,9 @@ class Reference:
             pmos("ctat_out", "cout", "cgate", "VDDH", ctat_out, unit, self.unit_l),
             pmos("ctat_out_cascode", "ISTACK", "ccascode", "cout", ctat_out, cascode, self.cascode_unit_l),
             pmos("ptat_bank", "pbank", "pgate", "VDDH", ptat_out, unit, self.unit_l),
-            pmos("ptat_bank_cascode", "ibank", "pcascode", "pbank", ptat_out, cascode, self.cascode_unit_l),
+            pmos("ptat_bank_cascode", "ibank_top", "pcascode", "pbank", ptat_out, cascode, self.cascode_unit_l),
             pmos("ctat_bank", "cbank", "cgate", "VDDH", ctat_out, unit, self.unit_l),
-            pmos("ctat_bank_cascode", "ibank", "ccascode", "cbank", ctat_out, cascode, self.cascode_unit_l),
+            pmos("ctat_bank_cascode", "ibank_top", "ccascode", "cbank", ctat_out, cascode, self.cascode_unit_l),
 
             # enable: EN low turns every mirror off at its gate and opens the
             # follower, whose path through the mirrors' cascodes would
@@ -157,7 +157,8 @@ class Reference:
         """The bank's mirrors as (mirror, its nets for IN and each output, prefix).
 
         I_REF from the second copy enters the NMOS diode on ibank, shared by
-        two NMOS mirrors; one output feeds the PMOS diode that sources IXBIAS.
+        two NMOS mirrors, through a diode-connected cascode; one output feeds
+        the PMOS diode that sources IXBIAS.
         """
         nmos = dict(kind="nmos", w=self.bank_w, l=self.bank_l)
         return (
@@ -169,14 +170,17 @@ class Reference:
         )
 
     def bank_cascodes(self):
-        """Cascodes on the bank outputs that sit far from their diode's voltage: the NMOS ones under
-        SENSE, the PMOS one under the PTAT mirrors' cascode gate. The buffers' outputs sit near
-        the NMOS diode's voltage and need none."""
+        """Cascodes on the bank outputs that sit far from their diode's voltage, at the current density
+        of the diode-connected cascode above each input, so that every cascoded output device sits at
+        its diode's voltage. The buffers' outputs sit near the NMOS diode's voltage and need none."""
         w, l = self.bank_cascode_w, self.bank_cascode_l
-        nmos = [Device(f"{port.lower()}_cascode", port, "sense", f"{port.lower()}_c", w, l)
-                for port in ("IOTA", "IBOOST", "IREPLICA", "IRAMP")]
-        nmos.append(Device("xfeed_cascode", "xfeed", "sense", "xfeed_c", w, l, 4))
-        pmos = [Device("ixbias_cascode", "IXBIAS", "pcascode", "ixbias_c", self.cascode_unit_w, self.cascode_unit_l)]
+        nmos = [Device("ibank_cascode", "ibank_top", "ibank_top", "ibank", w, l, 8)]
+        nmos += [Device(f"{port.lower()}_cascode", port, "ibank_top", f"{port.lower()}_c", w, l)
+                 for port in ("IOTA", "IBOOST", "IREPLICA", "IRAMP")]
+        nmos.append(Device("xfeed_cascode", "xfeed_low", "ibank_top", "xfeed_c", w, l, 4))
+        unit = (self.cascode_unit_w, self.cascode_unit_l)
+        pmos = [Device("xfeed_cascode_in", "xfeed_low", "xfeed_low", "xfeed", *unit),
+                Device("ixbias_cascode", "IXBIAS", "xfeed_low", "ixbias_c", *unit)]
         return nmos, pmos
 
     def bank_rows(self):

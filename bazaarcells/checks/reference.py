@@ -7,6 +7,7 @@ from pathlib import Path
 from bazaarcells import spice
 from bazaarcells.blocks import Reference
 from bazaarcells.fit import CROSSINGS, locked_corners
+from bazaarcells.spice import Corner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCHES = ROOT / "benches"
@@ -79,6 +80,40 @@ def startup(corner, folder=FOLDER, cell=None):
     return figures
 
 
+# the crossings of resistor and MOS corners, where their spreads add: ss MOS with the
+# fast rppd (bcs) at 3.63 V, ff MOS with the slow rppd (wcs) at 2.97 V, each cold and hot
+RESISTOR_CROSSINGS = (
+    Corner("ss_bcs_cold", "ss", 3.63, -40, "bcs"),
+    Corner("ss_bcs_hot", "ss", 3.63, 85, "bcs"),
+    Corner("ff_wcs_cold", "ff", 2.97, -40, "wcs"),
+    Corner("ff_wcs_hot", "ff", 2.97, 85, "wcs"),
+)
+DESIGN_NA = 400.0
+
+
+def nearest_code(figures):
+    """The trim code whose I_REF lies nearest the design value, and that current."""
+    currents = [figures[f"iref_code{code}_na"] for code in range(8)]
+    code = min(range(8), key=lambda index: abs(currents[index] / DESIGN_NA - 1))
+    return code, currents[code]
+
+
+def crossings(folder=FOLDER):
+    """Prints I_REF untrimmed and at the nearest trim code, the bank's ratio and the start-up at each crossing."""
+    print("crossing        code 4 (nA)   change  nearest code  there (nA)  change  bank_ratio  slowest start-up")
+    for corner in RESISTOR_CROSSINGS:
+        figures = run("reference.sp", corner, folder)
+        figures.update(run("reference_trim.sp", corner, folder))
+        figures.update(startup(corner, folder))
+        code, current = nearest_code(figures)
+        start = max(figures[name] for name in ("startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us",
+                                               "startup_en_again_us"))
+        untrimmed = figures["iref_code4_na"]
+        print(f"{corner.name:<14} {untrimmed:12.1f} {(untrimmed / DESIGN_NA - 1) * 100:+7.1f}% {code:13d} "
+              f"{current:11.1f} {(current / DESIGN_NA - 1) * 100:+6.1f}% {figures['bank_ratio_pct']:9.2f}% "
+              f"{start:14.2f} us")
+
+
 def corners():
     return {corner.name: corner for corner in locked_corners()}
 
@@ -87,7 +122,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="runs the reference's schematic benches at the locked corners")
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--no-mismatch", action="store_true")
+    parser.add_argument("--crossings", action="store_true",
+                        help="run the study at the crossings of resistor and MOS corners instead, once, outside CI")
     args = parser.parse_args(argv)
+    if args.crossings:
+        try:
+            crossings(args.folder)
+        except spice.SpiceError as error:
+            print(error, file=sys.stderr)
+            return 1
+        return 0
 
     locked = corners()
     rows = []

@@ -2,16 +2,17 @@
 reference
 =========
 
-The reference is the PTAT plus CTAT current source of the channel. It sources
-I_REF = 400 nA at trim code 4 into the mirror bank, which holds its output
-near 1 V with an hv NMOS diode. It exists as a schematic only. The layout, the
-mirror bank and the sign-off on extracted netlists are not done, and the cell
-is in neither ``bazaarcells/build.py`` nor any sign-off configuration.
+The reference is the PTAT plus CTAT current source of the channel, with the
+mirror bank that copies its current to every user of the channel. It sources
+I_REF = 400 nA at trim code 4 from the stack port ISTACK into the rect loop's
+reference stack, and its bank sources or sinks the bias of each other user.
+It is drawn from the primitives' rows, the resistor primitive and an isolated
+p-well, and signed off on its extracted netlist in ``signoff/reference.toml``.
 
-``bazaarcells.blocks.Reference`` writes the subcircuit ``reference`` from its
-parameters, with the subcircuits of R1 and R2 that the ``Resistor`` primitive
-writes. Every element is an sg13_hv_nmos, sg13_hv_pmos, rppd or cap_cmim of
-the kit, and no line carries ``m``.
+``bazaarcells.blocks.Reference`` draws the cell ``reference`` and writes its
+subcircuit from the same parameters, with the subcircuits of R1 and R2 that
+the ``Resistor`` primitive writes. Every element is an sg13_hv_nmos,
+sg13_hv_pmos or rppd of the kit, and no line carries ``m``.
 
 Design
 ======
@@ -39,15 +40,15 @@ Both mirrors are hv PMOS units of 4 um by 10 um under cascodes of 4 um by
 every output's cascode takes its gate from the input's cascode, so the output
 units sit at the input's source-drain voltage whatever the output node does.
 The PTAT input (7 units) and its copy to SENSE (7 units) close the PTAT loop,
-and 3 units copy 3/7 of the PTAT current to IREF. The CTAT input has 4 units
-and 2 units copy half the CTAT current to IREF. The CTAT units run at about
+and 3 units copy 3/7 of the PTAT current to ISTACK. The CTAT input has 4 units
+and 2 units copy half the CTAT current to ISTACK. A second set of output units
+and cascodes, equal to the first, copies I_REF once more into the mirror bank. The CTAT units run at about
 twice the current of the PTAT units, so their cascode gate is the lowest node
 of the mirrors. It sets the least supply, at which I_REF is still within 1% of
 its value at 3.63 V: 2.63 V at ss, -40 C, and below 2.4 V (the end of the
 sweep) at the three locked corners. With 2 CTAT input units and cascodes
 2.5 um long it was 2.82 V at ss, -40 C (scratch DC sweeps of VDDH). The sizes
-follow ``sizing.reference_core`` (``doc/sizing.rst``). These mirrors are plain device
-lines until the mirror primitive draws hv PMOS with ratioed outputs.
+follow ``sizing.reference_core`` (``doc/sizing.rst``).
 
 Start-up and enable
 -------------------
@@ -60,8 +61,15 @@ bench).
 
 The start-up device pulls the PTAT cascode gate down while node KICK is high,
 through a switch that is open while EN is low. KICK is charged to VDDH by a
-PMOS while EN is low, and a 10 um by 10 um cap_cmim from VDDH lifts it when
-VDDH ramps with EN already high. Once CTAT has risen, the detector NMOS (gate
+PMOS while EN is low, and the gate of an hv PMOS of 10 um by 5 um, whose
+source, drain and body are on VDDH, lifts it when VDDH ramps with EN already
+high. That capacitor was a 10 um by 10 um cap_cmim in the first schematic. The
+cap_cmim primitive closes its plate in a ring of dummies on TopMetal1, which
+the block's Metal1 to Metal4 routing cannot leave, so the gate of a PMOS in the
+core's rows took its place. The start-up benches at the three corners and at
+-40 C and 2.97 V gave the same times with either (scratch runs of the
+schematic), and without any capacitor the copy of the 10 us ramp ended at
+10 nA at tt. Once CTAT has risen, the detector NMOS (gate
 on CTAT) discharges KICK and the start-up device turns off. In operation KICK
 sits at 0 V, so the start-up path carries only the leakage of an off device,
 and nothing in it draws current while EN is low. With the start-up device
@@ -74,6 +82,127 @@ only.
 The start-up is armed only by a VDDH ramp or by EN going low and high. A
 reference that fell into its zero-current state with EN high and VDDH steady
 would stay there.
+
+Mirror bank
+===========
+
+The bank takes the second copy of I_REF into an hv NMOS diode (node IBANK)
+and serves the users in the architecture's table. Its port currents are the
+users' bias inputs, not their total consumption: an amplifier that mirrors
+its bias inside (the gain-boost amplifier of binary_array takes 50 nA at its
+IBIAS) gets 50 nA, and a source follower gets its whole current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Sources or sinks
+     - Design current
+     - Held at in the benches
+     - User
+   * - ISTACK
+     - sources
+     - 400 nA (I_REF)
+     - 1.2 V
+     - reference stack of the rect loop
+   * - IBUFR
+     - sinks
+     - 300 nA
+     - 0.6 V
+     - rect-loop buffer, the current of its source follower
+   * - IBUFF
+     - sinks
+     - 300 nA
+     - 0.6 V
+     - OTA follower buffer, the current of its source follower
+   * - IOTA
+     - sinks
+     - 50 nA
+     - VDDH - 1 V
+     - bias input of the shared OTA, into its PMOS diode
+   * - IBOOST
+     - sinks
+     - 50 nA
+     - VDDH - 1 V
+     - bias input of the gain-boost amplifier (binary_array IBIAS)
+   * - IREPLICA
+     - sinks
+     - 50 nA
+     - VDDH - 1 V
+     - bias input of the replica boost amplifier
+   * - IRAMP
+     - sinks
+     - 50 nA
+     - VDDH - 1 V
+     - branch from which the ramp sources are scaled
+   * - IXBIAS
+     - sources
+     - 200 nA
+     - 0.5 V
+     - X set-point and idle cascode bias, into diode-connected devices
+
+ISTACK is the reference's own cascoded PMOS output, so the stack sees no
+bank stage. The architecture's table gives the stack I_LSB / 16 = 417 nA;
+ISTACK gives 400 nA, and the stack's width is to be set in the rect loop for a
+stack-to-leg ratio of 100 uA / 15 / 400 nA = 16.67 instead of 16 (the
+architecture's sizing gives 16.7 at tt before any width trim). A ratio of
+25 : 24 in the bank would need either 49 unit devices or a second mirror stage
+in the full-scale path.
+
+The NMOS side is two ratioed mirrors of the mirror primitive's form on one
+gate node IBANK, with units of 0.5 um by 5 um and 50 nA per unit: units
+4 : 6 : 6 : 4 for IBANK, IBUFR, IBUFF and the PMOS feed XFEED, and
+4 : 1 : 1 : 1 : 1 for IBANK, IOTA, IBOOST, IREPLICA and IRAMP. The PMOS side is
+a 4 : 4 mirror of 1 um by 5 um units from XFEED to IXBIAS. The outputs that sit
+far from their diode's voltage are cascoded as in a cascode mirror: the copy
+of I_REF enters through a diode-connected NMOS cascode (eight fingers of
+10 um by 1 um) on node IBANK_TOP, whose gate drives a one-finger cascode on
+each 50 nA sink and a four-finger one on XFEED, each at the same current
+density, and the PMOS feed enters through a diode-connected PMOS cascode whose
+gate drives the cascode of IXBIAS. Every cascoded output device then sits at
+its diode's voltage. The sinks IBUFR and IBUFF sit near the NMOS diode's
+voltage and have none.
+
+Without cascodes the ratio errors of the far outputs were 6.6% to 8.3% at tt
+(a schematic run of the reference bench). Cascodes under SENSE and under the
+PTAT mirrors' cascode gate brought them to 0.67% to 1.13%, but left the
+outputs' inner nodes to be pulled to VSS while the core started, and the
+start-up benches of the extracted netlist then stopped with too small a time
+step at one of those devices in several runs. With the bank's own cascode
+diodes the worst error is 0.27%, and the inner nodes rise with IBANK.
+
+Layout
+======
+
+The cell is four blocks side by side, bottoms level, joined in a channel
+above them (``bazaarcells/blocks/assembly.py``): pair8, the core, R1 and the
+two strings of R2 (one cell placed twice).
+
+- pair8 is eight tiles of 20 fingers in four rows, in a p-well on its source
+  PTAT over nBuLay, closed by an NWell ring with an n+ tie on VDDH and a p+
+  ring on VSS, as device_nmos_isolated draws its tile.
+- The core is one block of the row placer: an NMOS row with pair1, the
+  cascodes, the follower, the start-up devices and the bank's NMOS cascodes,
+  and three rows of the bank's NMOS mirrors, in a p+ ring on VSS; above them,
+  in one NWell on VDDH, three rows of PMOS mirror units with dummies, a row of
+  cascodes, switches and the kick PMOS, and the bank's PMOS mirror. Every PMOS
+  row has an n+ tap strip under it, because five rows put the middle ones more
+  than 20 um from the tie ring (LU.a, seen in the first drc run).
+- R1 is resistor_trim under its own name, and R2 a string of 17 segments of
+  0.5 um by 56.25 um with the same trim.
+- Each pin of a block rises on a Metal4 stub over the blocks, which use Metal3
+  at the most, to its net's Metal3 track in the channel. Tracks share a level
+  where their spans leave room. The ports are pins at the right end of their
+  tracks; the inner nets CTAT, PTAT, DRAIN8 and R2_1 are labelled on their
+  tracks, and SENSE and KICK at their pins, so that the benches can reach
+  them on the extracted netlist.
+
+The cell is 257.3 um by 109.1 um, 28,072 um2, against the architecture's
+share of 4,500 um2 for the reference (a stretch row that prints, ``area``).
+The core alone is 14,550 um2, pair8 2,917 um2, R1 985 um2 and each string of
+R2 1,728 um2. The hv PMOS mirror units (4 um by 10 um, 34 of them, 1,360 um2 of
+gate) and the bank's rows of long devices set the core's width; a first
+placement with rows of unequal length was 39,745 um2.
 
 Ports
 =====
@@ -96,9 +225,18 @@ Ports
    * - TRIM0, TRIM1, TRIM2
      - input
      - trim code, 3.3 V logic, 4 (TRIM2 high) is the untrimmed design; high bypasses 1, 2 and 4 segments of R1 and of each string of R2
-   * - IREF
+   * - ISTACK
      - output
-     - I_REF, sourced into the mirror bank, held near 1 V there
+     - I_REF, sourced into the rect loop's reference stack
+   * - IBUFR, IBUFF, IOTA, IBOOST, IREPLICA, IRAMP
+     - output
+     - the bank's sinks, see the bank's table
+   * - IXBIAS
+     - output
+     - the bank's 200 nA source
+
+All ports are pins on Metal3 at the right end of their tracks, at the top of
+the cell.
 
 Parameters
 ==========
@@ -151,9 +289,21 @@ Parameters
    * - ``detect_w``, ``detect_l``, ``detect_fingers``
      - 10 um, 0.5 um, 2
      - the detector that discharges KICK
-   * - ``kick_side``
-     - 10 um
-     - side of the cap_cmim from VDDH to KICK
+   * - ``kick_w``, ``kick_l``
+     - 10 um, 5 um
+     - the hv PMOS whose gate is the capacitor from VDDH to KICK
+   * - ``bank_w``, ``bank_l``
+     - 0.5 um, 5 um
+     - the bank's NMOS unit device, two per 50 nA unit
+   * - ``bank_pmos_w``, ``bank_pmos_l``
+     - 1 um, 5 um
+     - the bank's PMOS unit device
+   * - ``bank_cascode_w``, ``bank_cascode_l``
+     - 10 um, 1 um
+     - the bank's NMOS cascodes: eight fingers on its input, four on XFEED and one on each 50 nA sink
+   * - ``pair_rows``
+     - 4
+     - rows of pair8's tiles
 
 ``netlist()`` raises ``RuleError`` for a finger, ratio or string count that is
 not a positive whole number, mirror units that are not two positive whole
@@ -383,43 +533,69 @@ Benches
    * - Bench
      - Prints
    * - ``benches/reference.sp``
-     - I_REF, the supply current with I_REF taken off, CTAT and the voltage across R1, I_REF at 2.97 and 3.63 V, and I_REF over IREF from 0.5 to 1.5 V
+     - the current of the stack port and of every bank output, each held at its operating voltage, their ratio errors against the stack port, the supply current of the core and start-up, and CTAT
+   * - ``benches/reference_line.sp``
+     - I_REF at VDDH of 2.97 and 3.63 V, and over the stack port's voltage from 0.5 to 1.5 V
    * - ``benches/reference_temperature.sp``
      - I_REF over -40 to 85 C in 1 C steps against its 27 C value
    * - ``benches/reference_trim.sp``
-     - I_REF at each code (eight copies), the steps both ways and monotonicity
+     - I_REF at each code, set one after the other on one copy, the steps both ways and monotonicity
    * - ``benches/reference_off.sp``
-     - the supply current with EN low
-   * - ``benches/reference_startup.sp``
-     - three copies from 0 V: a 10 us VDDH ramp, a 1 ms ramp, and EN raised, lowered and raised again, with gear integration because trapezoidal steps ring on the source currents
+     - the supply current over the last 20 us of 200 us after EN falls from high
+   * - ``benches/reference_ramp.sp``
+     - the time to within 1% after VDDH ramps from 0 V in 10 us with EN tied to VDDH
+   * - ``benches/reference_slow_ramp.sp``
+     - the same for a ramp of 1 ms
+   * - ``benches/reference_enable.sp``
+     - the time to within 1% after EN rises at 10 us and again at 200 us, with EN low from 150 us
 
 The benches instantiate ``reference`` by name and take ``{vdd}`` and the
-corner from ``corner.inc``, as sign-off supplies them. The DC benches set the
-operating point with ``.nodeset`` on CTAT and SENSE, and the start-up bench is
-the one that shows the reference leaves its zero-current state.
-``bazaarcells.checks.reference`` runs them at the locked corners, the
-start-up bench also at ss, -40 C and 2.97 V, and the mismatch samples, and
-``tests/test_reference_sim.py`` holds every figure above to its bound in CI.
+corner as sign-off supplies them. The DC benches set the operating point with
+``.nodeset`` on CTAT and SENSE. The off bench reaches the off state from the
+on state through EN, because an operating point computed with EN low found a
+false state on the extracted netlist at tt (a supply current of -32.9 uA,
+reached only by ngspice's transient fallback). The start-up benches integrate
+with the trapezoidal rule and put 1 fF from every node to ground, and the
+enable bench damps the rule (xmu 0.4): with gear integration, the time step
+collapsed in some runs of the extracted netlist, always at the VSS terminal of
+one bank device that extraction leaves with no capacitance, and the same run
+passed with that device's source and drain written the other way round. A
+start-up copy that ends below 200 nA has not left its zero-current state and
+reads 1e6 us.
+
+``signoff/reference.toml`` runs them on the extracted netlist, with the 40
+mismatch samples on the reference bench. ``python3 -m
+bazaarcells.checks.reference`` runs the same benches on the schematic at the
+locked corners and the start-up benches also at ss, -40 C, 2.97 V with the
+typical rppd, draws 40 mismatch samples of its own, and with ``--crossings``
+runs the study below. ``tests/test_reference_sim.py`` holds the schematic's
+figures to the rows' bounds in CI, and compares the PTAT and CTAT currents and
+the temperature weights with their laws.
+
+Faults
+======
+
+``signoff/reference.toml`` plants two faults, each in a copy of the project:
+``startup_gate_grounded`` ties the start-up device's gate to VSS, and
+``startup_ramp`` must fail; ``bank_unit_dropped`` draws the bank's PMOS
+mirror with three output units for four, and ``bank_ratio`` must fail.
 
 Open items
 ==========
 
-- pair8 has its body on its source, so its layout needs an isolated p-well.
-  The device primitive draws one with ``isolated=True``, and
-  device_nmos_isolated, 20 of pair8's fingers, is signed off as its tile
-  (``doc/datasheets/device.rst``). The junctions of the isolation (about
-  0.21 pF per tile from the source to ISO) are in no extracted netlist.
-- The layout, the mirror bank and the sign-off on extracted netlists are not
-  done. The benches read CTAT, PTAT and KICK inside the cell and set SENSE
-  with ``.nodeset``, so the layout must label those four nets.
-- The PMOS mirrors are written as device lines, to become the mirror
-  primitive's hv PMOS form.
-- The MOS devices hold 1972 um2 of gate, which at the 2.1 times of the kit's
-  PCell is about 4100 um2 before R1 (985 um2 as drawn for resistor_trim) and
-  R2, whose 42 segments have 5.4 times R1's length of poly. The reference will
-  therefore not fit the architecture's 4,500 um2 share. This is a count from
-  the netlist, not a drawn layout.
-- Stability was looked at only in a scratch transient at the three corners and
-  at ss, -40 C: a 10 nA step into CTAT moved I_REF by 5 nA with an overshoot
-  of 1.4% to 1.6% of the step and no ringing, and a 1 nA step into SENSE with
-  no overshoot. No loop bench is kept.
+- The area is 28,072 um2 against the 4,500 um2 share, a stretch row that
+  prints.
+- The junctions of pair8's isolation (about 0.21 pF and 19 pA per tile from
+  its p-well on PTAT to the NWell ring on VDDH, eight tiles) are in no
+  extracted netlist, and a scratch run of the kit's isolbox model is the only
+  figure for them.
+- The trim row reads a step between adjacent codes as a share of the current
+  it moves from. As a share of the code 4 current the largest step is 8.40%,
+  out of reach for equal segments, and ``tests/test_reference_sim.py`` keeps
+  that reading as an expected failure.
+- The stack port gives 400 nA, not the architecture's I_LSB / 16 = 417 nA; the
+  rect loop sets the stack's width for a ratio of 16.67.
+- Stability was looked at only in a scratch transient of the first schematic
+  at the three corners and at ss, -40 C: a 10 nA step into CTAT moved I_REF by
+  5 nA with an overshoot of 1.4% to 1.6% of the step and no ringing, and a
+  1 nA step into SENSE with no overshoot. No loop bench is kept.

@@ -31,8 +31,10 @@ fresh clone with `/usr/bin` first on the path.
 Sign-off is the `signoff` command, a tool that the project needs and does not
 contain. `make check` runs `signoff run` on `signoff/primitives.toml` and
 `signoff/stimulator.toml`, which include the locked specification
-(`signoff/*.limits.toml`), and on `signoff/variants.toml`, which signs off the
-non-default instances of every primitive. A cell is signed off only when the last line of its
+(`signoff/*.limits.toml`), on `signoff/variants.toml`, which signs off the
+non-default instances of every primitive, and on `signoff/reference.toml`,
+which holds the reference block to its own rows from the architecture's
+budgets. A cell is signed off only when the last line of its
 run is `SIGNOFF PASS`. Every row, cell, fault and view that is not met yet
 stands in `signoff/pending` with its reason.
 
@@ -48,7 +50,7 @@ stands in `signoff/pending` with its reason.
 | device, device_nmos_isolated | `bazaarcells/primitives/device.py`, `bazaarcells/primitives/isolation.py` | DRC, LVS and extraction pass for device_nmos, device_pmos and device_nmos_isolated (an hv NMOS in an isolated p-well), device_nmos_off and device_nmos_isolated_body met |
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
-| reference | `bazaarcells/blocks/reference.py` | schematic only: the schematic benches (`python3 -m bazaarcells.checks.reference`) meet the bounds in its datasheet at the locked corners, with the trim step taken between adjacent codes (as a share of code 4 the largest step is 8.4%); no layout, no sign-off configuration |
+| reference | `bazaarcells/blocks/reference.py`, `bazaarcells/blocks/assembly.py` | the PTAT plus CTAT reference with trim, start-up, enable and the mirror bank, drawn from the primitives' rows, the isolated pair and the resistor primitive; DRC, LVS and extraction pass, and every row of `signoff/reference.toml` is met on the extracted netlist; 28,072 um2 against its 4,500 um2 share (stretch row) |
 | stimulator | not built | every row open |
 
 Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
