@@ -184,13 +184,20 @@ class Reference:
         return nmos, pmos
 
     def bank_rows(self):
-        """The bank's rows, with the mirrors' nets and device names made the reference's own."""
+        """The bank's rows, with the mirrors' nets and device names made the reference's own.
+
+        Every device has its source on the left. The mirror primitive turns half of them the other way
+        for symmetry, and Magic then writes those with source and drain swapped; with one such device
+        first in the extracted netlist, transients stopped with too small a time step at its VSS side,
+        and passed with that one device's terminals written the other way round.
+        """
         rows = {"nmos": [], "pmos": []}
         for mirror, nets, prefix in self.bank():
             names = dict(zip(["IN", *mirror.outputs()], nets))
             for row in mirror.row_list():
-                devices = tuple(replace(device, name=f"{prefix}_{device.name}", drain=names.get(device.drain, device.drain),
-                                        gate=names[device.gate]) for device in row.devices)
+                devices = tuple(replace(device, name=f"{prefix}_{device.name}", gate=names[device.gate],
+                                        drain=names.get(device.drain, device.drain), flip=False)
+                                for device in row.devices)
                 rows[mirror.kind].append(replace(row, name=f"{prefix}_{row.name}", devices=devices))
         return rows
 

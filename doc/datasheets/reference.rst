@@ -161,7 +161,11 @@ each 50 nA sink and a four-finger one on XFEED, each at the same current
 density, and the PMOS feed enters through a diode-connected PMOS cascode whose
 gate drives the cascode of IXBIAS. Every cascoded output device then sits at
 its diode's voltage. The sinks IBUFR and IBUFF sit near the NMOS diode's
-voltage and have none.
+voltage and have none. Every bank device has its source on the left, where the
+mirror primitive turns half of them the other way: Magic writes a turned device
+with source and drain swapped, and with one such device first in the extracted
+netlist, transients stopped with too small a time step at its VSS side and
+passed with that device's terminals written the other way round.
 
 Without cascodes the ratio errors of the far outputs were 6.6% to 8.3% at tt
 (a schematic run of the reference bench). Cascodes under SENSE and under the
@@ -197,9 +201,9 @@ two strings of R2 (one cell placed twice).
   tracks, and SENSE and KICK at their pins, so that the benches can reach
   them on the extracted netlist.
 
-The cell is 257.3 um by 109.1 um, 28,072 um2, against the architecture's
+The cell is 257.3 um by 114.6 um, 29,477 um2, against the architecture's
 share of 4,500 um2 for the reference (a stretch row that prints, ``area``).
-The core alone is 14,550 um2, pair8 2,917 um2, R1 985 um2 and each string of
+The core alone is 15,309 um2, pair8 2,917 um2, R1 985 um2 and each string of
 R2 1,728 um2. The hv PMOS mirror units (4 um by 10 um, 34 of them, 1,360 um2 of
 gate) and the bank's rows of long devices set the core's width; a first
 placement with rows of unequal length was 39,745 um2.
@@ -541,7 +545,7 @@ Benches
    * - ``benches/reference_trim.sp``
      - I_REF at each code, set one after the other on one copy, the steps both ways and monotonicity
    * - ``benches/reference_off.sp``
-     - the supply current over the last 20 us of 200 us after EN falls from high
+     - the supply current over 180 to 200 us, after VDDH ramps from 0 V with EN high and EN falls at 50 us
    * - ``benches/reference_ramp.sp``
      - the time to within 1% after VDDH ramps from 0 V in 10 us with EN tied to VDDH
    * - ``benches/reference_slow_ramp.sp``
@@ -551,17 +555,25 @@ Benches
 
 The benches instantiate ``reference`` by name and take ``{vdd}`` and the
 corner as sign-off supplies them. The DC benches set the operating point with
-``.nodeset`` on CTAT and SENSE. The off bench reaches the off state from the
-on state through EN, because an operating point computed with EN low found a
-false state on the extracted netlist at tt (a supply current of -32.9 uA,
-reached only by ngspice's transient fallback). The start-up benches integrate
-with the trapezoidal rule and put 1 fF from every node to ground, and the
-enable bench damps the rule (xmu 0.4): with gear integration, the time step
-collapsed in some runs of the extracted netlist, always at the VSS terminal of
-one bank device that extraction leaves with no capacitance, and the same run
-passed with that device's source and drain written the other way round. A
-start-up copy that ends below 200 nA has not left its zero-current state and
-reads 1e6 us.
+``.nodeset`` on CTAT and SENSE, and use ngspice's default solver: with KLU the
+reference bench's operating point at fast_cold was a false one (-2.78 uA at
+the stack port). The off bench ramps VDDH from 0 V with EN high, lowers EN at
+50 us and reads the supply current over 180 to 200 us, with the start-up
+benches' settings: an operating point computed with EN low found a false state
+on the extracted netlist (a supply current of -32.9 uA at tt, reached only by
+ngspice's transient fallback, and -35 uA at fast_cold with nodesets on the
+labelled nets), and one computed with EN high followed by EN falling stopped
+with too small a time step at fast_cold. At 200 us the inner nodes are still
+discharging, so the figure lies above the leakage that a DC point of the
+schematic gives (0.003 to 0.05 nA). The start-up benches integrate with
+gear and the KLU solver, in steps of at most 0.25 us (0.5 us for the 1 ms
+ramp), with 1 fF from every node to ground. Each of three settings was run on
+the extracted netlist at six corners (the locked three and each at -40 C and
+2.97 V), before the bank's devices were all turned source-left: this one
+passed in all, gear with steps twice as long failed once, and plain
+trapezoidal steps rang on the source currents so that the settling time was
+not found. A start-up copy that ends below 200 nA has not left its
+zero-current state and reads 1e6 us.
 
 ``signoff/reference.toml`` runs them on the extracted netlist, with the 40
 mismatch samples on the reference bench. ``python3 -m
