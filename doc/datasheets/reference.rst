@@ -317,9 +317,11 @@ under one cell name.
 Operating point
 ===============
 
-Schematic, code 4, IREF held at 1 V, from the nodes that the reference bench
-prints (``python3 -m bazaarcells.checks.reference`` and a scratch op of the
-same deck, 2026-12-23).
+Schematic of the core before the bank was added, code 4, its output held at
+1 V, from the nodes that the reference bench printed
+(``python3 -m bazaarcells.checks.reference`` and a scratch op of the same
+deck, 2026-12-23). The bank and the stack port's 1.2 V leave the core's nodes
+as they were: CTAT is 0.451, 0.435 and 0.467 V on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -359,97 +361,124 @@ At tt the PTAT branch carries 392.4 nA and the CTAT branch 462.3 nA, and
 Figures
 =======
 
-The figures below are from ``python3 -m bazaarcells.checks.reference`` run on
-2026-12-23 with ngspice-45, on the schematic netlist, at trim code 4 with
-IREF held at 1 V. Beside them are the bounds that the reference's sign-off
-configuration will hold, which has not been written yet.
+The figures below are from ``signoff run signoff/reference.toml`` on
+2026-12-23 (SIGNOFF PASS), on the netlist extracted with parasitics "rc", at
+trim code 4 with every port held at its operating voltage. The bounds are the
+configuration's own rows, taken from the architecture's budgets.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (row)
      - tt
      - slow_hot
      - fast_cold
      - Bound
-   * - I_REF
-     - 399.3 nA (-0.2%)
-     - 385.6 nA (-3.6%)
-     - 412.1 nA (+3.0%)
+   * - stack port current (iref)
+     - 398.9 nA (-0.3%)
+     - 385.2 nA (-3.7%)
+     - 411.6 nA (+2.9%)
      - within 7% of 400 nA
-   * - change of I_REF for VDDH from 2.97 to 3.63 V
-     - 0.054%
+   * - change for VDDH from 2.97 to 3.63 V (iref_line)
      - 0.053%
-     - 0.054%
+     - 0.053%
+     - 0.057%
      - at most 1%
-   * - change of I_REF for IREF from 0.5 to 1.5 V
-     - 0.0002%
+   * - change for the stack port from 0.5 to 1.5 V
      - 0.0006%
-     - 0.0068%
+     - 0.0006%
+     - 0.0037%
      -
-   * - supply current with EN high, I_REF not counted
-     - 1.247 uA
-     - 1.266 uA
-     - 1.208 uA
+   * - worst bank ratio error (bank_ratio)
+     - 0.10%
+     - 0.02%
+     - 0.27%
+     - at most 2%
+   * - IBUFR and IBUFF, each
+     - 298.8 nA
+     - 288.9 nA
+     - 307.9 nA
+     -
+   * - IOTA, IBOOST, IREPLICA and IRAMP, each
+     - 49.88 nA
+     - 48.16 nA
+     - 51.49 nA
+     -
+   * - IXBIAS
+     - 199.5 nA
+     - 192.6 nA
+     - 205.9 nA
+     -
+   * - supply current of the core and start-up (supply_typical, supply)
+     - 1.245 uA
+     - 1.264 uA
+     - 1.207 uA
      - at most 1.6 uA at tt, 2.0 uA at any corner
-   * - supply current with EN low
-     - 0.014 nA
-     - 0.038 nA
-     - 0.003 nA
+   * - supply current of the whole cell, EN high
+     - 2.442 uA
+     - 2.419 uA
+     - 2.442 uA
+     -
+   * - supply current with EN low (off_current)
+     - 0.49 nA
+     - 0.73 nA
+     - 3.01 nA
      - at most 10 nA
-   * - smallest and largest trim step
-     - 5.17%, 7.38%
-     - 5.18%, 7.38%
-     - 5.15%, 7.35%
+   * - smallest and largest trim step (trim_step_min, trim_step_max)
+     - 5.16%, 7.39%
+     - 5.17%, 7.39%
+     - 5.14%, 7.36%
      - 4% to 8%
-   * - trim monotonic
+   * - trim monotonic (trim_monotonic)
      - yes
      - yes
      - yes
      - monotonic
-   * - start-up after a 10 us VDDH ramp
+   * - start-up after a 10 us VDDH ramp (startup_ramp)
+     - 0.77 us
+     - 1.49 us
+     - 2.01 us
+     - at most 50 us
+   * - start-up after a 1 ms VDDH ramp (startup_slow_ramp)
      - 0 us
-     - 0.97 us
+     - 0 us
      - 0 us
      - at most 50 us
-   * - start-up after a 1 ms VDDH ramp
-     - 0 us
-     - 0 us
-     - 0 us
-     - at most 50 us
-   * - start-up after EN rises, first and second time
-     - 2.47, 2.50 us
-     - 3.04, 3.06 us
-     - 2.20, 2.10 us
+   * - start-up after EN rises, first and second time (startup_enable)
+     - 2.96, 2.97 us
+     - 3.46, 3.48 us
+     - 2.45, 2.46 us
      - at most 50 us
 
-At ss, -40 C and 2.97 V (typical rppd), the start-up bench gives 1.75 us after
-the 10 us ramp, 0 us after the 1 ms ramp and 2.59 and 2.67 us after EN rises,
-and I_REF settles at 433.3 nA there.
+At ss, -40 C and 2.97 V (the slow_hot corner's process and rppd) the start-up
+takes 2.42 us after the 10 us ramp, 0 us after the 1 ms ramp and 3.12 and
+3.18 us after EN rises, and I_REF settles at 392.7 nA (rows ending in
+``_slow_cold``). After the 1 ms ramp the copy is within 1% at 618 to 888 us,
+with VDDH at 2.0 to 2.6 V.
 
-Over -40, 27 and 85 C at tt, I_REF is 401.8, 399.3 and 395.5 nA, so it moves by
-at most 0.96% from its 27 C value (bound 4%). The drift over the whole sweep
-in 1 C steps is also 0.96%. Over 40 samples of the kit's mismatch at tt (seeds
-23 to 62, one run per seed, ``mos_tt_mismatch`` and ``res_typ_mismatch``) the
-mean is 399.3 nA and sigma / mean is 1.09% (bound 2%). ``signoff sim`` with
-``--schematic --samples 40`` on a scratch configuration that lists the
-reference and its benches (2026-12-23) drew its own 40 samples and gave a
-sigma of 3.67 nA, 0.92%. Its runs of the reference bench at tt and of the trim
-and start-up benches at the three corners printed the figures of the table
-above.
+Over -40, 27 and 85 C at tt the stack port gives 401.4, 398.8 and 394.9 nA,
+so it moves by at most 0.98% from its 27 C value (iref_temperature, bound 4%).
+Over the 40 mismatch samples at tt the stack port's sigma / mean is 0.66%
+(iref_sigma, bound 2%). The same samples give the bank outputs a sigma / mean
+of 3.0% and 3.6% (IBUFR, IBUFF), 4.8% to 5.9% (the four 50 nA sinks) and 3.3%
+(IXBIAS), and their worst ratio error against the stack port reaches 16% in
+one sample: the bank row holds the systematic error only.
+
+The schematic gives the same figures within 0.2% for the currents
+(``python3 -m bazaarcells.checks.reference``, 2026-12-23): I_REF 399.3, 385.6
+and 412.1 nA, and the trim table below.
 
 In the figure table a trim step is one code's move as a share of the current
 it moves from. Because I_REF goes with 1 / R and each code removes one segment
 of 17 from both resistors, the steps grow toward code 7. Taken as a share of
-the code 4 current instead, as the resistor's steps are, they run from 4.15%
-(code 0 to 1) to 8.40% (code 6 to 7) at tt and from 4.14% to 8.41% over the
-three corners, and the largest would then miss the 8% bound. Even with ideal
-switches that step is 17 / (14 x 15) = 8.10%, so under that reading the bound
-is out of reach for a trim that removes equal segments from R1 and R2, and
-``tests/test_reference_sim.py`` keeps it as an expected failure. The range is
--19.7% (code 0) to +22.3% (code 7) at every corner.
+the code 4 current instead, as the resistor's steps are, they run from 4.14%
+(code 0 to 1) to 8.41% (code 6 to 7) at tt, and the largest would then miss
+the 8% bound. Even with ideal switches that step is 17 / (14 x 15) = 8.10%, so
+under that reading the bound is out of reach for a trim that removes equal
+segments from R1 and R2, and ``tests/test_reference_sim.py`` keeps it as an
+expected failure. The range is -19.7% (code 0) to +22.3% (code 7).
 
-.. list-table:: I_REF at each trim code (nA), same run
+.. list-table:: I_REF at each trim code (nA), schematic, ``signoff sim signoff/reference.toml trim --schematic``, 2026-12-23
    :header-rows: 1
 
    * - Code
@@ -458,7 +487,7 @@ is out of reach for a trim that removes equal segments from R1 and R2, and
      - fast_cold
    * - 0
      - 320.6
-     - 309.3
+     - 309.4
      - 331.2
    * - 1
      - 337.1
@@ -482,27 +511,23 @@ is out of reach for a trim that removes equal segments from R1 and R2, and
      - 438.6
    * - 6
      - 454.6
-     - 439.1
+     - 439.2
      - 468.9
    * - 7
      - 488.2
      - 471.6
      - 503.4
 
-Start-up is timed from the end of each ramp and from each EN rise until I_REF
-last crosses 1% of its value at the end of the run (1.1 ms). The three copies
-of the bench start with every node at 0 V. A copy that is already within 1%
-when its ramp ends reads 0: after the 1 ms ramp at every corner (it settles at
-VDDH of 2.1 to 2.7 V), and after the 10 us ramp at tt and fast_cold. At the end
-of the run KICK sits below 2 uV at every corner.
-
 Crossings
 =========
 
-Outside CI, the trim and start-up benches were run once at the crossings of
-resistor and MOS corners (``bazaarcells.checks.reference.run`` with four own
-corners, 2026-12-23). The code that a production test would set brings I_REF
-back within 2.4% of 400 nA, and the start-up takes at most 3.1 us.
+Outside CI, ``python3 -m bazaarcells.checks.reference --crossings`` ran the
+reference, trim and start-up benches once on the schematic at the crossings
+of resistor and MOS corners (2026-12-23). Untrimmed, I_REF leaves the 7% of
+its row by up to 20.7%; the code that a production test would set brings it
+back within 2.4% of 400 nA, the bank's ratio error stays at most 1.06% (at
+ss, -40 C, 3.63 V; 0.06% to 0.61% at the others) and the start-up takes at
+most 3.4 us.
 
 .. list-table::
    :header-rows: 1
@@ -511,22 +536,27 @@ back within 2.4% of 400 nA, and the start-up takes at most 3.1 us.
      - I_REF at code 4
      - Nearest code
      - I_REF there
+     - Slowest start-up
    * - ss MOS, bcs rppd, -40 C, 3.63 V
      - 482.8 nA (+20.7%)
      - 1
      - 408.4 nA (+2.1%)
+     - 2.32 us
    * - ss MOS, bcs rppd, 85 C, 3.63 V
      - 475.0 nA (+18.8%)
      - 1
      - 400.8 nA (+0.2%)
+     - 2.62 us
    * - ff MOS, wcs rppd, -40 C, 2.97 V
      - 335.2 nA (-16.2%)
      - 7
      - 409.5 nA (+2.4%)
+     - 3.01 us
    * - ff MOS, wcs rppd, 85 C, 2.97 V
      - 329.9 nA (-17.5%)
      - 7
      - 404.2 nA (+1.0%)
+     - 3.34 us
 
 Benches
 =======
