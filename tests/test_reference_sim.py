@@ -40,17 +40,7 @@ def branch_deck(analysis):
         "branch bench: the reference at code 4 with its PTAT and CTAT currents sensed",
         ".include corner.inc",
         Sensed().netlist(),
-        "vsup vddh 0 {vdd}",
-        "vstack istack 0 1.2",
-        "vbufr ibufr 0 0.6",
-        "vbuff ibuff 0 0.6",
-        "vota iota 0 {vdd - 1}",
-        "vboost iboost 0 {vdd - 1}",
-        "vreplica ireplica 0 {vdd - 1}",
-        "vramp iramp 0 {vdd - 1}",
-        "vxbias ixbias 0 0.5",
-        "xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference",
-        ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
+        *benches.HELD,
         ".control", analysis, ".endc", ".end", ""])
 
 

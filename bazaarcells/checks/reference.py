@@ -32,6 +32,22 @@ def run(bench, corner, folder=FOLDER, cell=None):
     return spice.figures(output)
 
 
+# the reference at code 4 with every port held at its operating voltage, as benches/reference.sp holds them
+HELD = (
+    "vsup vddh 0 {vdd}",
+    "vstack istack 0 1.2",
+    "vbufr ibufr 0 0.6",
+    "vbuff ibuff 0 0.6",
+    "vota iota 0 {vdd - 1}",
+    "vboost iboost 0 {vdd - 1}",
+    "vreplica ireplica 0 {vdd - 1}",
+    "vramp iramp 0 {vdd - 1}",
+    "vxbias ixbias 0 0.5",
+    "xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference",
+    ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
+)
+
+
 def mismatch_deck(seed, cell=None):
     """The reference at tt and code 4 with the kit's mismatch drawn from one seed, every
     port held as in the reference bench and I_REF read at the stack port."""
@@ -44,17 +60,7 @@ def mismatch_deck(seed, cell=None):
         ".temp 27",
         ".param vdd=3.3",
         (cell or Reference()).netlist(),
-        "vsup vddh 0 {vdd}",
-        "vstack istack 0 1.2",
-        "vbufr ibufr 0 0.6",
-        "vbuff ibuff 0 0.6",
-        "vota iota 0 {vdd - 1}",
-        "vboost iboost 0 {vdd - 1}",
-        "vreplica ireplica 0 {vdd - 1}",
-        "vramp iramp 0 {vdd - 1}",
-        "vxbias ixbias 0 0.5",
-        "xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference",
-        ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
+        *HELD,
         ".control", "op", "let iref_na = i(vstack) * 1e9", "print iref_na", ".endc", ".end", "",
     ])
 
