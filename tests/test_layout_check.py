@@ -6,6 +6,8 @@ from drawn import (
     Mos, array_legs, array_others, bounds, edit, mirror_row, pair_row, ring_side, write_devices, write_pmos,
 )
 
+from bazaarcells.blocks import Reference
+from bazaarcells.blocks.assembly import CUT, STUB, stack_up, take_pins
 from bazaarcells.build import SIGNED_OFF, VARIANTS
 from bazaarcells.checks.layout import CheckError, check_layout, main, outside_every_ring
 from bazaarcells.layout import Canvas
@@ -470,8 +472,9 @@ def test_array_order_off_the_centre_fails(write_cell, monkeypatch):
     ids=lambda instance: instance.name,
 )
 def test_built_cells_pass(write_cell, instance):
-    # a lone device has nothing to match and no dummies, so only its rings are judged
-    mode = "array" if isinstance(instance, BinaryArray) else "ring" if isinstance(instance, Transistor) else "matched"
+    # a lone device, or a block whose rows are not one matched set, has only its rings judged
+    ringed = (Transistor, Reference)
+    mode = "array" if isinstance(instance, BinaryArray) else "ring" if isinstance(instance, ringed) else "matched"
     report = check_layout(write_cell(instance.draw), mode=mode)
     assert report.passed, report.problems
     if mode == "array":
@@ -633,3 +636,28 @@ def test_open_isolation_ring_fails(tmp_path):
 def test_isolation_without_a_full_floor_fails(tmp_path):
     found = problems(write_isolated(tmp_path, floor_cut), mode="ring")
     assert any("is not floored by nBuLay all over" in problem for problem in found), found
+
+
+@pytest.mark.parametrize("via3, passed", [(True, True), (False, False)])
+def test_ring_named_through_a_metal4_label(write_cell, via3, passed):
+    # blocks label their nets on Metal3 and Metal4 tracks above the cells, so the tracer joins Metal1 to Metal4;
+    # without the Via3 cut the ring reaches no label
+    def draw(canvas):
+        cell = GuardRing().draw(canvas)
+        pins = take_pins(canvas, cell)
+        for net in ("D", "G"):
+            centre = pins[net].box.center()
+            canvas.label(cell, pins[net].layer, net, centre.x, centre.y)
+        ring = pins["VSS"].box
+        x, y = ring.center().x, ring.center().y
+        stack_up(canvas, cell, "Metal1", x, y)
+        if not via3:
+            cell.shapes(canvas.index("Via3")).clear()
+        canvas.box(cell, "Metal4", x - STUB / 2, y - STUB / 2, x + STUB / 2, y + STUB / 2 + 2 * CUT)
+        canvas.label(cell, "Metal4", "VSS", x, y + 2 * CUT)
+        return cell
+
+    report = check_layout(write_cell(draw), mode="ring")
+    assert report.passed is passed, report.problems
+    if not passed:
+        assert any("has no label naming its net" in problem for problem in report.problems)

@@ -7,6 +7,7 @@ import pytest
 from bazaarcells import sizing
 from bazaarcells.blocks import Reference
 from bazaarcells.blocks.reference import BANK, PORTS, PROBES
+from bazaarcells.checks.reference import nearest_code
 from bazaarcells.layout import Canvas
 from bazaarcells.primitives import Resistor, RuleError
 
@@ -186,3 +187,17 @@ def test_bank_cascodes_run_at_their_diode_cascode_density(diode, currents):
     assert set(cascodes) == set(currents)
     density = {net: device.w / device.l / currents[net] for net, device in cascodes.items()}
     assert max(density.values()) == pytest.approx(min(density.values()))
+
+
+@pytest.mark.parametrize("low, high, code", [(1, 6, 1), (6, 1, 6)])
+def test_nearest_code_picks_the_current_nearest_400_na(low, high, code):
+    # every code far from the design but two, 2 nA and 3 nA away, in either order
+    currents = {f"iref_code{index}_na": 300.0 + index for index in range(8)}
+    currents[f"iref_code{low}_na"] = 402.0
+    currents[f"iref_code{high}_na"] = 397.0
+    assert nearest_code(currents) == (code, 402.0)
+
+
+def test_nearest_code_needs_every_code():
+    with pytest.raises(KeyError):
+        nearest_code({f"iref_code{index}_na": 400.0 for index in range(7)})
