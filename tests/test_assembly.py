@@ -112,7 +112,8 @@ def test_assembly_refuses(canvas, change, message):
         assemble(canvas, "chain", placed, ports)
 
 
-@pytest.mark.parametrize("gap, fits", [(PITCH, True), (PITCH - 0.005, False)], ids=["at the pitch", "5 nm closer"])
+@pytest.mark.parametrize("gap, fits", [(PITCH, True), (PITCH - 0.005, False), (0.0, False)],
+                         ids=["at the pitch", "5 nm closer", "on one spot"])
 def test_stub_pitch_limit(canvas, gap, fits):
     placed = [Placed(pad(canvas, "first"), 0.0, {"A": "A"}), Placed(pad(canvas, "second"), gap, {"A": "A"})]
     if fits:

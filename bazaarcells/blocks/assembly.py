@@ -100,7 +100,9 @@ def assemble(canvas, name, placed, ports, probes=()):
 
     Each pin's Metal4 stub rises over the cells to its net's Metal3 track. Two
     pins closer than a stub's pitch are refused, as is a port that reaches no pin.
-    A probe is a net of one pin that keeps its name there, for benches.
+    A probe is a net of one pin that keeps its name there, for benches. The pads
+    that lift a pin below Metal3 are not checked against the cell's own Metal2 and
+    Metal3 over the pin: drc and lvs of the assembled cell judge them.
     """
     top = canvas.cell(name)
     pins = []
@@ -137,7 +139,7 @@ def assemble(canvas, name, placed, ports, probes=()):
     if lonely:
         raise RuleError(f"assembly {name}: nets {', '.join(lonely)} reach one pin and are no port")
 
-    stubs = sorted((grid_point((pin.box.left + pin.box.right) / 2), pin) for pin in routed)
+    stubs = sorted(((grid_point((pin.box.left + pin.box.right) / 2), pin) for pin in routed), key=lambda stub: stub[0])
     for (x1, first), (x2, second) in zip(stubs, stubs[1:]):
         if x2 - x1 < STUB + STUB_SPACE - 1e-9:
             raise RuleError(f"assembly {name}: pins of {first.net} and {second.net} lie {x2 - x1:.3f} um apart, "
