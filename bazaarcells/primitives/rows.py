@@ -402,9 +402,12 @@ class Block:
         beside and around the rows, and the tap strips of tapped rows."""
         ties = [rows_box[1] - WELL_CLEARANCE, rows_box[3] + WELL_CLEARANCE]
         ties += [y0 + sum(row.tap()) / 2 for row, y0 in zip(self.pmos, positions) if row.well_tap]
+        left, right = rows_box[0] - WELL_CLEARANCE, rows_box[2] + WELL_CLEARANCE
         for row, y0 in zip(self.pmos, positions):
-            # the farthest p+ of a row lies at its middle, unless the ring's sides are nearer
-            across = row.length() / 2 + WELL_CLEARANCE
+            # rows start at x = 0: the p+ farthest from the ring's sides lies at the ring's middle,
+            # or at the row's right end if the row stops short of it
+            far = min(row.length(), (left + right) / 2)
+            across = min(far - left, right - far)
             for y in (y0, y0 + row.height()):
                 distance = min(across, min(abs(y - tie) for tie in ties))
                 if distance > LATCH_UP:
