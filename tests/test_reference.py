@@ -1,13 +1,14 @@
 import dataclasses
 import re
 from collections import namedtuple
+from pathlib import Path
 
 import pytest
 
 from bazaarcells import sizing
 from bazaarcells.blocks import Reference
 from bazaarcells.blocks.reference import BANK, PORTS, PROBES
-from bazaarcells.checks.reference import nearest_code
+from bazaarcells.checks.reference import HELD, nearest_code
 from bazaarcells.layout import Canvas
 from bazaarcells.primitives import Resistor, RuleError
 
@@ -166,6 +167,7 @@ def test_drawn_top_cell_labels_the_ports_as_pins():
         (dict(ptat_units=(0, 7)), "ptat_units"),
         (dict(ctat_units=(1,)), "ctat_units"),
         (dict(pair_fingers=0), "pair_fingers"),
+        (dict(pair_rows=0), "pair_rows"),
         (dict(r2_strings=True), "r2_strings"),
         (dict(r2=Resistor(bits=2, name="reference_r2")), "3 trim bits"),
         (dict(r2=Resistor(name="reference_r1")), "own cell names"),
@@ -201,3 +203,9 @@ def test_nearest_code_picks_the_current_nearest_400_na(low, high, code):
 def test_nearest_code_needs_every_code():
     with pytest.raises(KeyError):
         nearest_code({f"iref_code{index}_na": 400.0 for index in range(7)})
+
+
+def test_held_ports_match_the_reference_bench():
+    # the runner's deck holds every port as benches/reference.sp does
+    bench = (Path(__file__).resolve().parent.parent / "benches" / "reference.sp").read_text().splitlines()
+    assert set(HELD) <= set(bench)

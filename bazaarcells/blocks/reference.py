@@ -6,17 +6,17 @@ from ..primitives.isolation import Isolation
 from ..primitives.rows import Block, Device, Row
 from .assembly import CELL_GAP, Placed, assemble
 
-# the mirror bank's ports: what each sources or sinks at code 4 and the voltage it is
-# held at in the benches, from the architecture's table of users
+# the mirror bank's ports: what each sources or sinks at code 4, the voltage the benches
+# hold it at (as a deck writes it), and its user, from the architecture's table of users
 BANK = {
-    "ISTACK": ("source", 400.0, 1.2, "reference stack of the rect loop"),
-    "IBUFR": ("sink", 300.0, 0.6, "rect-loop buffer, the current of its source follower"),
-    "IBUFF": ("sink", 300.0, 0.6, "OTA follower buffer, the current of its source follower"),
-    "IOTA": ("sink", 50.0, -1.0, "bias input of the shared OTA, into its PMOS diode"),
-    "IBOOST": ("sink", 50.0, -1.0, "bias input of the gain-boost amplifier (binary_array IBIAS)"),
-    "IREPLICA": ("sink", 50.0, -1.0, "bias input of the replica boost amplifier"),
-    "IRAMP": ("sink", 50.0, -1.0, "branch from which the ramp sources are scaled"),
-    "IXBIAS": ("source", 200.0, 0.5, "X set-point and idle cascode bias, into diode-connected devices"),
+    "ISTACK": ("source", 400.0, "1.2", "reference stack of the rect loop"),
+    "IBUFR": ("sink", 300.0, "0.6", "rect-loop buffer, the current of its source follower"),
+    "IBUFF": ("sink", 300.0, "0.6", "OTA follower buffer, the current of its source follower"),
+    "IOTA": ("sink", 50.0, "{vdd - 1}", "bias input of the shared OTA, into its PMOS diode"),
+    "IBOOST": ("sink", 50.0, "{vdd - 1}", "bias input of the gain-boost amplifier (binary_array IBIAS)"),
+    "IREPLICA": ("sink", 50.0, "{vdd - 1}", "bias input of the replica boost amplifier"),
+    "IRAMP": ("sink", 50.0, "{vdd - 1}", "branch from which the ramp sources are scaled"),
+    "IXBIAS": ("source", 200.0, "0.5", "X set-point and idle cascode bias, into diode-connected devices"),
 }
 PORTS = ("VDDH", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", *BANK)
 # inner nets that the benches set or read, labelled in the layout
@@ -85,7 +85,7 @@ class Reference:
     name: str = "reference"
 
     def check(self):
-        for label in ("pair_fingers", "ratio", "follower_fingers", "detect_fingers", "r2_strings"):
+        for label in ("pair_fingers", "ratio", "follower_fingers", "detect_fingers", "r2_strings", "pair_rows"):
             value = getattr(self, label)
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise RuleError(f"reference {label} must be a positive whole number, got {value!r}")
@@ -244,6 +244,10 @@ class Reference:
     def ports(self):
         return PORTS
 
+    def r2_nodes(self):
+        """The nodes of R2's strings in series, from CTAT to VSS."""
+        return ["ctat"] + [f"r2_{index}" for index in range(1, self.r2_strings)] + ["VSS"]
+
     def netlist(self):
         self.check()
         trim = "TRIM0 TRIM1 TRIM2"
@@ -251,7 +255,7 @@ class Reference:
         for block in (self.pair(), self.core()):
             lines += block.netlist().splitlines()[1:-1]
         lines.append(f"xr1 ptat VSS {trim} VSS {self.r1.name}")
-        nodes = ["ctat"] + [f"r2_{index}" for index in range(1, self.r2_strings)] + ["VSS"]
+        nodes = self.r2_nodes()
         for index in range(self.r2_strings):
             lines.append(f"xr2_{index} {nodes[index]} {nodes[index + 1]} {trim} VSS {self.r2.name}")
         lines.append(f".ends {self.name}")
@@ -259,20 +263,15 @@ class Reference:
 
     def draw(self, canvas):
         self.check()
-        kit = canvas.kit
-        self.pair().check(kit)
-        self.core().check(kit)
-        pair = self.pair().draw(canvas)
-        core = self.core().draw(canvas)
-        r1 = self.r1.draw(canvas)
+        pair, core = self.pair(), self.core()
         r2 = self.r2.draw(canvas)
         trim = {f"TRIM{bit}": f"TRIM{bit}" for bit in range(3)}
         placed = [
-            (pair, {net: net for net in ("drain8", "ctat", "ptat", "VDDH", "VSS")}),
-            (core, {net: net for net in self.core().ports}),
-            (r1, {"PLUS": "ptat", "MINUS": "VSS", "VSS": "VSS", **trim}),
+            (pair.draw(canvas), {net: net for net in pair.ports}),
+            (core.draw(canvas), {net: net for net in core.ports}),
+            (self.r1.draw(canvas), {"PLUS": "ptat", "MINUS": "VSS", "VSS": "VSS", **trim}),
         ]
-        nodes = ["ctat"] + [f"r2_{index}" for index in range(1, self.r2_strings)] + ["VSS"]
+        nodes = self.r2_nodes()
         for index in range(self.r2_strings):
             placed.append((r2, {"PLUS": nodes[index], "MINUS": nodes[index + 1], "VSS": "VSS", **trim}))
         x, items = 0.0, []

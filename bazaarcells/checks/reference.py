@@ -6,6 +6,7 @@ from pathlib import Path
 
 from bazaarcells import spice
 from bazaarcells.blocks import Reference
+from bazaarcells.blocks.reference import BANK
 from bazaarcells.fit import CROSSINGS, locked_corners
 from bazaarcells.spice import Corner
 
@@ -35,15 +36,8 @@ def run(bench, corner, folder=FOLDER, cell=None):
 # the reference at code 4 with every port held at its operating voltage, as benches/reference.sp holds them
 HELD = (
     "vsup vddh 0 {vdd}",
-    "vstack istack 0 1.2",
-    "vbufr ibufr 0 0.6",
-    "vbuff ibuff 0 0.6",
-    "vota iota 0 {vdd - 1}",
-    "vboost iboost 0 {vdd - 1}",
-    "vreplica ireplica 0 {vdd - 1}",
-    "vramp iramp 0 {vdd - 1}",
-    "vxbias ixbias 0 0.5",
-    "xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference",
+    *(f"v{port.lower()[1:]} {port.lower()} 0 {held}" for port, (_, _, held, _) in BANK.items()),
+    "xref vddh 0 vddh 0 0 vddh " + " ".join(port.lower() for port in BANK) + " reference",
     ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
 )
 
