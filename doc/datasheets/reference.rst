@@ -204,9 +204,12 @@ two strings of R2 (one cell placed twice).
 The cell is 257.3 um by 114.6 um, 29,477 um2, against the architecture's
 share of 4,500 um2 for the reference (a stretch row that prints, ``area``).
 The core alone is 15,309 um2, pair8 2,917 um2, R1 985 um2 and each string of
-R2 1,728 um2. The hv PMOS mirror units (4 um by 10 um, 34 of them, 1,360 um2 of
-gate) and the bank's rows of long devices set the core's width; a first
-placement with rows of unequal length was 39,745 um2.
+R2 1,728 um2 (bounding boxes of the cells that ``Reference().draw`` places,
+read by a scratch script on 2026-12-23). The hv PMOS mirror units (4 um by
+10 um, 34 of them, 1,360 um2 of gate) and the bank's rows of long devices set
+the core's width; a first placement with rows of unequal length was
+39,745 um2 (``signoff run signoff/reference.toml --only drc,lvs``, the same
+day).
 
 Ports
 =====
