@@ -45,6 +45,15 @@ CROSSINGS = (
     Corner("fast_hot", "ff", 2.97, 85),
 )
 
+# the crossings of resistor and MOS corners, where their spreads add: ss MOS with the
+# fast passives (bcs) at 3.63 V, ff MOS with the slow ones (wcs) at 2.97 V, each cold and hot
+RESISTOR_CROSSINGS = (
+    Corner("ss_bcs_cold", "ss", 3.63, -40, "bcs", "bcs"),
+    Corner("ss_bcs_hot", "ss", 3.63, 85, "bcs", "bcs"),
+    Corner("ff_wcs_cold", "ff", 2.97, -40, "wcs", "wcs"),
+    Corner("ff_wcs_hot", "ff", 2.97, 85, "wcs", "wcs"),
+)
+
 
 class FitError(ValueError):
     pass

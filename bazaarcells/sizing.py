@@ -1,12 +1,15 @@
+import argparse
 import math
 import re
 import statistics
+import sys
 import tomllib
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
-from bazaarcells.fit import DRAIN_VOLTAGE, TABLE, ZERO_CELSIUS, thermal_voltage, weak_drain_term
+from bazaarcells.fit import (DRAIN_VOLTAGE, RESISTOR_CROSSINGS, TABLE, ZERO_CELSIUS, locked_corners, thermal_voltage,
+                             weak_drain_term)
 from bazaarcells.waveform import WaveformError, value_at
 
 LOCKED = ("tt", "slow_hot", "fast_cold")
@@ -304,25 +307,10 @@ def least_array_area(full_scale, corners=LOCKED, table=None):
     return full_scale / least_limit * table.length ** 2
 
 
-# ramp
+# ramp (finding R15)
 
-@dataclass(frozen=True)
-class RampDesign:
-    swing: float
-    period: float
-    units: int
-    unit_side: float
-    unit_capacitance: float
-    current: float
-
-    @property
-    def capacitance(self):
-        return self.units * self.unit_capacitance
-
-    def swing_at(self, cap_corner, table=None):
-        """Swing with the capacitor at a cap_cmim corner (typ, bcs or wcs) and the same current."""
-        return self.swing * self.unit_capacitance / cmim_unit(self.unit_side, cap_corner, table)
-
+RAMP_EFOLDS = 4.0
+RAMP_CAPACITANCE = 4e-12
 
 def cmim_unit(side, cap_corner="typ", table=None):
     """Capacitance of one square cap_cmim unit of the given side (um), area and perimeter terms.
@@ -337,18 +325,69 @@ def cmim_unit(side, cap_corner="typ", table=None):
     return table.cmim[key] * side * side + table.cmim["perimeter"] * 4 * side
 
 
-def ramp(swing, period, current, unit_side=10.0, table=None):
-    """Sizes the ramp capacitor and trims the ramp current to give swing in one period.
+@dataclass(frozen=True)
+class RampDesign:
+    """The ramp capacitor and the ratio of each ramp source to the reference's PTAT branch.
+
+    The branch carries the pair's voltage across R1, so the ramp current and the
+    swing dV = I_ramp T / C follow n UT / (R1 C) over the corners.
+    """
+
+    ratio: float
+    period: float
+    units: int
+    unit_side: float
+    r1: "TrimDesign"
+    drain: float
+
+    def capacitance(self, cap_corner="typ", table=None):
+        return self.units * cmim_unit(self.unit_side, cap_corner, table)
+
+    def branch(self, law, res_corner="typ", code=None):
+        """Current of the PTAT branch at a law's process and temperature, R1 at a trim code."""
+        code = self.r1.mid_code if code is None else code
+        return pair_voltage(law, self.drain) / self.r1.value(code, res_corner, law.temp)
+
+    def current(self, law, res_corner="typ", code=None):
+        return self.ratio * self.branch(law, res_corner, code)
+
+    def swing(self, law, res_corner="typ", cap_corner="typ", code=None, table=None):
+        return self.current(law, res_corner, code) * self.period / self.capacitance(cap_corner, table)
+
+    def efolds(self, law, res_corner="typ", cap_corner="typ", code=None, table=None):
+        """Swing over the legs' n UT at the law's corner."""
+        return self.swing(law, res_corner, cap_corner, code, table) / law.slope_voltage
+
+
+def ramp(efolds=RAMP_EFOLDS, period=100e-6, capacitance=RAMP_CAPACITANCE, unit_side=10.0,
+         reference_current=400e-9, corner="tt", drain=None, table=None, rppd=None):
+    """Sizes the ramp for efolds of swing in one period at corner, from a copy of the PTAT branch.
 
     The capacitor is the least whole number of cap_cmim units that holds at
-    least current * period / swing, and the current is then set for the swing.
+    least capacitance. R1 is the reference's, sized for reference_current, and
+    the ratio of each ramp source to the PTAT branch is set for the swing.
     """
-    positive("ramp swing", swing)
+    table = table or default_table()
+    positive("ramp swing in e-folds", efolds)
     positive("phase time", period)
-    positive("ramp current", current)
+    positive("ramp capacitance", capacitance)
+    drain = DIODE_DRAIN if drain is None else drain
     unit = cmim_unit(unit_side, table=table)
-    units = max(1, math.ceil(current * period / swing / unit - 1e-9))
-    return RampDesign(swing, period, units, unit_side, unit, swing * units * unit / period)
+    units = max(1, math.ceil(capacitance / unit - 1e-9))
+    r1 = trimmed_resistor(reference_current, corner=corner, table=table, rppd=rppd)
+    design = RampDesign(1.0, period, units, unit_side, r1, drain)
+    law = table.law(corner)
+    ratio = efolds / design.efolds(law, table=table)
+    return RampDesign(ratio, period, units, unit_side, r1, drain)
+
+
+def law_for(corner, table=None):
+    """The fitted law of a corner's MOS process and temperature, whatever its name, supply and passives."""
+    table = table or default_table()
+    for law in table.laws.values():
+        if law.process == corner.process and law.temp == corner.temp:
+            return law
+    raise SizingError(f"no fit for {corner.process} at {corner.temp:g} C ({corner.name})")
 
 
 # reference stack of the rect loop (finding R1)
@@ -851,3 +890,44 @@ def reference_core(current=400e-9, ptat_current=400e-9, pair_fingers=20, ctat_un
         ctat_tc = resistor_tc(rppd, width, r2.length)
     return ReferenceDesign(current, branch, voltage, squares, weights, ptat_units, ctat_units, ctat_current,
                            r1, r2, strings)
+
+
+# the ramp's e-fold table
+
+def ramp_rows(design, corners, table=None):
+    """(case, law name, passive corners, PTAT current, swing, e-folds, e-folds of a flat current) of each case.
+
+    The flat current is the design's tt current at every corner, for comparison.
+    """
+    table = table or default_table()
+    flat = design.current(table.law("tt"))
+    rows = []
+    for corner in corners:
+        law, res, cap = law_for(corner, table), corner.res, corner.cap
+        capacitance = design.capacitance(cap, table)
+        rows.append((corner.name, law.name, f"{res}/{cap}", design.current(law, res), design.swing(law, res, cap, table=table),
+                     design.efolds(law, res, cap, table=table), flat * design.period / capacitance / law.slope_voltage))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="prints the ramp's swing in e-folds at the locked corners "
+                                     "and at the crossings of the corner study, untrimmed")
+    parser.parse_args(argv)
+    try:
+        table = default_table()
+        design = ramp(table=table)
+        rows = ramp_rows(design, locked_corners() + list(RESISTOR_CROSSINGS), table)
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print(f"ramp: {design.units} cap_cmim units of {design.unit_side:g} um, each source {design.ratio:.5f} of the "
+          f"PTAT branch, R1 {design.r1.value(design.r1.mid_code) / 1e3:.2f} kOhm at code {design.r1.mid_code}")
+    print(f"{'case':12s} {'law':10s} {'R/C':8s} {'I nA':>7s} {'dV mV':>7s} {'e-folds':>8s} {'flat':>6s}")
+    for name, law, passive, current, swing, efolds, flat in rows:
+        print(f"{name:12s} {law:10s} {passive:8s} {current * 1e9:7.3f} {swing * 1e3:7.1f} {efolds:8.2f} {flat:6.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -32,7 +32,7 @@ def test_row_is_mirror_symmetric_with_the_odd_group_in_the_middle():
 
 
 def test_ramp_is_the_sizing_codes_count():
-    design = sizing.ramp(0.150, 100e-6, 6e-9)
+    design = sizing.ramp()
     assert design.units == 27 and sum(RAMP.groups) == design.units
     assert RAMP.side == design.unit_side
     assert RAMP.shape() == (3, 9)

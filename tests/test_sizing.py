@@ -4,11 +4,11 @@ import re
 
 import pytest
 
-from bazaarcells import sizing
+from bazaarcells import sizing, spice
 from bazaarcells.checks import charge as charge_check
 from bazaarcells.checks import stack as stack_check
 from bazaarcells.checks.verdict import judge, over_bound
-from bazaarcells.fit import TABLE
+from bazaarcells.fit import RESISTOR_CROSSINGS, TABLE, locked_corners
 from bazaarcells.sizing import SizingError
 from bazaarcells.waveform import integrate
 from conftest import ROOT
@@ -183,38 +183,105 @@ def test_output_array_refuses_values_that_are_not_positive(table, current, area)
         sizing.output_array(current, area, table=table)
 
 
-# ramp
+# ramp (finding R15)
 
 def test_ramp_of_the_channel_by_hand(table):
-    # one 10 um unit: 100 um2 * 1.5 fF/um2 + 40 um * 0.04 fF/um
+    # one 10 um unit: 100 um2 * 1.5 fF/um2 + 40 um * 0.04 fF/um; 4 pF takes 26.4 units
     assert sizing.cmim_unit(10, table=table) == pytest.approx(151.6e-15)
-    ramp = sizing.ramp(0.150, 100e-6, 6e-9, table=table)
+    ramp = sizing.ramp(table=table)
     assert ramp.units == 27
-    assert ramp.capacitance == pytest.approx(27 * 151.6e-15)
-    assert ramp.current == pytest.approx(0.150 * 27 * 151.6e-15 / 100e-6)
+    assert ramp.capacitance("typ", table) == pytest.approx(27 * 151.6e-15)
     # the area term moves by 10% at bcs and wcs, the perimeter term stays
-    assert ramp.swing_at("bcs", table) == pytest.approx(0.150 * 151.6 / 136.6)
-    assert ramp.swing_at("wcs", table) == pytest.approx(0.150 * 151.6 / 166.6)
-    assert ramp.swing_at("typ", table) == pytest.approx(0.150)
+    assert ramp.capacitance("bcs", table) == pytest.approx(27 * 136.6e-15)
+    assert ramp.capacitance("wcs", table) == pytest.approx(27 * 166.6e-15)
+    assert ramp.efolds(table.law("tt"), table=table) == pytest.approx(4.0)
+    # 4 e-folds of n UT = 35.29 mV is 141.2 mV; 141.2 mV * 4.0932 pF / 100 us = 5.78 nA
+    assert ramp.swing(table.law("tt"), table=table) == pytest.approx(0.1412, abs=1e-4)
+    assert ramp.current(table.law("tt")) == pytest.approx(5.778e-9, rel=1e-3)
+
+
+# R1 is 17 segments of 20.975 um by 0.5 um at code 4: 260, 286 or 234 Ohm per square over
+# 0.512 um of width, times 1 + 1.7e-4 dT + 4e-7 dT^2, plus two heads of 35 Ohm um / 0.5 um
+# times 1 - 9.5e-4 dT; C is 27 units of 151.6, 166.6 or 136.6 fF
+@pytest.mark.parametrize("corner, res, cap, r1, capacitance", [
+    ("tt", "typ", "typ", 17 * (260 * 20.975 / 0.512 + 140), 27 * 151.6e-15),
+    ("slow_hot", "wcs", "wcs", 17 * (286 * 20.975 / 0.512 * 1.011206 + 140 * 0.9449), 27 * 166.6e-15),
+    ("fast_cold", "bcs", "bcs", 17 * (234 * 20.975 / 0.512 * 0.990406 + 140 * 1.06365), 27 * 136.6e-15),
+])
+def test_ramp_efolds_against_k_ln8_t_over_r1_c_by_hand(table, corner, res, cap, r1, capacitance):
+    ramp = sizing.ramp(table=table)
+    law = table.law(corner)
+    assert ramp.r1.value(ramp.r1.mid_code, res, law.temp) == pytest.approx(r1, rel=1e-4)
+    assert ramp.capacitance(cap, table) == pytest.approx(capacitance, rel=1e-6)
+    # the pair's drain factor puts n UT times 2.042 to 2.045 across R1, not ln 8 = 2.079
+    by_hand = ramp.ratio * math.log(8) * 100e-6 / (r1 * capacitance)
+    assert ramp.efolds(law, res, cap, table=table) == pytest.approx(by_hand, rel=0.025)
+
+
+def test_ramp_efolds_at_the_corners_and_crossings(table):
+    ramp = sizing.ramp(table=table)
+    rows = {row[0]: row for row in sizing.ramp_rows(ramp, locked_corners() + list(RESISTOR_CROSSINGS), table)}
+    assert set(rows) == {"tt", "slow_hot", "fast_cold", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"}
+    efolds = {name: row[5] for name, row in rows.items()}
+    assert efolds["tt"] == pytest.approx(4.0)
+    assert efolds["slow_hot"] == pytest.approx(3.28, abs=0.01)
+    assert efolds["fast_cold"] == pytest.approx(4.97, abs=0.01)
+    # the highest rise start, which sets the code 1 settling of the arm, stays at 5 e-folds
+    assert max(efolds.values()) == pytest.approx(4.97, abs=0.01)
+    assert min(efolds.values()) == pytest.approx(3.28, abs=0.01)
+    # a current flat in temperature would start 5.76 e-folds down at fast_cold
+    assert rows["fast_cold"][6] == pytest.approx(5.76, abs=0.01)
+    assert rows["tt"][6] == pytest.approx(4.0)
 
 
 def test_ramp_takes_whole_units_just_each_side_of_a_step(table):
     unit = sizing.cmim_unit(10, table=table)
-    assert sizing.ramp(0.150, 100e-6, 26 * unit * 0.150 / 100e-6, table=table).units == 26
-    assert sizing.ramp(0.150, 100e-6, 26.001 * unit * 0.150 / 100e-6, table=table).units == 27
+    assert sizing.ramp(capacitance=26 * unit, table=table).units == 26
+    assert sizing.ramp(capacitance=26.001 * unit, table=table).units == 27
 
 
-@pytest.mark.parametrize("swing, period, current", [
-    (0.0, 100e-6, 6e-9), (-0.15, 100e-6, 6e-9), (0.15, 0.0, 6e-9), (0.15, -1e-6, 6e-9), (0.15, 100e-6, 0.0),
+def test_ramp_ratio_scales_with_the_swing_asked_for(table):
+    assert sizing.ramp(efolds=8.0, table=table).ratio == pytest.approx(2 * sizing.ramp(table=table).ratio)
+
+
+@pytest.mark.parametrize("efolds, period, capacitance", [
+    (0.0, 100e-6, 4e-12), (-4.0, 100e-6, 4e-12), (4.0, 0.0, 4e-12), (4.0, -1e-6, 4e-12), (4.0, 100e-6, 0.0),
 ])
-def test_ramp_refuses(table, swing, period, current):
+def test_ramp_refuses(table, efolds, period, capacitance):
     with pytest.raises(SizingError):
-        sizing.ramp(swing, period, current, table=table)
+        sizing.ramp(efolds, period, capacitance, table=table)
 
 
 def test_ramp_refuses_an_unknown_capacitor_corner(table):
     with pytest.raises(SizingError, match="slowest"):
-        sizing.ramp(0.150, 100e-6, 6e-9, table=table).swing_at("slowest", table)
+        sizing.ramp(table=table).swing(table.law("tt"), cap_corner="slowest", table=table)
+
+
+def test_ramp_refuses_an_unknown_resistor_corner(table):
+    with pytest.raises(SizingError, match="slowest"):
+        sizing.ramp(table=table).current(table.law("tt"), res_corner="slowest")
+
+
+def test_law_for_a_corner_takes_its_process_and_temperature(table):
+    hot = spice.Corner("hot", "ss", 3.63, 85, "bcs", "bcs")
+    assert sizing.law_for(hot, table).name == "slow_hot"
+    assert sizing.law_for(spice.Corner("cold", "ss", 3.3, -40), table).name == "slow_cold"
+    with pytest.raises(SizingError, match="tt at 85 C"):
+        sizing.law_for(spice.Corner("nokit_hot", "tt", 3.3, 85), table)
+
+
+def test_ramp_table_prints_every_case(capsys):
+    assert sizing.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    cases = [line.split()[0] for line in lines[2:]]
+    assert cases == ["tt", "slow_hot", "fast_cold", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
+    assert lines[2].split()[5:] == ["4.00", "4.00"]
+
+
+def test_ramp_table_fails_on_a_garbled_table(monkeypatch, capsys):
+    monkeypatch.setattr(sizing, "default_table", lambda: sizing.read_table(CASES / "sizing_garbled.toml"))
+    assert sizing.main([]) == 1
+    assert "cannot read the sizing table" in capsys.readouterr().err
 
 
 # reference stack (finding R1)

@@ -7,7 +7,7 @@ from pathlib import Path
 from bazaarcells import spice
 from bazaarcells.blocks import Reference
 from bazaarcells.blocks.reference import BANK
-from bazaarcells.fit import CROSSINGS, locked_corners
+from bazaarcells.fit import CROSSINGS, RESISTOR_CROSSINGS, locked_corners
 from bazaarcells.spice import Corner
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -80,14 +80,6 @@ def startup(corner, folder=FOLDER, cell=None):
     return figures
 
 
-# the crossings of resistor and MOS corners, where their spreads add: ss MOS with the
-# fast rppd (bcs) at 3.63 V, ff MOS with the slow rppd (wcs) at 2.97 V, each cold and hot
-RESISTOR_CROSSINGS = (
-    Corner("ss_bcs_cold", "ss", 3.63, -40, "bcs"),
-    Corner("ss_bcs_hot", "ss", 3.63, 85, "bcs"),
-    Corner("ff_wcs_cold", "ff", 2.97, -40, "wcs"),
-    Corner("ff_wcs_hot", "ff", 2.97, 85, "wcs"),
-)
 DESIGN_NA = 400.0
 
 
