@@ -101,10 +101,11 @@ def test_charge_check_arms_for_20_us_after_the_gate_step(charge_main):
         assert values["rect_start"] == pytest.approx(125e-6)
 
 
-# 150 mV * 151.6 fF / 166.6 fF with the wcs and 151.6 fF / 136.6 fF with the bcs
-# capacitor, each 10 um unit 100 um2 at 1.5, 1.65 or 1.35 fF/um2 and 40 um at 0.04 fF/um
-@pytest.mark.parametrize("corner, swing", [("tt", 150.00), ("slow_hot", 136.49), ("fast_cold", 166.47)])
-def test_charge_check_swing_follows_the_corner_capacitor(charge_main, corner, swing):
+# the swing is 0.0147 of the PTAT branch for 100 us into the ramp capacitor: 4 e-folds of n UT at tt,
+# and at the other corners the branch follows n UT / R1 and the capacitor its own corner
+# (4.000 x 35.29 mV, 3.276 x 43.00 mV and 4.970 x 27.18 mV)
+@pytest.mark.parametrize("corner, swing", [("tt", 141.16), ("slow_hot", 140.87), ("fast_cold", 135.06)])
+def test_charge_check_swing_follows_the_corner_ramp(charge_main, corner, swing):
     _, runs, rows = charge_main(0.0)
     assert runs[corner]["high"] - runs[corner]["low"] == pytest.approx(swing * 1e-3, abs=1e-5)
     assert rows[corner, 1][2] == swing
@@ -175,16 +176,25 @@ def test_stack_check_bound_each_side(stack_main, scale, error, status):
     assert result == status
     assert len(rows) == 5
     for row in rows.values():
-        assert row[5] == pytest.approx(error, abs=1e-3)
+        assert row[6] == pytest.approx(error, abs=1e-3)
 
 
 def test_stack_check_biases_the_leg_for_one_lsb(stack_main):
-    # n UT = 1.36435 * 25.865 mV = 35.289 mV; 100 uA / 15 = 6.6667 uA into 17 fingers of
-    # 10 um / 0.5 um = 340 squares at 2.43134 fA per square: 35.289 mV * ln(8.0647e6) = 561.2 mV
+    # n UT = 1.36435 * 25.865 mV = 35.289 mV; 100 uA / 15 = 6.6667 uA into the drawn leg's 16
+    # fingers of 10 um / 0.5 um = 320 squares at 2.43134 fA per square: 35.289 mV * ln(8.5687e6) = 563.3 mV
     status, gates, rows, _ = stack_main(1.0)
     assert status == 0
-    assert gates["tt"] == pytest.approx(0.5612, abs=1e-4)
-    assert rows["tt"][0] == pytest.approx(0.5612, abs=1e-4)
+    assert gates["tt"] == pytest.approx(0.5633, abs=1e-4)
+    assert rows["tt"][0] == pytest.approx(0.5633, abs=1e-4)
+
+
+# the stack carries I_REF = 400 nA, so a ratio of 100 uA / 15 / 400 nA = 16.667 gives 100 uA at code 15
+@pytest.mark.parametrize("scale, full", [(1.0, 100.0), (1.05, 105.0), (0.95, 95.0)])
+def test_stack_check_prints_the_full_scale_of_its_ratio(stack_main, scale, full):
+    assert stack_check.TARGET == pytest.approx(16.6667, abs=1e-4)
+    _, _, rows, _ = stack_main(scale)
+    # the predicted ratio at tt is within 0.05% of the target once the segment width is snapped
+    assert rows["tt"][5] == pytest.approx(full, abs=0.06)
 
 
 def test_stack_check_fails_without_a_ratio(stack_main):

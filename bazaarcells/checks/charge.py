@@ -6,6 +6,7 @@ from pathlib import Path
 from bazaarcells import sizing, spice
 from bazaarcells.checks.verdict import judge
 from bazaarcells.fit import ROOT, locked_corners
+from bazaarcells.primitives import BinaryArray
 from bazaarcells.sizing import SizingError
 from bazaarcells.spice import SpiceError
 from bazaarcells.waveform import WaveformError, integrate, read_wrdata
@@ -15,9 +16,6 @@ BOUND_PCT = 5.0
 
 # the channel's design point
 FULL_SCALE = 100e-6
-GATE_AREA = 1250.0
-SWING = 0.150
-RAMP_CURRENT = 6e-9
 
 # phase times (s); the gate steps between 0 V and the arm level in EDGE, and every
 # leg is on for the first KICK of the arm
@@ -70,9 +68,16 @@ def law_charge(times, current, values, n, temp, swing, code):
     return rect, sizing.pulse_charge(full_scale, efolds, PHASE, PHASE, PHASE, ARM, code, KICK)
 
 
+def drawn_array(table):
+    """The output array as the binary array primitive draws it, at the channel's full scale."""
+    fingers = BinaryArray().unit_fingers
+    return sizing.output_array(FULL_SCALE, sizing.FULL_CODE * fingers * table.finger_width * table.length,
+                               table=table)
+
+
 def check_corner(corner, folder, array, ramp, table):
     law = table.law(corner.name)
-    swing = ramp.swing_at(corner.cap, table)
+    swing = ramp.swing(law, corner.res, corner.cap, table=table)
     text, values = pulse_lines(array, corner.name, swing, table)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -96,8 +101,8 @@ def main(argv=None):
 
     try:
         table = sizing.default_table()
-        array = sizing.output_array(FULL_SCALE, GATE_AREA, table=table)
-        ramp = sizing.ramp(SWING, PHASE, RAMP_CURRENT, table=table)
+        array = drawn_array(table)
+        ramp = sizing.ramp(period=PHASE, table=table)
         results = []
         for corner in locked_corners():
             results += check_corner(corner, Path(arguments.folder) / corner.name, array, ramp, table)
@@ -106,7 +111,7 @@ def main(argv=None):
         return 1
 
     print(f"array: {array.units} units of {array.unit_fingers} fingers of {array.finger_width:g} um by "
-          f"{array.length:g} um; ramp: {ramp.units} cap_cmim units, {ramp.current * 1e9:.3f} nA")
+          f"{array.length:g} um; ramp: {ramp.units} cap_cmim units, {ramp.ratio:.5f} of the PTAT branch")
     print(f"{'corner':10s} {'code':>4s} {'I rect uA':>10s} {'n':>7s} {'dV mV':>7s} {'e-folds':>8s} "
           f"{'Q law nC':>9s} {'Q sim nC':>9s} {'error %':>8s}")
     rows = []

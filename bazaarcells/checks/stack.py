@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from bazaarcells import sizing, spice
-from bazaarcells.checks.charge import FULL_SCALE, GATE_AREA
+from bazaarcells.checks.charge import FULL_SCALE, drawn_array
 from bazaarcells.checks.verdict import judge
 from bazaarcells.fit import CROSSINGS, ROOT, locked_corners
 from bazaarcells.sizing import SizingError
@@ -11,7 +11,10 @@ from bazaarcells.spice import SpiceError
 
 BENCH = ROOT / "benches" / "stack.sp"
 SEGMENTS = 6
-TARGET = 16.0
+
+# the reference sources I_REF into the stack, so the stack carries I_LSB / I_REF of a leg's current
+REFERENCE_CURRENT = 400e-9
+TARGET = FULL_SCALE / sizing.FULL_CODE / REFERENCE_CURRENT
 
 # the drain factor is fitted with the source at bulk only, and the stack's
 # upper segments sit up to 50 mV above it
@@ -42,7 +45,7 @@ def main(argv=None):
 
     try:
         table = sizing.default_table()
-        array = sizing.output_array(FULL_SCALE, GATE_AREA, table=table)
+        array = drawn_array(table)
         corners = locked_corners() + list(CROSSINGS)
         stack = sizing.reference_stack(array.unit_fingers, TARGET, SEGMENTS,
                                        corners=tuple(corner.name for corner in corners), table=table)
@@ -57,10 +60,14 @@ def main(argv=None):
 
     print(f"unit leg: {stack.leg_fingers} fingers, {stack.leg_width:g} um by {stack.length:g} um; stack: "
           f"{stack.segments} segments of {stack.segment_fingers} fingers, {stack.segment_width:g} um wide, "
-          f"{stack.gate_area:.1f} um2 of gate; width set for {stack.target:g} at tt")
-    print(f"{'corner':10s} {'VG V':>7s} {'leg uA':>8s} {'stack nA':>9s} {'sizing':>8s} {'ngspice':>8s} {'error %':>8s}")
+          f"{stack.gate_area:.1f} um2 of gate; width set for {stack.target:.3f} at tt; full scale at "
+          f"I_REF = {REFERENCE_CURRENT * 1e9:g} nA")
+    print(f"{'corner':10s} {'VG V':>7s} {'leg uA':>8s} {'stack nA':>9s} {'sizing':>8s} {'ngspice':>8s} "
+          f"{'full uA':>8s} {'error %':>8s}")
     rows = [(f"{name:10s} {gate:7.4f} {figures['leg_ua']:8.4f} {figures['stack_ua'] * 1e3:9.2f} "
-             f"{predicted:8.3f} {figures['ratio']:8.3f}", (predicted / figures["ratio"] - 1) * 100)
+             f"{predicted:8.3f} {figures['ratio']:8.3f} "
+             f"{sizing.FULL_CODE * REFERENCE_CURRENT * figures['ratio'] * 1e6:8.2f}",
+             (predicted / figures["ratio"] - 1) * 100)
             for name, gate, figures, predicted in rows]
     return judge("stack check", rows, BOUND_PCT, f"|sizing / ngspice - 1| <= {BOUND_PCT:g}% at every corner")
 
