@@ -1,8 +1,8 @@
 binary array edge bench: settling of the output current after ACTIVE rises, at codes 1 and 15
 * VG is a buffered copy of a diode-connected unit leg at the rise-start current of the corner,
-* whose e-folds below rect are those of the sizing code's charge check (4.251 at tt, 3.175 at
-* slow_hot and 6.126 at fast_cold); the locked corners differ in supply, which picks them
-.param efolds = {vdd < 3.1 ? 3.175 : vdd > 3.5 ? 6.126 : 4.251}
+* whose e-folds below rect are those of the sizing code's PTAT ramp (4.000 at tt, 3.276 at
+* slow_hot and 4.970 at fast_cold); the locked corners differ in supply, which picks them
+.param efolds = {vdd < 3.1 ? 3.276 : vdd > 3.5 ? 4.970 : 4.000}
 .param start = 5u
 .param edge = 10n
 .param kick = 1u

@@ -1,9 +1,9 @@
 binary array operating point: gain-boost amplifier output and its margin, and the idle replica of the cascode gate
 * the amplifier's output is read at code 15 with OUT at 0.3 V, where it drives the cascode gate highest,
 * and its highest level with VSET raised to VDDH, which drives the output to its top
-* the rise start lies the sizing code's e-folds below rect at each corner (4.251 at tt, 3.175 at
-* slow_hot and 6.126 at fast_cold); the locked corners differ in supply, which picks them
-.param efolds = {vdd < 3.1 ? 3.175 : vdd > 3.5 ? 6.126 : 4.251}
+* the rise start lies the sizing code's PTAT ramp e-folds below rect at each corner (4.000 at tt,
+* 3.276 at slow_hot and 4.970 at fast_cold); the locked corners differ in supply, which picks them
+.param efolds = {vdd < 3.1 ? 3.276 : vdd > 3.5 ? 4.970 : 4.000}
 vsup vdd 0 {vdd}
 iref vdd vg 6.6667u
 xref vg vg 0 0 sg13_hv_nmos w=160u l=0.5u ng=16

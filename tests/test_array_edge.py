@@ -36,14 +36,16 @@ def bench_efolds(name, vdd):
 def test_bench_rise_start_is_the_charge_checks(name, corner):
     table = sizing.default_table()
     law = table.law(corner.name)
-    ramp = sizing.ramp(charge.SWING, charge.PHASE, charge.RAMP_CURRENT, table=table)
-    expected = ramp.swing_at(corner.cap, table) / (law.n * sizing.thermal_voltage(law.temp))
+    ramp = sizing.ramp(period=charge.PHASE, table=table)
+    expected = ramp.efolds(law, corner.res, corner.cap, table=table)
     assert bench_efolds(name, corner.vdd) == pytest.approx(expected, abs=0.001)
 
 
 def test_fast_cold_starts_lowest():
-    # 0.16647 V / (1.35258 x 20.09 mV) by hand
-    assert bench_efolds("array_edge.sp", 3.63) == pytest.approx(6.126, abs=0.01)
+    # 0.01470 of the PTAT branch, 2.0445 n UT / 163.93 kOhm at bcs and -40 C, for 100 us
+    # into 3.6882 pF at bcs: 0.01470 x 2.0445 x 100 us / (163.93 kOhm x 3.6882 pF) by hand
+    assert bench_efolds("array_edge.sp", 3.63) == pytest.approx(4.970, abs=0.01)
+    assert bench_efolds("array_edge.sp", 3.63) > bench_efolds("array_edge.sp", 3.3) > bench_efolds("array_edge.sp", 2.97)
 
 
 def run_edge(tmp_path, stop=None):
@@ -69,10 +71,10 @@ def test_settling_against_a_second_reading_of_the_waveform(tmp_path):
         assert figures[f"settle_code{code}_us"] == pytest.approx(settle, abs=0.15)
         assert figures[f"settled_code{code}_ua"] == pytest.approx(current[-1] * 1e6, rel=1e-6)
 
-    # 15 units at 6.667 uA x exp(-4.251), less the drain factor between the diode's drain near 0.4 V and X at 0.2 V
+    # 15 units at 6.667 uA x exp(-4.000), less the drain factor between the diode's drain near 0.4 V and X at 0.2 V
     law = sizing.default_table().law("tt")
-    expected = 15 * 6.6667 * math.exp(-4.251) * law.drain(0.2) / law.drain(0.4)
-    assert expected == pytest.approx(1.285, abs=0.001)
+    expected = 15 * 6.6667 * math.exp(-4.000) * law.drain(0.2) / law.drain(0.4)
+    assert expected == pytest.approx(1.652, abs=0.001)
     assert figures["settled_code15_ua"] == pytest.approx(expected, rel=0.03)
     assert figures["settled_code1_ua"] == pytest.approx(figures["settled_code15_ua"] / 15, rel=0.02)
     assert figures["settle_code15_us"] < figures["settle_code1_us"]
