@@ -57,17 +57,19 @@ def find_kit(name="ihp-sg13g2", pdk_root=None):
     kit = Kit(name=name, root=root)
     layer_file = kit.klayout_dir / "tech" / "sg13g2.lyp"
     rule_file = kit.klayout_dir / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
-    for path in (layer_file, rule_file):
+    deck_file = kit.klayout_dir / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    for path in (layer_file, rule_file, deck_file):
         if not path.is_file():
             raise KitError(f"kit {name} is incomplete: {path} is missing")
     kit.layers = read_layer_map(layer_file)
-    kit.rules = read_rules(rule_file)
+    # the DRC deck's own file adds the recommended rules (such as Mim_gR) that the PCells' file lacks
+    kit.rules = {**read_rules(deck_file, "drc_rules"), **read_rules(rule_file)}
     return kit
 
 
-def read_rules(path):
+def read_rules(path, key="techParams"):
     try:
-        rules = json.loads(Path(path).read_text())["techParams"]
+        rules = json.loads(Path(path).read_text())[key]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise KitError(f"cannot read the rules of {path}: {error!r}") from None
     if not isinstance(rules, dict) or not rules:

@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -39,6 +40,18 @@ def test_incomplete_kit_names_the_missing_file(tmp_path):
         find_kit(pdk_root=str(tmp_path))
 
 
+def test_recommended_rules_come_from_the_deck(kit):
+    assert kit.rule("Mim_gR") == pytest.approx(174800.0)
+    assert kit.rule("Mim_g") == pytest.approx(5625.0)
+
+
+def test_missing_deck_rule_file_is_named(tmp_path):
+    root = fake_kit(tmp_path, rules_text='{"techParams": {"Cnt_a": 0.16}}')
+    (root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json").unlink()
+    with pytest.raises(KitError, match="sg13g2_tech_default.json is missing"):
+        find_kit(pdk_root=str(root))
+
+
 def test_unknown_layer_and_rule_fail(kit):
     with pytest.raises(KitError, match="Metal9"):
         kit.layer("Metal9")
@@ -57,8 +70,10 @@ def fake_kit(root, rules_text=None, pcell_module=None):
     """A kit folder with the real layer map and the given rule file and PCell module."""
     real = find_kit()
     tech = root / "ihp-sg13g2" / "libs.tech" / "klayout"
-    (tech / "tech").mkdir(parents=True)
+    decks = Path("tech") / "drc" / "rule_decks"
+    (tech / decks).mkdir(parents=True)
     shutil.copy(real.klayout_dir / "tech" / "sg13g2.lyp", tech / "tech" / "sg13g2.lyp")
+    shutil.copy(real.klayout_dir / decks / "sg13g2_tech_default.json", tech / decks / "sg13g2_tech_default.json")
     library = tech / "python" / "sg13g2_pycell_lib"
     library.mkdir(parents=True)
     if rules_text is not None:
