@@ -85,6 +85,8 @@ def test_pcell_plate_is_too_narrow_under_the_least_side(canvas, kit):
         (dict(bottom="C8"), "ports repeat"),
         (dict(bottom="B-"), "net name 'B-'"),
         (dict(name="cap array"), "name 'cap array'"),
+        (dict(side=54.01, gap=6.305, groups=(100,)), "holds 420059.5 um2 of MIM, more than the 174800 um2 of MIM.gR"),
+        (dict(side=34.845, groups=(100,)), "144 units of 34.845 um .dummies included. holds 174841.1 um2 of MIM.* MIM.gR"),
     ],
 )
 def test_refused_parameters(kit, parameters, message):
@@ -97,6 +99,13 @@ def test_limits_themselves_pass(kit):
     CapArray(side=72.975, gap=10.0, groups=(1, 2)).check(kit)
     CapArray(groups=(256,)).check(kit)
     CapArray(groups=(16, 16)).check(kit)
+
+
+def test_mim_area_just_under_the_limit_passes(kit):
+    array = CapArray(side=34.84, groups=(100,))
+    assert array.mim_area() == pytest.approx(144 * 34.84 ** 2)
+    assert kit.rule("Mim_gR") - 10 < array.mim_area() < kit.rule("Mim_gR")
+    array.check(kit)
 
 
 def test_refused_parameters_draw_nothing(canvas):

@@ -109,6 +109,13 @@ class CapArray:
             raise RuleError(f"cap array ports repeat in {' '.join(self.ports())}")
         if not NAME.match(str(self.name)):
             raise RuleError(f"cap array name {self.name!r} must be a letter followed by letters, digits or underscores")
+        # the deck sums every MIM shape, dummies included, so an array over the limit fails MIM.gR on its own
+        area, most = self.mim_area(), kit.rule("Mim_gR")
+        if area > most + 1e-6:
+            raise RuleError(
+                f"cap array of {len(self.grid())} units of {self.side:g} um (dummies included) holds {area:.1f} um2 of MIM, "
+                f"more than the {most:g} um2 of MIM.gR (the kit's largest recommended MIM area per chip)"
+            )
 
     def top_names(self):
         if self.tops:
@@ -158,6 +165,10 @@ class CapArray:
         core = self.core()
         return {(row, column): core.get((row, column))
                 for row in range(-1, rows + 1) for column in range(-1, columns + 1)}
+
+    def mim_area(self):
+        """MIM area of every unit, dummies included (um2)."""
+        return len(self.grid()) * self.side ** 2
 
     def netlist(self):
         names = self.top_names()
