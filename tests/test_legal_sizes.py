@@ -3,8 +3,9 @@ import re
 import klayout.db as db
 import pytest
 
-from bazaarcells.layout import RuleError, grid_point
-from bazaarcells.primitives import BinaryArray, DiffPair, GuardRing, Mirror, RatioMirror
+from bazaarcells.layout import GRID, RuleError, grid_point
+from bazaarcells.primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RatioMirror
+from bazaarcells.primitives.cap_array import BUS, FEED
 
 RANGE = re.compile(r"outside (?:the kit's range )?(?P<low>[\d.]+) to (?P<high>[\d.]+) um")
 PAIR_RING_CLEARANCE = 0.65
@@ -123,3 +124,53 @@ def test_ring_tie_and_its_pad_lie_on_the_ring(canvas, kit, make, width):
         for pad in boxes(canvas, cell, "Metal1"):
             if pad.overlaps(cut):
                 assert (db.Region(pad.to_itype(dbu)) - ring).is_empty(), pad
+
+
+# ratioed rows whose pitch, or side and gap, are odd numbers of grid steps
+ODD_GRID_ARRAYS = [
+    CapArray(side=10.52, gap=7.855, groups=(2, 2, 14, 1, 2, 6, 2), name="odd_pitch"),
+    CapArray(side=5.415, gap=7.405, groups=(2, 2, 2, 4, 2, 16, 2, 2), name="odd_side"),
+]
+
+
+@pytest.mark.parametrize("array", ODD_GRID_ARRAYS, ids=lambda array: array.name)
+def test_cap_row_shapes_keep_their_width_on_an_odd_grid(canvas, kit, array):
+    nominal = {
+        "TopMetal1": (kit.rule("TM1_a"), BUS),
+        "TopMetal2": (FEED,),
+        "TopVia1": (kit.rule("TV1_a"),),
+        "TopVia2": (kit.rule("TV2_a"),),
+    }
+    cell = array.draw(canvas)
+    dbu = canvas.layout.dbu
+    step = round(GRID / dbu)
+    for layer, widths in nominal.items():
+        allowed = {round(width / dbu) for width in widths}
+        shapes = [shape.bbox() for shape in cell.shapes(canvas.index(layer)).each()]
+        assert shapes, layer
+        for box in shapes:
+            assert all(edge % step == 0 for edge in (box.left, box.bottom, box.right, box.top)), (layer, box.to_dtype(dbu))
+            assert box.width() in allowed or box.height() in allowed, (layer, box.to_dtype(dbu))
+            if layer.startswith("TopVia"):
+                assert box.width() == box.height(), (layer, box.to_dtype(dbu))
+
+
+@pytest.mark.parametrize("array", ODD_GRID_ARRAYS, ids=lambda array: array.name)
+def test_cap_row_meets_the_top_metal_rules_on_an_odd_grid(canvas, kit, array):
+    cell = array.draw(canvas)
+    dbu = canvas.layout.dbu
+
+    def region(layer):
+        return db.Region(cell.begin_shapes_rec(canvas.index(layer))).merged()
+
+    def steps(rule):
+        return round(kit.rule(rule) / dbu)
+
+    top1, top2, via1, via2 = region("TopMetal1"), region("TopMetal2"), region("TopVia1"), region("TopVia2")
+    assert top1.width_check(steps("TM1_a")).is_empty()
+    assert top1.space_check(steps("TM1_b")).is_empty()
+    assert top2.width_check(steps("TM2_a")).is_empty()
+    assert top2.space_check(steps("TM2_b")).is_empty()
+    assert (via2 - top2).is_empty() and top2.enclosing_check(via2, steps("TV2_d")).is_empty()
+    assert (via2 - top1).is_empty() and top1.enclosing_check(via2, steps("TV2_c")).is_empty()
+    assert (via1 - top1).is_empty() and top1.enclosing_check(via1, steps("TV1_d")).is_empty()

@@ -32,11 +32,19 @@ def si_value(text):
     return float(match.group(1)) * SI[match.group(2)]
 
 
+def span(centre, width):
+    """Lower and upper edge of a shape of the given width about centre, both on the grid."""
+    # the lower edge is snapped and the width added, because a centre between grid
+    # points would otherwise round each edge its own way and leave the shape a step short
+    low = grid_point(centre - width / 2)
+    return low, round(low + width, 6)
+
+
 def square(canvas, cell, layer, x, y, size):
-    """A cut of the given size centred on the grid point nearest (x, y)."""
-    # a centre halfway between grid points would round the cut to one step under its size
-    x, y = grid_point(x), grid_point(y)
-    canvas.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    """A cut of the given size centred as near (x, y) as the grid allows."""
+    left, right = span(x, size)
+    bottom, top = span(y, size)
+    canvas.box(cell, layer, left, bottom, right, top)
 
 
 def side_limits(kit):
@@ -229,20 +237,21 @@ class CapArray:
             if role is not None:
                 continue
             x, y = at(row, column)
-            middle_x, middle_y = x + self.side / 2, y + self.side / 2
+            across_x, across_y = span(x + self.side / 2, tab), span(y + self.side / 2, tab)
+            middle_x, middle_y = sum(across_x) / 2, sum(across_y) / 2
             # ring units with more than one outer side tie on the top or bottom
             if row == -1:
-                box = (middle_x - tab / 2, y - reach, middle_x + tab / 2, y + plate.bottom)
+                box = (across_x[0], y - reach, across_x[1], y + plate.bottom)
                 via = (middle_x, y - TIE_CLEARANCE - cut / 2)
             elif row == rows:
                 ceiling = self.bus_floor(kit) if len(self.groups) > 1 else y + self.side + reach
-                box = (middle_x - tab / 2, y + plate.top, middle_x + tab / 2, ceiling)
+                box = (across_x[0], y + plate.top, across_x[1], ceiling)
                 via = (middle_x, y + self.side + TIE_CLEARANCE + cut / 2)
             elif column == -1:
-                box = (x - reach, middle_y - tab / 2, x + plate.left, middle_y + tab / 2)
+                box = (x - reach, across_y[0], x + plate.left, across_y[1])
                 via = (x - TIE_CLEARANCE - cut / 2, middle_y)
             else:
-                box = (x + plate.right, middle_y - tab / 2, x + self.side + reach, middle_y + tab / 2)
+                box = (x + plate.right, across_y[0], x + self.side + reach, across_y[1])
                 via = (x + self.side + TIE_CLEARANCE + cut / 2, middle_y)
             canvas.box(cell, "TopMetal1", *box)
             square(canvas, cell, "TopVia1", via[0], via[1], cut)
@@ -258,8 +267,8 @@ class CapArray:
         if len(self.groups) == 1:
             last = at(rows - 1, columns - 1)
             canvas.box(cell, "TopMetal1", plate.left, plate.bottom, last[0] + plate.right, last[1] + plate.top)
-            middle = (last[0] + self.side) / 2, (last[1] + self.side) / 2
-            canvas.pin(cell, "TopMetal1", names[0], middle[0] - 1, middle[1] - 1, middle[0] + 1, middle[1] + 1)
+            (left, right), (bottom, top) = span((last[0] + self.side) / 2, 2), span((last[1] + self.side) / 2, 2)
+            canvas.pin(cell, "TopMetal1", names[0], left, bottom, right, top)
             # the ring's plates lie MIM.b apart too, so they are joined into one ring as wide as the
             # ties, because ties that close would leave notches under TM1.b between them
             left, bottom = low[0] + min(plate.left, -reach), low[1] + min(plate.bottom, -reach)
@@ -270,13 +279,11 @@ class CapArray:
             canvas.box(cell, "TopMetal1", high[0] + plate.left, bottom, right, top)
             return cell
 
-        pitch = self.pitch()
         if self.gap_lines(kit):
             line = kit.rule("TM1_a")
-            for boundary in range(columns + 1):
-                centre = boundary * pitch - self.gap / 2
-                canvas.box(cell, "TopMetal1", centre - line / 2, plate.bottom, centre + line / 2, plate.top)
-                square(canvas, cell, "TopVia1", centre, self.side / 2, cut)
+            for low, high in self.gap_spans(line):
+                canvas.box(cell, "TopMetal1", low, plate.bottom, high, plate.top)
+                square(canvas, cell, "TopVia1", (low + high) / 2, self.side / 2, cut)
         self.draw_buses(canvas, cell)
         return cell
 
@@ -292,26 +299,33 @@ class CapArray:
         overhang = kit.rule("TV1_d") - kit.rule("Mim_d")
         return self.pitch() + self.side + max(tie, overhang + kit.rule("TM1_b"))
 
+    def feed_spans(self):
+        """Left and right edge of the feed over each column of the row."""
+        return [span(column * self.pitch() + self.side / 2, FEED) for column in range(self.shape()[1])]
+
+    def gap_spans(self, width):
+        """Left and right edge of a line of the given width in each column gap, the row's ends included."""
+        return [span(boundary * self.pitch() - self.gap / 2, width) for boundary in range(self.shape()[1] + 1)]
+
     def bus_spans(self, kit):
         """Left and right end of each group's bus, centred on its feeds and long in proportion to its units."""
-        pitch, space = self.pitch(), kit.rule("TM1_b")
-        feeds = [column * pitch + self.side / 2 for column in range(self.shape()[1])]
+        space = kit.rule("TM1_b")
+        feeds = self.feed_spans()
         own = {}
         for (_, column), index in self.core().items():
             own.setdefault(index, []).append(feeds[column])
         share = self.bus_length()
         spans = {}
-        for index, xs in own.items():
-            centre = (min(xs) + max(xs)) / 2
-            half = self.groups[index] * share / 2
-            left, right = centre - half, centre + half
+        for index, edges in own.items():
+            centre = (min(low for low, _ in edges) + max(high for _, high in edges)) / 2
+            left, right = span(centre, self.groups[index] * share)
             # a bus ends in a column gap, short of the feed beyond its own
-            beyond = [feed for feed in feeds if feed - FEED / 2 < right + space - 1e-6 and feed + FEED / 2 > right + 1e-6]
+            beyond = [low for low, high in feeds if low < right + space - 1e-6 and high > right + 1e-6]
             if beyond:
-                right = min(beyond) - FEED / 2 - space
-            beyond = [feed for feed in feeds if feed + FEED / 2 > left - space + 1e-6 and feed - FEED / 2 < left - 1e-6]
+                right = round(min(beyond) - space, 6)
+            beyond = [high for low, high in feeds if high > left - space + 1e-6 and low < left - 1e-6]
             if beyond:
-                left = max(beyond) + FEED / 2 + space
+                left = round(max(beyond) + space, 6)
             spans[index] = (left, right)
         return spans
 
@@ -358,17 +372,16 @@ class CapArray:
             canvas.box(cell, "TopMetal1", high + space, bottom, right, bottom + BUS)
             canvas.pin(cell, "TopMetal1", names[index], low, bottom, low + BUS, bottom + BUS)
 
-        start = self.side / 2 - via / 2 - via_metal
+        start = span(self.side / 2, via)[0] - via_metal
+        feeds = self.feed_spans()
         for (_, column), index in self.core().items():
-            centre = column * pitch + self.side / 2
-            canvas.box(cell, "TopMetal2", centre - FEED / 2, start, centre + FEED / 2, ceiling)
+            low, high = feeds[column]
+            canvas.box(cell, "TopMetal2", low, start, high, ceiling)
             for y in (self.side / 2, buses[index] + BUS / 2):
-                square(canvas, cell, "TopVia2", centre, y, via)
+                square(canvas, cell, "TopVia2", (low + high) / 2, y, via)
 
         # a grounded line in every column gap gives each feed the same neighbours, whatever the groups beside it
         if self.feed_shields(kit):
-            for boundary in range(columns + 1):
-                centre = boundary * pitch - self.gap / 2
-                canvas.box(cell, "TopMetal2", centre - FEED / 2, start, centre + FEED / 2, ceiling)
-                low = floor + BUS / 2
-                square(canvas, cell, "TopVia2", centre, low, via)
+            for low, high in self.gap_spans(FEED):
+                canvas.box(cell, "TopMetal2", low, start, high, ceiling)
+                square(canvas, cell, "TopVia2", (low + high) / 2, floor + BUS / 2, via)
