@@ -90,6 +90,10 @@ VARIANTS = (
     CapArray(side=7.005, groups=(6,), tops=("TOP",), name="cap_array_single"),
     # one group of the least side, at which the ring's ties once stood closer than TM1.b
     CapArray(side=2.4, gap=1.76, groups=(2,), name="cap_array_single_smallest"),
+    # a pitch, then a side and a gap, of an odd number of 5 nm steps: the lines, feeds, ties and
+    # buses centred between grid points were once drawn a step narrow (TM1.a, TM1.b, TV2.d, TM2.a)
+    CapArray(side=10.52, gap=7.855, groups=(2, 2, 14, 1, 2, 6, 2), name="cap_array_odd_pitch"),
+    CapArray(side=5.415, gap=7.405, groups=(2, 2, 2, 4, 2, 16, 2, 2), name="cap_array_odd_side"),
     Transistor(kind="nmos", w=0.3, l=0.45, fingers=1, name="device_nmos_smallest"),
     Transistor(kind="pmos", w=0.3, l=0.4, fingers=1, name="device_pmos_smallest"),
     Transistor(kind="nmos", w=10, l=10, fingers=64, name="device_nmos_largest"),
