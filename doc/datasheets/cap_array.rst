@@ -78,7 +78,11 @@ and the group's index when two counts repeat, or by ``tops``.
 Parameters
 ==========
 
-Every length must lie on the kit's 5 nm grid.
+Every length must lie on the kit's 5 nm grid. A shape that the generator
+centres (a line or feed in a column gap, a dummy's tie, a bus or a cut) is
+placed by its lower edge, snapped to the grid, with its width added to it. A
+centre between two grid points therefore moves the shape 2.5 nm down or to
+the left, and never narrows it.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +119,18 @@ kit's cmim_maxC of 8 pF (the MIM.g area of 5625 um2 allows 75 um). The least
 gap keeps two plates of different nets TM1.b (1.64 um) apart, with the PCell's
 plate reaching up to 0.06 um past its MIM. The TopMetal1 line between plates
 needs a gap of 5.04 um and the TopMetal2 line between feeds a pitch of 8 um.
+
+The MIM of every unit, dummies included, must not exceed 174,800 um2 in
+total, the largest MIM area per chip that the kit recommends (MIM.gR, read as
+``Mim_gR`` from the DRC deck's rule file). The side and the unit count
+therefore limit each other. Every legal set of groups fits up to a side of
+15.175 um (the worst is one group of 251 units, 759 with its ring), and at
+the largest side at most 32 units, ring included, fit.
+
 Values outside these ranges raise ``RuleError`` before anything is drawn, and
-``tests/test_cap_array.py`` tries each limit one step past both sides.
+``tests/test_cap_array.py`` tries each limit one step past both sides. For the
+area it tries a single group of 100 units of 34.845 um (174,841 um2 with the
+ring, refused) and of 34.84 um (174,791 um2, accepted).
 
 Figures
 =======
@@ -246,18 +260,40 @@ for DRC and LVS.
      - 2.4, 1.76
      - 2
      - 225.8
+   * - cap_array_odd_pitch
+     - 10.52, 7.855
+     - 2, 2, 14, 1, 2, 6, 2
+     - 108567.4
+   * - cap_array_odd_side
+     - 5.415, 7.405
+     - 2, 2, 2, 4, 2, 16, 2, 2
+     - 108736.2
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run
+signoff/variants.toml`` on 2026-12-23, which passed.
 
 ``cap_array_odd`` has three groups, one of odd count larger than one unit,
 ``cap_array_even`` has no odd group, so its row has no middle unit, and
 ``cap_array_single`` has a side of an odd number of 5 nm steps. At that side
 every cut was once centred halfway between grid points and drawn one step
-narrow (TV1.a and TV2.a), and cuts are now centred on the nearest grid point.
+narrow (TV1.a and TV2.a).
 In ``cap_array_single_smallest`` the ties of neighbouring dummies once stood
 1.36 um apart, under TM1.b, and the ties of a joined ring now form one band
 around it.
+``cap_array_odd_pitch`` has a pitch of an odd number of steps (18.375 um),
+and ``cap_array_odd_side`` a side and a gap of odd numbers of steps. Both are
+ratioed rows. Their lines, feeds, ties and buses were once placed by their
+centres with each edge rounded on its own, which left some of them 5 nm
+narrow, and ``signoff run signoff/variants.toml --only drc`` on 2026-12-23
+found 7 and 22 TM1.a errors in them. The same cause gave TM1.b, TV2.d and
+TM2.a errors in other legal rows.
 ``cap_array_smallest`` and ``cap_array_even`` have a gap too narrow for the
 lines between plates and feeds, so their wiring is not equal per unit. No
 ratio is judged on the variants.
+
+Note that signoff runs the deck once over all the cells of a configuration,
+so MIM.gR is judged on their sum. The cap variants hold 95,659 um2 of MIM
+together, and a new variant must keep that sum under the limit.
 
 Layout check
 ============
