@@ -5,7 +5,8 @@ vout istack 0 1.2
 vbufr ibufr 0 0.6
 vbuff ibuff 0 0.6
 vxbias ixbias 0 0.5
-xref vddh 0 en 0 0 vddh istack ibufr ibuff vddh vddh vddh vddh ixbias reference
+vramp iramp 0 0.7
+xref vddh 0 en 0 0 vddh istack ibufr ibuff vddh vddh vddh iramp ixbias reference
 .control
 * gear integration with the KLU solver, steps of at most 0.25 us, and 1 fF from every node to ground.
 * Other settings stopped with too small a time step in some runs of the extracted netlist at EN's

@@ -4,8 +4,9 @@ vout istack 0 1.2
 vbufr ibufr 0 0.6
 vbuff ibuff 0 0.6
 vxbias ixbias 0 0.5
+vramp iramp 0 0.7
 * the outputs that sink from near VDDH are held at the supply
-xref vddh 0 vddh 0 0 vddh istack ibufr ibuff vddh vddh vddh vddh ixbias reference
+xref vddh 0 vddh 0 0 vddh istack ibufr ibuff vddh vddh vddh iramp ixbias reference
 .control
 * gear integration with the KLU solver, steps of at most 0.25 us, and 1 fF from every node to ground.
 * Other settings stopped with too small a time step in some runs of the extracted netlist as the

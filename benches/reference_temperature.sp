@@ -6,7 +6,7 @@ vbuff ibuff 0 0.6
 vota iota 0 {vdd - 1}
 vboost iboost 0 {vdd - 1}
 vreplica ireplica 0 {vdd - 1}
-vramp iramp 0 {vdd - 1}
+vramp iramp 0 0.7
 vxbias ixbias 0 0.5
 xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference
 .nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1

@@ -6,7 +6,7 @@ vbuff ibuff 0 0.6
 vota iota 0 {vdd - 1}
 vboost iboost 0 {vdd - 1}
 vreplica ireplica 0 {vdd - 1}
-vramp iramp 0 {vdd - 1}
+vramp iramp 0 0.7
 vxbias ixbias 0 0.5
 * each trim input is VDDH times its bit, which the control block sets to 0 or 1
 vbit0 bit0 0 0

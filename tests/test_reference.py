@@ -114,37 +114,74 @@ def test_every_bank_port_is_in_the_netlist():
         assert port in drains, port
 
 
-def test_bank_copy_of_iref_equals_the_stack_copy():
-    devices = transistors().values()
+def squares(devices, source, drain, gate):
+    """W / L of the devices on gate from source to drain, two in series through a node of their own
+    counted as one of their summed length."""
+    total = 0.0
+    for device in devices:
+        if device.gate != gate or device.drain != drain:
+            continue
+        length = device.l
+        if device.source != source:
+            (upper,) = [other for other in devices
+                        if other.gate == gate and other.drain == device.source and other.source == source]
+            assert upper.w == device.w
+            length += upper.l
+        total += device.w / length
+    return total
 
-    def copy(net):
-        cascodes = [device for device in devices if device.drain == net and device.gate in ("pcascode", "ccascode")]
-        feeds = {device.source for device in cascodes}
-        sources = sorted((device.gate, device.w, device.l) for device in devices if device.drain in feeds)
-        return sorted((device.gate, device.w, device.l) for device in cascodes), sources
 
-    stack = copy("ISTACK")
-    assert stack == copy("ibank_top")
-    assert stack[1] == [("cgate", 8.0, 10.0), ("pgate", 12.0, 10.0)]
+def test_bank_copy_of_iref_is_half_the_stack_copy():
+    devices = list(transistors().values())
+    for gate, cascode, stack_node, bank_node in (("pgate", "pcascode", "pout", "pbank"),
+                                                 ("cgate", "ccascode", "cout", "cbank")):
+        stack = squares(devices, "VDDH", stack_node, gate), squares(devices, stack_node, "ISTACK", cascode)
+        bank = squares(devices, "VDDH", bank_node, gate), squares(devices, bank_node, "ibank_top", cascode)
+        assert bank == pytest.approx((stack[0] / 2, stack[1] / 2)), gate
+    # 3 and 2 units of 4 um by 10 um
+    assert squares(devices, "VDDH", "pout", "pgate") == pytest.approx(1.2)
+    assert squares(devices, "VDDH", "cout", "cgate") == pytest.approx(0.8)
 
 
-def output_current(devices, net, iref):
-    """The current of a bank output from its unit devices against its diode's, with I_REF into ibank."""
+def test_ptat_and_ctat_mirrors_use_one_unit():
+    for device in transistors().values():
+        if device.gate in ("pgate", "cgate"):
+            assert (device.model, device.w / device.fingers, device.l) == ("sg13_hv_pmos", 4.0, 10.0)
+        if device.gate in ("pcascode", "ccascode"):
+            assert (device.model, device.w / device.fingers, device.l) == ("sg13_hv_pmos", 4.0, 1.0)
+
+
+def test_ramp_output_is_one_ptat_unit_with_its_cascode():
+    devices = transistors()
+    (cascode,) = [device for device in devices.values() if device.drain == "IRAMP"]
+    (unit,) = [device for device in devices.values() if device.drain == cascode.source]
+    assert (cascode.gate, unit.gate, unit.source) == ("pcascode", "pgate", "VDDH")
+    assert (unit.fingers, cascode.fingers) == (1, 1)
+    assert unit.w == devices["xptat_in"].w / devices["xptat_in"].fingers
+    # one unit of the PTAT input's seven carries a seventh of the branch
+    design = sizing.reference_core()
+    direction, current, _, _ = BANK["IRAMP"]
+    assert direction == "source"
+    assert current == pytest.approx(design.ptat_current / devices["xptat_in"].fingers * 1e9, abs=0.05)
+
+
+def output_current(devices, net, bank):
+    """The current of a bank output from its unit devices against its diode's, with bank into ibank."""
     feed = next((device.source for device in devices if device.drain == net and device.gate in CASCODE_GATES), net)
     units = [device for device in devices if device.drain == feed and device.gate in DIODES and device.gate != feed]
     (gate,) = {device.gate for device in units}
     diode = [device for device in devices if device.drain == device.gate == gate]
     # the units must match their diode to count them
     assert {(device.w, device.l, device.fingers) for device in units + diode} == {(diode[0].w, diode[0].l, 1)}
-    into = iref if gate == "ibank" else output_current(devices, DIODE_FEEDS[gate], iref)
+    into = bank if gate == "ibank" else output_current(devices, DIODE_FEEDS[gate], bank)
     return into * len(units) / len(diode)
 
 
-@pytest.mark.parametrize("port", [port for port in BANK if port != "ISTACK"])
+@pytest.mark.parametrize("port", [port for port in BANK if port not in ("ISTACK", "IRAMP")])
 def test_bank_units_give_the_design_ratio(port):
+    # the bank takes half of I_REF
     devices = list(transistors().values())
-    iref = BANK["ISTACK"][1]
-    assert output_current(devices, port, iref) == pytest.approx(BANK[port][1])
+    assert output_current(devices, port, BANK["ISTACK"][1] / 2) == pytest.approx(BANK[port][1])
 
 
 def test_drawn_top_cell_labels_the_ports_as_pins():
@@ -179,7 +216,7 @@ def test_refusals(change, message):
 
 
 @pytest.mark.parametrize("diode, currents", [
-    ("ibank_top", {"ibank_top": 400.0, "IOTA": 50.0, "IBOOST": 50.0, "IREPLICA": 50.0, "IRAMP": 50.0, "xfeed_low": 200.0}),
+    ("ibank_top", {"ibank_top": 200.0, "IOTA": 50.0, "IBOOST": 50.0, "IREPLICA": 50.0, "xfeed_low": 200.0}),
     ("xfeed_low", {"xfeed_low": 200.0, "IXBIAS": 200.0}),
 ])
 def test_bank_cascodes_run_at_their_diode_cascode_density(diode, currents):

@@ -11,11 +11,11 @@ from .assembly import CELL_GAP, Placed, assemble
 BANK = {
     "ISTACK": ("source", 400.0, "1.2", "reference stack of the rect loop"),
     "IBUFR": ("sink", 300.0, "0.6", "rect-loop buffer, the current of its source follower"),
-    "IBUFF": ("sink", 300.0, "0.6", "OTA follower buffer, the current of its source follower"),
+    "IBUFF": ("sink", 200.0, "0.6", "OTA follower buffer, the current of its source follower"),
     "IOTA": ("sink", 50.0, "{vdd - 1}", "bias input of the shared OTA, into its PMOS diode"),
     "IBOOST": ("sink", 50.0, "{vdd - 1}", "bias input of the gain-boost amplifier (binary_array IBIAS)"),
     "IREPLICA": ("sink", 50.0, "{vdd - 1}", "bias input of the replica boost amplifier"),
-    "IRAMP": ("sink", 50.0, "{vdd - 1}", "branch from which the ramp sources are scaled"),
+    "IRAMP": ("source", 56.2, "0.7", "PTAT-only output, into the channel's NMOS diode that biases both ramp sources"),
     "IXBIAS": ("source", 200.0, "0.5", "X set-point and idle cascode bias, into diode-connected devices"),
 }
 PORTS = ("VDDH", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", *BANK)
@@ -39,8 +39,9 @@ class Reference:
     r2_strings equal strings, from CTAT to VSS. hv PMOS mirrors of unit devices
     copy ptat_units[0] / ptat_units[1] of the PTAT current and
     ctat_units[0] / ctat_units[1] of the R2 current into ISTACK, which sources
-    I_REF to the rect loop's stack, and once more into the mirror bank, whose
-    hv NMOS and PMOS mirrors serve the other users (BANK).
+    I_REF to the rect loop's stack, and at half that weight into the mirror
+    bank, whose hv NMOS and PMOS mirrors serve the other users (BANK). One more
+    PTAT unit sources IRAMP, a copy of the PTAT branch alone.
 
     The layout places the isolated PTAT pair's wide device, the core (every
     other MOS, in one block of NMOS rows and PMOS rows), R1 and the two
@@ -107,6 +108,19 @@ class Reference:
         def pmos(name, drain, gate, source, units, width, length):
             return Device(name, drain, gate, source, width, length, units), "pmos", "VDDH"
 
+        def pmos_half(name, drain, gate, source, units, width, length):
+            # half of units: units // 2 in parallel and, for an odd count, two units in series.
+            # The pair is kept to the odd unit because in the kit's model it carries 0.84% more
+            # than half a unit's current at the mirrors' bias.
+            devices = []
+            if units // 2:
+                devices.append(pmos(name, drain, gate, source, units // 2, width, length))
+            if units % 2:
+                middle = f"{name}_middle"
+                devices += [pmos(f"{name}_upper", middle, gate, source, 1, width, length),
+                            pmos(f"{name}_lower", drain, gate, middle, 1, width, length)]
+            return devices
+
         def nmos(name, drain, gate, source, width, length, fingers=1):
             return Device(name, drain, gate, source, width, length, fingers), "nmos", "VSS"
 
@@ -118,8 +132,8 @@ class Reference:
             nmos("cascode8", "pcascode", "sense", "drain8", self.cascode_w, self.cascode_l),
             nmos("follower", "ccascode", "sense", "follow", self.follower_w, self.follower_l, self.follower_fingers),
 
-            # PMOS mirrors: the PTAT input and its copy close the loop, and two equal
-            # outputs of each mirror sum I_REF into ISTACK and into the bank
+            # PMOS mirrors: the PTAT input and its copy close the loop, and the outputs
+            # of each mirror sum I_REF into ISTACK and half of it into the bank
             pmos("ptat_in", "pgate", "pgate", "VDDH", ptat_in, unit, self.unit_l),
             pmos("ptat_in_cascode", "pcascode", "pcascode", "pgate", ptat_in, cascode, self.cascode_unit_l),
             pmos("ptat_copy", "pcopy", "pgate", "VDDH", ptat_in, unit, self.unit_l),
@@ -130,10 +144,14 @@ class Reference:
             pmos("ptat_out_cascode", "ISTACK", "pcascode", "pout", ptat_out, cascode, self.cascode_unit_l),
             pmos("ctat_out", "cout", "cgate", "VDDH", ctat_out, unit, self.unit_l),
             pmos("ctat_out_cascode", "ISTACK", "ccascode", "cout", ctat_out, cascode, self.cascode_unit_l),
-            pmos("ptat_bank", "pbank", "pgate", "VDDH", ptat_out, unit, self.unit_l),
-            pmos("ptat_bank_cascode", "ibank_top", "pcascode", "pbank", ptat_out, cascode, self.cascode_unit_l),
-            pmos("ctat_bank", "cbank", "cgate", "VDDH", ctat_out, unit, self.unit_l),
-            pmos("ctat_bank_cascode", "ibank_top", "ccascode", "cbank", ctat_out, cascode, self.cascode_unit_l),
+            *pmos_half("ptat_bank", "pbank", "pgate", "VDDH", ptat_out, unit, self.unit_l),
+            *pmos_half("ptat_bank_cascode", "ibank_top", "pcascode", "pbank", ptat_out, cascode, self.cascode_unit_l),
+            *pmos_half("ctat_bank", "cbank", "cgate", "VDDH", ctat_out, unit, self.unit_l),
+            *pmos_half("ctat_bank_cascode", "ibank_top", "ccascode", "cbank", ctat_out, cascode, self.cascode_unit_l),
+
+            # the PTAT branch alone, one unit of the PTAT input's
+            pmos("ptat_ramp", "pramp", "pgate", "VDDH", 1, unit, self.unit_l),
+            pmos("ptat_ramp_cascode", "IRAMP", "pcascode", "pramp", 1, cascode, self.cascode_unit_l),
 
             # enable: EN low turns every mirror off at its gate and opens the
             # follower, whose path through the mirrors' cascodes would
@@ -156,15 +174,14 @@ class Reference:
     def bank(self):
         """The bank's mirrors as (mirror, its nets for IN and each output, prefix).
 
-        I_REF from the second copy enters the NMOS diode on ibank, shared by
-        two NMOS mirrors, through a diode-connected cascode; one output feeds
+        I_REF / 2 from the bank's copy enters the NMOS diode on ibank, shared
+        by two NMOS mirrors, through a diode-connected cascode; one output feeds
         the PMOS diode that sources IXBIAS.
         """
         nmos = dict(kind="nmos", w=self.bank_w, l=self.bank_l)
         return (
-            (RatioMirror(units=(4, 6, 6, 4), rows=2, **nmos), ("ibank", "IBUFR", "IBUFF", "xfeed_c"), "bank_a"),
-            (RatioMirror(units=(4, 1, 1, 1, 1), **nmos), ("ibank", "iota_c", "iboost_c", "ireplica_c", "iramp_c"),
-             "bank_b"),
+            (RatioMirror(units=(2, 6, 4, 4), rows=2, **nmos), ("ibank", "IBUFR", "IBUFF", "xfeed_c"), "bank_a"),
+            (RatioMirror(units=(2, 1, 1, 1), **nmos), ("ibank", "iota_c", "iboost_c", "ireplica_c"), "bank_b"),
             (RatioMirror(kind="pmos", w=self.bank_pmos_w, l=self.bank_pmos_l, units=(4, 4)), ("xfeed", "ixbias_c"),
              "bank_c"),
         )
@@ -174,9 +191,9 @@ class Reference:
         of the diode-connected cascode above each input, so that every cascoded output device sits at
         its diode's voltage. The buffers' outputs sit near the NMOS diode's voltage and need none."""
         w, l = self.bank_cascode_w, self.bank_cascode_l
-        nmos = [Device("ibank_cascode", "ibank_top", "ibank_top", "ibank", w, l, 8)]
+        nmos = [Device("ibank_cascode", "ibank_top", "ibank_top", "ibank", w, l, 4)]
         nmos += [Device(f"{port.lower()}_cascode", port, "ibank_top", f"{port.lower()}_c", w, l)
-                 for port in ("IOTA", "IBOOST", "IREPLICA", "IRAMP")]
+                 for port in ("IOTA", "IBOOST", "IREPLICA")]
         nmos.append(Device("xfeed_cascode", "xfeed_low", "ibank_top", "xfeed_c", w, l, 4))
         unit = (self.cascode_unit_w, self.cascode_unit_l)
         pmos = [Device("xfeed_cascode_in", "xfeed_low", "xfeed_low", "xfeed", *unit),
@@ -206,8 +223,10 @@ class Reference:
         devices = {device.name: device for device, _, _ in self.devices()}
 
         def row(name, kind, names, dummies=False):
-            return Row(name, kind, "VSS" if kind == "nmos" else "VDDH", tuple(devices[item] for item in names),
-                       dummies=dummies, well_tap=kind == "pmos")
+            # the halved bank copies draw only the parts that their unit counts need
+            return Row(name, kind, "VSS" if kind == "nmos" else "VDDH",
+                       tuple(devices[item] for item in names if item in devices), dummies=dummies,
+                       well_tap=kind == "pmos")
 
         bank = self.bank_rows()
         bank_nmos, bank_pmos = self.bank_cascodes()
@@ -219,12 +238,15 @@ class Reference:
         )
         pmos = (
             row("ptat_in", "pmos", ("ptat_in", "ptat_out"), dummies=True),
-            row("ptat_copy", "pmos", ("ptat_copy", "ptat_bank"), dummies=True),
-            row("ctat", "pmos", ("ctat_out", "ctat_in", "ctat_bank"), dummies=True),
+            row("ptat_copy", "pmos", ("ptat_copy", "ptat_bank", "ptat_bank_upper", "ptat_bank_lower"), dummies=True),
+            # the PTAT output's unit sits in the CTAT row, the shortest
+            row("ctat", "pmos", ("ptat_ramp", "ctat_out", "ctat_in", "ctat_bank", "ctat_bank_upper", "ctat_bank_lower"),
+                dummies=True),
             Row("cascodes", "pmos", "VDDH", (*(devices[item] for item in (
-                "ptat_in_cascode", "ptat_copy_cascode", "ptat_out_cascode", "ptat_bank_cascode", "ctat_in_cascode",
-                "ctat_out_cascode", "ctat_bank_cascode", "ptat_off", "ctat_off", "precharge", "kick")), *bank_pmos),
-                dummies=False, well_tap=True),
+                "ptat_in_cascode", "ptat_copy_cascode", "ptat_out_cascode", "ptat_ramp_cascode", "ptat_bank_cascode",
+                "ptat_bank_cascode_upper", "ptat_bank_cascode_lower", "ctat_in_cascode", "ctat_out_cascode",
+                "ctat_bank_cascode", "ctat_bank_cascode_upper", "ctat_bank_cascode_lower", "ptat_off", "ctat_off",
+                "precharge", "kick") if item in devices), *bank_pmos), dummies=False, well_tap=True),
             *(replace(row, well_tap=True) for row in bank["pmos"]),
         )
         # sense and kick are ports only so that the benches can reach them by name
