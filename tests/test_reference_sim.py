@@ -106,10 +106,33 @@ def test_temperature_at_tt(tmp_path):
 
 
 def test_sigma_over_forty_samples(tmp_path):
-    mean, sigma, currents = benches.mismatch(tmp_path)
+    spread = benches.mismatch(tmp_path)
+    mean, sigma, currents = spread["iref_na"]
     assert len(set(currents)) == benches.SAMPLES
     assert abs(mean / DESIGN_NA - 1) <= 0.07
     assert 0.2 < sigma <= 2
+    ramp_mean, ramp_sigma, ramp_currents = spread["iramp_na"]
+    assert len(set(ramp_currents)) == benches.SAMPLES
+    assert ramp_mean == pytest.approx(DESIGN_NA / 7, rel=0.07)
+    assert 0.2 < ramp_sigma <= 2
+
+
+def test_ptat_output_by_hand(tmp_path):
+    figures = benches.run("reference.sp", CORNERS["tt"], tmp_path)
+    law = sizing.default_table().law("tt")
+    r1 = sizing.trimmed_resistor()
+    units = Reference().ptat_units[1]
+
+    # one unit of the PTAT input's seven: n UT ln 8 / R1 / 7 = 1.36435 x 25.8649 mV x 2.07944 / 183.45 kOhm / 7
+    # = 73.38 mV / 183.45 kOhm / 7 = 57.14 nA
+    hand = law.n * thermal_voltage(27) * math.log(8) / r1.value(r1.mid_code) / units * 1e9
+    assert hand == pytest.approx(57.14, rel=1e-3)
+    assert figures["iramp_na"] == pytest.approx(hand, rel=0.05)
+
+    # the drain factor of the wider device leaves 72.12 mV across R1, so the output is 56.16 nA
+    drained = sizing.pair_voltage(law) / r1.value(r1.mid_code) / units * 1e9
+    assert drained == pytest.approx(56.16, rel=1e-3)
+    assert figures["iramp_na"] == pytest.approx(drained, rel=0.01)
 
 
 def test_ptat_and_ctat_currents_against_their_laws(tmp_path, design):

@@ -44,7 +44,7 @@ HELD = (
 
 def mismatch_deck(seed, cell=None):
     """The reference at tt and code 4 with the kit's mismatch drawn from one seed, every
-    port held as in the reference bench and I_REF read at the stack port."""
+    port held as in the reference bench, and I_REF and IRAMP read at their ports."""
     return "\n".join([
         "reference mismatch bench: one sample of the reference at code 4 with the kit's mismatch",
         ".lib cornerMOShv.lib mos_tt_mismatch",
@@ -55,18 +55,28 @@ def mismatch_deck(seed, cell=None):
         ".param vdd=3.3",
         (cell or Reference()).netlist(),
         *HELD,
-        ".control", "op", "let iref_na = i(vstack) * 1e9", "print iref_na", ".endc", ".end", "",
+        ".control", "op", "let iref_na = i(vstack) * 1e9", "let iramp_na = i(vramp) * 1e9", "print iref_na iramp_na",
+        ".endc", ".end", "",
     ])
 
 
+MISMATCH_FIGURES = ("iref_na", "iramp_na")
+
+
 def mismatch(folder=FOLDER, cell=None, samples=SAMPLES, seed=SEED):
-    """Mean (nA), sigma / mean (%) and every sample of I_REF, one run per seed as sign-off runs its samples."""
-    currents = []
+    """Mean (nA), sigma / mean (%) and every sample of I_REF and of IRAMP by figure name, one run
+    per seed as sign-off runs its samples."""
+    currents = {figure: [] for figure in MISMATCH_FIGURES}
     for index in range(samples):
         output = spice.run(mismatch_deck(seed + index, cell), Path(folder) / "mismatch" / f"sample{index}")
-        currents.append(spice.figures(output)["iref_na"])
-    mean = statistics.fmean(currents)
-    return mean, statistics.stdev(currents) / mean * 100, currents
+        figures = spice.figures(output)
+        for figure in MISMATCH_FIGURES:
+            currents[figure].append(figures[figure])
+    spread = {}
+    for figure, values in currents.items():
+        mean = statistics.fmean(values)
+        spread[figure] = (mean, statistics.stdev(values) / mean * 100, values)
+    return spread
 
 
 STARTUP = ("reference_ramp.sp", "reference_slow_ramp.sp", "reference_enable.sp")
@@ -162,8 +172,10 @@ def main(argv=None):
     for figure in ("iref_cold_na", "iref_room_na", "iref_hot_na", "iref_temperature_pct", "iref_drift_pct"):
         print(f"{figure} = {temperature[figure]:.4g}")
     if spread is not None:
-        print(f"iref_mean_na = {spread[0]:.4g}")
-        print(f"iref_sigma_pct = {spread[1]:.4g}")
+        for figure, (mean, sigma, _) in spread.items():
+            name = figure.removesuffix("_na")
+            print(f"{name}_mean_na = {mean:.4g}")
+            print(f"{name}_sigma_pct = {sigma:.4g}")
     return 0
 
 
