@@ -6,6 +6,8 @@ The reference is the PTAT plus CTAT current source of the channel, with the
 mirror bank that copies its current to every user of the channel. It sources
 I_REF = 400 nA at trim code 4 from the stack port ISTACK into the rect loop's
 reference stack, and its bank sources or sinks the bias of each other user.
+A copy of the PTAT branch alone, about 56 nA, is sourced from IRAMP for the
+channel's ramp sources.
 It is drawn from the primitives' rows, the resistor primitive and an isolated
 p-well, and signed off on its extracted netlist in ``signoff/reference.toml``.
 
@@ -41,14 +43,38 @@ every output's cascode takes its gate from the input's cascode, so the output
 units sit at the input's source-drain voltage whatever the output node does.
 The PTAT input (7 units) and its copy to SENSE (7 units) close the PTAT loop,
 and 3 units copy 3/7 of the PTAT current to ISTACK. The CTAT input has 4 units
-and 2 units copy half the CTAT current to ISTACK. A second set of output units
-and cascodes, equal to the first, copies I_REF once more into the mirror bank. The CTAT units run at about
-twice the current of the PTAT units, so their cascode gate is the lowest node
+and 2 units copy half the CTAT current to ISTACK. A second set of outputs
+copies I_REF / 2 into the mirror bank with the same unit: one CTAT unit, and
+for the PTAT side one unit in parallel with two units in series, which act as
+one unit of twice the length. Their cascodes are drawn the same way, so every
+cascode of the bank's copy runs at the density of its input's. In the kit's
+model two units in series carry 0.84% more than half of one unit at the PTAT
+gate voltage (a scratch op at tt), and with each of the copy's devices drawn as
+such a pair the bank's ratio error was 0.88% at tt (a schematic run of the
+reference bench). With the pair kept to the odd unit it is 0.16% at tt. The CTAT
+units run at about twice the current of the PTAT units, so their cascode gate is the lowest node
 of the mirrors. It sets the least supply, at which I_REF is still within 1% of
 its value at 3.63 V: 2.63 V at ss, -40 C, and below 2.4 V (the end of the
 sweep) at the three locked corners. With 2 CTAT input units and cascodes
 2.5 um long it was 2.82 V at ss, -40 C (scratch DC sweeps of VDDH). The sizes
 follow ``sizing.reference_core`` (``doc/sizing.rst``).
+
+PTAT output
+-----------
+
+IRAMP is one PTAT unit under one cascode unit, on the gates of the PTAT
+input, so it sources one seventh of the PTAT branch, n UT ln 8 / R1 / 7. With
+the fit's n at tt, UT at 27 C and R1 at code 4 that is 73.38 mV / 183.45 kOhm / 7
+= 57.14 nA. The drain factor of the pair (``sizing.pair_voltage``) leaves
+72.12 mV across R1, which gives 56.16 nA, and the schematic gives 56.06 nA
+(``tests/test_reference_sim.py``). In the channel the output feeds an NMOS
+diode that biases both ramp sources, so the ramp's swing follows n UT.
+
+The benches hold IRAMP at 0.7 V, the gate voltage of a long hv NMOS diode at
+56 nA and tt (0.74 V for 0.5 um by 10 um and 0.67 V for 1 um by 10 um, a
+scratch op). From 0.3 to 1.8 V the output moves by less than 0.01% at the
+three corners (scratch DC sweeps of the schematic), because the cascode's
+gate sits at 1.39 to 2.00 V.
 
 Start-up and enable
 -------------------
@@ -86,8 +112,8 @@ would stay there.
 Mirror bank
 ===========
 
-The bank takes the second copy of I_REF into an hv NMOS diode (node IBANK)
-and serves the users in the architecture's table. Its port currents are the
+The bank takes its copy of I_REF / 2 (200 nA) into an hv NMOS diode (node
+IBANK) and serves the users in the architecture's table. Its port currents are the
 users' bias inputs, not their total consumption: an amplifier that mirrors
 its bias inside (the gain-boost amplifier of binary_array takes 50 nA at its
 IBIAS) gets 50 nA, and a source follower gets its whole current.
@@ -112,7 +138,7 @@ IBIAS) gets 50 nA, and a source follower gets its whole current.
      - rect-loop buffer, the current of its source follower
    * - IBUFF
      - sinks
-     - 300 nA
+     - 200 nA
      - 0.6 V
      - OTA follower buffer, the current of its source follower
    * - IOTA
@@ -131,18 +157,18 @@ IBIAS) gets 50 nA, and a source follower gets its whole current.
      - VDDH - 1 V
      - bias input of the replica boost amplifier
    * - IRAMP
-     - sinks
-     - 50 nA
-     - VDDH - 1 V
-     - branch from which the ramp sources are scaled
+     - sources
+     - 56.2 nA (PTAT branch / 7)
+     - 0.7 V
+     - the core's PTAT-only output, into the channel's NMOS diode that biases both ramp sources
    * - IXBIAS
      - sources
      - 200 nA
      - 0.5 V
      - X set-point and idle cascode bias, into diode-connected devices
 
-ISTACK is the reference's own cascoded PMOS output, so the stack sees no
-bank stage. The architecture's table gives the stack I_LSB / 16 = 417 nA;
+ISTACK and IRAMP are the reference's own cascoded PMOS outputs, so neither
+the stack nor the ramp sources see a bank stage. The architecture's table gives the stack I_LSB / 16 = 417 nA;
 ISTACK gives 400 nA, and the stack's width is to be set in the rect loop for a
 stack-to-leg ratio of 100 uA / 15 / 400 nA = 16.67 instead of 16 (the
 architecture's sizing gives 16.7 at tt before any width trim). A ratio of
@@ -151,11 +177,11 @@ in the full-scale path.
 
 The NMOS side is two ratioed mirrors of the mirror primitive's form on one
 gate node IBANK, with units of 0.5 um by 5 um and 50 nA per unit: units
-4 : 6 : 6 : 4 for IBANK, IBUFR, IBUFF and the PMOS feed XFEED, and
-4 : 1 : 1 : 1 : 1 for IBANK, IOTA, IBOOST, IREPLICA and IRAMP. The PMOS side is
+2 : 6 : 4 : 4 for IBANK, IBUFR, IBUFF and the PMOS feed XFEED, and
+2 : 1 : 1 : 1 for IBANK, IOTA, IBOOST and IREPLICA. The PMOS side is
 a 4 : 4 mirror of 1 um by 5 um units from XFEED to IXBIAS. The outputs that sit
 far from their diode's voltage are cascoded as in a cascode mirror: the copy
-of I_REF enters through a diode-connected NMOS cascode (eight fingers of
+of I_REF / 2 enters through a diode-connected NMOS cascode (four fingers of
 10 um by 1 um) on node IBANK_TOP, whose gate drives a one-finger cascode on
 each 50 nA sink and a four-finger one on XFEED, each at the same current
 density, and the PMOS feed enters through a diode-connected PMOS cascode whose
@@ -173,7 +199,14 @@ PTAT mirrors' cascode gate brought them to 0.67% to 1.13%, but left the
 outputs' inner nodes to be pulled to VSS while the core started, and the
 start-up benches of the extracted netlist then stopped with too small a time
 step at one of those devices in several runs. With the bank's own cascode
-diodes the worst error is 0.27%, and the inner nodes rise with IBANK.
+diodes the worst error was 0.27% with I_REF into the bank, and the inner nodes
+rise with IBANK. With I_REF / 2 it is at most 0.17% (``bank_ratio``).
+
+Halving the bank's copy took the whole cell's supply current from 2.442,
+2.419 and 2.442 uA to 2.299, 2.289 and 2.284 uA at tt, slow_hot and
+fast_cold, with IRAMP's 56 nA included (the reference bench on the extracted
+netlist). The core and start-up alone draw 1.246, 1.264 and 1.207 uA, as
+before.
 
 Layout
 ======
@@ -201,15 +234,16 @@ two strings of R2 (one cell placed twice).
   tracks, and SENSE and KICK at their pins, so that the benches can reach
   them on the extracted netlist.
 
-The cell is 257.3 um by 114.6 um, 29,477 um2, against the architecture's
+The cell is 254.1 um by 115.5 um, 29,336 um2, against the architecture's
 share of 4,500 um2 for the reference (a stretch row that prints, ``area``).
-The core alone is 15,309 um2, pair8 2,917 um2, R1 985 um2 and each string of
+The core alone is 15,075 um2, pair8 2,917 um2, R1 985 um2 and each string of
 R2 1,728 um2 (bounding boxes of the cells that ``Reference().draw`` places,
-read by a scratch script on 2026-12-23). The hv PMOS mirror units (4 um by
-10 um, 34 of them, 1,360 um2 of gate) and the bank's rows of long devices set
-the core's width; a first placement with rows of unequal length was
-39,745 um2 (``signoff run signoff/reference.toml --only drc,lvs``, the same
-day).
+read by a scratch script on 2026-12-23). The rows of hv PMOS mirror units
+(4 um by 10 um, 34 of them with their dummies, 1,360 um2 of gate) set the
+core's width. A first placement with rows of unequal length was 39,745 um2
+(``signoff run signoff/reference.toml --only drc,lvs``, the same day), and
+the cell was 29,477 um2 before the bank's copy was halved, which took six
+units out of the NMOS bank's rows.
 
 Ports
 =====
@@ -235,9 +269,12 @@ Ports
    * - ISTACK
      - output
      - I_REF, sourced into the rect loop's reference stack
-   * - IBUFR, IBUFF, IOTA, IBOOST, IREPLICA, IRAMP
+   * - IBUFR, IBUFF, IOTA, IBOOST, IREPLICA
      - output
      - the bank's sinks, see the bank's table
+   * - IRAMP
+     - output
+     - one seventh of the PTAT branch (56 nA at tt), sourced into the channel's ramp bias
    * - IXBIAS
      - output
      - the bank's 200 nA source
@@ -307,7 +344,7 @@ Parameters
      - the bank's PMOS unit device
    * - ``bank_cascode_w``, ``bank_cascode_l``
      - 10 um, 1 um
-     - the bank's NMOS cascodes: eight fingers on its input, four on XFEED and one on each 50 nA sink
+     - the bank's NMOS cascodes: four fingers on its input, four on XFEED and one on each 50 nA sink
    * - ``pair_rows``
      - 4
      - rows of pair8's tiles
@@ -378,8 +415,8 @@ configuration's own rows, taken from the architecture's budgets.
      - fast_cold
      - Bound
    * - stack port current (iref)
-     - 398.9 nA (-0.3%)
-     - 385.2 nA (-3.7%)
+     - 398.8 nA (-0.3%)
+     - 385.1 nA (-3.7%)
      - 411.6 nA (+2.9%)
      - within 7% of 400 nA
    * - change for VDDH from 2.97 to 3.63 V (iref_line)
@@ -393,42 +430,52 @@ configuration's own rows, taken from the architecture's budgets.
      - 0.0037%
      -
    * - worst bank ratio error (bank_ratio)
-     - 0.10%
-     - 0.02%
-     - 0.27%
+     - 0.16%
+     - 0.16%
+     - 0.17%
      - at most 2%
-   * - IBUFR and IBUFF, each
-     - 298.8 nA
-     - 288.9 nA
-     - 307.9 nA
+   * - IBUFR
+     - 299.2 nA
+     - 289.3 nA
+     - 308.2 nA
      -
-   * - IOTA, IBOOST, IREPLICA and IRAMP, each
-     - 49.88 nA
-     - 48.16 nA
-     - 51.49 nA
+   * - IBUFF
+     - 199.4 nA
+     - 192.9 nA
+     - 205.4 nA
+     -
+   * - IOTA, IBOOST and IREPLICA, each
+     - 49.93 nA
+     - 48.22 nA
+     - 51.54 nA
      -
    * - IXBIAS
-     - 199.5 nA
-     - 192.6 nA
-     - 205.9 nA
+     - 199.7 nA
+     - 192.8 nA
+     - 206.1 nA
      -
+   * - PTAT output IRAMP (iramp)
+     - 55.96 nA
+     - 61.69 nA
+     - 47.91 nA
+     - printed only
    * - supply current of the core and start-up (supply_typical, supply)
-     - 1.245 uA
+     - 1.246 uA
      - 1.264 uA
      - 1.207 uA
      - at most 1.6 uA at tt, 2.0 uA at any corner
    * - supply current of the whole cell, EN high
-     - 2.442 uA
-     - 2.419 uA
-     - 2.442 uA
+     - 2.299 uA
+     - 2.289 uA
+     - 2.284 uA
      -
    * - supply current with EN low (off_current)
-     - 0.49 nA
-     - 0.73 nA
-     - 3.01 nA
+     - 0.64 nA
+     - 0.91 nA
+     - 3.10 nA
      - at most 10 nA
    * - smallest and largest trim step (trim_step_min, trim_step_max)
-     - 5.16%, 7.39%
+     - 5.16%, 7.38%
      - 5.17%, 7.39%
      - 5.14%, 7.36%
      - 4% to 8%
@@ -438,9 +485,9 @@ configuration's own rows, taken from the architecture's budgets.
      - yes
      - monotonic
    * - start-up after a 10 us VDDH ramp (startup_ramp)
-     - 0.77 us
-     - 1.49 us
-     - 2.01 us
+     - 0.96 us
+     - 1.66 us
+     - 1.92 us
      - at most 50 us
    * - start-up after a 1 ms VDDH ramp (startup_slow_ramp)
      - 0 us
@@ -448,24 +495,34 @@ configuration's own rows, taken from the architecture's budgets.
      - 0 us
      - at most 50 us
    * - start-up after EN rises, first and second time (startup_enable)
-     - 2.96, 2.97 us
-     - 3.46, 3.48 us
-     - 2.45, 2.46 us
+     - 3.11, 3.12 us
+     - 3.62, 3.67 us
+     - 2.62, 2.62 us
      - at most 50 us
 
 At ss, -40 C and 2.97 V (the slow_hot corner's process and rppd) the start-up
-takes 2.42 us after the 10 us ramp, 0 us after the 1 ms ramp and 3.12 and
-3.18 us after EN rises, and I_REF settles at 392.7 nA (rows ending in
+takes 2.58 us after the 10 us ramp, 0 us after the 1 ms ramp and 3.32 and
+3.37 us after EN rises, and I_REF settles at 392.9 nA (rows ending in
 ``_slow_cold``). After the 1 ms ramp the copy is within 1% at 618 to 888 us,
 with VDDH at 2.0 to 2.6 V.
 
 Over -40, 27 and 85 C at tt the stack port gives 401.4, 398.8 and 394.9 nA,
 so it moves by at most 0.98% from its 27 C value (iref_temperature, bound 4%).
-Over the 40 mismatch samples at tt the stack port's sigma / mean is 0.66%
-(iref_sigma, bound 2%). The same samples give the bank outputs a sigma / mean
-of 3.0% and 3.6% (IBUFR, IBUFF), 4.8% to 5.9% (the four 50 nA sinks) and 3.3%
-(IXBIAS), and their worst ratio error against the stack port reaches 16% in
-one sample: the bank row holds the systematic error only.
+Over the 40 mismatch samples at tt the stack port's sigma / mean is 0.94%
+(iref_sigma, bound 2%), and IRAMP's is 1.55% (iramp_sigma, bound 2%). Before
+the PTAT output and the halved copy were added the same seeds gave the stack
+port 0.66%, because the added devices change the draw that each device of
+the core receives from a seed. The same samples give the bank outputs a
+sigma / mean of 3.6% and 3.8% (IBUFR, IBUFF), 5.4% to 6.0% (the three 50 nA
+sinks) and 5.3% (IXBIAS), and their worst ratio error against the stack port
+reaches 12.8% in one sample: the bank row holds the systematic error only.
+
+IRAMP's sigma lies close to its bound. The schematic's own 40 samples
+(``python3 -m bazaarcells.checks.reference``) give 1.82%, and 200 samples of
+the schematic (seeds 1000 to 1199, a scratch run) give 1.92%, of which the
+PTAT branch itself carries 1.45% and the one-unit mirror ratio 1.08%. The
+fixed seeds of the sign-off row meet the bound, but a draw of other seeds
+can miss it.
 
 The schematic gives the same figures within 0.2% for the currents
 (``python3 -m bazaarcells.checks.reference``, 2026-12-23): I_REF 399.3, 385.6
@@ -528,9 +585,9 @@ Outside CI, ``python3 -m bazaarcells.checks.reference --crossings`` ran the
 reference, trim and start-up benches once on the schematic at the crossings
 of resistor and MOS corners (2026-12-23). Untrimmed, I_REF leaves the 7% of
 its row by up to 20.7%; the code that a production test would set brings it
-back within 2.4% of 400 nA, the bank's ratio error stays at most 1.06% (at
-ss, -40 C, 3.63 V; 0.06% to 0.61% at the others) and the start-up takes at
-most 3.4 us.
+back within 2.4% of 400 nA, the bank's ratio error stays at most 0.99% (at
+ss, -40 C, 3.63 V, and 0.13% to 0.77% at the others) and the start-up takes at
+most 3.5 us.
 
 .. list-table::
    :header-rows: 1
@@ -544,22 +601,22 @@ most 3.4 us.
      - 482.8 nA (+20.7%)
      - 1
      - 408.4 nA (+2.1%)
-     - 2.32 us
+     - 2.44 us
    * - ss MOS, bcs rppd, 85 C, 3.63 V
      - 475.0 nA (+18.8%)
      - 1
      - 400.8 nA (+0.2%)
-     - 2.62 us
+     - 2.76 us
    * - ff MOS, wcs rppd, -40 C, 2.97 V
      - 335.2 nA (-16.2%)
      - 7
      - 409.5 nA (+2.4%)
-     - 3.01 us
+     - 3.16 us
    * - ff MOS, wcs rppd, 85 C, 2.97 V
      - 329.9 nA (-17.5%)
      - 7
      - 404.2 nA (+1.0%)
-     - 3.34 us
+     - 3.49 us
 
 Benches
 =======
@@ -570,7 +627,7 @@ Benches
    * - Bench
      - Prints
    * - ``benches/reference.sp``
-     - the current of the stack port and of every bank output, each held at its operating voltage, their ratio errors against the stack port, the supply current of the core and start-up, and CTAT
+     - the current of the stack port, of every bank output and of IRAMP, each held at its operating voltage, the bank outputs' ratio errors against the stack port, the supply current of the core and start-up, and CTAT
    * - ``benches/reference_line.sp``
      - I_REF at VDDH of 2.97 and 3.63 V, and over the stack port's voltage from 0.5 to 1.5 V
    * - ``benches/reference_temperature.sp``
@@ -606,7 +663,10 @@ the extracted netlist at six corners (the locked three and each at -40 C and
 passed in all, gear with steps twice as long failed once, and plain
 trapezoidal steps rang on the source currents so that the settling time was
 not found. A start-up copy that ends below 200 nA has not left its
-zero-current state and reads 1e6 us.
+zero-current state and reads 1e6 us. The start-up benches hold the 50 nA
+sinks at VDDH and IRAMP at 0.7 V. Their first operating point on the
+extracted netlist is reached only by ngspice's transient fallback at some
+corners, which sign-off notes for the ramp, slow_ramp, enable and off benches.
 
 ``signoff/reference.toml`` runs them on the extracted netlist, with the 40
 mismatch samples on the reference bench. ``python3 -m
@@ -614,8 +674,8 @@ bazaarcells.checks.reference`` runs the same benches on the schematic at the
 locked corners and the start-up benches also at ss, -40 C, 2.97 V with the
 typical rppd, draws 40 mismatch samples of its own, and with ``--crossings``
 runs the study below. ``tests/test_reference_sim.py`` holds the schematic's
-figures to the rows' bounds in CI, and compares the PTAT and CTAT currents and
-the temperature weights with their laws.
+figures to the rows' bounds in CI, and compares the PTAT and CTAT currents,
+IRAMP and the temperature weights with their laws.
 
 Faults
 ======
@@ -628,8 +688,17 @@ mirror with three output units for four, and ``bank_ratio`` must fail.
 Open items
 ==========
 
-- The area is 28,072 um2 against the 4,500 um2 share, a stretch row that
+- The area is 29,336 um2 against the 4,500 um2 share, a stretch row that
   prints.
+- IRAMP's sigma / mean is 1.55% in the sign-off samples against a bound of
+  2%, and 1.92% over 200 samples of the schematic.
+- In one of seven extractions of this layout, the enable bench at ss, -40 C,
+  2.97 V stopped with too small a time step at EN's first edge, and sign-off
+  failed on that row. Extraction names the pieces of labelled nets differently
+  from run to run, which reorders the solver's matrix. The other six passed
+  with 3.37 us, and five extractions of the layout before the PTAT output and
+  the halved copy passed. The ramp and slow_ramp benches at that corner now
+  also need the transient fallback for their first operating point.
 - The junctions of pair8's isolation (about 0.21 pF and 19 pA per tile from
   its p-well on PTAT to the NWell ring on VDDH, eight tiles) are in no
   extracted netlist, and a scratch run of the kit's isolbox model is the only
