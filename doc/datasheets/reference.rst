@@ -692,12 +692,12 @@ Open items
   prints.
 - IRAMP's sigma / mean is 1.55% in the sign-off samples against a bound of
   2%, and 1.92% over 200 samples of the schematic.
-- In one of seven extractions of this layout, the enable bench at ss, -40 C,
+- In one of eight extractions of this layout, the enable bench at ss, -40 C,
   2.97 V stopped with too small a time step at EN's first edge, and sign-off
   failed on that row. Extraction names the pieces of labelled nets differently
-  from run to run, which reorders the solver's matrix. The other six passed
-  with 3.37 us, and five extractions of the layout before the PTAT output and
-  the halved copy passed. The ramp and slow_ramp benches at that corner now
+  from run to run, which reorders the solver's matrix. The other seven passed
+  with 3.37 to 3.38 us, and five extractions of the layout before the PTAT
+  output and the halved copy passed. The ramp and slow_ramp benches at that corner now
   also need the transient fallback for their first operating point.
 - The junctions of pair8's isolation (about 0.21 pF and 19 pA per tile from
   its p-well on PTAT to the NWell ring on VDDH, eight tiles) are in no
