@@ -44,6 +44,7 @@ fit: install
 	$(PYTHON) -m bazaarcells.fit
 
 check-sizing: fit
+	$(PYTHON) -m bazaarcells.sizing
 	$(PYTHON) -m bazaarcells.checks.charge
 	$(PYTHON) -m bazaarcells.checks.stack
 

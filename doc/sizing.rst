@@ -22,6 +22,17 @@ generator follows equation (6), Vrise = Voffset + Ibias t / C, so the gate
 swings by dV = I_ramp T / C in one phase of length T, which is a = dV / (n UT)
 e-folds of current. The charge of a phase is equation (1), Q = I T.
 
+I_ramp is k times the reference's PTAT branch, which carries the pair's
+voltage V_pair across R1 (see The reference core). V_pair is n UT times 2.042
+to 2.045 over the corners (ln 8 = 2.079 less the pair's drain factor), so
+
+.. code-block:: text
+
+   a = k (V_pair / (n UT)) T / (R1 C)
+
+and the swing follows n UT. What is left of its spread is that of R1 C.
+``ramp`` sets k for 4.0 e-folds at tt with R1 at its mid trim code.
+
 Over a whole pulse the gate waits a below its rect level during the arm slot,
 climbs a e-folds linearly in ln(I) during the rise, holds during rect and
 descends a e-folds during the fall. For the first T_kick of the arm every leg
@@ -147,12 +158,16 @@ Sizing functions
      - the least gate area that keeps full scale in weak inversion at the worst
        corner
      - a current that is not positive
-   * - ``ramp(swing, period, current)``
+   * - ``ramp(efolds, period, capacitance)``
      - the least whole number of 10 um cap_cmim units that holds at least
-       current x period / swing, the ramp current trimmed for the swing, and
-       the swing at each cap_cmim corner
-     - a swing, phase time or current that is not positive, and an unknown
-       cap_cmim corner
+       capacitance (4 pF), the ratio k of each ramp source to the PTAT branch
+       for efolds (4.0) at tt, and the PTAT current, swing and e-folds at any
+       fitted law with R1 and C at their own corners
+     - e-folds, phase time or capacitance that is not positive, and an unknown
+       rppd or cap_cmim corner
+   * - ``law_for(corner)``
+     - the fitted law of a corner's process and temperature
+     - a process and temperature that the fit does not hold
    * - ``reference_stack(leg_fingers, target, segments)``
      - segment width and fingers of the rect loop's reference stack, set for
        the target stack-to-leg ratio at tt, and the ratio at every corner
@@ -187,10 +202,12 @@ finger width that results.
 Figures for the channel
 =======================
 
-Sized for 100 uA full scale in 1250 um2 of gate, a swing of 150 mV in 100 us
-from 6 nA, and a stack ratio of 16. The sizes are those that the charge and
-stack checks printed in the runs named below, and the predictions are the
-sizing functions' own on the table of the fit above.
+Sized for 100 uA full scale on the binary array's drawn unit leg of 16 fingers,
+a swing of 4.0 e-folds in 100 us at tt, and a stack ratio of
+I_LSB / I_REF = 100 uA / 15 / 400 nA = 16.67, because the reference sources
+I_REF into the stack. The sizes are those that the charge and stack checks
+and ``python3 -m bazaarcells.sizing`` printed in the runs named below, and
+the predictions are the sizing functions' own on the table of the fit above.
 
 .. list-table::
    :header-rows: 1
@@ -199,20 +216,92 @@ sizing functions' own on the table of the fit above.
      - Size
      - Predicted
    * - output array
-     - 15 units of 17 fingers of 10 um by 0.5 um (W/L = 5100, 1275 um2)
-     - gate voltage 0.561 V (tt), 0.563 V (slow_hot), 0.557 V (fast_cold);
-       inversion coefficient 0.049, 0.039 and 0.065; sigma of full scale 0.56%
+     - 15 units of 16 fingers of 10 um by 0.5 um (W/L = 4800, 1200 um2)
+     - gate voltage 0.563 V (tt), 0.566 V (slow_hot), 0.559 V (fast_cold);
+       inversion coefficient 0.053, 0.041 and 0.070; sigma of full scale 0.57%
    * - least array area for 100 uA
      - 834 um2
      - set by fast_cold
-   * - ramp capacitor
-     - 27 units of 10 um cap_cmim, 4.09 pF, with 6.14 nA
-     - 150 mV (4.25 e-folds) at tt, 136.5 mV at wcs and 166.5 mV at bcs
+   * - ramp capacitor and sources
+     - 27 units of 10 um cap_cmim, 4.09 pF; each source 0.01470 of the PTAT
+       branch (5.78 nA at tt)
+     - see the e-fold table below
    * - reference stack
-     - 6 segments of 7 fingers of 9.37 um by 0.5 um (65.59 um, 196.8 um2)
-     - ratio 16.00 (tt), 15.83 (slow_hot), 16.28 (fast_cold), sigma 1.41%
+     - 6 segments of 6 fingers of 9.95 um by 0.5 um (59.7 um, 179.1 um2)
+     - ratio 16.67 (tt), 16.46 (slow_hot), 17.01 (fast_cold), sigma 1.48%
 
-The array's sigma of 0.56% and the stack's of 1.41% agree with the mismatch
+The ramp's swing at the locked corners and at the crossings of the corner
+study, untrimmed, from ``python3 -m bazaarcells.sizing`` run on 2026-12-23.
+The last column is a current flat in temperature (5.78 nA at every corner),
+for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fitted law
+     - rppd and cap_cmim
+     - I_ramp (nA)
+     - dV (mV)
+     - e-folds
+     - e-folds, flat current
+   * - tt
+     - tt
+     - typ
+     - 5.778
+     - 141.2
+     - 4.00
+     - 4.00
+   * - slow_hot
+     - slow_hot
+     - wcs
+     - 6.337
+     - 140.9
+     - 3.28
+     - 2.99
+   * - fast_cold
+     - fast_cold
+     - bcs
+     - 4.981
+     - 135.1
+     - 4.97
+     - 5.76
+   * - ss, -40 C, 3.63 V
+     - slow_cold
+     - bcs
+     - 5.001
+     - 135.6
+     - 4.97
+     - 5.74
+   * - ss, 85 C, 3.63 V
+     - slow_hot
+     - bcs
+     - 7.726
+     - 209.5
+     - 4.87
+     - 3.64
+   * - ff, -40 C, 2.97 V
+     - fast_cold
+     - wcs
+     - 4.087
+     - 90.9
+     - 3.34
+     - 4.73
+   * - ff, 85 C, 2.97 V
+     - fast_hot
+     - wcs
+     - 6.370
+     - 141.6
+     - 3.28
+     - 2.97
+
+The trim of the reference moves R1, so a trimmed part's e-fold count differs
+from these by up to about 15%. ``tests/test_sizing.py`` compares the e-folds
+at the three locked corners with k ln 8 T / (R1 C) worked by hand from the
+rppd and cap_cmim models, within 2.5% (the pair's drain factor makes up 1.7%
+of it).
+
+The array's sigma of 0.57% and the stack's of 1.48% agree with the mismatch
 budget of the architecture (0.55% for 1250 um2 and 1.4% for 190 um2).
 
 Charge check
@@ -245,76 +334,76 @@ ngspice-45:
      - Error
    * - tt
      - 15
-     - 99.06
-     - 150.0
-     - 4.25
-     - 14.529
-     - 14.586
-     - +0.39%
+     - 98.83
+     - 141.2
+     - 4.00
+     - 14.771
+     - 14.839
+     - +0.46%
    * - tt
      - 1
-     - 6.604
-     - 150.0
-     - 4.25
-     - 0.9699
-     - 0.9733
-     - +0.35%
+     - 6.589
+     - 141.2
+     - 4.00
+     - 0.9864
+     - 0.9905
+     - +0.42%
    * - slow_hot
      - 15
-     - 99.77
-     - 136.5
-     - 3.18
-     - 16.083
-     - 16.119
-     - +0.23%
+     - 99.61
+     - 140.9
+     - 3.28
+     - 15.887
+     - 15.929
+     - +0.26%
    * - slow_hot
      - 1
-     - 6.651
-     - 136.5
-     - 3.18
-     - 1.0761
-     - 1.0778
-     - +0.16%
+     - 6.641
+     - 140.9
+     - 3.28
+     - 1.0627
+     - 1.0648
+     - +0.20%
    * - fast_cold
      - 15
-     - 98.38
-     - 166.5
-     - 6.13
-     - 13.047
-     - 13.114
-     - +0.52%
+     - 98.04
+     - 135.1
+     - 4.97
+     - 13.736
+     - 13.827
+     - +0.66%
    * - fast_cold
      - 1
-     - 6.559
-     - 166.5
-     - 6.13
-     - 0.8700
-     - 0.8742
-     - +0.48%
+     - 6.536
+     - 135.1
+     - 4.97
+     - 0.9164
+     - 0.9221
+     - +0.63%
 
 The integrated charge is above the law at every corner because n rises with
 the current (in the fit's gate sweep at tt the local n is 1.36 at 1 nA per
 square and 1.42 at 20 nA per square). ln(I) is then concave in VG, and the
 law draws it as a straight line with one n fitted over the whole window, so
-the bend is left out of the law. Every leg runs at the same current per square, so code 1 carries
-about the same error as code 15. The kick adds 14 / 15 of the code 15
-rise-start current for 1 us, 1.3 pC at tt, which is 0.14% of the code 1 pulse
-and is in both the law and the integral. The swing differs between corners only by the
-cap_cmim corner here (10% on the area term of each unit, none on its
-perimeter term), because the spread of the ramp current belongs to the
-reference, which is not built yet.
+the bend is left out of the law. Every leg runs at the same current per
+square, so code 1 carries about the same error as code 15. The kick adds
+14 / 15 of the code 15 rise-start current for 1 us, 1.7 pC at tt, which is
+0.17% of the code 1 pulse and is in both the law and the integral. The swing
+at each corner is the PTAT law's, with R1 and the capacitor at the corner's
+passives, and the law converts it into e-folds with the corner's own n UT.
 
 Stack check
 ===========
 
 ``python3 -m bazaarcells.checks.stack`` runs ``benches/stack.sp``: one unit
-leg (17 fingers) and the six-segment stack at one gate voltage, both drains at
-0.2 V, with the gate at the law's voltage for the leg's LSB current of
-6.67 uA. It compares the ngspice ratio with the one ``reference_stack``
-predicts, at the three locked corners and at the two crossings, and fails
-above 1%.
+leg (the drawn 16 fingers) and the six-segment stack at one gate voltage, both
+drains at 0.2 V, with the gate at the law's voltage for the leg's LSB current
+of 6.67 uA. It compares the ngspice ratio with the one ``reference_stack``
+predicts, at the three locked corners and at the two crossings, fails above
+1%, and prints the full scale that the ngspice ratio gives with the design's
+I_REF of 400 nA (15 x 400 nA x ratio).
 
-Figures from ``python3 -m bazaarcells.checks.stack`` run on 2026-12-22 with
+Figures from ``python3 -m bazaarcells.checks.stack`` run on 2026-12-23 with
 ngspice-45:
 
 .. list-table::
@@ -326,47 +415,54 @@ ngspice-45:
      - Stack (nA)
      - Sizing
      - ngspice
+     - Full scale (uA)
      - Error
    * - tt
-     - 0.5612
-     - 6.604
-     - 413.8
-     - 15.999
-     - 15.960
-     - +0.24%
+     - 0.5633
+     - 6.589
+     - 396.3
+     - 16.671
+     - 16.624
+     - 99.75
+     - +0.28%
    * - slow_hot
-     - 0.5630
-     - 6.651
-     - 421.2
-     - 15.825
-     - 15.792
-     - +0.21%
+     - 0.5656
+     - 6.641
+     - 404.5
+     - 16.456
+     - 16.416
+     - 98.50
+     - +0.24%
    * - fast_cold
-     - 0.5571
-     - 6.559
-     - 404.0
-     - 16.280
-     - 16.233
-     - +0.29%
+     - 0.5588
+     - 6.536
+     - 385.5
+     - 17.014
+     - 16.956
+     - 101.74
+     - +0.34%
    * - slow_cold (ss, -40 C)
-     - 0.6824
-     - 6.533
-     - 402.2
-     - 16.303
-     - 16.245
-     - +0.36%
+     - 0.6841
+     - 6.509
+     - 383.9
+     - 17.019
+     - 16.952
+     - 101.71
+     - +0.39%
    * - fast_hot (ff, 85 C)
-     - 0.4374
-     - 6.676
-     - 423.1
-     - 15.803
-     - 15.780
-     - +0.15%
+     - 0.4400
+     - 6.668
+     - 406.2
+     - 16.447
+     - 16.415
+     - 98.49
+     - +0.19%
 
-Over the corners the ngspice ratio moves from -1.1% to +1.8% about its tt
+Over the corners the ngspice ratio moves from -1.3% to +2.0% about its tt
 value, within the architecture's budget of -1.4% to +2.3% for the ratio after
-the width is set at tt. Before the drain factor and the finger-width factor
-entered the model, the same comparison was off by 0.8% to 1.4% (drain factor
+the width is set at tt. With I_REF exactly 400 nA the full scale would be
+99.75 uA at tt. Before the drain factor and the finger-width factor entered
+the model, the same comparison was off by 0.8% to 1.4% (drain factor
 tabulated without the weak-inversion term) and by a further 0.6% (fingers of
 9.5 um taken as 10 um).
 
@@ -389,11 +485,13 @@ with ngspice-45.
      - 1e-4
    * - current at the law's gate voltage
      - ngspice op of the code 15 array at each locked corner
-     - within 3% (99.06, 99.77 and 98.38 uA in the charge bench)
+     - within 3% (98.83, 99.61 and 98.04 uA in the charge bench)
    * - swing, equation (6), and ramp capacitor
-     - hand values (151.6 fF per unit, 27 units, 6.14 nA, and 166.5 and
-       136.5 mV at bcs and wcs, where only the area term of the unit moves)
-     - 1e-6
+     - hand values (151.6 fF per unit, 27 units, 141.2 mV and 5.78 nA at tt,
+       166.6 and 136.6 fF per unit at wcs and bcs, where only the area term
+       moves), and k ln 8 T / (R1 C) with R1 and C worked by hand at each
+       locked corner
+     - 1e-4, and 2.5%
    * - charge
      - hand value of the pulse law (14.705 nC for a = 4.2), a numerical
        integral of an ideal exponential, and the charge check above

@@ -158,15 +158,16 @@ Figures
 =======
 
 The figures below are from ``signoff run signoff/primitives.toml`` on
-2026-12-22 (array and amplifier) and on 2026-12-23 (idle replica and turn-on,
-after the replica leg was resized), on the netlist that Magic extracted with
+2026-12-22 (array and amplifier) and from ``signoff run signoff/primitives.toml
+--only pex,spec`` on 2026-12-23 (idle replica and turn-on, at the rise start of
+the PTAT ramp current), on the netlist that Magic extracted with
 wire resistance (``parasitics = "rc"``). ``benches/array.sp`` drives the legs' gates from a
 diode-connected unit leg carrying 6.667 uA, sets the codes 0 to 15 with OUT at
 VDDH - 0.5 V, and then sweeps OUT from 0.3 V to 2.8 V at code 15.
 ``benches/array_op.sp`` reads the amplifier at code 15 with OUT at 0.3 V, its
 highest level with VSET raised to VDDH, the same two at -40 C, and the idle
-replica with VG at the corner's rise-start level (4.25, 3.18 and 6.13 e-folds
-below rect, from the sizing code's charge check). ``benches/array_edge.sp``
+replica with VG at the corner's rise-start level (4.00, 3.28 and 4.97 e-folds
+below rect, from the sizing code's ramp, ``python3 -m bazaarcells.sizing``). ``benches/array_edge.sp``
 holds VG with an ideal buffer at the same rise-start level, ties OUT through
 1 kOhm to VDDH, raises ACTIVE with every code bit high for 1 us and then the
 code alone, and reports how long after ACTIVE rises the output current last
@@ -241,29 +242,29 @@ leaves a band of 1% around its value 45 us later.
      - +62 mV
      -
    * - X in idle
-     - 0.445 V
-     - 0.485 V
-     - 0.362 V
+     - 0.452 V
+     - 0.482 V
+     - 0.384 V
      -
    * - step of X as the leg gates rise
-     - +97 mV
+     - +98 mV
      - +84 mV
-     - +104 mV
+     - +110 mV
      -
    * - settled current at the rise start, code 1
-     - 87.0 nA
-     - 254.1 nA
-     - 13.8 nA
+     - 111.2 nA
+     - 230.1 nA
+     - 42.0 nA
      -
    * - settling to 1% after ACTIVE, code 1
-     - 7.9 us
-     - 4.1 us
-     - 21.6 us
-     - 16 us (array_settle_code1, printed only)
+     - 5.1 us
+     - 4.3 us
+     - 12.1 us
+     - 16 us (array_settle_code1)
    * - settling to 1% after ACTIVE, code 15
-     - 2.5 us
-     - 0.95 us
-     - 7.4 us
+     - 2.1 us
+     - 0.93 us
+     - 3.2 us
      - 16 us (array_settle_code15)
 
 At slow_hot the -40 C figures are those of ss, -40 C and 2.97 V, the corner
@@ -273,10 +274,49 @@ project's own, in ``signoff/primitives.toml``.
 
 The idle gate sits a little below the code 15 need because the replica
 cascode's drain is at VDDH while the cascode's is at OUT, 0.5 V lower in the
-bench. The settling rows are the project's own. The code 1 row misses at
-fast_cold and is printed without gating, because the locked pending list can
-take no new row. Its miss stands in the reasons of ``stimulator:spec:exponential``
-and ``stimulator:spec:charge``, and the design review's R11 gives the cause.
+bench. The settling rows are the project's own. With a ramp current flat in
+temperature the code 1 rise started 6.13 e-folds below rect at fast_cold and
+took 21.6 us. The ramp current now copies the reference's PTAT branch, which
+puts the rise start at 4.97 e-folds there (design review, R11 and R15).
+
+The edge bench was also run once outside CI, by ``python3 -m
+bazaarcells.checks.edge --netlist`` on the extracted netlist of the signoff run
+above, on 2026-12-23, at the crossings of resistor and MOS corners (untrimmed)
+and at fast_cold with the ramp current three sigma high (the 2% bound of the
+reference's iramp_sigma row, so the swing is 6% larger). The study fails a
+case over 16 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Rise start (e-folds)
+     - Code 1
+     - Code 15
+   * - ss, bcs, -40 C, 3.63 V
+     - 4.97
+     - 13.2 us
+     - 3.6 us
+   * - ss, bcs, 85 C, 3.63 V
+     - 4.87
+     - 13.5 us
+     - 3.9 us
+   * - ff, wcs, -40 C, 2.97 V
+     - 3.34
+     - 4.3 us
+     - 0.59 us
+   * - ff, wcs, 85 C, 2.97 V
+     - 3.28
+     - 4.3 us
+     - 0.72 us
+   * - fast_cold, ramp current +6%
+     - 5.27
+     - 14.3 us
+     - 3.8 us
+
+The trim code that a production test sets at a crossing moves R1, and with it
+the ramp current, so the trimmed rise starts differ from these by up to about
+15%. At both ss crossings the trim raises R1, which lowers the e-fold count.
 
 The code 15 current is below 100 uA because the reference diode of the bench
 has its drain at VG (about 0.56 V) while the legs have theirs at 0.2 V, and
@@ -321,9 +361,9 @@ tt on the schematic netlist:
 - ``tests/test_array_edge.py`` runs the edge bench at tt on the schematic
   netlist and reads the settling times again from the written waveforms,
   within 0.15 us of the bench's own figures. The settled code 15 current at
-  the rise start is 15 x 6.667 uA x exp(-4.251) = 1.425 uA by hand, less the
+  the rise start is 15 x 6.667 uA x exp(-4.000) = 1.832 uA by hand, less the
   sizing table's drain factor between the diode's drain near 0.4 V and X at
-  0.2 V (1/1.109), which is 1.285 uA. The bench gives 1.297 uA. A window too
+  0.2 V (1/1.109), which is 1.652 uA. The test holds the bench to it within 3%. A window too
   short for the current to settle reports the whole window.
 - Over the OUT sweep the legs' current drifts as the movement of X and the
   sizing table's drain factor predict, within 30% (0.0024% against 0.0023%),
@@ -380,13 +420,12 @@ Known limits
 - The replica waits at the code 15 density, so at the rise start of code 1
   the cascode gate waits 62 to 103 mV above what that code needs (see
   Figures).
-- At fast_cold the code 1 rise starts from 14 nA, where the pole at X sets a
+- At fast_cold the code 1 rise starts from 42 nA, where the pole at X sets a
   decay time of the gain-boost loop of a few microseconds, and the current
-  takes 21.6 us to settle within 1% after ACTIVE rises. A rise start nearer
-  4.7 e-folds below rect at that corner, which a ramp swing proportional to
-  absolute temperature would give, settled in 9.0 us in a scratch run of the
-  same bench (design review, R11).
+  takes 12.1 us to settle within 1% after ACTIVE rises. The margin to the
+  16 us row rests on the PTAT ramp current: with a current flat in
+  temperature the rise started at 14 nA and took 21.6 us (design review, R11).
 - The bench's own ACTIVE and code edges couple into OUT through the extracted
   wiring. The first microsecond after ACTIVE rises carries a spike of up to
-  1,100 times the settled code 1 current at fast_cold, which the settling
+  365 times the settled code 1 current at fast_cold, which the settling
   figure counts but no row limits.

@@ -45,8 +45,8 @@ stands in `signoff/pending` with its reason.
 | guard_ring | `bazaarcells/primitives/guard_ring.py` | DRC, LVS and extraction pass |
 | mirror, mirror_pmos, mirror_nmos_bank, mirror_pmos_bank | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio, mirror_sigma, mirror_pmos_ratio, mirror_pmos_sigma (0.861% against 1%), mirror_nmos_bank_ratio and mirror_pmos_bank_ratio met |
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
-| binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance and array_settle_code15 met, array_settle_code1 missed at fast_cold (21.6 us against 16 us, printed only), 74% over its area budget |
-| cap_array, cap_ramp | `bazaarcells/primitives/cap_array.py` | DRC, LVS and extraction pass, cap_ratio met (0.090% at worst), the ramp capacitor 6995 um2 |
+| binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance, array_settle_code1 (12.1 us at fast_cold against 16 us) and array_settle_code15 met at the PTAT ramp's rise start, 74% over its area budget |
+| cap_array, cap_ramp | `bazaarcells/primitives/cap_array.py` | DRC, LVS and extraction pass, cap_ratio met (0.090% at worst), the ramp capacitor 6995 um2; arrays over the kit's MIM.gR area (174,800 um2 with dummies) are refused, and every shape is placed from a grid-snapped edge, so odd 5 nm sides and gaps draw clean |
 | device, device_nmos_isolated | `bazaarcells/primitives/device.py`, `bazaarcells/primitives/isolation.py` | DRC, LVS and extraction pass for device_nmos, device_pmos and device_nmos_isolated (an hv NMOS in an isolated p-well), device_nmos_off and device_nmos_isolated_body met |
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
@@ -95,11 +95,21 @@ that leaves one.
 II-B (subthreshold current, ramp and charge) with a fit of sg13_hv_nmos at
 every corner. `python3 -m bazaarcells.fit` runs `benches/subthreshold.sp` and
 writes the committed table `bazaarcells/data/sg13g2_hv.toml`, which `make`
-rewrites and CI holds equal to the committed copy. `make check-sizing` runs two
-checks against ngspice: the charge of one pulse of the code 15 legs against
-the pulse charge law (within 5%) and the stack-to-leg ratio of the rect loop's
-reference stack against the sizing code (within 1%). The laws, the fit and the
-figures are in `doc/sizing.rst`.
+rewrites and CI holds equal to the committed copy. The ramp current is a copy
+of the reference's PTAT branch, set for 4.0 e-folds of swing at tt, and
+`python3 -m bazaarcells.sizing` prints its e-folds at the locked corners and at
+the crossings of resistor and MOS corners. `make check-sizing` prints that
+table and runs two checks against ngspice: the charge of one pulse of the code
+15 legs against the pulse charge law (within 5%) and the stack-to-leg ratio of
+the rect loop's reference stack, set for I_LSB / I_REF = 16.67, against the
+sizing code (within 1%). The laws, the fit and the figures are in
+`doc/sizing.rst`.
+
+`python3 -m bazaarcells.checks.edge --netlist FILE` runs the binary array's
+edge bench on a netlist of the array (for example the extracted one that a
+signoff run leaves in `build/signoff/primitives/spec/array_edge/tt/cells.spice`)
+at the crossings and at fast_cold with the ramp current three sigma high. It is
+run outside CI, and its figures are in the binary array's datasheet.
 
 ## Layout
 
