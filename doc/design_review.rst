@@ -7,14 +7,15 @@ design work began. The reviewers had only the requirements, the plan and the
 locked limits. They worked concrete cases (headroom, range, stability, start-up
 and the budgets) with the kit's models, and the architecture was then fixed.
 
-So far the NMOS guard ring, the common-centroid hv mirror, the diff pair, the
-binary array with its gain-boosted cascode and the sizing code
-(``doc/sizing.rst``) exist. The rest of the channel (reference, OTA, ramp,
-stimulator, sequencer and the pulse, rect and loop benches) is not built, so
-R1, R2, R4 and R9 are covered in part, by the sizing code's own checks and the
-array's benches, and every other case by a bench or row that is not built yet.
-The stimulator's rows stand in ``signoff/pending`` until it is built. A later
-review of the built array added R10 and R11, below the first table.
+So far the primitives, the binary array with its gain-boosted cascode, the
+reference with its mirror bank and the sizing code (``doc/sizing.rst``)
+exist. The rect loop, the OTA, the ramp generator, the stimulator, the
+sequencer and the pulse, rect and loop benches are not built, so R1, R2, R4
+and R9 are covered in part, by the sizing code's own checks and the array's
+benches, and every other case by a bench or row that is not built yet. The
+stimulator's rows stand in ``signoff/pending`` until it is built. A review of
+the built array added R10 and R11, and a review of the reference and of the
+ramp's temperature law added R15 to R23, each below the first table.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +34,12 @@ review of the built array added R10 and R11, below the first table.
      - Binding rows fail at every corner.
      - Reference stack of six L = 0.5 um segments in series, about 62 um wide
        (190 um2). The ratio is 16.5 to 17.1 over the corners, and the width is
-       set for 16 at tt.
+       set at tt (for I_LSB / I_REF = 16.67 since R16).
      - The sizing code computes the stack-to-leg ratio, sets the segment
-       width for 16 at tt (6 segments of 65.59 um, 196.8 um2) and compares
-       the ratio with ngspice at the three locked corners and at the two
-       crossings (``make check-sizing``, within 0.4%; ngspice gives 15.79 to
-       16.25). The rect bench at the locked corners
+       width for 16.67 at tt on the drawn leg of 16 fingers (6 segments of
+       59.7 um, 179.1 um2) and compares the ratio with ngspice at the three
+       locked corners and at the two crossings (``make check-sizing``, within
+       0.4%; ngspice gives 16.42 to 16.96). The rect bench at the locked corners
        and the crossings and the 40-sample Monte Carlo follow when the
        stimulator is built (``stimulator:spec:full_scale``,
        ``stimulator:spec:full_scale_sigma``).
@@ -177,9 +178,9 @@ extracted and schematic netlists at four corners. Two cases failed.
        legs and the cascode (5 fingers under the 4-finger replica cascode),
        judged with VG at each corner's rise-start level.
      - ``benches/array_op.sp`` with VG at the rise start of each corner
-       (4.25, 3.18 and 6.13 e-folds below rect, from the sizing code's charge
-       check) prints the idle gate 8.6 to 8.8 mV below the code 15 need at
-       the three locked corners, and the old netlist gives -130, -160 and
+       (4.25, 3.18 and 6.13 e-folds below rect when the ramp current was flat
+       in temperature, 4.00, 3.28 and 4.97 since R15) prints the idle gate 8.7
+       to 8.8 mV below the code 15 need at the three locked corners, and the old netlist gives -130, -160 and
        -96 mV on the same bench. ``tests/test_binary_array.py`` holds the
        replica leg's fingers (5, 4 and 15 for the signed-off cell and the two
        variants) and ``tests/test_array_edge.py`` holds the bench's e-folds to
@@ -218,10 +219,109 @@ extracted and schematic netlists at four corners. Two cases failed.
        corner's own rise start, run by ``signoff run
        signoff/primitives.toml`` on 2026-12-23. Code 15 settles in 0.95 to
        7.4 us. Code 1 settles in 7.9 us (tt) and 4.1 us (slow_hot) but takes
-       21.6 us at fast_cold, so its row is printed only (stretch) while the locked
-       pending list can take no new row, and the miss is named in the
-       reasons of ``stimulator:spec:exponential`` and
-       ``stimulator:spec:charge``.
+       21.6 us at fast_cold. The row was printed only (stretch) until the
+       ramp current became PTAT (R15), and is binding again. At the new rise
+       start the run of 2026-12-23 gives 5.1, 4.3 and 12.1 us for code 1 and
+       2.1, 0.93 and 3.2 us for code 15.
+
+Review of the reference and of the ramp's temperature law
+=========================================================
+
+After the reference was drawn, its mirror bank and the plan's changes to the
+channel were worked through by simulation on the schematic and extracted
+netlists, at the corners and over 40 extracted samples. R17 to R19 concern
+the reference's start-up and its benches and are left to their own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - With a ramp current flat in temperature the rise starts 6.13 e-folds
+       below rect at fast_cold (about 14 nA at code 1), and the extracted
+       array settles code 1 in 21.6 us after ACTIVE, against 16 us. Longer
+       kicks, sensing the replica, a second hold and more amplifier bias
+       gave 11 to 28 us (R11).
+     - A binding row of the array misses at a locked corner.
+     - I_ramp is a copy of the reference's PTAT branch, so the e-fold count
+       is k ln 8 T / (R1 C), and the swing is 4.0 e-folds at tt. The
+       reference gains a PTAT-only output (IRAMP, one PMOS unit of the PTAT
+       mirror's seven) that feeds both ramp sources.
+     - ``bazaarcells.sizing.ramp`` and its e-fold table (``python3 -m
+       bazaarcells.sizing``): 4.00, 3.28 and 4.97 e-folds at the locked
+       corners and at most 4.97 at the crossings, compared with
+       k ln 8 T / (R1 C) by hand in ``tests/test_sizing.py``. The binding
+       row array_settle_code1 (5.1, 4.3 and 12.1 us) in ``signoff run
+       signoff/primitives.toml``, and ``python3 -m bazaarcells.checks.edge``
+       on the extracted array at the crossings (at most 13.5 us) and at
+       fast_cold with the ramp current three sigma high (14.3 us), both on
+       2026-12-23. The reference's rows iramp (55.96, 61.69 and 47.91 nA)
+       and iramp_sigma (1.55% over 40 extracted samples, against 2%) in
+       ``signoff/reference.toml``.
+   * - R16
+     - The reference sources 400 nA into the stack, but the stack was set for
+       a ratio of 16 (I_LSB / 16 = 417 nA). Full scale is then 95.7 uA at tt
+       and about 91 uA at slow_hot.
+     - Most of the full-scale margin lost.
+     - The stack is set for I_LSB / I_REF = 16.67 at tt, on the drawn leg of
+       16 fingers (6 segments of 59.7 um).
+     - The stack check of ``make check-sizing`` (ngspice 16.62, 16.42 and
+       16.96 at the locked corners, within 0.34% of the sizing code), which
+       prints the full scale at 400 nA (99.75, 98.50 and 101.74 uA). The
+       channel's full_scale row follows with the rect loop
+       (``stimulator:spec:full_scale``).
+   * - R20
+     - In rect and in the prime's tracking the ramp capacitor is on VGR,
+       which puts about 7.2 pF on the rect buffer at code 15. With 3 pF at D
+       the rect loop's phase margin is 34.7, 35.6 and 33.6 degrees at tt,
+       slow_hot and fast_cold, and 38 to 40 degrees with a buffer five to
+       twenty times wider.
+     - The binding loop_margin row fails.
+     - About 8 pF at D (54 degrees at tt), or C joined to VGR through a
+       series resistance that hides it above the crossover.
+     - The loop bench with C on VGR at codes 0 and 15, with the rect loop
+       (``stimulator:spec:loop_margin``). Not built yet.
+   * - R21
+     - The plan switched the 6 nA ramp sources on only for the prime, rise
+       and fall. A down source switched at its gate takes 33 us to come
+       within 1% and loses 10.6% of the phase's charge, and an up source
+       whose bias restarts from VDDH takes over 300 us. A 7 us time
+       constant already moves rise_end by -24%, and 33 us fails the
+       exponential row.
+     - The binding exponential row at risk.
+     - Both sources stay biased in every phase, and their currents are
+       steered to a dummy node held at the level of VC when unused.
+     - The pulse bench (exponential and rise_end) and the edge bench, with
+       the ramp generator (``stimulator:spec:exponential``). Not built yet.
+   * - R22
+     - With the bank's users drawing their own currents, the channel at
+       code 0 draws 4.33 to 4.40 uA at tt, 14.3 to 14.5 uW against 15 uW,
+       before the re-arm and the DC paths.
+     - The binding static power row at risk.
+     - OTA at 300 nA, OTA follower buffer at 200 nA, and the bank's copy of
+       I_REF halved to 200 nA, for about 3.84 uA (12.7 uW).
+     - The reference's part is built: the bank's copy is 200 nA (each copy
+       device half its stack output in 4 um by 10 um units) and IBUFF sinks
+       200 nA, and the whole cell draws 2.299, 2.289 and 2.284 uA at the
+       locked corners with its ports held, against 2.442, 2.419 and
+       2.442 uA before (``signoff run signoff/reference.toml``, 2026-12-23;
+       bank_ratio 0.16 to 0.17%). The OTA and the power bench with the
+       current of each part follow with the rect loop
+       (``stimulator:spec:static_power_typical``,
+       ``stimulator:spec:static_power``).
+   * - R23
+     - rise_end at fast_cold is 5.3% at one sigma (a 1% ratio of the ramp
+       sources times 5.0 e-folds, with 0.5 mV of OTA offset), above the
+       plan's 5%.
+     - Stretch row.
+     - A sigma of the ramp sources' ratio of at most 0.8%.
+     - rise_end over the Monte Carlo, with the ramp generator. Not built
+       yet.
 
 Second review
 =============

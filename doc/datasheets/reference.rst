@@ -168,12 +168,9 @@ IBIAS) gets 50 nA, and a source follower gets its whole current.
      - X set-point and idle cascode bias, into diode-connected devices
 
 ISTACK and IRAMP are the reference's own cascoded PMOS outputs, so neither
-the stack nor the ramp sources see a bank stage. The architecture's table gives the stack I_LSB / 16 = 417 nA;
-ISTACK gives 400 nA, and the stack's width is to be set in the rect loop for a
-stack-to-leg ratio of 100 uA / 15 / 400 nA = 16.67 instead of 16 (the
-architecture's sizing gives 16.7 at tt before any width trim). A ratio of
-25 : 24 in the bank would need either 49 unit devices or a second mirror stage
-in the full-scale path.
+the stack nor the ramp sources see a bank stage. The rect loop's stack is
+sized for a stack-to-leg ratio of 100 uA / 15 / 400 nA = 16.67, so that
+ISTACK's 400 nA gives full scale (``doc/sizing.rst``, design review R16).
 
 The NMOS side is two ratioed mirrors of the mirror primitive's form on one
 gate node IBANK, with units of 0.5 um by 5 um and 50 nA per unit: units
