@@ -312,6 +312,7 @@ def least_array_area(full_scale, corners=LOCKED, table=None):
 RAMP_EFOLDS = 4.0
 RAMP_CAPACITANCE = 4e-12
 
+
 def cmim_unit(side, cap_corner="typ", table=None):
     """Capacitance of one square cap_cmim unit of the given side (um), area and perimeter terms.
 
@@ -905,8 +906,9 @@ def ramp_rows(design, corners, table=None):
     for corner in corners:
         law, res, cap = law_for(corner, table), corner.res, corner.cap
         capacitance = design.capacitance(cap, table)
-        rows.append((corner.name, law.name, f"{res}/{cap}", design.current(law, res), design.swing(law, res, cap, table=table),
-                     design.efolds(law, res, cap, table=table), flat * design.period / capacitance / law.slope_voltage))
+        rows.append((corner.name, law.name, f"{res}/{cap}", design.current(law, res),
+                     design.swing(law, res, cap, table=table), design.efolds(law, res, cap, table=table),
+                     flat * design.period / capacitance / law.slope_voltage))
     return rows
 
 
