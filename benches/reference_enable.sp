@@ -7,16 +7,11 @@ vbuff ibuff 0 0.6
 vxbias ixbias 0 0.5
 vramp iramp 0 0.7
 xref vddh 0 en 0 0 vddh istack ibufr ibuff vddh vddh vddh iramp ixbias reference
+* the isolated pair's p-well junction to its NWell and the NWell's to the substrate, which extraction leaves out
+xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .control
-* gear integration with the KLU solver, steps of at most 0.25 us, and 1 fF from every node to ground.
-* Other settings stopped with too small a time step in some runs of the extracted netlist at EN's
-* edges, and undamped trapezoidal steps rang on the source currents; a sweep of three settings over
-* six corners (tt, slow_hot, fast_cold and each at -40 C, 2.97 V) on the extracted netlist found this
-* one passing in all of them
-option klu
-option method=gear
-option reltol=1e-4
-option cshunt=1e-15
+* gear integration, because trapezoidal steps ring on the source currents after EN's edges
+option method=gear reltol=1e-4
 tran 0.1u 290u 0 0.25u
 let stack = i(vout)
 meas tran final find stack at=290u

@@ -1,27 +1,24 @@
 reference off bench: the supply current with EN low, every port held at its operating voltage; VDDH ramps from 0 V in 10 us with EN high, EN falls at 50 us, and the current is read over the last 20 us of 200 us
 vsup vddh 0 pwl(0 0 10u {vdd})
 ven en 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 0)
-vstack istack 0 1.2
-vbufr ibufr 0 0.6
-vbuff ibuff 0 0.6
-vota iota 0 {vdd - 1}
-vboost iboost 0 {vdd - 1}
-vreplica ireplica 0 {vdd - 1}
-vramp iramp 0 0.7
-vxbias ixbias 0 0.5
+* the held ports follow VDDH, so that none sits above the supply while it ramps
+estack istack 0 vddh 0 {1.2 / vdd}
+ebufr ibufr 0 vddh 0 {0.6 / vdd}
+ebuff ibuff 0 vddh 0 {0.6 / vdd}
+eota iota 0 vddh 0 {(vdd - 1) / vdd}
+eboost iboost 0 vddh 0 {(vdd - 1) / vdd}
+ereplica ireplica 0 vddh 0 {(vdd - 1) / vdd}
+eramp iramp 0 vddh 0 {0.7 / vdd}
+exbias ixbias 0 vddh 0 {0.5 / vdd}
 xref vddh 0 en 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference
+* the isolated pair's p-well junction to its NWell and the NWell's to the substrate, which extraction leaves out
+xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .control
-* the start-up benches' settings: gear integration with the KLU solver, steps of at most 0.25 us, and 1 fF
-* from every node to ground. An operating point computed with EN low found a false state on the extracted
-* netlist (a supply current of -32.9 uA at tt), and one computed with EN high followed by EN falling
-* stopped with too small a time step at fast_cold; from a ramp of VDDH the cell reaches its states as in use
-option klu
-option method=gear
-option reltol=1e-4
-option cshunt=1e-15
-tran 0.1u 200u 0 0.25u
+* gear integration, because trapezoidal steps ring on the source currents after EN's edge
+option method=gear reltol=1e-4
+tran 0.1u 200u 0 0.25u uic
 let supply = -i(vsup)
-let stack = i(vstack)
+let stack = i(estack)
 meas tran on_supply avg supply from=40u to=50u
 meas tran off_supply avg supply from=180u to=200u
 meas tran off_stack avg stack from=180u to=200u

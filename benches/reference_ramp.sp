@@ -1,23 +1,20 @@
 reference start-up bench, fast ramp: every node at 0 V, VDDH ramped to its corner value in 10 us with EN tied to VDDH
 vsup vddh 0 pwl(0 0 10u {vdd})
-vout istack 0 1.2
-vbufr ibufr 0 0.6
-vbuff ibuff 0 0.6
-vxbias ixbias 0 0.5
-vramp iramp 0 0.7
-* the outputs that sink from near VDDH are held at the supply
+* the held ports follow VDDH, so that none sits above the supply while it ramps
+estack istack 0 vddh 0 {1.2 / vdd}
+ebufr ibufr 0 vddh 0 {0.6 / vdd}
+ebuff ibuff 0 vddh 0 {0.6 / vdd}
+exbias ixbias 0 vddh 0 {0.5 / vdd}
+eramp iramp 0 vddh 0 {0.7 / vdd}
+* the outputs that sink from near VDDH are tied to it
 xref vddh 0 vddh 0 0 vddh istack ibufr ibuff vddh vddh vddh iramp ixbias reference
+* the isolated pair's p-well junction to its NWell and the NWell's to the substrate, which extraction leaves out
+xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .control
-* gear integration with the KLU solver, steps of at most 0.25 us, and 1 fF from every node to ground.
-* Other settings stopped with too small a time step in some runs of the extracted netlist as the
-* core starts; a sweep of three settings over six corners (tt, slow_hot, fast_cold and each at -40 C,
-* 2.97 V) on the extracted netlist found this one passing in all of them
-option klu
-option method=gear
-option reltol=1e-4
-option cshunt=1e-15
-tran 0.1u 90u 0 0.25u
-let stack = i(vout)
+* gear integration, because trapezoidal steps ring on the source currents after a fast edge
+option method=gear reltol=1e-4
+tran 0.1u 90u 0 0.25u uic
+let stack = i(estack)
 meas tran final find stack at=90u
 let error = abs(stack / final - 1)
 meas tran settled when error=0.01 cross=last

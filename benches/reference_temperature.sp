@@ -9,6 +9,8 @@ vreplica ireplica 0 {vdd - 1}
 vramp iramp 0 0.7
 vxbias ixbias 0 0.5
 xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias reference
+* the isolated pair's p-well junction to its NWell and the NWell's to the substrate, which extraction leaves out
+xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
 .control
 dc temp -40 85 1

@@ -16,6 +16,8 @@ btrim0 trim0 0 v = v(vddh) * v(bit0)
 btrim1 trim1 0 v = v(vddh) * v(bit1)
 btrim2 trim2 0 v = v(vddh) * v(bit2)
 xref vddh 0 vddh trim0 trim1 trim2 istack ibufr ibuff iota iboost ireplica iramp ixbias reference
+* the isolated pair's p-well junction to its NWell and the NWell's to the substrate, which extraction leaves out
+xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
 .control
 alter vbit0 dc = 0

@@ -20,7 +20,7 @@ BANK = {
 }
 PORTS = ("VDDH", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", *BANK)
 # inner nets that the benches set or read, labelled in the layout
-PROBES = ("sense", "kick")
+PROBES = ("sense", "kick", "pgate", "cgate")
 
 
 def check_units(name, value):
@@ -68,7 +68,6 @@ class Reference:
     r2_strings: int = 2
     switch_w: float = 1.0
     switch_l: float = 0.5
-    enable_w: float = 10.0
     start_w: float = 2.0
     start_l: float = 1.0
     detect_w: float = 10.0
@@ -76,6 +75,8 @@ class Reference:
     detect_fingers: int = 2
     kick_w: float = 10.0
     kick_l: float = 5.0
+    rearm_w: float = 1.0
+    rearm_l: float = 2.0
     bank_w: float = 0.5
     bank_l: float = 5.0
     bank_pmos_w: float = 1.0
@@ -124,13 +125,13 @@ class Reference:
         def nmos(name, drain, gate, source, width, length, fingers=1):
             return Device(name, drain, gate, source, width, length, fingers), "nmos", "VSS"
 
-        return [
+        devices = [
             # the PTAT pair's small device; the wide one (pair8) sits in its own isolated p-well
             nmos("pair1", "drain1", "ctat", "VSS", self.pair_w, self.pair_l, self.pair_fingers),
             # the diode-connected cascode holds both pair drains at one voltage
             nmos("cascode1", "sense", "sense", "drain1", self.cascode_w, self.cascode_l),
             nmos("cascode8", "pcascode", "sense", "drain8", self.cascode_w, self.cascode_l),
-            nmos("follower", "ccascode", "sense", "follow", self.follower_w, self.follower_l, self.follower_fingers),
+            nmos("follower", "ccascode", "sense", "ctat", self.follower_w, self.follower_l, self.follower_fingers),
 
             # PMOS mirrors: the PTAT input and its copy close the loop, and the outputs
             # of each mirror sum I_REF into ISTACK and half of it into the bank
@@ -153,12 +154,22 @@ class Reference:
             pmos("ptat_ramp", "pramp", "pgate", "VDDH", 1, unit, self.unit_l),
             pmos("ptat_ramp_cascode", "IRAMP", "pcascode", "pramp", 1, cascode, self.cascode_unit_l),
 
-            # enable: EN low turns every mirror off at its gate and opens the
-            # follower, whose path through the mirrors' cascodes would
-            # otherwise hold CTAT up from the pulled-up gates
+            # enable: EN low turns every mirror off at its gate and holds SENSE at VSS, which
+            # turns the follower off; with SENSE left floating, the follower, fed through the
+            # mirrors' cascodes from the pulled-up gates, held CTAT up
+            pmos("enable_up", "enb", "EN", "VDDH", 1, self.switch_w, self.switch_l),
+            nmos("enable_down", "enb", "EN", "VSS", self.switch_w, self.switch_l),
             pmos("ptat_off", "pgate", "EN", "VDDH", 1, self.switch_w, self.switch_l),
             pmos("ctat_off", "cgate", "EN", "VDDH", 1, self.switch_w, self.switch_l),
-            nmos("follower_enable", "follow", "EN", "ctat", self.enable_w, self.switch_l),
+            nmos("sense_off", "sense", "enb", "VSS", self.switch_w, self.switch_l),
+
+            # every node that sits between two devices that are off while EN is low is held
+            # too, so that the off state has one solution
+            pmos("pcascode_off", "pcascode", "EN", "VDDH", 1, self.switch_w, self.switch_l),
+            pmos("ccascode_off", "ccascode", "EN", "VDDH", 1, self.switch_w, self.switch_l),
+            nmos("drain1_off", "drain1", "enb", "VSS", self.switch_w, self.switch_l),
+            nmos("drain8_off", "drain8", "enb", "VSS", self.switch_w, self.switch_l),
+            nmos("ibank_off", "ibank", "enb", "VSS", self.switch_w, self.switch_l),
 
             # start-up: KICK is charged while EN is low, or lifted by the kick
             # capacitor (the gate of an hv PMOS on VDDH) as VDDH rises, and pulls
@@ -167,9 +178,27 @@ class Reference:
             pmos("precharge", "kick", "EN", "VDDH", 1, self.switch_w, self.switch_l),
             pmos("kick", "VDDH", "kick", "VDDH", 1, self.kick_w, self.kick_l),
             nmos("detect", "kick", "ctat", "VSS", self.detect_w, self.detect_l, self.detect_fingers),
-            nmos("start", "pcascode", "kick", "start", self.start_w, self.start_l),
-            nmos("start_enable", "start", "EN", "VSS", self.start_w, self.switch_l),
+            nmos("start_enable", "pcascode", "EN", "start", self.start_w, self.switch_l),
+            nmos("start", "start", "kick", "VSS", self.start_w, self.start_l),
+
+            # re-arm: at zero current SENSE sits at VSS and PCASCODE near VDDH, so this pair
+            # lifts KICK from PCASCODE; in operation PCASCODE - SENSE stays under the two
+            # thresholds and the pair carries leakage alone
+            pmos("rearm_diode", "rearm", "rearm", "pcascode", 1, self.rearm_w, self.rearm_l),
+            pmos("rearm", "kick", "sense", "rearm", 1, self.rearm_w, self.rearm_l),
         ]
+        return devices + self.inner_clamps(devices)
+
+    def inner_clamps(self, devices):
+        """PMOS switches to VDDH, gate on EN, for the inner node of every unit and cascode pair and of
+        every series pair, which sits between two devices that are off while EN is low."""
+        held = {"VDDH", "pgate", "cgate", "pcascode", "rearm"}
+        nets = []
+        for device, kind, _ in devices:
+            if kind == "pmos" and device.source not in held and device.source not in nets:
+                nets.append(device.source)
+        return [(Device(f"{net}_off", net, "EN", "VDDH", self.switch_w, self.switch_l), "pmos", "VDDH")
+                for net in nets]
 
     def bank(self):
         """The bank's mirrors as (mirror, its nets for IN and each output, prefix).
@@ -198,6 +227,12 @@ class Reference:
         unit = (self.cascode_unit_w, self.cascode_unit_l)
         pmos = [Device("xfeed_cascode_in", "xfeed_low", "xfeed_low", "xfeed", *unit),
                 Device("ixbias_cascode", "IXBIAS", "xfeed_low", "ixbias_c", *unit)]
+
+        # while EN is low the cascodes' sources and gate sit between devices that are off: held
+        switch = (self.switch_w, self.switch_l)
+        nmos += [Device(f"{net}_off", net, "enb", "VSS", *switch)
+                 for net in ("ibank_top", "iota_c", "iboost_c", "ireplica_c", "xfeed_c")]
+        pmos += [Device(f"{net}_off", net, "EN", "VDDH", *switch) for net in ("xfeed", "xfeed_low", "ixbias_c")]
         return nmos, pmos
 
     def bank_rows(self):
@@ -232,7 +267,8 @@ class Reference:
         bank_nmos, bank_pmos = self.bank_cascodes()
         nmos = (
             Row("pair", "nmos", "VSS", (*(devices[item] for item in (
-                "pair1", "cascode1", "cascode8", "follower", "follower_enable", "detect", "start", "start_enable")),
+                "pair1", "cascode1", "cascode8", "follower", "detect", "start", "start_enable", "enable_down", "sense_off",
+                "drain1_off", "drain8_off", "ibank_off")),
                 *bank_nmos), dummies=False),
             *bank["nmos"],
         )
@@ -246,11 +282,13 @@ class Reference:
                 "ptat_in_cascode", "ptat_copy_cascode", "ptat_out_cascode", "ptat_ramp_cascode", "ptat_bank_cascode",
                 "ptat_bank_cascode_upper", "ptat_bank_cascode_lower", "ctat_in_cascode", "ctat_out_cascode",
                 "ctat_bank_cascode", "ctat_bank_cascode_upper", "ctat_bank_cascode_lower", "ptat_off", "ctat_off",
-                "precharge", "kick") if item in devices), *bank_pmos), dummies=False, well_tap=True),
+                "precharge", "kick", "rearm_diode", "rearm", "enable_up", "pcascode_off", "ccascode_off",
+                *(device.name for device, _, _ in self.inner_clamps(self.devices())))
+                if item in devices), *bank_pmos), dummies=False, well_tap=True),
             *(replace(row, well_tap=True) for row in bank["pmos"]),
         )
-        # sense and kick are ports only so that the benches can reach them by name
-        ports = ("VDDH", "VSS", "EN", "ctat", "drain8", "sense", "kick", *BANK)
+        # the probes are ports only so that the benches can reach them by name
+        ports = ("VDDH", "VSS", "EN", "ctat", "drain8", *PROBES, *BANK)
         return Block(f"{self.name}_core", ports, nmos=nmos, pmos=pmos)
 
     def pair(self):
