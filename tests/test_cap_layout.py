@@ -6,7 +6,7 @@ import pytest
 from bazaarcells.build import RAMP, SIGNED_OFF, VARIANTS
 from bazaarcells.checks import cap_layout
 from bazaarcells.checks import layout as layout_check
-from bazaarcells.checks.layout import CheckError
+from bazaarcells.checks.trace import CheckError
 from bazaarcells.layout import Canvas
 from bazaarcells.primitives import CapArray
 

@@ -9,7 +9,8 @@ from drawn import (
 from bazaarcells.blocks import Reference
 from bazaarcells.blocks.assembly import CUT, STUB, stack_up, take_pins
 from bazaarcells.build import SIGNED_OFF, VARIANTS
-from bazaarcells.checks.layout import CheckError, check_layout, main, outside_every_ring
+from bazaarcells.checks.layout import check_layout, main, outside_every_ring
+from bazaarcells.checks.trace import CheckError
 from bazaarcells.layout import Canvas
 from bazaarcells.primitives import BinaryArray, CapArray, GuardRing, Mirror, Resistor, Transistor, binary_array
 

@@ -2,7 +2,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .layout import CheckError, Tracer, net_name
+from ..kit import KitError
+from .trace import CheckError, Tracer, net_name
 
 CENTROID_TOLERANCE = 0.01
 GRID_TOLERANCE = 0.01
@@ -168,3 +169,20 @@ def summary(report):
     counts = ", ".join(f"{name} {len(units)}" for name, units in sorted(groups.items(), key=lambda item: len(item[1])))
     return (f"{report.cell}: {len(report.units)} cap_cmim units in {report.rows} rows and {report.columns} columns, "
             f"{dummies} dummies, groups by unit count: {counts or 'none'}")
+
+
+def run(paths):
+    failed = False
+    for path in paths:
+        try:
+            report = check_caps(path)
+        except (CheckError, KitError) as error:
+            print(f"layout check ERROR {path}: {error}")
+            failed = True
+            continue
+        print(summary(report))
+        for problem in report.problems:
+            print(f"  {problem}")
+        print(f"layout check {'PASS' if report.passed else 'FAIL'} {report.cell}")
+        failed = failed or not report.passed
+    return 1 if failed else 0

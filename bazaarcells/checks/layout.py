@@ -6,10 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..kit import KitError, find_kit
+from ..kit import KitError
+from . import cap_layout, resistor_layout
+from .trace import ROW_TOLERANCE, CheckError, Tracer, net_name
 
-# gates of one row share a y centre, and rows lie at least a gate width (0.3 um) apart
-ROW_TOLERANCE = 0.1
 CENTROID_TOLERANCE = 0.01
 
 MODES = ("matched", "ring", "array")
@@ -21,10 +21,6 @@ RING_NAMES = {
     "nmos": ("guard ring", "no closed guard ring of p+ Activ", "NMOS Activ", "closed guard ring"),
     "pmos": ("n+ tie ring", "no closed n+ tie ring in NWell around the PMOS", "PMOS Activ", "closed n+ tie ring"),
 }
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -60,51 +56,6 @@ class Report:
 
     def of_kind(self, kind):
         return [device for device in self.devices if device.kind == kind]
-
-
-def read_top(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path} has {len(tops)} top cells, expected one")
-    return layout, tops[0]
-
-
-class Tracer:
-    """The connectivity of a layout's top cell, with the kit's layers taken by name."""
-
-    def __init__(self, path, kit=None):
-        self.kit = kit or find_kit()
-        self.layout, self.top = read_top(path)
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-
-    def layer(self, name, purpose="drawing"):
-        number, datatype = self.kit.layer(name, purpose)
-        return self.l2n.make_layer(self.layout.layer(number, datatype), f"{name}.{purpose}")
-
-    def text(self, name):
-        number, datatype = self.kit.layer(name, "text")
-        return self.l2n.make_text_layer(self.layout.layer(number, datatype), f"{name}.text")
-
-    def metal_stack(self):
-        """Metal1 to Metal4, joined through Via1 to Via3 and to their labels; blocks route on Metal4."""
-        names = ("Metal1", "Metal2", "Metal3", "Metal4")
-        metals = [self.layer(name) for name in names]
-        vias = [self.layer(name) for name in ("Via1", "Via2", "Via3")]
-        for metal, name in zip(metals, names):
-            self.l2n.connect(metal)
-            self.l2n.connect(metal, self.text(name))
-        for lower, cut, upper in zip(metals, vias, metals[1:]):
-            self.l2n.connect(lower, cut)
-            self.l2n.connect(cut, upper)
-        return metals
 
 
 def check_layout(path, kit=None, mode="matched"):
@@ -184,12 +135,6 @@ def check_layout(path, kit=None, mode="matched"):
     elif mode == "array":
         check_array(report)
     return report
-
-
-def net_name(net):
-    if net is None:
-        return "?"
-    return net.name or f"net{net.cluster_id}"
 
 
 def holes_of(polygon):
@@ -440,11 +385,9 @@ def main(argv=None):
     choice.add_argument("--resistor", action="store_true", help="check the rppd strings of a resistor")
     args = parser.parse_args(argv)
     if args.caps:
-        return main_caps(args.layouts)
+        return cap_layout.run(args.layouts)
     if args.resistor:
-        from .resistor_layout import run
-
-        return run(args.layouts)
+        return resistor_layout.run(args.layouts)
     mode = "ring" if args.ring_only else "array" if args.array else "matched"
     failed = False
     for path in args.layouts:
@@ -455,26 +398,6 @@ def main(argv=None):
             failed = True
             continue
         print(summary(report, mode))
-        for problem in report.problems:
-            print(f"  {problem}")
-        print(f"layout check {'PASS' if report.passed else 'FAIL'} {report.cell}")
-        failed = failed or not report.passed
-    return 1 if failed else 0
-
-
-def main_caps(layouts):
-    from . import cap_layout
-
-    failed = False
-    for path in layouts:
-        try:
-            report = cap_layout.check_caps(path)
-        # run as a script, this module's CheckError is not the one that cap_layout imports
-        except (CheckError, cap_layout.CheckError, KitError) as error:
-            print(f"layout check ERROR {path}: {error}")
-            failed = True
-            continue
-        print(cap_layout.summary(report))
         for problem in report.problems:
             print(f"  {problem}")
         print(f"layout check {'PASS' if report.passed else 'FAIL'} {report.cell}")

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..kit import KitError
-from .layout import ROW_TOLERANCE, CheckError, Tracer, net_name
+from .trace import ROW_TOLERANCE, CheckError, Tracer, net_name
 
 CENTROID_TOLERANCE = 0.01
 # the probe points sit this far beyond each end of a body, on its head
