@@ -35,6 +35,35 @@ def without_unit(path, x, y, kit):
     return path
 
 
+def changed_unit(path, x, y, kit, change):
+    """Redraws the MIM shape of the unit whose centre is nearest (x, y) as change(box), in microns."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    shapes = top.shapes(layout.layer(*kit.layer("MIM")))
+    nearest = min(shapes.each(), key=lambda shape: (shape.dbbox().center() - db.DPoint(x, y)).length())
+    box = nearest.dbbox()
+    shapes.erase(nearest)
+    shapes.insert(change(box))
+    layout.write(str(path))
+    return path
+
+
+def island(path, box, kit, slot=0.3):
+    """Cuts a slot around box out of the Metal5 sheet, so the bottom plates inside it are on a net of their own."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    shapes = top.shapes(layout.layer(*kit.layer("Metal5")))
+    sheet = db.Region(shapes)
+    inner = db.DBox(*box)
+    frame = db.Region(inner.enlarged(slot, slot).to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(sheet - frame)
+    layout.write(str(path))
+    return path
+
+
 @pytest.mark.parametrize("array", [CapArray(), CapArray(gap=5.04), RAMP, CapArray(side=5.0, groups=(2, 3, 6))],
                          ids=["default", "wide_gap", "ramp", "odd"])
 def test_built_arrays_pass(write_cell, array):
@@ -163,3 +192,63 @@ def test_main_reports_each_layout(write_cell, tmp_path, capsys):
     assert "layout check PASS cap_array" in output
     assert "layout check FAIL shifted" in output
     assert "layout check ERROR" in output
+
+
+# the C8 unit in the core's first column sits at (5, 5), the dummy below it at (5, -6.8)
+CORE, DUMMY = (5.0, 5.0), (5.0, -6.8)
+
+
+# positions closer than GRID_TOLERANCE (10 nm) are one column or row, and moving one of
+# eight C8 units by 50 nm moves its group's centroid by 6.25 nm only, so the grid alone judges
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, on_grid", [(0.05, False), (-0.05, False), (0.011, False), (-0.011, False),
+                                            (0.009, True), (-0.009, True)])
+def test_unit_off_its_grid_site(kit, write_cell, axis, shift, on_grid):
+    path = write_cell(CapArray().draw)
+    move = (shift, 0.0) if axis == "x" else (0.0, shift)
+    changed_unit(path, *CORE, kit, lambda box: box.moved(*move))
+    report = cap_layout.check_caps(path)
+    assert report.passed == on_grid, report.problems
+    if not on_grid:
+        assert (report.rows, report.columns) == ((3, 18) if axis == "x" else (4, 17))
+        assert all(problem.startswith("no unit at") for problem in report.problems), report.problems
+
+
+@pytest.mark.parametrize("grow, sizes", [
+    ((0.05, 0.05), "10 x 10, 10.1 x 10.1"), ((-0.05, -0.05), "9.9 x 9.9, 10 x 10"),
+    ((0.05, 0.0), "10 x 10, 10.1 x 10"), ((0.0, -0.05), "10 x 9.9, 10 x 10"),
+], ids=["larger", "smaller", "wider", "shorter"])
+def test_unit_of_another_size_fails(kit, write_cell, grow, sizes):
+    # a dummy keeps the centroids out of it, and the centre of the unit stays put
+    path = changed_unit(write_cell(CapArray().draw), *DUMMY, kit, lambda box: box.enlarged(*grow))
+    report = cap_layout.check_caps(path)
+    assert report.problems == [f"units are of 2 sizes ({sizes} um), not one"]
+
+
+@pytest.mark.parametrize("box", [(-0.5, -0.5, 10.5, 10.5), (-0.6, -13.5, 10.6, -1.2)], ids=["core", "dummy"])
+def test_bottom_plate_on_a_second_net_fails(kit, write_cell, box):
+    # the dummy's island holds its tie too, so it stays a dummy
+    path = island(write_cell(CapArray().draw), box, kit)
+    report = cap_layout.check_caps(path)
+    assert len(report.problems) == 1 and report.problems[0].startswith("bottom plates are on 2 nets (B, net"), \
+        report.problems
+
+
+def test_array_of_dummies_only_fails(kit, write_cell):
+    array = CapArray(groups=(1,), name="one")
+    path = write_cell(array.draw)
+    assert cap_layout.check_caps(path).passed
+
+    # the core unit's plate tied down to the sheet and its port label gone
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    cut = kit.rule("TV1_a")
+    centre = array.side / 2
+    top.shapes(layout.layer(*kit.layer("TopVia1"))).insert(
+        db.DBox(centre - cut / 2, centre - cut / 2, centre + cut / 2, centre + cut / 2))
+    top.shapes(layout.layer(*kit.layer("TopMetal1", "text"))).clear()
+    layout.write(str(path))
+    report = cap_layout.check_caps(path)
+    assert report.problems == ["every unit is a dummy, so there is no group to check"]
+    assert all(unit.dummy for unit in report.units) and len(report.units) == 9
