@@ -639,6 +639,58 @@ def test_isolation_without_a_full_floor_fails(tmp_path):
     assert any("is not floored by nBuLay all over" in problem for problem in found), found
 
 
+def write_isolated_pair(tmp_path, change=None, side="right"):
+    """Two of the smallest isolated devices side by side, with change applied to the NWell and nBuLay of one.
+
+    Returns the layout and the x centre of the changed device's gate.
+    """
+    canvas = Canvas()
+    device = Transistor(w=0.3, l=0.45, fingers=1, isolated=True, iso_tie=0.3).draw(canvas)
+    pair = canvas.cell("isolated_pair")
+    box = device.dbbox()
+    pitch = box.width() + 1.0
+    for x in (0.0, pitch):
+        canvas.place(pair, device, x, 0.0)
+    canvas.flatten(pair)
+
+    middle = (box.right + box.left + pitch) / 2
+    bounds = pair.dbbox()
+    half = db.Region((db.DBox(middle, bounds.bottom, bounds.right, bounds.top) if side == "right"
+                      else db.DBox(bounds.left, bounds.bottom, middle, bounds.top)).to_itype(canvas.layout.dbu))
+    gates = db.Region(pair.shapes(canvas.index("GatPoly"))) & db.Region(pair.shapes(canvas.index("Activ")))
+    centres = sorted(polygon.bbox().to_dtype(canvas.layout.dbu).center().x for polygon in gates.merged().each())
+    assert len(centres) == 2
+    if change is not None:
+        nwell, floor = canvas.index("NWell"), canvas.index("nBuLay")
+        wells, floors = db.Region(pair.shapes(nwell)).merged(), db.Region(pair.shapes(floor)).merged()
+        changed = change(wells & half, floors & half)
+        for index, region, new in ((nwell, wells, changed[0]), (floor, floors, changed[1])):
+            pair.shapes(index).clear()
+            pair.shapes(index).insert((region - half) + new)
+    path = tmp_path / "isolated_pair.gds"
+    canvas.write(pair, path)
+    return path, centres[side == "right"]
+
+
+def test_isolated_pair_passes(tmp_path):
+    path, _ = write_isolated_pair(tmp_path)
+    report = check_layout(path, mode="ring")
+    assert report.passed, report.problems
+    assert len(report.devices) == 2
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("change, message", [
+    (opened, "lies in no closed NWell ring, so its p-well is not isolated"),
+    (floor_cut, "is not floored by nBuLay all over"),
+], ids=["ring_cut", "floor_cut"])
+def test_isolated_pair_with_one_device_open_fails(tmp_path, side, change, message):
+    # each device must be judged, so a cut beside the other device fails as well
+    path, x = write_isolated_pair(tmp_path, change, side)
+    found = problems(path, mode="ring")
+    assert len(found) == 1 and message in found[0] and f"NMOS gate at ({x:.3f}, " in found[0], found
+
+
 @pytest.mark.parametrize("via3, passed", [(True, True), (False, False)])
 def test_ring_named_through_a_metal4_label(write_cell, via3, passed):
     # blocks label their nets on Metal3 and Metal4 tracks above the cells, so the tracer joins Metal1 to Metal4;
