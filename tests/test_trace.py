@@ -14,15 +14,18 @@ def test_checks_load_without_the_command(module):
     assert subprocess.run([sys.executable, "-c", code], cwd=ROOT).returncode == 0
 
 
+@pytest.mark.parametrize("layout, message", [("none.gds", "no layout"), ("resistor_garbled.stream", "cannot read")],
+                         ids=["missing", "garbled"])
 @pytest.mark.parametrize("option", ["--caps", "--resistor", "--ring-only", "--array"])
-def test_command_reports_a_missing_layout_as_an_error(tmp_path, option):
+def test_command_reports_a_bad_layout_as_an_error(tmp_path, option, layout, message):
     # run as a script, so the checks' CheckError must be the one that the dispatcher catches
+    path = ROOT / "tests" / "cases" / layout if message == "cannot read" else tmp_path / layout
     result = subprocess.run(
-        [sys.executable, "-m", "bazaarcells.checks.layout", option, str(tmp_path / "none.gds")],
+        [sys.executable, "-m", "bazaarcells.checks.layout", option, str(path)],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode == 1, result.stderr
-    assert "layout check ERROR" in result.stdout and "no layout" in result.stdout
+    assert "layout check ERROR" in result.stdout and message in result.stdout, result.stdout
 
 
 def test_missing_and_garbled_layouts_are_errors(tmp_path):
