@@ -5,8 +5,7 @@ import pytest
 
 from bazaarcells.layout import RuleError
 from bazaarcells.primitives import GuardRing
-from bazaarcells.primitives.rows import (LATCH_UP, OUTLINE, ROW_SPACE, TAP, TAP_SPACE, TGO_MARGIN, TRUNK, WELL_CLEARANCE,
-                                          Block, Device, Row, Track)
+from bazaarcells.primitives.rows import OUTLINE, TAP, TAP_SPACE, TGO_MARGIN, TRUNK, Block, Device, Row, Track
 
 SWITCH = Device("m1", "D", "G", "S", 2.0, 0.5)
 
@@ -198,17 +197,6 @@ def long_rows(count, w=10.0, well_tap=False):
                  for index in range(count))
 
 
-def farthest_from_ring(rows):
-    """The farthest device edge of untapped rows from the tie ring below and above them, stacked as Block.draw does."""
-    y, edges = 0.0, []
-    for row in rows:
-        bottom, top = row.band()
-        edges += [y - bottom, y - bottom + row.height()]
-        y += top - bottom + ROW_SPACE
-    ties = (-WELL_CLEARANCE, y - ROW_SPACE + WELL_CLEARANCE)
-    return max(min(abs(edge - tie) for tie in ties) for edge in edges)
-
-
 def test_long_untapped_rows_fail_latch_up(canvas):
     with pytest.raises(RuleError, match=r"n\+ tie, more than 20 um \(LU\.a\)"):
         Block("b", ("D",), nmos=(), pmos=long_rows(5)).draw(canvas)
@@ -222,20 +210,87 @@ def test_the_same_rows_with_well_taps_draw(canvas):
     assert len(strips) == len(rows)
 
 
-# a row's length puts its middle far beyond LU.a from the ring's sides, so the
-# ring below and above decides, and 0.1 um of device width moves it by 0.2 um
-@pytest.mark.parametrize("w, fits", [(6.1, True), (6.2, False)])
-def test_untapped_rows_either_side_of_latch_up(canvas, w, fits):
-    rows = long_rows(5, w=w)
-    distance = farthest_from_ring(rows)
-    assert rows[0].length() / 2 > LATCH_UP
-    assert abs(distance - LATCH_UP) < 0.2 and (distance <= LATCH_UP) == fits
-    block = Block("b", ("D",), nmos=(), pmos=rows)
+def well_row(name, w, l=10.0, fingers=8, **options):
+    return Row(name, "pmos", "VDDH", (Device(f"{name}_m", "D", "G", "S", w, l, fingers),), **options)
+
+
+def wide_tracks(name, w, last):
+    """A long PMOS row whose wide tracks put its p+ far below the top of its band."""
+    devices = (Device(f"{name}_a", "D1", "G1", "S1", w, 10.0, 4), Device(f"{name}_b", "D2", "G2", "S2", w, 10.0, 4))
+    return Row(name, "pmos", "VDDH", devices, widths=(("S1", 5.0), ("D1", 5.0), ("S2", 5.0), ("D2", last)), gate_levels=4)
+
+
+def short_rows(names, **options):
+    return tuple(well_row(name, 10.0, l=1.0, fingers=10, **options) for name in names)
+
+
+def unchecked(canvas, block, monkeypatch):
+    """The block drawn with its latch-up check held back, and the arguments the check was given."""
+    given = []
+    with monkeypatch.context() as patch:
+        patch.setattr(Block, "check_latch_up", lambda self, *arguments: given.append(arguments))
+        cell = block.draw(canvas)
+    return cell, given[0]
+
+
+def farthest_p_plus(canvas, cell):
+    """The farthest p+ Activ in the NWell lies from an n+ tie, to 1 nm, measured on the drawn
+    layout as the kit's deck measures LU.a, with the ties grown by square corners."""
+    def layer(name):
+        return db.Region(cell.begin_shapes_rec(canvas.index(name)))
+
+    well = layer("NWell")
+    active = layer("Activ") & well
+    p_plus = active & layer("pSD")
+    ties = (active - layer("pSD")).interacting(layer("Cont"))
+    assert not p_plus.is_empty() and not ties.is_empty()
+    low, high = 0, 100000
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (p_plus - ties.sized(middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high * canvas.layout.dbu
+
+
+# each case is drawn twice, its p+ just inside LU.a and just past it, and the row
+# named is the one refused
+LATCH_UP_CASES = {
+    "equal rows, the middle of the middle row": (
+        lambda w: tuple(well_row(f"p{index}", w) for index in range(5)), (5.09, 5.11), "p2"),
+    "equal short rows, the ring's sides": (
+        lambda gap: tuple(well_row(f"p{index}", 10.0, l=2.0, fingers=13, gap=gap) for index in range(5)), (0.47, 0.49), "p1"),
+    "one long row under short ones, the ring's left side": (
+        lambda gap: (well_row("p0", 10.0), *short_rows(("p1", "p2", "p3", "p4"), gap=gap)), (0.65, 0.67), "p1"),
+    "a long row in the middle": (
+        lambda w: (*short_rows(("p0",)), well_row("p1", w), *short_rows(("p2",), gate_levels=3)), (9.2, 9.3), "p1"),
+    "a long row past the ends of short tapped rows": (
+        lambda gap: (*short_rows(("p0", "p1"), well_tap=True), well_row("p2", 10.0, l=1.0, fingers=38, gap=gap),
+                     *short_rows(("p3", "p4"), well_tap=True)), (0.48, 0.5), "p2"),
+    "a tapped row's strip below": (
+        lambda w: (well_row("p0", 10.0, well_tap=True), well_row("p1", 10.0), well_row("p2", w, gate_levels=3)),
+        (9.4, 9.5), "p1"),
+    "a short row then a tall one, the bottom tie alone": (
+        lambda w: (well_row("p0", w, gate_levels=16), well_row("p1", 10.0, gate_levels=16)), (4.18, 4.2), "p0"),
+    "a tall row then a short one, the top tie alone": (
+        lambda last: (well_row("p0", 10.0, gate_levels=6), wide_tracks("p1", 2.0, last)), (2.38, 2.4), "p1"),
+}
+
+
+@pytest.mark.parametrize("fits", [True, False], ids=["inside", "past"])
+@pytest.mark.parametrize("case", LATCH_UP_CASES)
+def test_latch_up_check_follows_the_drawn_layout(kit, canvas, monkeypatch, case, fits):
+    rows, values, refused = LATCH_UP_CASES[case]
+    block = Block("b", ("D",), nmos=(), pmos=rows(values[0] if fits else values[1]))
+    cell, arguments = unchecked(canvas, block, monkeypatch)
+    distance, limit = farthest_p_plus(canvas, cell), kit.rule("LU_a")
+    assert limit - 0.05 < distance <= limit if fits else limit < distance < limit + 0.05
     if fits:
-        block.draw(canvas)
+        block.check_latch_up(*arguments)
     else:
-        with pytest.raises(RuleError, match=r"LU\.a"):
-            block.draw(canvas)
+        with pytest.raises(RuleError, match=rf"row {refused} lies .* more than 20 um \(LU\.a\)"):
+            block.check_latch_up(*arguments)
 
 
 # trunk routing

@@ -1,7 +1,9 @@
 import re
 from dataclasses import dataclass, field
 
-from ..layout import RuleError, check_grid, grid_point, snap
+import klayout.db as db
+
+from ..layout import DBU, RuleError, check_grid, grid_point, snap
 from .guard_ring import MAX_CLEARANCE, GuardRing, grow
 from .unit import CUT_BOTTOM, GATE_BOTTOM, GATE_INSET, GATE_TOP, PAD_BOTTOM, PAD_TOP, STRIP_INSET, STRIP_WIDTH, check_size
 
@@ -213,6 +215,22 @@ class Row:
         return [device.line(self.kind, self.body) for device in self.placed()]
 
 
+def p_plus(row, y0):
+    """The p+ Activ of each device of a PMOS row with its device bottom at y0."""
+    found, x = [], 0.0
+    for device in row.placed():
+        found.append((x, y0, x + device.width, y0 + device.w))
+        x += device.width + row.gap
+    return found
+
+
+def region_of(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.DBox(*box).to_itype(DBU))
+    return region
+
+
 def tap_clearance(kit):
     """The least ring clearance around NMOS rows, at which a tap strip's pSD and the ring's lie pSD.b apart."""
     return round(2 * kit.rule("pSD_c") + kit.rule("pSD_b") - min(OUTLINE["nmos"][0], TGO_MARGIN), 6)
@@ -399,20 +417,33 @@ class Block:
 
     def check_latch_up(self, rows_box, positions):
         """Refuses PMOS rows whose p+ lies farther from an n+ tie than LU.a allows: the tie ring
-        beside and around the rows, and the tap strips of tapped rows."""
-        ties = [rows_box[1] - WELL_CLEARANCE, rows_box[3] + WELL_CLEARANCE]
-        ties += [y0 + sum(row.tap()) / 2 for row, y0 in zip(self.pmos, positions) if row.well_tap]
-        left, right = rows_box[0] - WELL_CLEARANCE, rows_box[2] + WELL_CLEARANCE
+        around the rows, and the tap strips of tapped rows.
+
+        The kit's deck grows the ties by LU.a with square corners and flags the p+
+        left outside, so the check does the same with each device's p+. A strip
+        reaches as far past its end as it does across.
+        """
+        inner = grow(rows_box, WELL_CLEARANCE)
+        strips = [(0.0, y0 + row.tap()[0], row.length(), y0 + row.tap()[1])
+                  for row, y0 in zip(self.pmos, positions) if row.well_tap]
+
+        def beyond(distance):
+            far = grow(inner, -distance)
+            if far[2] <= far[0] or far[3] <= far[1]:
+                return db.Region()
+            return region_of([far]) - region_of([grow(strip, distance) for strip in strips])
+
+        reach = beyond(LATCH_UP)
         for row, y0 in zip(self.pmos, positions):
-            # rows start at x = 0: the p+ farthest from the ring's sides lies at the ring's middle,
-            # or at the row's right end if the row stops short of it
-            far = min(row.length(), (left + right) / 2)
-            across = min(far - left, right - far)
-            for y in (y0, y0 + row.height()):
-                distance = min(across, min(abs(y - tie) for tie in ties))
-                if distance > LATCH_UP:
-                    raise RuleError(f"block {self.name}: p+ of row {row.name} lies {distance:.1f} um from the nearest "
-                                    f"n+ tie, more than {LATCH_UP:g} um (LU.a); give a row between a well_tap")
+            devices = region_of(p_plus(row, y0))
+            if (devices & reach).is_empty():
+                continue
+            low, high = LATCH_UP, max(inner[2] - inner[0], inner[3] - inner[1]) / 2
+            while high - low > 0.01:
+                middle = (low + high) / 2
+                low, high = (low, middle) if (devices & beyond(middle)).is_empty() else (middle, high)
+            raise RuleError(f"block {self.name}: p+ of row {row.name} lies {low:.1f} um from the nearest "
+                            f"n+ tie, more than {LATCH_UP:g} um (LU.a); give a row between a well_tap")
 
     def nets(self):
         nets = {self.substrate}
