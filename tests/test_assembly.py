@@ -141,3 +141,90 @@ def test_crowded_spans_take_levels_0_and_1(spans, reverse):
     assert sorted(level.values()) == [0, 1]
     first = spans[-1][0] if reverse else spans[0][0]
     assert level[first] == 0
+
+
+# pins and ports of the cells
+
+def block(canvas, name, layer="Metal3", bottom=0.0, top=0.6, label=None, pin=True):
+    """A cell that is a 0.4 um wide box on layer, with pin A over it, or label A at label (x, y)."""
+    cell = canvas.cell(name)
+    canvas.box(cell, layer, 0.0, bottom, 0.4, top)
+    if pin:
+        canvas.box(cell, layer, 0.0, bottom, 0.4, top, purpose="pin")
+    x, y = label if label else (0.2, (bottom + top) / 2)
+    canvas.label(cell, layer, "A", x, y)
+    return cell
+
+
+def pair(canvas, first, second, gap=5.0):
+    return [Placed(first, 0.0, {"A": "A"}), Placed(second, gap, {"A": "A"})]
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2", "Metal3"])
+@pytest.mark.parametrize("where, fits", [
+    ((0.4, 0.3), True),
+    ((0.405, 0.3), False),
+    ((0.2, 0.605), False),
+], ids=["on the pin's edge", "5 nm right of the pin", "5 nm above the pin"])
+def test_label_must_lie_on_its_pin(canvas, layer, where, fits):
+    placed = pair(canvas, block(canvas, "first", layer, label=where), block(canvas, "second", layer))
+    if fits:
+        assemble(canvas, "pads", placed, ("A",))
+    else:
+        with pytest.raises(RuleError, match=f"cell first: label A on {layer} lies on no pin shape"):
+            assemble(canvas, "pads", placed, ("A",))
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2", "Metal3"])
+def test_label_without_a_pin_shape_is_refused(canvas, layer):
+    placed = pair(canvas, block(canvas, "second", layer), block(canvas, "first", layer, pin=False))
+    with pytest.raises(RuleError, match=f"cell first: label A on {layer} lies on no pin shape"):
+        assemble(canvas, "pads", placed, ("A",))
+
+
+def test_label_over_a_pin_of_another_layer_is_refused(canvas):
+    cell = block(canvas, "first", "Metal3")
+    canvas.label(cell, "Metal2", "B", 0.2, 0.3)
+    placed = [Placed(cell, 0.0, {"A": "A", "B": "B"}), Placed(block(canvas, "second"), 5.0, {"A": "A"})]
+    with pytest.raises(RuleError, match="label B on Metal2 lies on no pin shape"):
+        assemble(canvas, "pads", placed, ("A", "B"))
+
+
+def test_pin_of_a_child_cell_is_found_where_it_is_placed(canvas):
+    child = block(canvas, "child", "Metal2")
+    parent = canvas.cell("parent")
+    canvas.place(parent, child, 3.0, 2.0)
+    canvas.box(parent, "Metal1", 0.0, 0.0, 0.4, 0.4)
+    top = assemble(canvas, "pads", pair(canvas, parent, block(canvas, "second")), ("A",))
+    # the parent's own box keeps its corner at the origin, so the child's pin centre stays at 3.2, 2.3
+    assert any(cut.center() == db.DPoint(3.2, 2.3) for cut in boxes(canvas, top, "Via2"))
+
+
+@pytest.mark.parametrize("layer", ["Metal4", "Metal5", "TopMetal1", "TopMetal2"])
+@pytest.mark.parametrize("in_child", [False, True], ids=["in the cell", "in a child"])
+def test_port_above_metal3_is_refused(canvas, layer, in_child):
+    cell = block(canvas, "first")
+    holder = cell
+    if in_child:
+        holder = canvas.cell("child")
+        canvas.place(cell, holder, 0.0, 0.0)
+    canvas.box(holder, layer, 0.0, 0.0, 1.0, 1.0)
+    canvas.pin(holder, layer, "B", 0.0, 0.0, 1.0, 1.0)
+    placed = [Placed(cell, 0.0, {"A": "A", "B": "B"}), Placed(block(canvas, "second"), 5.0, {"A": "A"})]
+    with pytest.raises(RuleError, match=f"cell first has a port on {layer}, which the assembly cannot reach"):
+        assemble(canvas, "pads", placed, ("A", "B"))
+
+
+# the channel over the cells
+
+@pytest.mark.parametrize("tall_first", [True, False], ids=["tall then short", "short then tall"])
+def test_channel_clears_the_tallest_cell(kit, canvas, tall_first):
+    # the tall cell's origin lies inside it, so it is raised by 2 um when placed
+    tall = block(canvas, "tall", bottom=-2.0, top=4.0)
+    short = block(canvas, "short")
+    first, second = (tall, short) if tall_first else (short, tall)
+    top = assemble(canvas, "pads", pair(canvas, first, second), ("A",))
+    cells = db.Region(top.begin_shapes_rec(canvas.index("Metal3"))) - db.Region(top.shapes(canvas.index("Metal3")))
+    (track,) = [box for box in boxes(canvas, top, "Metal3") if box.width() > 5.0]
+    assert cells.bbox().to_dtype(canvas.layout.dbu).top == pytest.approx(6.0)
+    assert track.bottom >= 6.0 + kit.rule("Mn_b") - 1e-9

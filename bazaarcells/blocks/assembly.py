@@ -16,6 +16,7 @@ CHANNEL_GAP = 1.0
 CELL_GAP = 2.0
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+ABOVE_PINS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 @dataclass
@@ -66,7 +67,7 @@ def take_pins(canvas, cell):
             shape.delete()
         for index in [cell.cell_index(), *cell.each_child_cell()]:
             layout.cell(index).shapes(canvas.index(layer, "pin")).clear()
-    for layer in ("Metal4", "Metal5", "TopMetal1"):
+    for layer in ABOVE_PINS:
         if not layout.begin_shapes(cell, canvas.index(layer, "text")).at_end():
             raise RuleError(f"cell {cell.name} has a port on {layer}, which the assembly cannot reach")
     return pins
