@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from bazaarcells.blocks.assembly import CELL_GAP, STUB, STUB_SPACE, TRACK_SPACE, Placed, assemble, levels
-from bazaarcells.layout import RuleError
+from bazaarcells.layout import Canvas, RuleError
 from bazaarcells.primitives import Transistor
 
 PITCH = STUB + STUB_SPACE
@@ -145,13 +145,13 @@ def test_crowded_spans_take_levels_0_and_1(spans, reverse):
 
 # pins and ports of the cells
 
-def block(canvas, name, layer="Metal3", bottom=0.0, top=0.6, label=None, pin=True):
-    """A cell that is a 0.4 um wide box on layer, with pin A over it, or label A at label (x, y)."""
+def block(canvas, name, layer="Metal3", bottom=0.0, top=0.6, label=None, pin=True, width=0.4):
+    """A cell that is a box on layer, with pin A over it, or label A at label (x, y)."""
     cell = canvas.cell(name)
-    canvas.box(cell, layer, 0.0, bottom, 0.4, top)
+    canvas.box(cell, layer, 0.0, bottom, width, top)
     if pin:
-        canvas.box(cell, layer, 0.0, bottom, 0.4, top, purpose="pin")
-    x, y = label if label else (0.2, (bottom + top) / 2)
+        canvas.box(cell, layer, 0.0, bottom, width, top, purpose="pin")
+    x, y = label if label else (width / 2, (bottom + top) / 2)
     canvas.label(cell, layer, "A", x, y)
     return cell
 
@@ -228,3 +228,116 @@ def test_channel_clears_the_tallest_cell(kit, canvas, tall_first):
     (track,) = [box for box in boxes(canvas, top, "Metal3") if box.width() > 5.0]
     assert cells.bbox().to_dtype(canvas.layout.dbu).top == pytest.approx(6.0)
     assert track.bottom >= 6.0 + kit.rule("Mn_b") - 1e-9
+
+
+# the kit's rules on what the router draws, read from the kit rather than from the router
+
+def steps(canvas, value):
+    return round(value / canvas.layout.dbu)
+
+
+def metal_errors(kit, canvas, cell, layer):
+    """The kit's Metal2 to Metal4 rules (Mn.a, Mn.b, Mn.d, Mn.e) that the layer breaks in cell and its children."""
+    metal = db.Region(cell.begin_shapes_rec(canvas.index(layer))).merged()
+    errors = []
+    if not metal.width_check(steps(canvas, kit.rule("Mn_a"))).is_empty():
+        errors.append(f"{layer} width")
+    if not metal.space_check(steps(canvas, kit.rule("Mn_b"))).is_empty():
+        errors.append(f"{layer} space")
+    if any(polygon.area() * canvas.layout.dbu ** 2 < kit.rule("Mn_d") - 1e-9 for polygon in metal.each()):
+        errors.append(f"{layer} area")
+    # lines wider than Mn_e_w that run side by side for more than Mn_e_cr keep Mn_e apart
+    half = steps(canvas, kit.rule("Mn_e_w")) // 2
+    wide = metal.sized(-half).sized(half)
+    close = metal.space_check(steps(canvas, kit.rule("Mn_e")), min_projection=steps(canvas, kit.rule("Mn_e_cr")) + 1)
+    for edges in close.each():
+        if any(not (wide & db.Region(edge.bbox().enlarged(1, 1))).is_empty() for edge in (edges.first, edges.second)):
+            errors.append(f"{layer} wide space")
+            break
+    return errors
+
+
+# each cut with its lower and upper metal, and the prefixes of the rules on the lower metal's enclosure
+CUTS = (("Via1", "Metal1", "Metal2", "V1"), ("Via2", "Metal2", "Metal3", "Vn"), ("Via3", "Metal3", "Metal4", "Vn"))
+
+
+def cut_errors(kit, canvas, cell):
+    """Cuts off the kit's size, and metals that enclose a cut by less than the kit's rules on
+    every side and on two opposite sides."""
+    errors = []
+    for cut_layer, below, above, prefix in CUTS:
+        size = kit.rule(f"{prefix}_a")
+        enclosures = {below: (kit.rule(f"{prefix}_c"), kit.rule(f"{prefix}_c1")), above: (kit.rule("Mn_c"), kit.rule("Mn_c1"))}
+        shapes = cell.begin_shapes_rec(canvas.index(cut_layer))
+        while not shapes.at_end():
+            cut = shapes.shape().dbbox().transformed(shapes.dtrans())
+            shapes.next()
+            if cut.width() != pytest.approx(size) or cut.height() != pytest.approx(size):
+                errors.append(f"{cut_layer} of {cut.width():g} by {cut.height():g} um")
+            for layer, (side, end) in enclosures.items():
+                metal = db.Region(cell.begin_shapes_rec(canvas.index(layer)))
+
+                def inside(across, along):
+                    return (db.Region(cut.enlarged(across, along).to_itype(canvas.layout.dbu)) - metal).is_empty()
+
+                if not inside(side, side) or not (inside(end, side) or inside(side, end)):
+                    errors.append(f"{layer} around {cut_layer} at {cut.center()}")
+    return errors
+
+
+def closest_pitch(kit):
+    """The closest two pins the router takes, tried 5 nm apart."""
+    for gap in range(100, 200):
+        canvas = Canvas(kit)
+        placed = pair(canvas, block(canvas, "first", width=0.3), block(canvas, "second", width=0.3), gap * 0.005)
+        try:
+            assemble(canvas, "pads", placed, ("A",))
+        except RuleError:
+            continue
+        return gap * 0.005
+    raise AssertionError("no pitch up to 1 um is taken")
+
+
+def crowded(kit, canvas, pitch):
+    """Pins of nets A and B by turns at pitch, two on each of Metal1, Metal2 and Metal3, so both
+    nets' tracks run side by side on two levels."""
+    placed = []
+    for index, layer in enumerate(("Metal1", "Metal1", "Metal2", "Metal2", "Metal3", "Metal3")):
+        cell = block(canvas, f"pin{index}", layer, width=0.3)
+        placed.append(Placed(cell, index * pitch, {"A": "AB"[index % 2]}))
+    top = assemble(canvas, "crowded", placed, ("A", "B"))
+    return top
+
+
+def test_stubs_at_the_closest_pitch_lie_the_kits_space_apart(kit, canvas):
+    pitch = closest_pitch(kit)
+    top = crowded(kit, canvas, pitch)
+    stubs = sorted(boxes(canvas, top, "Metal4"), key=lambda box: box.left)
+    assert len(stubs) == 6
+    assert all(second.left - first.right == pytest.approx(kit.rule("Mn_b")) for first, second in zip(stubs, stubs[1:]))
+
+
+def test_crowded_channel_keeps_the_kits_rules(kit, canvas):
+    top = crowded(kit, canvas, closest_pitch(kit))
+    errors = [error for layer in ("Metal2", "Metal3", "Metal4") for error in metal_errors(kit, canvas, top, layer)]
+    assert errors + cut_errors(kit, canvas, top) == []
+    tracks = sorted((box for box in boxes(canvas, top, "Metal3") if box.width() > 1.0), key=lambda box: box.bottom)
+    assert len(tracks) == 2
+    assert tracks[1].bottom - tracks[0].top == pytest.approx(kit.rule("Mn_b"))
+
+
+def test_tracks_share_a_level_from_the_kits_space_on(kit):
+    space, pitch = kit.rule("Mn_b"), closest_pitch(kit)
+    for step in range(20):
+        canvas = Canvas(kit)
+        apart = pitch + step * 0.005
+        cells = [block(canvas, f"pin{index}", width=0.3) for index in range(4)]
+        placed = [Placed(cell, x, {"A": net}) for cell, x, net in zip(cells, (0.0, 2.0, 2.0 + apart, 4.0 + apart), "AABB")]
+        top = assemble(canvas, "pads", placed, ("A", "B"))
+        first, second = sorted((box for box in boxes(canvas, top, "Metal3") if box.width() > 1.0), key=lambda box: box.left)
+        gap = second.left - first.right
+        if first.bottom == pytest.approx(second.bottom):
+            assert gap >= space - 1e-9
+        else:
+            assert gap <= space + 0.005 + 1e-9
+            assert abs(second.bottom - first.bottom) - first.height() == pytest.approx(space)

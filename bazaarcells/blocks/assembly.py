@@ -6,9 +6,11 @@ from ..layout import RuleError, grid_point, snap
 
 # Metal4 stubs rise from each pin over the cells, which use Metal3 at the most, to
 # Metal3 tracks in a channel above them; every cut is one square with its pads
-STUB = 0.4
+# stubs and tracks are no wider than 0.39 um, because wider lines that run side by
+# side for over 1 um must keep 0.24 um apart (Mn.e) and these keep 0.21 (Mn.b)
+STUB = 0.39
 STUB_SPACE = 0.21
-TRACK = 0.4
+TRACK = 0.39
 TRACK_SPACE = 0.21
 CUT = 0.19
 PAD = 0.39
