@@ -298,27 +298,26 @@ def closest_pitch(kit):
     raise AssertionError("no pitch up to 1 um is taken")
 
 
-def crowded(kit, canvas, pitch):
+def crowded(canvas, pitch):
     """Pins of nets A and B by turns at pitch, two on each of Metal1, Metal2 and Metal3, so both
     nets' tracks run side by side on two levels."""
     placed = []
     for index, layer in enumerate(("Metal1", "Metal1", "Metal2", "Metal2", "Metal3", "Metal3")):
         cell = block(canvas, f"pin{index}", layer, width=0.3)
         placed.append(Placed(cell, index * pitch, {"A": "AB"[index % 2]}))
-    top = assemble(canvas, "crowded", placed, ("A", "B"))
-    return top
+    return assemble(canvas, "crowded", placed, ("A", "B"))
 
 
 def test_stubs_at_the_closest_pitch_lie_the_kits_space_apart(kit, canvas):
     pitch = closest_pitch(kit)
-    top = crowded(kit, canvas, pitch)
+    top = crowded(canvas, pitch)
     stubs = sorted(boxes(canvas, top, "Metal4"), key=lambda box: box.left)
     assert len(stubs) == 6
     assert all(second.left - first.right == pytest.approx(kit.rule("Mn_b")) for first, second in zip(stubs, stubs[1:]))
 
 
 def test_crowded_channel_keeps_the_kits_rules(kit, canvas):
-    top = crowded(kit, canvas, closest_pitch(kit))
+    top = crowded(canvas, closest_pitch(kit))
     errors = [error for layer in ("Metal2", "Metal3", "Metal4") for error in metal_errors(kit, canvas, top, layer)]
     assert errors + cut_errors(kit, canvas, top) == []
     tracks = sorted((box for box in boxes(canvas, top, "Metal3") if box.width() > 1.0), key=lambda box: box.bottom)

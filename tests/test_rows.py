@@ -234,8 +234,8 @@ def unchecked(canvas, block, monkeypatch):
 
 
 def farthest_p_plus(canvas, cell):
-    """The farthest p+ Activ in the NWell lies from an n+ tie, to 1 nm, measured on the drawn
-    layout as the kit's deck measures LU.a, with the ties grown by square corners."""
+    """How far the farthest p+ Activ in the NWell lies from an n+ tie, to 1 nm, measured on the
+    drawn layout as the kit's deck measures LU.a, with the ties grown by square corners."""
     def layer(name):
         return db.Region(cell.begin_shapes_rec(canvas.index(name)))
 
