@@ -6,9 +6,11 @@ from ..layout import RuleError, grid_point, snap
 
 # Metal4 stubs rise from each pin over the cells, which use Metal3 at the most, to
 # Metal3 tracks in a channel above them; every cut is one square with its pads
-STUB = 0.4
+# stubs and tracks are no wider than 0.39 um, because wider lines that run side by
+# side for over 1 um must keep 0.24 um apart (Mn.e) and these keep 0.21 (Mn.b)
+STUB = 0.39
 STUB_SPACE = 0.21
-TRACK = 0.4
+TRACK = 0.39
 TRACK_SPACE = 0.21
 CUT = 0.19
 PAD = 0.39
@@ -16,6 +18,7 @@ CHANNEL_GAP = 1.0
 CELL_GAP = 2.0
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+ABOVE_PINS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 @dataclass
@@ -66,7 +69,7 @@ def take_pins(canvas, cell):
             shape.delete()
         for index in [cell.cell_index(), *cell.each_child_cell()]:
             layout.cell(index).shapes(canvas.index(layer, "pin")).clear()
-    for layer in ("Metal4", "Metal5", "TopMetal1"):
+    for layer in ABOVE_PINS:
         if not layout.begin_shapes(cell, canvas.index(layer, "text")).at_end():
             raise RuleError(f"cell {cell.name} has a port on {layer}, which the assembly cannot reach")
     return pins
