@@ -30,6 +30,8 @@ class Corner:
             f".lib cornerMOShv.lib mos_{self.process}",
             f".lib cornerCAP.lib cap_{self.cap}",
             f".lib cornerRES.lib res_{self.res}",
+            # the diodes have no skewed sections: the kit's isolbox takes tt there
+            f".lib cornerDIO.lib dio_{self.process if self.process in ('ss', 'ff') else 'tt'}",
             f".temp {self.temp:g}",
             f".param vdd={self.vdd:g}",
             "",

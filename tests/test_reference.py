@@ -3,6 +3,7 @@ import re
 from collections import namedtuple
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from bazaarcells import sizing
@@ -154,7 +155,7 @@ def test_ptat_and_ctat_mirrors_use_one_unit():
 def test_ramp_output_is_one_ptat_unit_with_its_cascode():
     devices = transistors()
     (cascode,) = [device for device in devices.values() if device.drain == "IRAMP"]
-    (unit,) = [device for device in devices.values() if device.drain == cascode.source]
+    (unit,) = [device for device in devices.values() if device.drain == cascode.source and device.gate != "EN"]
     assert (cascode.gate, unit.gate, unit.source) == ("pcascode", "pgate", "VDDH")
     assert (unit.fingers, cascode.fingers) == (1, 1)
     assert unit.w == devices["xptat_in"].w / devices["xptat_in"].fingers
@@ -246,3 +247,51 @@ def test_held_ports_match_the_reference_bench():
     # the runner's deck holds every port as benches/reference.sp does
     bench = (Path(__file__).resolve().parent.parent / "benches" / "reference.sp").read_text().splitlines()
     assert set(HELD) <= set(bench)
+
+
+def isolation_box():
+    """The kit isolbox's w and l for the drawn isolation: the p-well inside the NWell ring plus the
+    model's own 1.05 um ring on each side, so that its junction area and perimeter are the drawn ones."""
+    canvas = Canvas()
+    top = Reference().draw(canvas)
+    wells = db.Region(top.begin_shapes_rec(canvas.index("NWell"))).merged()
+    holes = [polygon for polygon in wells.each() if polygon.holes()]
+    assert len(holes) == 1
+    inner = db.Polygon(list(holes[0].each_point_hole(0))).bbox()
+    return round(inner.width() * canvas.layout.dbu + 2.1, 3), round(inner.height() * canvas.layout.dbu + 2.1, 3)
+
+
+def test_every_reference_bench_adds_the_drawn_isolation_junction():
+    width, length = isolation_box()
+    decks = sorted((Path(__file__).resolve().parent.parent / "benches").glob("reference*.sp"))
+    assert len(decks) >= 12
+    for deck in decks:
+        lines = [line.split() for line in deck.read_text().splitlines() if line.startswith("xiso ")]
+        assert len(lines) == 1, deck.name
+        words = lines[0]
+        assert words[1:5] == ["xref.ptat", "vddh", "0", "isolbox"], deck.name
+        size = dict(word.split("=") for word in words[5:])
+        assert float(size["w"].rstrip("u")) == pytest.approx(width, abs=0.01), deck.name
+        assert float(size["l"].rstrip("u")) == pytest.approx(length, abs=0.01), deck.name
+
+
+def test_inner_nodes_of_the_pmos_pairs_are_held_while_en_is_low():
+    devices = transistors()
+    held = {device.drain for device in devices.values() if device.gate == "EN" and device.source == "VDDH"}
+    # the mirror gates, the cascode gates and every source that no VDDH device feeds directly
+    inner = {device.source for device in devices.values() if device.model == "sg13_hv_pmos" and device.source != "VDDH"}
+    assert inner - {"rearm"} <= held
+    assert {"pgate", "cgate", "pcascode", "ccascode", "kick"} <= held
+    low = {device.drain for device in devices.values() if device.gate == "enb" and device.source == "VSS"}
+    assert {"sense", "drain1", "drain8", "ibank", "ibank_top", "iota_c", "iboost_c", "ireplica_c", "xfeed_c"} <= low
+    # the enable inverter
+    assert (devices["xenable_up"].gate, devices["xenable_down"].gate) == ("EN", "EN")
+    assert devices["xenable_up"].drain == devices["xenable_down"].drain == "enb"
+
+
+def test_rearm_pair_lifts_kick_from_the_ptat_cascode_gate_while_sense_is_low():
+    devices = transistors()
+    diode, switch = devices["xrearm_diode"], devices["xrearm"]
+    assert (diode.source, diode.gate, diode.drain) == ("pcascode", "rearm", "rearm")
+    assert (switch.source, switch.gate, switch.drain) == ("rearm", "sense", "kick")
+    assert {diode.model, switch.model} == {"sg13_hv_pmos"}

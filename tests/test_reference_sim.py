@@ -80,10 +80,10 @@ def test_trim_steps_as_a_share_of_code_4(tmp_path):
 def test_startup(tmp_path, name):
     corner = CORNERS.get(name, benches.SLOW_COLD)
     figures = benches.startup(corner, tmp_path)
-    for figure in ("startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "startup_en_again_us"):
+    for figure in ("startup_ramp_fast_us", "startup_ramp_ms_us", "startup_en_us", "startup_en_again_us"):
         assert 0 <= figures[figure] <= 50, figure
     # every copy ends at the operating point, EN low leaves no current, and the start-up device is off
-    assert figures["final_fast_na"] == pytest.approx(figures["final_slow_na"], rel=1e-3)
+    assert figures["final_fast_na"] == pytest.approx(figures["final_ms_na"], rel=1e-3)
     assert figures["final_en_na"] == pytest.approx(figures["final_fast_na"], rel=1e-3)
     if name in CORNERS:
         assert abs(figures["final_fast_na"] / DESIGN_NA - 1) <= 0.07
@@ -92,9 +92,9 @@ def test_startup(tmp_path, name):
 
 
 def test_startup_bench_fails_without_the_start_up_device(tmp_path):
-    # the copy stays near its zero-current state, so the bench reads it as not started
+    # the copy rises on leakage alone and ends below half of 400 nA, which the bench reads as not started
     figures = benches.run("reference_ramp.sp", CORNERS["tt"], tmp_path, cell=Unstarted())
-    assert figures["final_fast_na"] < 0.1 * DESIGN_NA
+    assert figures["final_fast_na"] < 0.5 * DESIGN_NA
     assert figures["startup_ramp_fast_us"] > 50
 
 

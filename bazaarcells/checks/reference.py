@@ -79,11 +79,11 @@ def mismatch(folder=FOLDER, cell=None, samples=SAMPLES, seed=SEED):
     return spread
 
 
-STARTUP = ("reference_ramp.sp", "reference_slow_ramp.sp", "reference_enable.sp")
+STARTUP = ("reference_ramp.sp", "reference_ms_ramp.sp", "reference_enable.sp")
 
 
 def startup(corner, folder=FOLDER, cell=None):
-    """The figures of the three start-up benches: VDDH ramped in 10 us and in 1 ms, and EN raised twice."""
+    """The figures of three start-up benches: VDDH ramped in 10 us and in 1 ms, and EN raised twice."""
     figures = {}
     for bench in STARTUP:
         figures.update(run(bench, corner, folder, cell))
@@ -108,7 +108,7 @@ def crossings(folder=FOLDER):
         figures.update(run("reference_trim.sp", corner, folder))
         figures.update(startup(corner, folder))
         code, current = nearest_code(figures)
-        start = max(figures[name] for name in ("startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us",
+        start = max(figures[name] for name in ("startup_ramp_fast_us", "startup_ramp_ms_us", "startup_en_us",
                                                "startup_en_again_us"))
         untrimmed = figures["iref_code4_na"]
         print(f"{corner.name:<14} {untrimmed:12.1f} {(untrimmed / DESIGN_NA - 1) * 100:+7.1f}% {code:13d} "
@@ -155,8 +155,8 @@ def main(argv=None):
     names = ("iref_na", "ibufr_na", "ibuff_na", "iota_na", "iboost_na", "ireplica_na", "iramp_na", "ixbias_na",
              "bank_ratio_pct", "iref_line_pct", "iref_compliance_pct", "supply_ua", "total_supply_ua", "off_current_na",
              "trim_step_min_pct", "trim_step_max_pct", "step_min_code4_pct", "step_max_code4_pct", "trim_monotonic",
-             "range_low_pct", "range_high_pct", "startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us",
-             "startup_en_again_us", "final_fast_na", "final_slow_na", "final_en_na", "off_en_na", "kick_end_v", "vctat")
+             "range_low_pct", "range_high_pct", "startup_ramp_fast_us", "startup_ramp_ms_us", "startup_en_us",
+             "startup_en_again_us", "final_fast_na", "final_ms_na", "final_en_na", "off_en_na", "kick_end_v", "vctat")
     print("figure " + " ".join(f"{name:>24}" for name, _ in rows))
     for figure in names:
         values = [figures.get(figure, math.nan) for _, figures in rows]
