@@ -117,6 +117,20 @@ class Table:
         return self.laws[name]
 
 
+def number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{name} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} = {value!r} is not finite")
+    return float(value)
+
+
+def numbers(values, name):
+    if not isinstance(values, list):
+        raise TypeError(f"{name} = {values!r} is not a list of numbers")
+    return tuple(number(value, name) for value in values)
+
+
 def read_table(path=TABLE):
     try:
         raw = tomllib.loads(Path(path).read_text())
@@ -124,21 +138,24 @@ def read_table(path=TABLE):
         laws = {}
         for entry in raw["corner"]:
             law = Law(
-                name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                temp=float(entry["temp"]), n=float(entry["n"]), i0=float(entry["i0"]),
-                residual=float(entry["residual"]), weak_limit=float(entry["weak_limit"]),
-                source_coefficient=float(entry["source_coefficient"]),
-                drain_voltage=tuple(float(value) for value in entry["drain_voltage"]),
-                drain_factor=tuple(float(value) for value in entry["drain_factor"]),
-                finger_width=tuple(float(value) for value in entry["finger_width"]),
-                finger_factor=tuple(float(value) for value in entry["finger_factor"]),
+                name=entry["name"], process=entry["process"], vdd=number(entry["vdd"], "vdd"),
+                temp=number(entry["temp"], "temp"), n=number(entry["n"], "n"), i0=number(entry["i0"], "i0"),
+                residual=number(entry["residual"], "residual"),
+                weak_limit=number(entry["weak_limit"], "weak_limit"),
+                source_coefficient=number(entry["source_coefficient"], "source_coefficient"),
+                drain_voltage=numbers(entry["drain_voltage"], "drain_voltage"),
+                drain_factor=numbers(entry["drain_factor"], "drain_factor"),
+                finger_width=numbers(entry["finger_width"], "finger_width"),
+                finger_factor=numbers(entry["finger_factor"], "finger_factor"),
             )
             laws[law.name] = law
-        cmim = dict(raw["cmim"])
-        cmim["perimeter"] = float(cmim["perimeter"])
+        cmim = {key: number(value, key) for key, value in raw["cmim"].items()}
+        if "perimeter" not in cmim:
+            raise KeyError("perimeter")
         table = Table(
-            finger_width=float(device["finger_width_um"]), length=float(device["length_um"]),
-            drain_voltage=float(device["drain_v"]), mismatch=dict(raw["mismatch"]),
+            finger_width=number(device["finger_width_um"], "finger_width_um"),
+            length=number(device["length_um"], "length_um"), drain_voltage=number(device["drain_v"], "drain_v"),
+            mismatch={key: number(value, key) for key, value in raw["mismatch"].items()},
             cmim=cmim, laws=laws,
         )
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
@@ -163,12 +180,12 @@ def default_table():
 
 
 def positive(name, value):
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise SizingError(f"{name} must be a positive number, not {value!r}")
 
 
 def not_negative(name, value):
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
         raise SizingError(f"{name} must be zero or positive, not {value!r}")
 
 

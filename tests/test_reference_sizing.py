@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import pytest
@@ -130,3 +131,44 @@ def test_mirror_units_prefer_fewer_inputs():
 def test_refusals(call, message):
     with pytest.raises(SizingError, match=message):
         call()
+
+
+@pytest.mark.parametrize("value", [True, False])
+@pytest.mark.parametrize("resistor", ["R1", "R2"])
+def test_a_boolean_coefficient_is_refused(resistor, value):
+    # False would pass as 0 ppm/K and True as 1/K, so neither may slip through as a number
+    coefficients = (value, 170e-6) if resistor == "R1" else (170e-6, value)
+    with pytest.raises(SizingError, match=f"temperature coefficient of {resistor}"):
+        sizing.temperature_weights(400, 400e-9, *coefficients)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: sizing.temperature_weights(True, 400e-9, 170e-6),
+    lambda: sizing.temperature_weights(400, True, 170e-6),
+    lambda: sizing.ctat_resistance(True, 0.45),
+    lambda: sizing.trimmed_string(1e6, width=True),
+], ids=["squares", "current", "CTAT current", "segment width"])
+def test_a_boolean_size_is_refused(call):
+    with pytest.raises(SizingError, match="must be a positive number"):
+        call()
+
+
+def hot_at(temp, pair):
+    """The committed table with the hot corner of a pair (slow or fast) moved to temp."""
+    table = sizing.read_table()
+    hot = table.law(f"{pair}_hot")
+    return dataclasses.replace(table, laws={**table.laws, hot.name: dataclasses.replace(hot, temp=temp)})
+
+
+@pytest.mark.parametrize("pair", ["slow", "fast"])
+@pytest.mark.parametrize("temp", [-40.0, -60.0])
+def test_a_hot_corner_not_hotter_is_refused(pair, temp):
+    # the cold corners sit at -40 C, so -40 C is level with them and -60 C below
+    with pytest.raises(SizingError, match=f"{pair}_hot is not hotter than {pair}_cold"):
+        sizing.temperature_weights(400, 400e-9, 170e-6, table=hot_at(temp, pair))
+
+
+@pytest.mark.parametrize("pair", ["slow", "fast"])
+def test_a_hot_corner_just_hotter_is_taken(pair):
+    weights = sizing.temperature_weights(400, 400e-9, 170e-6, table=hot_at(-39.0, pair))
+    assert math.isfinite(weights.ptat_share)

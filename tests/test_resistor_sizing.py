@@ -86,6 +86,21 @@ def test_trimmed_resistor_refuses(options, message):
         sizing.trimmed_resistor(**options)
 
 
+# the mid code holds round(1 / step) segments, of which 2 ** (bits - 1) - 1 are trim groups below it
+@pytest.mark.parametrize("bits, step", [(3, 1 / 3), (3, 0.3), (2, 1.0), (1, 2.5)])
+def test_a_step_that_leaves_no_fixed_segment_is_refused(bits, step):
+    with pytest.raises(SizingError, match="no fixed segment"):
+        sizing.trimmed_resistor(step=step, bits=bits)
+
+
+@pytest.mark.parametrize("bits, step, count", [(3, 0.25, 4), (2, 0.5, 2), (1, 1.0, 1)])
+def test_a_step_that_leaves_one_fixed_segment_is_taken(bits, step, count):
+    design = sizing.trimmed_resistor(step=step, bits=bits)
+    assert design.segments == 1
+    assert design.count(design.mid_code) == count
+    assert design.count(2 ** bits - 1) == 1
+
+
 @pytest.mark.parametrize("code", [-1, 8, 2.0, True])
 def test_code_outside_the_trim_is_refused(code):
     with pytest.raises(SizingError, match="trim code"):

@@ -416,6 +416,29 @@ def test_table_names_its_bad_field(tmp_path, pattern, new, field):
         sizing.read_table(path)
 
 
+@pytest.mark.parametrize("pattern, new, field", [
+    (r"^source_coefficient = .*$", "source_coefficient = true", "source_coefficient"),
+    (r"^n = .*$", "n = true", "n"),
+    (r"^temp = .*$", 'temp = "27"', "temp"),
+    (r"^i0 = .*$", "i0 = nan", "i0"),
+    (r"^n = .*$", "n = inf", "n"),
+    (r"^drain_factor = \[[0-9.]+,", "drain_factor = [false,", "drain_factor"),
+    (r"^finger_factor = .*$", "finger_factor = 1.0", "finger_factor"),
+    (r"^nmos_threshold = .*$", "nmos_threshold = true", "nmos_threshold"),
+    (r"^area_typ = .*$", "area_typ = false", "area_typ"),
+    (r"^length_um = .*$", "length_um = nan", "length_um"),
+], ids=["boolean coefficient", "boolean n", "quoted temp", "nan i0", "infinite n", "boolean in a list",
+        "number for a list", "boolean mismatch", "boolean cmim area", "nan length"])
+def test_table_refuses_what_is_not_a_number(tmp_path, pattern, new, field):
+    # float() would take true as 1.0 and "27" as 27.0, and a nan i0 would pass every range check
+    text, count = re.subn(pattern, new, TABLE.read_text(), count=1, flags=re.MULTILINE)
+    assert count == 1
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=rf"cannot read .*\b{field} = "):
+        sizing.read_table(path)
+
+
 def test_unknown_corner_fails(table):
     with pytest.raises(SizingError, match="nowhere"):
         table.law("nowhere")
