@@ -63,6 +63,22 @@ def mismatch_deck(seed, cell=None):
 MISMATCH_FIGURES = ("iref_na", "iramp_na")
 
 
+def finite(name, values):
+    if not all(math.isfinite(value) for value in values):
+        raise spice.SpiceError(f"{name} is not finite: {', '.join(f'{value:g}' for value in values)}")
+
+
+def mean_and_sigma(name, values):
+    """Mean and sigma / mean (%) of one current's samples, sigma over n - 1 as sign-off takes it."""
+    if len(values) < 2:
+        raise spice.SpiceError(f"{name} needs two samples or more for a sigma, not {len(values)}")
+    finite(name, values)
+    mean = statistics.fmean(values)
+    if mean <= 0:
+        raise spice.SpiceError(f"{name} has a mean of {mean:g}, not a current into its port")
+    return mean, statistics.stdev(values) / mean * 100
+
+
 def mismatch(folder=FOLDER, cell=None, samples=SAMPLES, seed=SEED):
     """Mean (nA), sigma / mean (%) and every sample of I_REF and of IRAMP by figure name, one run
     per seed as sign-off runs its samples."""
@@ -72,14 +88,11 @@ def mismatch(folder=FOLDER, cell=None, samples=SAMPLES, seed=SEED):
         figures = spice.figures(output)
         for figure in MISMATCH_FIGURES:
             currents[figure].append(figures[figure])
-    spread = {}
-    for figure, values in currents.items():
-        mean = statistics.fmean(values)
-        spread[figure] = (mean, statistics.stdev(values) / mean * 100, values)
-    return spread
+    return {figure: (*mean_and_sigma(figure, values), values) for figure, values in currents.items()}
 
 
 STARTUP = ("reference_ramp.sp", "reference_slow_ramp.sp", "reference_enable.sp")
+STARTUP_FIGURES = ("startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us", "startup_en_again_us")
 
 
 def startup(corner, folder=FOLDER, cell=None):
@@ -96,8 +109,16 @@ DESIGN_NA = 400.0
 def nearest_code(figures):
     """The trim code whose I_REF lies nearest the design value, and that current."""
     currents = [figures[f"iref_code{code}_na"] for code in range(8)]
+    finite("I_REF over the trim codes", currents)
     code = min(range(8), key=lambda index: abs(currents[index] / DESIGN_NA - 1))
     return code, currents[code]
+
+
+def slowest_startup(figures):
+    """The longest of the four start-up times (us) of the start-up benches."""
+    times = [figures[name] for name in STARTUP_FIGURES]
+    finite("the start-up time", times)
+    return max(times)
 
 
 def crossings(folder=FOLDER):
@@ -108,8 +129,7 @@ def crossings(folder=FOLDER):
         figures.update(run("reference_trim.sp", corner, folder))
         figures.update(startup(corner, folder))
         code, current = nearest_code(figures)
-        start = max(figures[name] for name in ("startup_ramp_fast_us", "startup_ramp_slow_us", "startup_en_us",
-                                               "startup_en_again_us"))
+        start = slowest_startup(figures)
         untrimmed = figures["iref_code4_na"]
         print(f"{corner.name:<14} {untrimmed:12.1f} {(untrimmed / DESIGN_NA - 1) * 100:+7.1f}% {code:13d} "
               f"{current:11.1f} {(current / DESIGN_NA - 1) * 100:+6.1f}% {figures['bank_ratio_pct']:9.2f}% "
