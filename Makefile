@@ -1,29 +1,23 @@
 PYTHON ?= python3
 CONFIGS := primitives stimulator variants reference
 
-# an interpreter that will not take packages is swapped for a virtual
-# environment in .venv: one that is externally managed (PEP 668's marker file
-# beside its standard library, as on Debian's own python3), has no pip, or
-# whose site-packages this user cannot write
-TAKES_PACKAGES := import os, sys, sysconfig, importlib.util; \
-	sys.exit(importlib.util.find_spec('pip') is None \
-	or not os.access(sysconfig.get_path('purelib'), os.W_OK) \
-	or sys.prefix == sys.base_prefix and os.path.exists(os.path.join(sysconfig.get_path('stdlib'), 'EXTERNALLY-MANAGED')))
-ifneq ($(shell $(PYTHON) -c "$(TAKES_PACKAGES)" >/dev/null 2>&1 && echo yes),yes)
+# every target runs the project's own virtual environment in .venv, made from
+# PYTHON. An install into PYTHON itself would let a make in a second clone
+# re-point that interpreter's bazaarcells at the second clone.
 override BASE_PYTHON := $(PYTHON)
 override PYTHON := .venv/bin/python
-endif
 
 .PHONY: all install layouts fit check check-layout check-sizing test signoff pending clean
 
 all: layouts fit
 
-# the package, klayout and pytest are installed when klayout or pytest is
-# missing. The package itself is not looked for, because every target runs it
-# with -m from this tree: a copy of the tree (sign-off plants each fault in one)
-# that found it missing would point the editable install at itself.
-install: $(if $(BASE_PYTHON),.venv/bin/python)
-	@$(PYTHON) -I -c "import klayout.db, pytest" 2>/dev/null || \
+# the package and its dependencies are installed when klayout, psutil or
+# pytest is missing. The package itself is not looked for, because every target
+# runs it with -m from this tree. Sign-off plants each fault in a copy of the
+# tree and gives the copy its own hard-linked .venv, whose editable install it
+# points at the copy, so a copy installs nothing.
+install: .venv/bin/python
+	@$(PYTHON) -I -c "import klayout.db, psutil, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore --no-cache-dir -e ".[test]"
 
 # a half-made environment (venv stops after its links when ensurepip is

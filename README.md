@@ -14,13 +14,16 @@ The kit must be installed under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and
 ngspice, Magic, Netgen and `signoff` must be on the path. Two commands, run
 from the project's root, set up and check everything:
 
-    make          # installs the package with klayout and pytest when they are missing, draws every layout (build/gds), writes every netlist (cells/) and the sizing table (bazaarcells/data/)
+    make          # installs the package with klayout, psutil and pytest in .venv when they are missing, draws every layout (build/gds), writes every netlist (cells/) and the sizing table (bazaarcells/data/)
     make check    # runs the tests, the layout check, the sizing checks and signoff run on each configuration, then prints signoff/pending
 
-`make` installs into the `python3` it finds on the path (or `PYTHON`) when that
-interpreter takes packages. One that does not, such as Debian's own
-`/usr/bin/python3`, which is externally managed, is given a virtual environment
-in `.venv`, and every target then runs the environment's python.
+`make` creates a virtual environment in `.venv` from the `python3` it finds on
+the path (or `PYTHON`) and installs the package there, editable, with its
+dependencies. psutil is among them because the kit's PCell library imports it.
+Every target runs `.venv/bin/python`, and the commands below that start with
+`python3` are meant with that interpreter too (or after
+`. .venv/bin/activate`). Each clone has its own environment, so a second clone
+never changes which tree another interpreter imports bazaarcells from.
 
 `.ci/run` runs the same two commands on a fresh machine, after installing the
 system packages that make itself needs, and then runs `make` once more in a
