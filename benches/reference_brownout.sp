@@ -14,12 +14,14 @@ xref vddh 0 vddh 0 0 vddh istack ibufr ibuff iota iboost ireplica iramp ixbias r
 xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
 .control
-* gear integration, because trapezoidal steps ring on the source currents after a fast edge
-option method=gear reltol=1e-4
-tran 0.1u 300u 0 0.25u
+* gear integration, because trapezoidal steps ring on the source currents after a fast edge, and a relative
+* tolerance of 1e-5, because at 1e-4 the isolation junction's capacitance, which the kit models as a
+* diode, failed that diode's convergence test in runs of the extracted netlist
+option method=gear reltol=1e-5
+tran 0.1u 200u 0 0.25u
 let stack = i(estack)
 meas tran before find stack at=10u
-meas tran final find stack at=300u
+meas tran final find stack at=200u
 meas tran dip find stack at=120u
 let error = abs(stack / final - 1)
 meas tran settled when error=0.01 cross=last from=130u

@@ -11,11 +11,13 @@ xref vddh 0 vddh 0 0 vddh istack ibufr ibuff vddh vddh vddh iramp ixbias referen
 * the isolated pair's p-well junction to its NWell and the NWell's to the substrate, which extraction leaves out
 xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .control
-* gear integration, because trapezoidal steps ring on the source currents after a fast edge
-option method=gear reltol=1e-4
-tran 1u 1.08m 0 0.5u uic
+* gear integration, because trapezoidal steps ring on the source currents after a fast edge, and a relative
+* tolerance of 1e-5, because at 1e-4 the isolation junction's capacitance, which the kit models as a
+* diode, failed that diode's convergence test in runs of the extracted netlist
+option method=gear reltol=1e-5
+tran 1u 1.05m 0 2u uic
 let stack = i(estack)
-meas tran final find stack at=1.08m
+meas tran final find stack at=1.05m
 let error = abs(stack / final - 1)
 meas tran settled when error=0.01 cross=last
 * the time from the end of the ramp; a copy already within 1% then reads 0

@@ -17,8 +17,10 @@ bptat xref.pgate vddh i = v(force) * (v(xref.pgate) - v(vddh)) * 1m
 bctat xref.cgate vddh i = v(force) * (v(xref.cgate) - v(vddh)) * 1m
 .nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1
 .control
-* gear integration, because trapezoidal steps ring on the source currents after the switches open
-option method=gear reltol=1e-4
+* gear integration, because trapezoidal steps ring on the source currents after the switches open, and a relative
+* tolerance of 1e-5, because at 1e-4 the isolation junction's capacitance, which the kit models as a
+* diode, failed that diode's convergence test in runs of the extracted netlist
+option method=gear reltol=1e-5
 tran 0.1u 200u 0 0.25u
 let stack = i(vstack)
 meas tran final find stack at=200u

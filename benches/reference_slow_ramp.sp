@@ -11,7 +11,9 @@ xref vddh 0 vddh 0 0 vddh istack ibufr ibuff vddh vddh vddh iramp ixbias referen
 * the isolated pair's p-well junction to its NWell and the NWell's to the substrate, which extraction leaves out
 xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 .control
-option method=gear reltol=1e-4
+* gear integration and a relative tolerance of 1e-5, because at 1e-4 the isolation junction's capacitance,
+* which the kit models as a diode, failed that diode's convergence test in runs of the extracted netlist
+option method=gear reltol=1e-5
 tran 10u 100.3m 0 10u uic
 let stack = i(estack)
 meas tran final find stack at=100.3m

@@ -230,7 +230,8 @@ Review of the reference and of the ramp's temperature law
 After the reference was drawn, its mirror bank and the plan's changes to the
 channel were worked through by simulation on the schematic and extracted
 netlists, at the corners and over 40 extracted samples. R17 to R19 concern
-the reference's start-up and its benches and are left to their own work.
+the reference's start-up and its benches, and were closed by a later change
+to the reference.
 
 .. list-table::
    :header-rows: 1
@@ -275,6 +276,47 @@ the reference's start-up and its benches and are left to their own work.
        prints the full scale at 400 nA (99.75, 98.50 and 101.74 uA). The
        channel's full_scale row follows with the rect loop
        (``stimulator:spec:full_scale``).
+   * - R17
+     - The start-up kick is charged from the supply ramp, so it fires once.
+       On a 100 ms VDDH ramp its gate reaches 1.22 V at 27 C but 0.06 V at
+       85 C, and after a brown-out with EN high the zero state is stable.
+     - The channel can stay dead.
+     - A diode-connected hv PMOS from the PTAT cascode gate and a second hv
+       PMOS gated by SENSE lift KICK whenever SENSE is low, and the start-up
+       device fires from any zero state. In operation the pair carries at
+       most 1.2 pA, so it draws nothing once the reference is up.
+     - Rows ``startup_slow_ramp`` (100 ms ramp, at the locked corners and at
+       85 C at tt and ff), ``startup_rearm`` (the core held at zero for
+       20 us with VDDH up, at the locked corners and at tt, 85 C) and
+       ``startup_brownout`` in ``signoff/reference.toml``, and the fault
+       ``rearm_removed``, which must fail ``startup_rearm``. The partial
+       re-arm (only the mirror gates held, SENSE left charged) is met at the
+       locked corners and missed at tt, -40 C and at ss, 0 C, on the
+       schematic in ``tests/test_reference_sim.py`` (an expected failure).
+   * - R18
+     - Every transient bench of the reference converged only by ngspice's
+       transient fallback, and with KLU the DC points were false ones. The
+       inner nodes had no DC path in the off and zero states, and the held
+       ports sat at 1.2 V while VDDH was 0 V.
+     - Figures rest on a solver setting.
+     - Every node between two devices that are off with EN low is held by a
+       switch on EN or its inverse, and the re-arm gives KICK a path in the
+       zero state. The held ports follow VDDH, the benches from VDDH at 0 V
+       start from that state (``uic``), and every bench runs on the default
+       solver with no shunt, the transient ones with gear and a relative
+       tolerance of 1e-5.
+     - No reference bench carries the transient fallback's note in
+       ``signoff run signoff/reference.toml``.
+   * - R19
+     - The isolated PTAT device's junction to its isolation (about 1.7 pF
+       for eight tiles) is in no extracted netlist.
+     - Start-up and supply rejection figures optimistic.
+     - Every reference bench adds the kit's isolbox device, sized as the
+       drawn isolation (w = 45.14 um, l = 59.98 um), on both netlists.
+     - The start-up rows with the junction, the size test in
+       ``tests/test_reference.py``, and the supply-rejection rows
+       ``iref_supply_1khz``, ``iref_supply_100khz`` and
+       ``iref_supply_1mhz`` (stretch).
    * - R20
      - In rect and in the prime's tracking the ramp capacitor is on VGR,
        which puts about 7.2 pF on the rect buffer at code 15. With 3 pF at D
@@ -376,11 +418,12 @@ row stays in ``signoff/pending`` until a bench shows the rule is met.
        row.
      - Reference drawn and signed off on its extracted netlist in
        ``signoff/reference.toml``. ``benches/reference_ramp.sp`` and
-       ``benches/reference_slow_ramp.sp`` ramp VDDH from 0 V in 10 us and in
+       ``benches/reference_ms_ramp.sp`` ramp VDDH from 0 V in 10 us and in
        1 ms with every node at 0 V, and ``benches/reference_enable.sp``
        raises EN twice, each at the locked corners (rows ``startup_ramp``,
-       ``startup_slow_ramp``, ``startup_enable``) and at ss, -40 C, 2.97 V
-       (the same rows with ``_slow_cold``). A copy that ends below half of
+       ``startup_ms_ramp``, ``startup_enable``) and at ss, -40 C, 2.97 V
+       (the same rows with ``_slow_cold``). The 100 ms ramp, the re-arm and
+       the brown-out have their own rows since R17. A copy that ends below half of
        I_REF reads 1e6 us. The fault ``startup_gate_grounded`` (the start-up
        device's gate on VSS) must fail ``startup_ramp``
        (``doc/datasheets/reference.rst``). The channel's own EN toggle bench

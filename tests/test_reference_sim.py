@@ -178,3 +178,37 @@ def test_temperature_weights_against_simulation(tmp_path, design):
     assert figures["ctat_tc"] == pytest.approx(weights.ctat_tc, rel=0.15)
     share = -figures["ctat_tc"] / (figures["ptat_tc"] - figures["ctat_tc"])
     assert share == pytest.approx(weights.ptat_share, abs=0.03)
+
+
+@pytest.mark.parametrize("corner", [
+    spice.Corner("tt_cold", "tt", 3.3, -40),
+    spice.Corner("ss_0c", "ss", 2.97, 0, res="wcs", cap="wcs"),
+], ids=lambda corner: corner.name)
+@pytest.mark.xfail(strict=True, reason="with the mirror gates alone held at VDDH, SENSE keeps its charge, because its "
+                   "only discharge is pair1 with CTAT near VSS, and the re-arm pair waits for SENSE to fall: the core is "
+                   "back in 69.9 us at tt, -40 C and not within 170 us at ss, 0 C, 2.97 V. Three attempts: the re-arm "
+                   "pair to VSS instead of KICK, start-up and re-arm devices five to ten times stronger, and a watch that "
+                   "lifts KICK when one PTAT unit falls below a small CTAT copy (73.8 and 56.7 us, dropped for "
+                   "3,200 um2 of core and 5 nA)")
+def test_partial_rearm_when_cold(tmp_path, corner):
+    figures = benches.run("reference_rearm_partial.sp", corner, tmp_path)
+    assert figures["startup_partial_us"] <= 50
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_partial_rearm_at_the_locked_corners(tmp_path, name):
+    figures = benches.run("reference_rearm_partial.sp", CORNERS[name], tmp_path)
+    assert abs(figures["partial_forced_na"]) < 1
+    assert 0 <= figures["startup_partial_us"] <= 50
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_rearm_from_zero_and_after_a_brownout(tmp_path, name):
+    figures = {}
+    for bench in ("reference_rearm.sp", "reference_brownout.sp"):
+        figures.update(benches.run(bench, CORNERS[name], tmp_path))
+    # the hold reaches zero current, and the core comes back to its operating point
+    assert abs(figures["forced_na"]) < 1
+    assert 0 <= figures["startup_rearm_us"] <= 50
+    assert 0 <= figures["startup_brownout_us"] <= 50
+    assert figures["final_rearm_na"] == pytest.approx(figures["final_brownout_na"], rel=1e-3)

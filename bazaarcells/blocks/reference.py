@@ -77,11 +77,6 @@ class Reference:
     kick_l: float = 5.0
     rearm_w: float = 1.0
     rearm_l: float = 2.0
-    watch_w: float = 0.5
-    watch_l: float = 10.0
-    watch_stack: int = 4
-    watch_mirror_w: float = 1.0
-    watch_mirror_l: float = 5.0
     bank_w: float = 0.5
     bank_l: float = 5.0
     bank_pmos_w: float = 1.0
@@ -92,8 +87,7 @@ class Reference:
     name: str = "reference"
 
     def check(self):
-        for label in ("pair_fingers", "ratio", "follower_fingers", "detect_fingers", "r2_strings", "pair_rows",
-                      "watch_stack"):
+        for label in ("pair_fingers", "ratio", "follower_fingers", "detect_fingers", "r2_strings", "pair_rows"):
             value = getattr(self, label)
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise RuleError(f"reference {label} must be a positive whole number, got {value!r}")
@@ -130,12 +124,6 @@ class Reference:
 
         def nmos(name, drain, gate, source, width, length, fingers=1):
             return Device(name, drain, gate, source, width, length, fingers), "nmos", "VSS"
-
-        def watch_stack():
-            # the CTAT copy in series devices of the kit's longest gate, for a few nA
-            nets = ["VDDH", *(f"watch{index}" for index in range(1, self.watch_stack)), "wdiode"]
-            return [pmos(f"watch_ctat{index}", nets[index + 1], "cgate", nets[index], 1, self.watch_w, self.watch_l)
-                    for index in range(self.watch_stack)]
 
         devices = [
             # the PTAT pair's small device; the wide one (pair8) sits in its own isolated p-well
@@ -198,16 +186,6 @@ class Reference:
             # thresholds and the pair carries leakage alone
             pmos("rearm_diode", "rearm", "rearm", "pcascode", 1, self.rearm_w, self.rearm_l),
             pmos("rearm", "kick", "sense", "rearm", 1, self.rearm_w, self.rearm_l),
-
-            # watch: one PTAT unit against half of a small CTAT copy. When the PTAT half has
-            # stopped while SENSE still holds the CTAT half up, WATCH falls and lifts KICK
-            pmos("watch_ptat", "watch", "pgate", "VDDH", 1, unit, self.unit_l),
-            *watch_stack(),
-            nmos("watch_diode", "wdiode", "wdiode", "VSS", 2 * self.watch_mirror_w, self.watch_mirror_l),
-            nmos("watch_sink", "watch", "wdiode", "VSS", self.watch_mirror_w, self.watch_mirror_l),
-            pmos("watch_kick", "kick", "watch", "VDDH", 1, self.rearm_w, self.rearm_l),
-            pmos("watch_off", "watch", "EN", "VDDH", 1, self.switch_w, self.switch_l),
-            nmos("wdiode_off", "wdiode", "enb", "VSS", self.switch_w, self.switch_l),
         ]
         return devices + self.inner_clamps(devices)
 
@@ -290,8 +268,7 @@ class Reference:
         nmos = (
             Row("pair", "nmos", "VSS", (*(devices[item] for item in (
                 "pair1", "cascode1", "cascode8", "follower", "detect", "start", "start_enable", "enable_down", "sense_off",
-                "drain1_off", "drain8_off", "ibank_off", "watch_diode", "watch_sink",
-                "wdiode_off")),
+                "drain1_off", "drain8_off", "ibank_off")),
                 *bank_nmos), dummies=False),
             *bank["nmos"],
         )
@@ -299,14 +276,13 @@ class Reference:
             row("ptat_in", "pmos", ("ptat_in", "ptat_out"), dummies=True),
             row("ptat_copy", "pmos", ("ptat_copy", "ptat_bank", "ptat_bank_upper", "ptat_bank_lower"), dummies=True),
             # the PTAT output's unit sits in the CTAT row, the shortest
-            row("ctat", "pmos", ("ptat_ramp", "watch_ptat", "ctat_out", "ctat_in", "ctat_bank", "ctat_bank_upper", "ctat_bank_lower"),
+            row("ctat", "pmos", ("ptat_ramp", "ctat_out", "ctat_in", "ctat_bank", "ctat_bank_upper", "ctat_bank_lower"),
                 dummies=True),
             Row("cascodes", "pmos", "VDDH", (*(devices[item] for item in (
                 "ptat_in_cascode", "ptat_copy_cascode", "ptat_out_cascode", "ptat_ramp_cascode", "ptat_bank_cascode",
                 "ptat_bank_cascode_upper", "ptat_bank_cascode_lower", "ctat_in_cascode", "ctat_out_cascode",
                 "ctat_bank_cascode", "ctat_bank_cascode_upper", "ctat_bank_cascode_lower", "ptat_off", "ctat_off",
                 "precharge", "kick", "rearm_diode", "rearm", "enable_up", "pcascode_off", "ccascode_off",
-                *(f"watch_ctat{index}" for index in range(self.watch_stack)), "watch_kick", "watch_off",
                 *(device.name for device, _, _ in self.inner_clamps(self.devices())))
                 if item in devices), *bank_pmos), dummies=False, well_tap=True),
             *(replace(row, well_tap=True) for row in bank["pmos"]),

@@ -39,6 +39,7 @@ HELD = (
     *(f"v{port.lower()[1:]} {port.lower()} 0 {held}" for port, (_, _, held, _) in BANK.items()),
     "xref vddh 0 vddh 0 0 vddh " + " ".join(port.lower() for port in BANK) + " reference",
     ".nodeset v(xref.ctat)=0.45 v(xref.sense)=1.1",
+    "xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u",
 )
 
 
@@ -50,6 +51,7 @@ def mismatch_deck(seed, cell=None):
         ".lib cornerMOShv.lib mos_tt_mismatch",
         ".lib cornerRES.lib res_typ_mismatch",
         ".lib cornerCAP.lib cap_typ",
+        ".lib cornerDIO.lib dio_tt",
         f".options seed={seed}",
         ".temp 27",
         ".param vdd=3.3",

@@ -79,35 +79,61 @@ gate sits at 1.39 to 2.00 V.
 Start-up and enable
 -------------------
 
-With EN low, two PMOS switches pull the gates of both mirrors to VDDH and an
-NMOS switch in series with the follower opens, so no branch conducts. Without
-that switch the follower, fed through the mirror cascodes from the pulled-up
-gates, held CTAT up, and 187 nA flowed at fast_cold (a scratch run of the off
-bench).
+With EN low, two PMOS switches pull the gates of both mirrors to VDDH, and an
+NMOS switch on an inverted copy of EN (ENB, from an hv CMOS inverter) holds
+SENSE at VSS, which turns the follower off. Every node that would otherwise sit
+between two devices that are off is held as well, so that the off state has
+one solution: the two cascode gates and the inner node of every unit and
+cascode pair of the mirrors (and of the series pairs of the bank's copy) are
+pulled to VDDH by PMOS switches on EN, and the drains of the PTAT pair, the
+bank's diode and cascode gate and the sources of the bank's NMOS cascodes are
+pulled to VSS by NMOS switches on ENB, with the bank's PMOS feed and its
+cascode held at VDDH. The follower's own series switch of the first layout is
+gone, because SENSE at VSS keeps it off. Before these switches, SENSE floated
+at 1.85 V with EN low at fast_cold (a scratch operating point), and the
+operating point of the off state needed ngspice's transient fallback at
+tt, -40 C and 2.97 V. Each switch is 1 um by 0.5 um and, with EN high, adds
+only its off leakage to a node of the running core.
 
 The start-up device pulls the PTAT cascode gate down while node KICK is high,
-through a switch that is open while EN is low. KICK is charged to VDDH by a
-PMOS while EN is low, and the gate of an hv PMOS of 10 um by 5 um, whose
-source, drain and body are on VDDH, lifts it when VDDH ramps with EN already
-high. That capacitor was a 10 um by 10 um cap_cmim in the first schematic. The
-cap_cmim primitive closes its plate in a ring of dummies on TopMetal1, which
-the block's Metal1 to Metal4 routing cannot leave, so the gate of a PMOS in the
-core's rows took its place. The start-up benches at the three corners and at
--40 C and 2.97 V gave the same times with either (scratch runs of the
-schematic), and without any capacitor the copy of the 10 us ramp ended at
-10 nA at tt. Once CTAT has risen, the detector NMOS (gate
-on CTAT) discharges KICK and the start-up device turns off. In operation KICK
-sits at 0 V, so the start-up path carries only the leakage of an off device,
-and nothing in it draws current while EN is low. With the start-up device
-removed, the same bench ends (1.1 ms) with 9.4 nA, 10.8 nA and 0.3 pA in the
-three copies at tt, and fails (``tests/test_reference_sim.py``). At slow_hot
-the copy of the 10 us ramp then starts by itself, and at fast_cold all three
-copies did, so the bench shows the start-up device at work at tt and slow_hot
-only.
+through a switch on EN that sits between it and the cascode gate, so that the
+node between the two is held at VSS by the start-up device while EN is low.
+KICK is charged to VDDH by a PMOS while EN is low, and the gate of an hv PMOS
+of 10 um by 5 um, whose source, drain and body are on VDDH, lifts it when VDDH
+ramps with EN already high. Once CTAT has risen, the detector NMOS (gate on
+CTAT) discharges KICK and the start-up device turns off. Without that
+capacitor the 1 ms ramp at ss, -40 C, 2.97 V took 62 us and the 10 us ramp
+22 us (scratch runs of the schematic).
 
-The start-up is armed only by a VDDH ramp or by EN going low and high. A
-reference that fell into its zero-current state with EN high and VDDH steady
-would stay there.
+The capacitor's charge is spent once, and at 85 C it leaks away during a slow
+ramp, so the start-up re-arms: a diode-connected hv PMOS from the PTAT cascode
+gate and a second hv PMOS with its gate on SENSE lift KICK whenever SENSE is
+low. At zero current SENSE is at VSS and the cascode gate sits near VDDH, so
+KICK rises to about one threshold below VDDH and the start-up device fires. In
+operation the cascode gate lies 0.31 V below SENSE (ss, -40 C, 2.97 V) to
+1.45 V above it (ff, 85 C, 3.63 V), under the two devices' thresholds, and the
+pair carries at most 1.2 pA (scratch operating points of the schematic at the
+corners and their crossings), so the re-arm draws nothing once the reference is
+up and I_REF is unchanged to four digits. Two other ways were drawn and
+dropped. A pair from the cascode gate straight to VSS gave a start-up current
+too small to restart the core within 50 us at tt and below, and a comparison
+of one PTAT unit with a small CTAT copy, which lifted KICK when the PTAT half
+stopped while the CTAT half still ran, shortened the partial re-arm below
+(73.8 us at ss, 0 C, 56.7 us at tt, -40 C) but took 15 devices, about 5 nA and
+3,200 um2 of core. A long PMOS pull-up of a few nA, the architecture's
+example, would need several thousand um of hv PMOS gate length (five devices of 0.5 um
+by 100 um in series carry 95 nA at tt).
+
+The re-arm needs SENSE low. When only the mirror gates are held at VDDH for
+20 us and then released, SENSE discharges only through pair1 with CTAT near
+VSS, which at ss and 0 C or at -40 C takes longer than the hold. The core then
+sits in a partial state with the PTAT half off and the CTAT half coasting at
+about 70 nA at the stack port, and the re-arm fires only when SENSE has fallen
+under the cascode gate by two thresholds. The partial re-arm bench
+(``benches/reference_rearm_partial.sp``, run on the schematic by
+``tests/test_reference_sim.py``) comes back within 50 us at the locked
+corners, but only after 69.9 us at tt, -40 C and not within 170 us at ss, 0 C,
+2.97 V, which the same file keeps as an expected failure.
 
 Mirror bank
 ===========
@@ -216,10 +242,11 @@ two strings of R2 (one cell placed twice).
   PTAT over nBuLay, closed by an NWell ring with an n+ tie on VDDH and a p+
   ring on VSS, as device_nmos_isolated draws its tile.
 - The core is one block of the row placer: an NMOS row with pair1, the
-  cascodes, the follower, the start-up devices and the bank's NMOS cascodes,
-  and three rows of the bank's NMOS mirrors, in a p+ ring on VSS; above them,
-  in one NWell on VDDH, three rows of PMOS mirror units with dummies, a row of
-  cascodes, switches and the kick PMOS, and the bank's PMOS mirror. Every PMOS
+  cascodes, the follower, the start-up devices, the enable inverter's NMOS,
+  the switches on ENB and the bank's NMOS cascodes, and three rows of the
+  bank's NMOS mirrors, in a p+ ring on VSS; above them, in one NWell on VDDH,
+  three rows of PMOS mirror units with dummies, a row of cascodes, switches,
+  the re-arm pair and the kick PMOS, and the bank's PMOS mirror. Every PMOS
   row has an n+ tap strip under it, because five rows put the middle ones more
   than 20 um from the tie ring (LU.a, seen in the first drc run).
 - R1 is resistor_trim under its own name, and R2 a string of 17 segments of
@@ -228,14 +255,17 @@ two strings of R2 (one cell placed twice).
   at the most, to its net's Metal3 track in the channel. Tracks share a level
   where their spans leave room. The ports are pins at the right end of their
   tracks; the inner nets CTAT, PTAT, DRAIN8 and R2_1 are labelled on their
-  tracks, and SENSE and KICK at their pins, so that the benches can reach
-  them on the extracted netlist.
+  tracks, and SENSE, KICK, PGATE and CGATE at their pins, so that the benches
+  can reach them on the extracted netlist.
 
-The cell is 254.1 um by 115.5 um, 29,336 um2, against the architecture's
+The cell is 254.1 um by 120.9 um, 30,708 um2, against the architecture's
 share of 4,500 um2 for the reference (a stretch row that prints, ``area``).
-The core alone is 15,075 um2, pair8 2,917 um2, R1 985 um2 and each string of
+The core alone is 15,817 um2, pair8 2,917 um2, R1 985 um2 and each string of
 R2 1,728 um2 (bounding boxes of the cells that ``Reference().draw`` places,
-read by a scratch script on 2026-12-23). The rows of hv PMOS mirror units
+read by a scratch script on 2026-12-23). The re-arm pair, the enable inverter
+and the 22 switches that hold the off state took the core from 15,075 um2
+(135.8 um by 111.0 um) to its present 135.8 um by 116.5 um: its width is
+unchanged, and the added nets need more routing tracks between the rows. The rows of hv PMOS mirror units
 (4 um by 10 um, 34 of them with their dummies, 1,360 um2 of gate) set the
 core's width. A first placement with rows of unequal length was 39,745 um2
 (``signoff run signoff/reference.toml --only drc,lvs``, the same day), and
@@ -320,13 +350,13 @@ Parameters
      - each string of R2, and the strings in series
    * - ``switch_w``, ``switch_l``
      - 1 um, 0.5 um
-     - the PMOS enable and precharge switches
-   * - ``enable_w``
-     - 10 um
-     - the NMOS switch in series with the follower
+     - the enable inverter, the precharge switch and every switch that holds a node while EN is low
    * - ``start_w``, ``start_l``
      - 2 um, 1 um
      - the start-up device and its enable switch
+   * - ``rearm_w``, ``rearm_l``
+     - 1 um, 2 um
+     - the re-arm pair that lifts KICK from the PTAT cascode gate while SENSE is low
    * - ``detect_w``, ``detect_l``, ``detect_fingers``
      - 10 um, 0.5 um, 2
      - the detector that discharges KICK
@@ -633,37 +663,49 @@ Benches
      - I_REF at each code, set one after the other on one copy, the steps both ways and monotonicity
    * - ``benches/reference_off.sp``
      - the supply current over 180 to 200 us, after VDDH ramps from 0 V with EN high and EN falls at 50 us
+   * - ``benches/reference_supply.sp``
+     - the change of I_REF for 100 mV of VDDH at 1 kHz, 100 kHz and 1 MHz (small-signal)
    * - ``benches/reference_ramp.sp``
      - the time to within 1% after VDDH ramps from 0 V in 10 us with EN tied to VDDH
-   * - ``benches/reference_slow_ramp.sp``
+   * - ``benches/reference_ms_ramp.sp``
      - the same for a ramp of 1 ms
+   * - ``benches/reference_slow_ramp.sp``
+     - the time to within 1% from VDDH reaching 90% of a ramp of 100 ms
    * - ``benches/reference_enable.sp``
      - the time to within 1% after EN rises at 10 us and again at 200 us, with EN low from 150 us
+   * - ``benches/reference_rearm.sp``
+     - the time to within 1% after the core was held at zero for 20 us with EN high (mirror gates at VDDH, SENSE at VSS)
+   * - ``benches/reference_rearm_partial.sp``
+     - the same with only the mirror gates held, so that SENSE keeps its charge (schematic only, in ``tests/test_reference_sim.py``)
+   * - ``benches/reference_brownout.sp``
+     - the time to within 1% after VDDH falls to 0 V in 10 us, stays there 100 us and returns in 10 us, EN tied to VDDH
 
 The benches instantiate ``reference`` by name and take ``{vdd}`` and the
-corner as sign-off supplies them. The DC benches set the operating point with
-``.nodeset`` on CTAT and SENSE, and use ngspice's default solver: with KLU the
-reference bench's operating point at fast_cold was a false one (-2.78 uA at
-the stack port). The off bench ramps VDDH from 0 V with EN high, lowers EN at
-50 us and reads the supply current over 180 to 200 us, with the start-up
-benches' settings: an operating point computed with EN low found a false state
-on the extracted netlist (a supply current of -32.9 uA at tt, reached only by
-ngspice's transient fallback, and -35 uA at fast_cold with nodesets on the
-labelled nets), and one computed with EN high followed by EN falling stopped
-with too small a time step at fast_cold. At 200 us the inner nodes are still
-discharging, so the figure lies above the leakage that a DC point of the
-schematic gives (0.003 to 0.05 nA). The start-up benches integrate with
-gear and the KLU solver, in steps of at most 0.25 us (0.5 us for the 1 ms
-ramp), with 1 fF from every node to ground. Each of three settings was run on
-the extracted netlist at six corners (the locked three and each at -40 C and
-2.97 V), before the bank's devices were all turned source-left: this one
-passed in all, gear with steps twice as long failed once, and plain
-trapezoidal steps rang on the source currents so that the settling time was
-not found. A start-up copy that ends below 200 nA has not left its
-zero-current state and reads 1e6 us. The start-up benches hold the 50 nA
-sinks at VDDH and IRAMP at 0.7 V. Their first operating point on the
-extracted netlist is reached only by ngspice's transient fallback at some
-corners, which sign-off notes for the ramp, slow_ramp, enable and off benches.
+corner as sign-off supplies them. Every bench adds the kit's isolbox device
+from PTAT to VDDH and VSS, sized as the drawn isolation (the p-well inside the
+NWell ring, 43.04 um by 57.88 um, plus the model's own 1.05 um ring on each
+side, so w = 45.14 um and l = 59.98 um), because extraction does not see the
+p-well's junction to its isolation (``tests/test_reference.py`` compares the
+size with the drawn ring). The DC benches set the operating point with
+``.nodeset`` on CTAT and SENSE. Every bench uses ngspice's default solver and
+no shunt, and no run of it needs the transient fallback for its operating
+point. The benches that start from VDDH at 0 V (ramp, ms_ramp, slow_ramp, off)
+take that state as their initial condition with ``uic``, because an operating
+point at VDDH = 0 V found a false state (PTAT at -6.4 V at tt) once the isolbox
+was in. Their held ports follow VDDH in proportion through voltage-controlled
+sources, so that no port sits above the supply while it ramps, and the 50 nA
+sinks are tied to VDDH. The transient benches integrate with gear, because
+trapezoidal steps ring on the source currents after a fast edge, with a
+relative tolerance of 1e-5. The kit models the isolation junction's
+capacitance as a diode, and ngspice holds a diode's current to its absolute
+tolerance, so while VDDH moves the junction voltage must settle to a few tens
+of nV in each step. At a tolerance of 1e-4 that test stopped four of the six
+brownout runs and the enable and off benches at ss, -40 C, 2.97 V, and at 1e-5
+every run passed (scratch runs of the extracted netlist at the locked corners,
+at 85 C at tt and ff and at ss, -40 C, 2.97 V, 2026-12-23). A
+start-up copy that ends below 200 nA has not left its zero-current state and
+reads 1e6 us. The re-arm benches' switches are conductances of 1 mS times a
+control that rises and falls in 0.1 us.
 
 ``signoff/reference.toml`` runs them on the extracted netlist, with the 40
 mismatch samples on the reference bench. ``python3 -m
@@ -677,29 +719,27 @@ IRAMP and the temperature weights with their laws.
 Faults
 ======
 
-``signoff/reference.toml`` plants two faults, each in a copy of the project:
-``startup_gate_grounded`` ties the start-up device's gate to VSS, and
-``startup_ramp`` must fail; ``bank_unit_dropped`` draws the bank's PMOS
-mirror with three output units for four, and ``bank_ratio`` must fail.
+``signoff/reference.toml`` plants three faults, each in a copy of the
+project: ``startup_gate_grounded`` ties the start-up device's gate to VSS, and
+``startup_ramp`` must fail; ``rearm_removed`` removes the re-arm pair, and
+``startup_rearm`` must fail (on the schematic the core then stays below 0.11 nA
+for 170 us after the hold at every locked corner and at -40, 27 and 85 C);
+``bank_unit_dropped`` draws the bank's PMOS mirror with three output units for
+four, and ``bank_ratio`` must fail.
 
 Open items
 ==========
 
-- The area is 29,336 um2 against the 4,500 um2 share, a stretch row that
+- The area is 30,708 um2 against the 4,500 um2 share, a stretch row that
   prints.
 - IRAMP's sigma / mean is 1.55% in the sign-off samples against a bound of
   2%, and 1.92% over 200 samples of the schematic.
-- In one of eight extractions of this layout, the enable bench at ss, -40 C,
-  2.97 V stopped with too small a time step at EN's first edge, and sign-off
-  failed on that row. Extraction names the pieces of labelled nets differently
-  from run to run, which reorders the solver's matrix. The other seven passed
-  with 3.37 to 3.38 us, and five extractions of the layout before the PTAT
-  output and the halved copy passed. The ramp and slow_ramp benches at that corner now
-  also need the transient fallback for their first operating point.
-- The junctions of pair8's isolation (about 0.21 pF and 19 pA per tile from
-  its p-well on PTAT to the NWell ring on VDDH, eight tiles) are in no
-  extracted netlist, and a scratch run of the kit's isolbox model is the only
-  figure for them.
+- The partial re-arm misses 50 us at tt, -40 C (69.9 us) and at ss, 0 C,
+  2.97 V (not within 170 us) on the schematic, an expected failure of
+  ``tests/test_reference_sim.py``.
+- The transient benches need a relative tolerance of 1e-5 on the extracted
+  netlist, because of the isolbox model's junction capacitance. They take
+  minutes each, and the 100 ms ramp the longest.
 - The trim row reads a step between adjacent codes as a share of the current
   it moves from. As a share of the code 4 current the largest step is 8.40%,
   out of reach for equal segments, and ``tests/test_reference_sim.py`` keeps

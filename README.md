@@ -53,7 +53,7 @@ stands in `signoff/pending` with its reason.
 | device, device_nmos_isolated | `bazaarcells/primitives/device.py`, `bazaarcells/primitives/isolation.py` | DRC, LVS and extraction pass for device_nmos, device_pmos and device_nmos_isolated (an hv NMOS in an isolated p-well), device_nmos_off and device_nmos_isolated_body met |
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
-| reference | `bazaarcells/blocks/reference.py`, `bazaarcells/blocks/assembly.py` | the PTAT plus CTAT reference with trim, start-up, enable, the mirror bank and a PTAT-only output for the ramp, drawn from the primitives' rows, the isolated pair and the resistor primitive; DRC, LVS and extraction pass, and every row of `signoff/reference.toml` is met on the extracted netlist; 29,336 um2 against its 4,500 um2 share (stretch row) |
+| reference | `bazaarcells/blocks/reference.py`, `bazaarcells/blocks/assembly.py` | the PTAT plus CTAT reference with trim, start-up, enable, the mirror bank and a PTAT-only output for the ramp, a start-up that re-arms, drawn from the primitives' rows, the isolated pair and the resistor primitive; DRC, LVS and extraction pass, and every row of `signoff/reference.toml` is met on the extracted netlist; 30,708 um2 against its 4,500 um2 share (stretch row) |
 | stimulator | not built | every row open |
 
 Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
