@@ -15,7 +15,7 @@ xiso xref.ptat vddh 0 isolbox w=45.14u l=59.98u
 * tolerance of 1e-5, because at 1e-4 the isolation junction's capacitance, which the kit models as a
 * diode, failed that diode's convergence test in runs of the extracted netlist
 option method=gear reltol=1e-5
-tran 1u 1.05m 0 2u uic
+tran 1u 1.05m 0 0.5u uic
 let stack = i(estack)
 meas tran final find stack at=1.05m
 let error = abs(stack / final - 1)

@@ -429,7 +429,7 @@ Figures
 =======
 
 The figures below are from ``signoff run signoff/reference.toml`` on
-2026-12-23 (SIGNOFF PASS), on the netlist extracted with parasitics "rc", at
+2026-12-23, on the netlist extracted with parasitics "rc", at
 trim code 4 with every port held at its operating voltage. The bounds are the
 configuration's own rows, taken from the architecture's budgets.
 
@@ -462,9 +462,9 @@ configuration's own rows, taken from the architecture's budgets.
      - 0.17%
      - at most 2%
    * - IBUFR
-     - 299.2 nA
+     - 299.1 nA
      - 289.3 nA
-     - 308.2 nA
+     - 308.1 nA
      -
    * - IBUFF
      - 199.4 nA
@@ -497,9 +497,9 @@ configuration's own rows, taken from the architecture's budgets.
      - 2.284 uA
      -
    * - supply current with EN low (off_current)
-     - 0.64 nA
-     - 0.91 nA
-     - 3.10 nA
+     - 0.04 nA
+     - 0.14 nA
+     - 0.06 nA
      - at most 10 nA
    * - smallest and largest trim step (trim_step_min, trim_step_max)
      - 5.16%, 7.38%
@@ -512,31 +512,63 @@ configuration's own rows, taken from the architecture's budgets.
      - yes
      - monotonic
    * - start-up after a 10 us VDDH ramp (startup_ramp)
-     - 0.96 us
-     - 1.66 us
-     - 1.92 us
+     - 2.80 us
+     - 2.78 us
+     - 2.09 us
      - at most 50 us
-   * - start-up after a 1 ms VDDH ramp (startup_slow_ramp)
+   * - start-up after a 1 ms VDDH ramp (startup_ms_ramp)
      - 0 us
      - 0 us
      - 0 us
+     - at most 50 us
+   * - start-up from VDDH at 90% of a 100 ms ramp (startup_slow_ramp; at 85 C, startup_slow_ramp_hot)
+     - 0 us; 0 us at 85 C
+     - 0 us
+     - 0 us; 0 us at 85 C
      - at most 50 us
    * - start-up after EN rises, first and second time (startup_enable)
-     - 3.11, 3.12 us
-     - 3.62, 3.67 us
-     - 2.62, 2.62 us
+     - 2.71, 2.71 us
+     - 3.17, 3.17 us
+     - 2.35, 2.35 us
      - at most 50 us
+   * - start-up after the core is held at zero for 20 us (startup_rearm; at 85 C, startup_rearm_hot)
+     - 2.30 us; 2.65 us at 85 C
+     - 2.64 us
+     - 1.86 us
+     - at most 50 us
+   * - start-up after VDDH is at 0 V for 100 us (startup_brownout)
+     - 2.92 us
+     - 2.79 us
+     - 2.11 us
+     - at most 50 us
+   * - change of I_REF for 100 mV of VDDH at 1 kHz, 100 kHz and 1 MHz (iref_supply_1khz, _100khz, _1mhz)
+     - 0.40, 36.6, 122 nA
+     - 0.42, 37.7, 124 nA
+     - 0.38, 35.1, 115 nA
+     - printed only
 
 At ss, -40 C and 2.97 V (the slow_hot corner's process and rppd) the start-up
-takes 2.58 us after the 10 us ramp, 0 us after the 1 ms ramp and 3.32 and
-3.37 us after EN rises, and I_REF settles at 392.9 nA (rows ending in
-``_slow_cold``). After the 1 ms ramp the copy is within 1% at 618 to 888 us,
-with VDDH at 2.0 to 2.6 V.
+takes 2.08 us after the 10 us ramp, 0 us after the 1 ms ramp and 2.71 us after
+EN rises, and I_REF settles at 392.7 nA (rows ending in ``_slow_cold``). After
+the 1 ms ramp the copy is within 1% at 618 to 888 us, with VDDH at 2.0 to
+2.6 V, and on the 100 ms ramp at 46.9 to 70.7 ms, long before VDDH reaches 90%.
+On that ramp KICK reaches 1.10 V at tt and 27 C but only 0.12 V at tt, 85 C and
+0.026 V at ff, 85 C, so there the core starts on the re-arm pair and on
+leakage. During the re-arm bench's hold the stack port carries 0.03 to
+0.06 nA, and at the end of the brown-out's 100 us at 0 V 0.0004 to 0.0014 nA.
+
+Supply rejection is set by the isolation junction. The kit's isolbox puts
+about 1.7 pF from VDDH onto PTAT, whose impedance is about R1, so 100 mV of
+VDDH moves I_REF by 9% at 100 kHz. Without the isolbox the same schematic
+bench gives 0.034, 1.15 and 5.0 nA at 1 kHz, 100 kHz and 1 MHz against 0.40,
+37 and 119 nA with it (scratch runs, tt, 2026-12-23). Tying the isolation's
+NWell ring to PTAT instead of VDDH would put that capacitance between PTAT and
+the substrate, and is left to the charge-pump release that needs it.
 
 Over -40, 27 and 85 C at tt the stack port gives 401.4, 398.8 and 394.9 nA,
 so it moves by at most 0.98% from its 27 C value (iref_temperature, bound 4%).
-Over the 40 mismatch samples at tt the stack port's sigma / mean is 0.94%
-(iref_sigma, bound 2%), and IRAMP's is 1.55% (iramp_sigma, bound 2%). Before
+Over the 40 mismatch samples at tt the stack port's sigma / mean is 0.70%
+(iref_sigma, bound 2%), and IRAMP's is 1.68% (iramp_sigma, bound 2%). Before
 the PTAT output and the halved copy were added the same seeds gave the stack
 port 0.66%, because the added devices change the draw that each device of
 the core receives from a seed. The same samples give the bank outputs a
@@ -544,10 +576,14 @@ sigma / mean of 3.6% and 3.8% (IBUFR, IBUFF), 5.4% to 6.0% (the three 50 nA
 sinks) and 5.3% (IXBIAS), and their worst ratio error against the stack port
 reaches 12.8% in one sample: the bank row holds the systematic error only.
 
-IRAMP's sigma lies close to its bound. The schematic's own 40 samples
-(``python3 -m bazaarcells.checks.reference``) give 1.82%, and 200 samples of
-the schematic (seeds 1000 to 1199, a scratch run) give 1.92%, of which the
-PTAT branch itself carries 1.45% and the one-unit mirror ratio 1.08%. The
+IRAMP's sigma lies close to its bound. The schematic's 40 samples of the
+sign-off seeds give 2.05% since the re-arm and the switches were added, which
+change the draw that each device receives from a seed (``signoff sim
+signoff/reference.toml reference --schematic``, 2026-12-23). Before that
+change the runner's own 40 (``python3 -m bazaarcells.checks.reference``) gave
+1.82%, and 200 samples of the schematic (seeds 1000 to 1199, a scratch run)
+1.92%, of which the PTAT branch itself carried 1.45% and the one-unit mirror
+ratio 1.08%. The
 fixed seeds of the sign-off row meet the bound, but a draw of other seeds
 can miss it.
 
@@ -662,7 +698,7 @@ Benches
    * - ``benches/reference_trim.sp``
      - I_REF at each code, set one after the other on one copy, the steps both ways and monotonicity
    * - ``benches/reference_off.sp``
-     - the supply current over 180 to 200 us, after VDDH ramps from 0 V with EN high and EN falls at 50 us
+     - the supply current over 80 to 100 us, after VDDH ramps from 0 V with EN high and EN falls at 30 us
    * - ``benches/reference_supply.sp``
      - the change of I_REF for 100 mV of VDDH at 1 kHz, 100 kHz and 1 MHz (small-signal)
    * - ``benches/reference_ramp.sp``
@@ -672,7 +708,7 @@ Benches
    * - ``benches/reference_slow_ramp.sp``
      - the time to within 1% from VDDH reaching 90% of a ramp of 100 ms
    * - ``benches/reference_enable.sp``
-     - the time to within 1% after EN rises at 10 us and again at 200 us, with EN low from 150 us
+     - the time to within 1% after EN rises at 10 us and again at 100 us, with EN low from 70 us
    * - ``benches/reference_rearm.sp``
      - the time to within 1% after the core was held at zero for 20 us with EN high (mirror gates at VDDH, SENSE at VSS)
    * - ``benches/reference_rearm_partial.sp``
