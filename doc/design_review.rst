@@ -289,7 +289,10 @@ to the reference.
        85 C at tt and ff), ``startup_rearm`` (the core held at zero for
        20 us with VDDH up, at the locked corners and at tt, 85 C) and
        ``startup_brownout`` in ``signoff/reference.toml``, and the fault
-       ``rearm_removed``, which must fail ``startup_rearm``. The partial
+       ``rearm_removed``, which must fail ``startup_rearm``: 0 us after the
+       100 ms ramp everywhere, 1.86 to 2.65 us after the hold and 2.11 to
+       2.92 us after the brown-out on the extracted netlist, and the fault
+       caught (``signoff run``, 2026-12-23). The partial
        re-arm (only the mirror gates held, SENSE left charged) is met at the
        locked corners and missed at tt, -40 C and at ss, 0 C, on the
        schematic in ``tests/test_reference_sim.py`` (an expected failure).
@@ -306,7 +309,10 @@ to the reference.
        solver with no shunt, the transient ones with gear and a relative
        tolerance of 1e-5.
      - No reference bench carries the transient fallback's note in
-       ``signoff run signoff/reference.toml``.
+       ``signoff run signoff/reference.toml`` (2026-12-23), and the off
+       current is 0.04 to 0.14 nA. On the schematic the re-arm and brown-out
+       benches still need the fallback for their first operating point at
+       tt, -40 C, a condition that no row holds.
    * - R19
      - The isolated PTAT device's junction to its isolation (about 1.7 pF
        for eight tiles) is in no extracted netlist.
@@ -316,7 +322,9 @@ to the reference.
      - The start-up rows with the junction, the size test in
        ``tests/test_reference.py``, and the supply-rejection rows
        ``iref_supply_1khz``, ``iref_supply_100khz`` and
-       ``iref_supply_1mhz`` (stretch).
+       ``iref_supply_1mhz`` (stretch): 36.6 nA at 100 kHz and 122 nA at
+       1 MHz for 100 mV at tt, about 30 times the figures without the
+       junction.
    * - R20
      - In rect and in the prime's tracking the ramp capacitor is on VGR,
        which puts about 7.2 pF on the rect buffer at code 15. With 3 pF at D

@@ -396,6 +396,15 @@ def test_table_with_a_garbled_corner_fails(tmp_path, old, new):
         sizing.read_table(path)
 
 
+def garbled_table(tmp_path, pattern, new):
+    """The committed table with one line changed, written where read_table can be pointed at it."""
+    text, count = re.subn(pattern, new, TABLE.read_text(), count=1, flags=re.MULTILINE)
+    assert count == 1
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    return path
+
+
 @pytest.mark.parametrize("pattern, new, field", [
     (r"^i0 = .*$", "i0 = 0.0", "i0"),
     (r"^i0 = .*$", "i0 = -1e-15", "i0"),
@@ -408,12 +417,8 @@ def test_table_with_a_garbled_corner_fails(tmp_path, old, new):
 ], ids=["zero i0", "negative i0", "no i0", "zero weak_limit", "negative weak_limit",
         "repeated finger width", "repeated drain voltage", "no perimeter"])
 def test_table_names_its_bad_field(tmp_path, pattern, new, field):
-    text, count = re.subn(pattern, new, TABLE.read_text(), count=1, flags=re.MULTILINE)
-    assert count == 1
-    path = tmp_path / "table.toml"
-    path.write_text(text)
     with pytest.raises(SizingError, match=f"cannot read .*{field}"):
-        sizing.read_table(path)
+        sizing.read_table(garbled_table(tmp_path, pattern, new))
 
 
 @pytest.mark.parametrize("pattern, new, field", [
@@ -431,12 +436,8 @@ def test_table_names_its_bad_field(tmp_path, pattern, new, field):
         "number for a list", "boolean mismatch", "boolean cmim area", "nan length"])
 def test_table_refuses_what_is_not_a_number(tmp_path, pattern, new, field):
     # float() would take true as 1.0 and "27" as 27.0, and a nan i0 would pass every range check
-    text, count = re.subn(pattern, new, TABLE.read_text(), count=1, flags=re.MULTILINE)
-    assert count == 1
-    path = tmp_path / "table.toml"
-    path.write_text(text)
     with pytest.raises(SizingError, match=rf"cannot read .*\b{field} = "):
-        sizing.read_table(path)
+        sizing.read_table(garbled_table(tmp_path, pattern, new))
 
 
 def test_unknown_corner_fails(table):

@@ -2,8 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..kit import KitError
-from .trace import CheckError, Tracer, net_name
+from .trace import CheckError, Tracer, net_name, run_checks
 
 CENTROID_TOLERANCE = 0.01
 GRID_TOLERANCE = 0.01
@@ -172,17 +171,4 @@ def summary(report):
 
 
 def run(paths):
-    failed = False
-    for path in paths:
-        try:
-            report = check_caps(path)
-        except (CheckError, KitError) as error:
-            print(f"layout check ERROR {path}: {error}")
-            failed = True
-            continue
-        print(summary(report))
-        for problem in report.problems:
-            print(f"  {problem}")
-        print(f"layout check {'PASS' if report.passed else 'FAIL'} {report.cell}")
-        failed = failed or not report.passed
-    return 1 if failed else 0
+    return run_checks(paths, check_caps, summary)

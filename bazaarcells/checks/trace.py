@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..kit import find_kit
+from ..kit import KitError, find_kit
 
 # gates or segments of one row share a y centre, and rows lie at least a gate width (0.3 um) apart
 ROW_TOLERANCE = 0.1
@@ -61,3 +61,21 @@ class Tracer:
             self.l2n.connect(lower, cut)
             self.l2n.connect(cut, upper)
         return metals
+
+
+def run_checks(paths, check, summary):
+    """Runs one check on each layout and prints its summary, problems and verdict; 1 when any fails or can't run."""
+    failed = False
+    for path in paths:
+        try:
+            report = check(path)
+        except (CheckError, KitError) as error:
+            print(f"layout check ERROR {path}: {error}")
+            failed = True
+            continue
+        print(summary(report))
+        for problem in report.problems:
+            print(f"  {problem}")
+        print(f"layout check {'PASS' if report.passed else 'FAIL'} {report.cell}")
+        failed = failed or not report.passed
+    return 1 if failed else 0

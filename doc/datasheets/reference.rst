@@ -773,6 +773,11 @@ Open items
 - The partial re-arm misses 50 us at tt, -40 C (69.9 us) and at ss, 0 C,
   2.97 V (not within 170 us) on the schematic, an expected failure of
   ``tests/test_reference_sim.py``.
+- The re-arm and brown-out benches start from the operating point of the
+  running core. On the schematic at tt, -40 C, a condition that no row holds,
+  that point needs ngspice's transient fallback, and nodesets on the mirror
+  gates as well led one mismatch sample at slow_hot to a false state of 100 uA
+  (scratch runs, 2026-12-23).
 - The transient benches need a relative tolerance of 1e-5 on the extracted
   netlist, because of the isolbox model's junction capacitance. They take
   minutes each, and the 100 ms ramp the longest.
