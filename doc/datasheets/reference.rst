@@ -724,8 +724,8 @@ side, so w = 45.14 um and l = 59.98 um), because extraction does not see the
 p-well's junction to its isolation (``tests/test_reference.py`` compares the
 size with the drawn ring). The DC benches set the operating point with
 ``.nodeset`` on CTAT and SENSE. Every bench uses ngspice's default solver and
-no shunt, and no run of it needs the transient fallback for its operating
-point. The benches that start from VDDH at 0 V (ramp, ms_ramp, slow_ramp, off)
+no shunt, and no run of the sign-off needs the transient fallback for its
+operating point. The benches that start from VDDH at 0 V (ramp, ms_ramp, slow_ramp, off)
 take that state as their initial condition with ``uic``, because an operating
 point at VDDH = 0 V found a false state (PTAT at -6.4 V at tt) once the isolbox
 was in. Their held ports follow VDDH in proportion through voltage-controlled
@@ -738,7 +738,10 @@ tolerance, so while VDDH moves the junction voltage must settle to a few tens
 of nV in each step. At a tolerance of 1e-4 that test stopped four of the six
 brownout runs and the enable and off benches at ss, -40 C, 2.97 V, and at 1e-5
 every run passed (scratch runs of the extracted netlist at the locked corners,
-at 85 C at tt and ff and at ss, -40 C, 2.97 V, 2026-12-23). A
+at 85 C at tt and ff and at ss, -40 C, 2.97 V, 2026-12-23). Longer steps
+failed the same test where the core takes off inside a ramp: up to 2 us on
+the 1 ms ramp (two of four sign-off runs) and 20 or 100 us on the 100 ms ramp
+(one and four of six), so those benches keep steps of 0.5 us and 10 us. A
 start-up copy that ends below 200 nA has not left its zero-current state and
 reads 1e6 us. The re-arm benches' switches are conductances of 1 mS times a
 control that rises and falls in 0.1 us.
