@@ -103,7 +103,7 @@ of 10 um by 5 um, whose source, drain and body are on VDDH, lifts it when VDDH
 ramps with EN already high. Once CTAT has risen, the detector NMOS (gate on
 CTAT) discharges KICK and the start-up device turns off. Without that
 capacitor the 1 ms ramp at ss, -40 C, 2.97 V took 62 us and the 10 us ramp
-22 us (scratch runs of the schematic).
+22 us (scratch runs of the schematic, 2026-12-23).
 
 The capacitor's charge is spent once, and at 85 C it leaks away during a slow
 ramp, so the start-up re-arms: a diode-connected hv PMOS from the PTAT cascode
@@ -119,7 +119,8 @@ dropped. A pair from the cascode gate straight to VSS gave a start-up current
 too small to restart the core within 50 us at tt and below, and a comparison
 of one PTAT unit with a small CTAT copy, which lifted KICK when the PTAT half
 stopped while the CTAT half still ran, shortened the partial re-arm below
-(73.8 us at ss, 0 C, 56.7 us at tt, -40 C) but took 15 devices, about 5 nA and
+(73.8 us at ss, 0 C, 56.7 us at tt, -40 C, schematic runs of its bench on
+2026-12-23) but took 15 devices, about 5 nA and
 3,200 um2 of core. A long PMOS pull-up of a few nA, the architecture's
 example, would need several thousand um of hv PMOS gate length (five devices of 0.5 um
 by 100 um in series carry 95 nA at tt).
