@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import Reference
+from .blocks import Reference, Stimulator
 from .kit import KitError
 from .layout import Canvas
 from .primitives import BinaryArray, CapArray, DiffPair, GuardRing, Mirror, RatioMirror, Resistor, RuleError, Transistor
@@ -17,6 +17,7 @@ SOURCES = {
     Transistor: "bazaarcells/primitives/device.py",
     Resistor: "bazaarcells/primitives/resistor.py",
     Reference: "bazaarcells/blocks/reference.py",
+    Stimulator: "bazaarcells/blocks/stimulator.py",
 }
 
 # the channel's ramp capacitor: sizing.ramp() gives 27 units of 10 um for 4 pF
@@ -43,6 +44,9 @@ SIGNED_OFF = (
     # the channel's blocks, each signed off in its own configuration
     Reference(),
 )
+
+# blocks that have a schematic and no layout yet: only their netlists are written
+SCHEMATIC_ONLY = (Stimulator(),)
 
 # non-default instances, signed off for drc and lvs in signoff/variants.toml
 SMALL_RING = GuardRing(width=0.3, clearance=0.27)
@@ -126,7 +130,7 @@ VARIANTS = (
 
 def cells(variants=False):
     """Every instance to build, by cell name."""
-    return {instance.name: instance for instance in (VARIANTS if variants else SIGNED_OFF)}
+    return {instance.name: instance for instance in (VARIANTS if variants else SIGNED_OFF + SCHEMATIC_ONLY)}
 
 
 def header(instance):
@@ -145,12 +149,17 @@ def build(names, gds_dir, netlist_dir, variants=False):
     netlist_dir.mkdir(parents=True, exist_ok=True)
     for name in names:
         instance = table[name]
+        netlist = netlist_dir / f"{name}.spice"
+        if instance in SCHEMATIC_ONLY:
+            netlist.write_text(header(instance) + instance.netlist())
+            print(f"built {name}: {netlist} (no layout yet)")
+            continue
         canvas = Canvas()
         cell = instance.draw(canvas)
         canvas.flatten(cell)
         canvas.write(cell, gds_dir / f"{name}.gds")
-        (netlist_dir / f"{name}.spice").write_text(header(instance) + instance.netlist())
-        print(f"built {name}: {gds_dir / name}.gds, {netlist_dir / name}.spice")
+        netlist.write_text(header(instance) + instance.netlist())
+        print(f"built {name}: {gds_dir / name}.gds, {netlist}")
 
 
 def main(argv=None):
