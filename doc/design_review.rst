@@ -8,14 +8,19 @@ locked limits. They worked concrete cases (headroom, range, stability, start-up
 and the budgets) with the kit's models, and the architecture was then fixed.
 
 So far the primitives, the binary array with its gain-boosted cascode, the
-reference with its mirror bank and the sizing code (``doc/sizing.rst``)
-exist. The rect loop, the OTA, the ramp generator, the stimulator, the
-sequencer and the pulse, rect and loop benches are not built, so R1, R2, R4
-and R9 are covered in part, by the sizing code's own checks and the array's
-benches, and every other case by a bench or row that is not built yet. The
-stimulator's rows stand in ``signoff/pending`` until it is built. A review of
-the built array added R10 and R11, and a review of the reference and of the
-ramp's temperature law added R15 to R23, each below the first table.
+reference with its mirror bank, the sizing code (``doc/sizing.rst``) and the
+stimulator's schematic exist. The schematic joins the reference, the array,
+the rect loop, the shared OTA and the VG selector
+(``doc/datasheets/stimulator.rst``), and its rect, compliance, power, loop
+and operating-point benches meet their rows on the schematic at the three
+locked corners (``signoff run signoff/stimulator.toml``, 2026-12-23). The
+ramp generator, the pulse bench, the sequencer and the stimulator's layout are
+not built. R1, R3, R4, R8 and R9 are therefore covered in part, and R5 to R7,
+R13, R14, R21 and R23 by a bench or row that is not built yet. The
+stimulator's rows stand in ``signoff/pending`` until it is laid out. A review
+of the built array and of the analog core added R10 to R14, and a review of
+the reference and of the ramp's temperature law added R15 to R23, each below
+the first table.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +44,12 @@ ramp's temperature law added R15 to R23, each below the first table.
        width for 16.67 at tt on the drawn leg of 16 fingers (6 segments of
        59.7 um, 179.1 um2) and compares the ratio with ngspice at the three
        locked corners and at the two crossings (``make check-sizing``, within
-       0.4%; ngspice gives 16.42 to 16.96). The rect bench at the locked corners
-       and the crossings and the 40-sample Monte Carlo follow when the
-       stimulator is built (``stimulator:spec:full_scale``,
-       ``stimulator:spec:full_scale_sigma``).
+       0.4%; ngspice gives 16.42 to 16.96). On the stimulator's schematic the
+       rect bench meets the full_scale row at the locked corners (R16), and
+       the 40-sample Monte Carlo gives a sigma / mean of 2.01% against 5%
+       (``stimulator:spec:full_scale_sigma``). The rect bench at the
+       crossings follows with the corner study
+       (``release:study:crossings``).
    * - R2
      - Both loop amplifiers sense nodes near 0.2 V, but the OTA must drive
        1.30 V (tt) to 1.55 V (ss, -40 C) and the gain-boost amplifier 0.83 to
@@ -58,8 +65,15 @@ ramp's temperature law added R15 to R23, each below the first table.
        drives 0.933 V with 2.04 V of margin, and it reaches 2.97 V (rows
        boost_reach, boost_margin and boost_cold_margin of
        ``signoff/primitives.toml``). The array_compliance row holds with
-       0.25 to 0.27% of drift. The OTA's figures and the channel's compliance
-       row follow when the stimulator is built
+       0.25 to 0.27% of drift. On the stimulator's schematic
+       ``benches/stimulator_op.sp`` prints the OTA's output at the rect level
+       (1.22 V at tt, 1.48 V at ss, -40 C, 2.97 V), its top (2.80 V at
+       slow_hot the lowest, row ota_top, at least 1.8 V) and its margin
+       above that output (1.60 V at slow_hot and 1.37 V at ss, -40 C,
+       2.97 V, rows ota_margin and ota_cold_margin, at least 0.2 V), and the
+       gain-boost amplifier's margin on the channel's own set-point (2.07 V
+       the least, rows boost_margin and boost_cold_margin). The channel's
+       compliance row holds with 0.24 to 0.28% of drift
        (``stimulator:spec:compliance``).
    * - R3
      - The rect loop had two high-impedance nodes, the OTA output and the
@@ -69,10 +83,12 @@ ramp's temperature law added R15 to R23, each below the first table.
      - Block does not work.
      - Buffered diode. The stack feeds a replica cascode whose drain drives
        the buffer, and the OTA holds the replica source at 0.2 V through the
-       replica cascode gate.
-     - Loop bench with the loop_margin row (45 degrees at codes 0 and 15) and
-       a rect-step transient, when the stimulator is built
-       (``stimulator:spec:loop_margin``).
+       replica cascode gate (since R13 a replica boost amplifier of its own).
+     - The loop bench (``benches/stimulator_loop.sp``) with the loop_margin
+       row (45 degrees at codes 0 and 15), met on the stimulator's schematic
+       with at least 54.02 degrees for the rect loop at the locked corners
+       (R12, ``stimulator:spec:loop_margin``). The rect-step transient is not
+       built yet.
    * - R4
      - In idle the cascode gate was pulled to VSS, and the break-before-make
        gaps of the sequencer decoded as idle. After the rise start Iout stayed
@@ -149,11 +165,14 @@ ramp's temperature law added R15 to R23, each below the first table.
        row at the three locked corners follows when the stimulator is built
        (``stimulator:spec:charge``).
 
-Review of the built array
-=========================
+Review of the built array and of the analog core
+=================================================
 
 The signed-off binary array was later worked through by simulation on its
-extracted and schematic netlists at four corners. Two cases failed.
+extracted and schematic netlists at four corners, and two cases failed (R10
+and R11). A second reviewer, who had only the requirements and the plan,
+worked the rect loop and the shared OTA before they were built and found R12
+to R14.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +242,54 @@ extracted and schematic netlists at four corners. Two cases failed.
        ramp current became PTAT (R15), and is binding again. At the new rise
        start the run of 2026-12-23 gives 5.1, 4.3 and 12.1 us for code 1 and
        2.1, 0.93 and 3.2 us for code 15.
+   * - R12
+     - The rect loop broken at the stack's gate in rect, with 4 pF on VG,
+       had a phase margin of -6 degrees at tt and code 15, -7.5 degrees at tt
+       and code 0, and -5.4 to -8.5 degrees at the other corners. The
+       buffer's pole, loaded by the legs' 2.74 pF of gate, falls below the
+       crossover that the stack's gm sets at D.
+     - The binding loop_margin row fails, and rect oscillates.
+     - About 3 pF from D to ground as the dominant pole (49 to 59 degrees at
+       the three corners), raised to about 8 pF by R20.
+     - The loop bench (``benches/stimulator_loop.sp``) and the loop_margin
+       row on the stimulator's schematic, with 54 units of cap_cmim (about
+       8 pF) at D and a cap_cmim of the ramp capacitor's area on VGR. The
+       rect loop's margin is 56.51, 58.68 and 54.02 degrees at tt, slow_hot
+       and fast_cold, and at tt the rect loop at code 15 is the weakest of
+       every case (crossover at 150 kHz). The smallest margin of all three
+       loops is 52.67 degrees, in the gain-boost loop at fast_cold
+       (``stimulator:spec:loop_margin``, ``signoff run
+       signoff/stimulator.toml``, schematic, 2026-12-23).
+   * - R13
+     - One OTA served both the rect loop and the ramp follower. During the
+       rise the stack's gate followed the low VG and D went to VDDH, and at
+       the rise-to-rect edge VG jumped to 1.32 V. That put 3.3 mA into the
+       load and 31 nC into the first 10 us of rect, against a pulse of
+       15 nC.
+     - The binding charge row fails.
+     - The rect loop runs in every phase with its own buffer (VGR), the
+       shared OTA is only the ramp follower (VGF), and VG is switched
+       between the two.
+     - The split into two loops is built in the stimulator's schematic. The
+       rect loop holds VGR in every phase, the OTA follows VC on VGF, and
+       PHI_RECT switches VG between them
+       (``doc/datasheets/stimulator.rst``). The edge bench that prints D and
+       the peak current at each edge, and the pulse bench's charge row,
+       come with the ramp generator and are not built yet
+       (``stimulator:spec:charge``).
+   * - R14
+     - For the same cause, at the rect-to-fall edge the OTA's output had to
+       move 0.5 V, its buffer turned off, and Iout fell from 106 uA to
+       0.35 uA for about 4.5 us.
+     - edge_settling misses, and 1% of the charge is lost.
+     - As R13, so the OTA never changes its job. Its offset sets the step at
+       each switch, so its input pair is sized for an offset sigma of at
+       most 0.5 mV.
+     - The split of R13. The OTA's pair has 200 um2 of gate per side, for an
+       offset sigma of 0.45 mV by the hv PMOS matching law. The edge bench
+       of the ramp generator and rise_end over the Monte Carlo are not built
+       yet (``stimulator:spec:edge_settling``,
+       ``stimulator:spec:rise_end``).
 
 Review of the reference and of the ramp's temperature law
 =========================================================
@@ -273,9 +340,11 @@ to the reference.
        16 fingers (6 segments of 59.7 um).
      - The stack check of ``make check-sizing`` (ngspice 16.62, 16.42 and
        16.96 at the locked corners, within 0.34% of the sizing code), which
-       prints the full scale at 400 nA (99.75, 98.50 and 101.74 uA). The
-       channel's full_scale row follows with the rect loop
-       (``stimulator:spec:full_scale``).
+       prints the full scale at 400 nA (99.75, 98.50 and 101.74 uA). On the
+       stimulator's schematic the rect bench gives a full scale of 99.88,
+       95.40 and 105.13 uA at tt, slow_hot and fast_cold, against 85 to
+       115 uA (``stimulator:spec:full_scale``, ``signoff run
+       signoff/stimulator.toml``, 2026-12-23).
    * - R17
      - The start-up kick is charged from the supply ramp, so it fires once.
        On a 100 ms VDDH ramp its gate reaches 1.22 V at 27 C but 0.06 V at
@@ -334,8 +403,10 @@ to the reference.
      - The binding loop_margin row fails.
      - About 8 pF at D (54 degrees at tt), or C joined to VGR through a
        series resistance that hides it above the crossover.
-     - The loop bench with C on VGR at codes 0 and 15, with the rect loop
-       (``stimulator:spec:loop_margin``). Not built yet.
+     - The loop bench with a cap_cmim of the ramp capacitor's area
+       (27 units) on VGR at codes 0 and 15, and 54 units of cap_cmim (about
+       8 pF) at D, with the figures of R12
+       (``stimulator:spec:loop_margin``).
    * - R21
      - The plan switched the 6 nA ramp sources on only for the prime, rise
        and fall. A down source switched at its gate takes 33 us to come
@@ -360,10 +431,13 @@ to the reference.
        200 nA, and the whole cell draws 2.299, 2.289 and 2.284 uA at the
        locked corners with its ports held, against 2.442, 2.419 and
        2.442 uA before (``signoff run signoff/reference.toml``, 2026-12-23;
-       bank_ratio 0.16 to 0.17%). The OTA and the power bench with the
-       current of each part follow with the rect loop
+       bank_ratio 0.16 to 0.17%). On the stimulator's schematic the power
+       bench draws 3.856 uA at tt, 12.725 uW against 15 uW, and 11.365 and
+       14.063 uW at slow_hot and fast_cold against 25 uW
        (``stimulator:spec:static_power_typical``,
-       ``stimulator:spec:static_power``).
+       ``stimulator:spec:static_power``, ``signoff run
+       signoff/stimulator.toml``, 2026-12-23). The bench prints the total
+       only, not the current of each part.
    * - R23
      - rise_end at fast_cold is 5.3% at one sigma (a 1% ratio of the ramp
        sources times 5.0 e-folds, with 0.5 mV of OTA offset), above the
@@ -377,9 +451,9 @@ Second review
 =============
 
 Three more cases were found later by reading the plan and the specification.
-Nothing was simulated for them, and because the stimulator does not exist, no
-simulation can show them yet. Each case sets a rule that the stimulator must
-follow. The pending list can only narrow the rows of the locked list, so each
+Nothing was simulated for them, and no simulation can show them until the
+ramp generator, the pulse bench and the channel's start-up bench exist. Each
+case sets a rule that the stimulator must follow. The pending list can only narrow the rows of the locked list, so each
 case is named in the reason of the row that the stimulator must close, and that
 row stays in ``signoff/pending`` until a bench shows the rule is met.
 
@@ -414,7 +488,9 @@ row stays in ``signoff/pending`` until a bench shows the rule is met.
        high, VC falls by about 315 mV and the rise ends about 100 times too
        low. Arm (ACTIVE high with every select low) cannot be told from a
        break-before-make gap, so VG would float for 10 us.
-     - Not built yet.
+     - The stimulator's schematic has the separate selects, and its truth
+       table is in ``doc/datasheets/stimulator.rst``. The ramp generator's
+       switches and the sequencer are not built yet.
      - Separate select inputs for prime tracking, prime discharge and arm.
        One truth table gives the states of the OTA, capacitor, ramp-source
        and leg switches for every input combination, idle and gaps included.
@@ -435,7 +511,7 @@ row stays in ``signoff/pending`` until a bench shows the rule is met.
        I_REF reads 1e6 us. The fault ``startup_gate_grounded`` (the start-up
        device's gate on VSS) must fail ``startup_ramp``
        (``doc/datasheets/reference.rst``). The channel's own EN toggle bench
-       waits for the stimulator.
+       is not written yet.
      - A transient bench ramps VDDH from 0 V with every node discharged and
        then toggles EN, at every locked corner and at ss, -40 C, 2.97 V.
        I_REF must settle within a stated time from EN to the prime.
