@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -46,7 +45,10 @@ def run(deck_text, folder, corner=None, timeout=TIME_LIMIT):
     kit = find_kit()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.ngspice_dir / ".spiceinit", folder / ".spiceinit")
+    # ngspice sets its OpenMP threads from num_threads, 2 unless set, and not from
+    # OMP_NUM_THREADS, so the copy holds every run to one thread
+    init = (kit.ngspice_dir / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     if corner is not None:
         (folder / "corner.inc").write_text(corner.lines())
     deck = folder / "deck.sp"
