@@ -50,9 +50,11 @@ biased with 50 nA from IREPLICA and draws 200 nA in all.
 
 The hold capacitor on D (54 units of 10 um by 10 um cap_cmim, about 8 pF) is
 the loop's dominant pole. In rect and in the prime's tracking the ramp
-capacitor is on VGR as well, and the loop bench includes it. With 3 pF at D a
-scratch run of the loop bench gave 35 degrees at tt and code 15, and with 8 pF
-it gave 56.7 degrees, in line with the design review (R20).
+capacitor is on VGR as well, and the loop bench includes it. Scratch AC runs
+with the loop bench's method on a hand-written netlist of the same loop
+(2026-12-23, before the rect buffer was widened) gave 35.1 degrees at tt and
+code 15 with 3 pF at D and 56.7 degrees with 8 pF, and at least 56.3 degrees
+with 8 pF at slow_hot and fast_cold, in line with the design review (R20).
 
 Shared OTA
 ----------
@@ -557,6 +559,46 @@ The -40 C column of the OTA top carries no row. The stack port holds its
 current within 0.1% while D stays at least 0.57 V below VDDH at ss, -40 C and
 2.97 V, well inside the 1.0 V of the rect_headroom rows.
 
+Crossings
+=========
+
+Outside CI, ``python3 -m bazaarcells.checks.channel --crossings`` ran the rect
+bench once on the schematic at the four crossings of resistor and MOS corners
+(2026-12-23), at code 4 and at the trim code that the reference's own trim
+bench gives there (``reference.nearest_code``, the codes of the reference's
+datasheet). Untrimmed, full scale leaves the 85 to 115 uA of its row at every
+crossing, and the trim code brings it back within 3.7% of 100 uA. DNL and
+monotonicity hold everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Full scale at code 4
+     - Trim code
+     - Full scale there
+     - Largest DNL there
+   * - ss MOS, bcs rppd and cmim, -40 C, 3.63 V
+     - 122.40 uA
+     - 1
+     - 103.05 uA
+     - 0.00015 LSB
+   * - ss MOS, bcs rppd and cmim, 85 C, 3.63 V
+     - 118.83 uA
+     - 1
+     - 99.92 uA
+     - 0.00013 LSB
+   * - ff MOS, wcs rppd and cmim, -40 C, 2.97 V
+     - 84.41 uA
+     - 7
+     - 103.64 uA
+     - 0.00006 LSB
+   * - ff MOS, wcs rppd and cmim, 85 C, 2.97 V
+     - 82.05 uA
+     - 7
+     - 100.88 uA
+     - 0.00007 LSB
+
 Open items
 ==========
 
@@ -568,9 +610,24 @@ Open items
   as do the edge bench that shows the split of the two loops at each phase
   edge (design review, R13 and R14) and the ramp-short fault.
 - The channel's own EN toggle start-up bench is not written.
-- The power bench prints the total supply current only, not the current of
-  each part.
-- The crossing study of the rect bench is described in ...
+- The power bench prints the total supply current only. The current of each
+  part is compared with the architecture's budget by
+  ``tests/test_stimulator_sim.py`` on a copy of the netlist with one supply
+  per block (tt, 2026-12-23): the reference with its bank draws 2.302 uA
+  against 2.39, the binary array 0.493 against 0.45 (its idle replica
+  cascode carries 38.5 nA that the budget has no row for), the rect loop
+  0.552 against 0.50 (the replica boost amplifier draws 253 nA against its
+  200 nA row) and the shared OTA 0.508 against 0.50.
+- The OTA's offset. The pair alone is sized for 0.45 mV, but a scratch
+  40-sample Monte Carlo of the whole OTA at tt (schematic, VC at 0.45 V,
+  2026-12-23) gave a sigma of 0.86 mV, because the folding sinks and the PMOS
+  load add their own. That is above the 0.5 mV that the ramp budget takes
+  for rise_end. Two longer loads were tried in the same way: sinks of 8
+  devices in series with loads of 2 gave 0.75 mV, and sinks of 8 with loads
+  of 4 gave 0.52 mV, but with the latter the operating points of the loop and
+  channel_op benches failed at tt and fast_cold, so the OTA was kept as it is.
+  The ramp generator's rise_end figure over the Monte Carlo will show the
+  effect.
 - CI time. The rect bench's 40-sample Monte Carlo takes about 33
   CPU-minutes, and each of its 16 operating points needs ngspice's dynamic
   gmin stepping.
