@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +8,7 @@ from bazaarcells.checks import charge
 from bazaarcells.fit import locked_corners
 from bazaarcells.primitives import BinaryArray
 from bazaarcells.waveform import read_wrdata
+from netlists import bench_parameter
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("array_edge.sp", "array_op.sp")
@@ -22,15 +22,6 @@ def deck(text, netlist):
     return "\n".join([lines[0], ".include corner.inc", netlist, *lines[1:]]) + "\n"
 
 
-def bench_efolds(name, vdd):
-    """The rise-start e-folds that a bench's own expression picks at a supply."""
-    text = (ROOT / "benches" / name).read_text()
-    match = re.search(r"\.param efolds = \{vdd < ([\d.]+) \? ([\d.]+) : vdd > ([\d.]+) \? ([\d.]+) : ([\d.]+)\}", text)
-    assert match, f"{name} holds no efolds expression"
-    low, slow, high, fast, typical = map(float, match.groups())
-    return slow if vdd < low else fast if vdd > high else typical
-
-
 @pytest.mark.parametrize("name", BENCHES)
 @pytest.mark.parametrize("corner", locked_corners(), ids=lambda corner: corner.name)
 def test_bench_rise_start_is_the_charge_checks(name, corner):
@@ -38,14 +29,15 @@ def test_bench_rise_start_is_the_charge_checks(name, corner):
     law = table.law(corner.name)
     ramp = sizing.ramp(period=charge.PHASE, table=table)
     expected = ramp.efolds(law, corner.res, corner.cap, table=table)
-    assert bench_efolds(name, corner.vdd) == pytest.approx(expected, abs=0.001)
+    assert bench_parameter(name, "efolds", corner.vdd) == pytest.approx(expected, abs=0.001)
 
 
 def test_fast_cold_starts_lowest():
     # 0.01470 of the PTAT branch, 2.0445 n UT / 163.93 kOhm at bcs and -40 C, for 100 us
     # into 3.6882 pF at bcs: 0.01470 x 2.0445 x 100 us / (163.93 kOhm x 3.6882 pF) by hand
-    assert bench_efolds("array_edge.sp", 3.63) == pytest.approx(4.970, abs=0.01)
-    assert bench_efolds("array_edge.sp", 3.63) > bench_efolds("array_edge.sp", 3.3) > bench_efolds("array_edge.sp", 2.97)
+    assert bench_parameter("array_edge.sp", "efolds", 3.63) == pytest.approx(4.970, abs=0.01)
+    efolds = [bench_parameter("array_edge.sp", "efolds", vdd) for vdd in (3.63, 3.3, 2.97)]
+    assert efolds[0] > efolds[1] > efolds[2]
 
 
 def run_edge(tmp_path, stop=None):

@@ -12,6 +12,7 @@ from bazaarcells.blocks.reference import BANK, PORTS, PROBES
 from bazaarcells.checks.reference import HELD, nearest_code
 from bazaarcells.layout import Canvas
 from bazaarcells.primitives import Resistor, RuleError
+from netlists import subcircuits
 
 MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd"}
 # nets that join two or more cells and are no port, labelled on their channel track
@@ -23,13 +24,6 @@ CASCODE_GATES = ("ibank_top", "xfeed_low")
 DIODE_FEEDS = {"xfeed": "xfeed_low"}
 
 Mos = namedtuple("Mos", "drain gate source body model w l fingers")
-
-
-def subcircuits(text):
-    cells = {}
-    for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text, re.M | re.S):
-        cells[match[1]] = (match[2].split(), match[3].strip().splitlines())
-    return cells
 
 
 def transistors():

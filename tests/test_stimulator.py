@@ -14,6 +14,7 @@ from bazaarcells.checks.stack import REFERENCE_CURRENT, SEGMENTS, TARGET
 from bazaarcells.fit import locked_corners
 from bazaarcells.kit import find_kit
 from bazaarcells.primitives import CapArray, DiffPair, RuleError
+from netlists import bench_parameter, subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ("stimulator_rect.sp", "stimulator_compliance.sp", "stimulator_power.sp", "stimulator_loop.sp",
@@ -21,13 +22,6 @@ BENCHES = ("stimulator_rect.sp", "stimulator_compliance.sp", "stimulator_power.s
 RISE_START_BENCHES = ("stimulator_power.sp", "stimulator_loop.sp", "stimulator_op.sp")
 
 Mos = namedtuple("Mos", "drain gate source body model w l fingers")
-
-
-def subcircuits(text):
-    cells = {}
-    for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text, re.M | re.S):
-        cells[match[1]] = (match[2].split(), match[3].strip().splitlines())
-    return cells
 
 
 def transistors(cell, text):
@@ -206,14 +200,6 @@ def test_hold_and_compensation_capacitors():
 def test_refusals(block, change, message):
     with pytest.raises(RuleError, match=message):
         dataclasses.replace(block(), **change).netlist()
-
-
-def bench_parameter(name, parameter, vdd):
-    text = (ROOT / "benches" / name).read_text()
-    match = re.search(rf"\.param {parameter} = \{{vdd < ([\d.]+) \? ([\d.]+) : vdd > ([\d.]+) \? ([\d.]+) : ([\d.]+)\}}", text)
-    assert match, f"{name} holds no {parameter} expression"
-    low, slow, high, fast, typical = map(float, match.groups())
-    return slow if vdd < low else fast if vdd > high else typical
 
 
 @pytest.mark.parametrize("name", RISE_START_BENCHES)

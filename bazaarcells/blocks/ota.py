@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..layout import RuleError
 from ..primitives import CapArray, DiffPair
-from ..primitives.rows import Block, Device, Row
+from ..primitives.rows import Block, Device, Row, check_positive
 
 PORTS = ("VDDH", "VSS", "EN", "ENB", "IOTA", "VC", "VGF")
 
@@ -42,10 +42,7 @@ class SharedOta:
     name: str = "shared_ota"
 
     def check(self):
-        for label in ("tail_units", "sink_series", "cascode_fingers", "buffer_fingers"):
-            value = getattr(self, label)
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise RuleError(f"shared OTA {label} must be a positive whole number, got {value!r}")
+        check_positive("shared OTA", self, ("tail_units", "sink_series", "cascode_fingers", "buffer_fingers"))
         if self.pair.kind != "pmos":
             raise RuleError("the shared OTA's inputs sit at 0.3 to 0.8 V, so its pair must be pmos")
         if self.compensation.ports() != ("GF", "VSS"):

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..layout import RuleError
 from ..primitives import CapArray, DiffPair
-from ..primitives.rows import Block, Device, Row
+from ..primitives.rows import Block, Device, Row, check_positive
 
 PORTS = ("VDDH", "VSS", "EN", "ENB", "D", "VGR", "IREPLICA", "VSET")
 
@@ -41,10 +41,7 @@ class RectLoop:
     name: str = "rect_loop"
 
     def check(self):
-        for label in ("segments", "segment_fingers", "buffer_fingers", "tail_units"):
-            value = getattr(self, label)
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise RuleError(f"rect loop {label} must be a positive whole number, got {value!r}")
+        check_positive("rect loop", self, ("segments", "segment_fingers", "buffer_fingers", "tail_units"))
         if self.pair.kind != "pmos":
             raise RuleError("the replica boost amplifier senses the stack's top near 0.2 V, so its pair must be pmos")
         if self.hold.ports() != ("D", "VSS"):

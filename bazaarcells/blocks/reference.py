@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 from ..layout import RuleError
 from ..primitives import RatioMirror, Resistor
 from ..primitives.isolation import Isolation
-from ..primitives.rows import Block, Device, Row
+from ..primitives.rows import Block, Device, Row, check_positive
 from .assembly import CELL_GAP, Placed, assemble
 
 # the mirror bank's ports: what each sources or sinks at code 4, the voltage the benches
@@ -87,10 +87,7 @@ class Reference:
     name: str = "reference"
 
     def check(self):
-        for label in ("pair_fingers", "ratio", "follower_fingers", "detect_fingers", "r2_strings", "pair_rows"):
-            value = getattr(self, label)
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise RuleError(f"reference {label} must be a positive whole number, got {value!r}")
+        check_positive("reference", self, ("pair_fingers", "ratio", "follower_fingers", "detect_fingers", "r2_strings", "pair_rows"))
         check_units("ptat_units", self.ptat_units)
         check_units("ctat_units", self.ctat_units)
         for resistor in (self.r1, self.r2):

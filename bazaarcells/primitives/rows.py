@@ -246,6 +246,14 @@ def check_device_fields(owner, kind, name, w, l):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise RuleError(f"{owner} {field_name} must be a number of microns, got {value!r}")
 
+def check_positive(owner, instance, labels):
+    """Refuses any of the named fields that is not a whole number of at least 1."""
+    for label in labels:
+        value = getattr(instance, label)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise RuleError(f"{owner} {label} must be a positive whole number, got {value!r}")
+
+
 def check_count(name, value, least, most):
     if isinstance(value, bool) or not isinstance(value, int) or not least <= value <= most:
         raise RuleError(f"{name} must be a whole number from {least} to {most}, got {value!r}")
