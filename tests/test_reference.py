@@ -1,6 +1,5 @@
 import dataclasses
 import re
-from collections import namedtuple
 from pathlib import Path
 
 import klayout.db as db
@@ -12,7 +11,7 @@ from bazaarcells.blocks.reference import BANK, PORTS, PROBES
 from bazaarcells.checks.reference import HELD, nearest_code
 from bazaarcells.layout import Canvas
 from bazaarcells.primitives import Resistor, RuleError
-from netlists import subcircuits
+from netlists import subcircuits, transistors as netlist_transistors
 
 MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd"}
 # nets that join two or more cells and are no port, labelled on their channel track
@@ -23,19 +22,9 @@ CASCODE_GATES = ("ibank_top", "xfeed_low")
 # the node that feeds each diode, through the diode-connected cascode above it
 DIODE_FEEDS = {"xfeed": "xfeed_low"}
 
-Mos = namedtuple("Mos", "drain gate source body model w l fingers")
-
-
 def transistors():
     """The reference's MOS lines by instance name, widths as the total over the fingers."""
-    devices = {}
-    for line in subcircuits(Reference().netlist())["reference"][1]:
-        words = line.split()
-        if words[5] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            continue
-        size = dict(word.split("=") for word in words[6:])
-        devices[words[0]] = Mos(*words[1:6], float(size["w"].rstrip("u")), float(size["l"].rstrip("u")), int(size["ng"]))
-    return devices
+    return netlist_transistors("reference", Reference().netlist())
 
 
 def test_ports_and_cells():

@@ -1,7 +1,6 @@
 import dataclasses
 import math
 import re
-from collections import namedtuple
 from pathlib import Path
 
 import pytest
@@ -14,26 +13,12 @@ from bazaarcells.checks.stack import REFERENCE_CURRENT, SEGMENTS, TARGET
 from bazaarcells.fit import locked_corners
 from bazaarcells.kit import find_kit
 from bazaarcells.primitives import CapArray, DiffPair, RuleError
-from netlists import bench_parameter, subcircuits
+from netlists import bench_parameter, subcircuits, transistors
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ("stimulator_rect.sp", "stimulator_compliance.sp", "stimulator_power.sp", "stimulator_loop.sp",
            "stimulator_op.sp")
 RISE_START_BENCHES = ("stimulator_power.sp", "stimulator_loop.sp", "stimulator_op.sp")
-
-Mos = namedtuple("Mos", "drain gate source body model w l fingers")
-
-
-def transistors(cell, text):
-    devices = {}
-    for line in subcircuits(text)[cell][1]:
-        words = line.split()
-        if len(words) < 6 or words[5] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            continue
-        size = dict(word.split("=") for word in words[6:])
-        devices[words[0]] = Mos(*words[1:6], float(size["w"].rstrip("u")), float(size["l"].rstrip("u")), int(size["ng"]))
-    return devices
-
 
 def test_top_ports_and_cells():
     cells = subcircuits(Stimulator().netlist())
