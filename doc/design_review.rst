@@ -286,7 +286,10 @@ to R14.
        each switch, so its input pair is sized for an offset sigma of at
        most 0.5 mV.
      - The split of R13. The OTA's pair has 200 um2 of gate per side, for an
-       offset sigma of 0.45 mV by the hv PMOS matching law. The edge bench
+       offset sigma of 0.45 mV by the hv PMOS matching law. With its folding
+       sinks and load, the whole OTA's offset sigma is 0.86 mV (a scratch
+       40-sample Monte Carlo at tt on the schematic, 2026-12-23), which the
+       stimulator's datasheet lists as open. The edge bench
        of the ramp generator and rise_end over the Monte Carlo are not built
        yet (``stimulator:spec:edge_settling``,
        ``stimulator:spec:rise_end``).
