@@ -46,7 +46,7 @@ the first table.
        locked corners and at the two crossings (``make check-sizing``, within
        0.4%; ngspice gives 16.42 to 16.96). On the stimulator's schematic the
        rect bench meets the full_scale row at the locked corners (R16), and
-       the 40-sample Monte Carlo gives a sigma / mean of 2.01% against 5%
+       the 40-sample Monte Carlo gives a sigma / mean of 2.00% against 5%
        (``stimulator:spec:full_scale_sigma``). The rect bench at the
        crossings follows with the corner study
        (``release:study:crossings``).
@@ -257,7 +257,7 @@ to R14.
        rect loop's margin is 56.51, 58.68 and 54.02 degrees at tt, slow_hot
        and fast_cold, and at tt the rect loop at code 15 is the weakest of
        every case (crossover at 150 kHz). The smallest margin of all three
-       loops is 52.67 degrees, in the gain-boost loop at fast_cold
+       loops is 52.66 degrees, in the gain-boost loop at fast_cold
        (``stimulator:spec:loop_margin``, ``signoff run
        signoff/stimulator.toml``, schematic, 2026-12-23).
    * - R13
@@ -287,7 +287,7 @@ to R14.
        most 0.5 mV.
      - The split of R13. The OTA's pair has 200 um2 of gate per side, for an
        offset sigma of 0.45 mV by the hv PMOS matching law. With its folding
-       sinks and load, the whole OTA's offset sigma is 0.86 mV (a scratch
+       sinks and mirror, the whole OTA's offset sigma is 0.70 mV (a scratch
        40-sample Monte Carlo at tt on the schematic, 2026-12-23), which the
        stimulator's datasheet lists as open. The edge bench
        of the ramp generator and rise_end over the Monte Carlo are not built
@@ -435,12 +435,15 @@ to the reference.
        locked corners with its ports held, against 2.442, 2.419 and
        2.442 uA before (``signoff run signoff/reference.toml``, 2026-12-23;
        bank_ratio 0.16 to 0.17%). On the stimulator's schematic the power
-       bench draws 3.856 uA at tt, 12.725 uW against 15 uW, and 11.365 and
-       14.063 uW at slow_hot and fast_cold against 25 uW
+       bench draws 3.856 uA at tt, 12.726 uW against 15 uW, and 11.365 and
+       14.065 uW at slow_hot and fast_cold against 25 uW
        (``stimulator:spec:static_power_typical``,
        ``stimulator:spec:static_power``, ``signoff run
        signoff/stimulator.toml``, 2026-12-23). The bench prints the total
-       only, not the current of each part.
+       only. ``tests/test_stimulator_sim.py`` compares the current of each
+       block with the budget on a copy of the netlist with one supply per
+       block: 2.302, 0.493, 0.552 and 0.508 uA for the reference, the array,
+       the rect loop and the OTA against 2.39, 0.45, 0.50 and 0.50.
    * - R23
      - rise_end at fast_cold is 5.3% at one sigma (a 1% ratio of the ramp
        sources times 5.0 e-folds, with 0.5 mV of OTA offset), above the

@@ -123,15 +123,22 @@ def test_ota_pair_offset_sigma_is_at_most_half_a_millivolt():
     assert sigma == pytest.approx(0.45e-3, abs=0.005e-3)
 
 
-def test_ota_sinks_are_long_series_stacks():
+def test_ota_sinks_and_loads_are_series_stacks_of_parallel_fingers():
     ota = SharedOta()
     devices = transistors("shared_ota", ota.netlist())
     for side in ("a", "b"):
         stack = [device for name, device in devices.items() if name.startswith(f"xsink_{side}")]
-        assert len(stack) == ota.sink_series == 4
-        assert all(device.gate == "NBIAS" and device.l == 10 for device in stack)
+        assert len(stack) == ota.sink_series == 8
+        assert all(device.gate == "NBIAS" and device.l == 10 and device.fingers == 2 and device.w == 8 for device in stack)
+        load = [device for name, device in devices.items() if name.startswith(f"xload_{side}") and "cascode" not in name]
+        assert len(load) == ota.load_series == 2
+        assert all(device.gate == "PA" and device.l == 10 and device.fingers == 2 and device.w == 4 for device in load)
     bias = [device for name, device in devices.items() if name.startswith("xbias") and device.gate == "NBIAS"]
-    assert len(bias) == 4 and all(device.w == ota.sink_w / 2 for device in bias)
+    assert len(bias) == 8 and all(device.w == ota.sink_w for device in bias)
+    # the sink's W/L is that of four single 4 um by 10 um fingers in series, at four times their gate area
+    sink = [device for name, device in devices.items() if name.startswith("xsink_a")]
+    assert sink[0].w / sum(device.l for device in sink) == pytest.approx(4 / 40)
+    assert sum(device.w * device.l for device in sink) == pytest.approx(4 * 4 * 4 * 10)
 
 
 def test_vg_selector_switches_vgr_in_rect_and_vgf_otherwise():
@@ -168,7 +175,7 @@ def test_hold_and_compensation_capacitors():
     loop, ota = RectLoop(), SharedOta()
     for capacitor in (loop.hold, ota.compensation):
         capacitor.check(kit)
-    assert loop.hold.groups == (54,) and ota.compensation.groups == (7,)
+    assert loop.hold.groups == (54,) and ota.compensation.groups == (10,)
     assert "xhold D VSS cap_hold" in loop.netlist()
     assert "xcompensation GF VSS cap_compensation" in ota.netlist()
 
@@ -179,6 +186,7 @@ def test_hold_and_compensation_capacitors():
     (RectLoop, {"pair": DiffPair(kind="nmos")}, "must be pmos"),
     (RectLoop, {"hold": CapArray(groups=(2, 4))}, "one group"),
     (SharedOta, {"sink_series": 0}, "sink_series"),
+    (SharedOta, {"load_fingers": 1.5}, "load_fingers"),
     (SharedOta, {"pair": DiffPair(kind="nmos")}, "must be pmos"),
     (SharedOta, {"compensation": CapArray(groups=(3,), tops=("X",), bottom="VSS")}, "one group"),
 ])

@@ -20,15 +20,22 @@ class SharedOta:
     each sink keeps a drain voltage set by the cascode's gate-source voltage. A
     cascoded PMOS mirror folds the two branches into the output GF, which the
     compensation capacitor loads. The bank sinks the buffer's current from VGF.
+
+    The sinks and the mirror's units are series stacks of parallel fingers, which
+    keep a device's W/L at several times its gate area, so that their mismatch
+    adds less to the OTA's offset while their voltages stay as they were.
     """
 
     unit_w: float = 2.0
     unit_l: float = 10.0
+    load_series: int = 2
+    load_fingers: int = 2
     tail_units: int = 2
     pair: DiffPair = field(default_factory=lambda: DiffPair(kind="pmos", w=10.0, l=10.0, units=2))
     sink_w: float = 4.0
     sink_l: float = 10.0
-    sink_series: int = 4
+    sink_series: int = 8
+    sink_fingers: int = 2
     cascode_w: float = 10.0
     cascode_l: float = 0.5
     cascode_fingers: int = 2
@@ -37,28 +44,30 @@ class SharedOta:
     buffer_w: float = 10.0
     buffer_l: float = 1.0
     buffer_fingers: int = 2
-    compensation: CapArray = field(default_factory=lambda: CapArray(groups=(7,), tops=("GF",), bottom="VSS",
+    compensation: CapArray = field(default_factory=lambda: CapArray(groups=(10,), tops=("GF",), bottom="VSS",
                                                                     name="cap_compensation"))
     name: str = "shared_ota"
 
     def check(self):
-        check_positive("shared OTA", self, ("tail_units", "sink_series", "cascode_fingers", "buffer_fingers"))
+        check_positive("shared OTA", self, ("tail_units", "sink_series", "sink_fingers", "load_series", "load_fingers",
+                                           "cascode_fingers", "buffer_fingers"))
         if self.pair.kind != "pmos":
             raise RuleError("the shared OTA's inputs sit at 0.3 to 0.8 V, so its pair must be pmos")
         if self.compensation.ports() != ("GF", "VSS"):
             raise RuleError(f"the compensation capacitor must be one group from GF to VSS, got {self.compensation.ports()}")
 
-    def series(self, name, drain, gate, width):
-        """A long device as sink_series devices in series, from drain to VSS."""
-        nodes = [drain] + [f"{name}_{index}" for index in range(1, self.sink_series)] + ["VSS"]
-        return tuple(Device(f"{name}{index}", nodes[index], gate, nodes[index + 1], width, self.sink_l)
-                     for index in range(self.sink_series))
+    def series(self, name, drain, gate, source, width, length, count, fingers=1):
+        """A long device as count devices in series, from drain to source."""
+        nodes = [drain] + [f"{name}_{index}" for index in range(1, count)] + [source]
+        return tuple(Device(f"{name}{index}", nodes[index], gate, nodes[index + 1], width, length, fingers)
+                     for index in range(count))
 
     def nmos_rows(self):
         # the bias stack carries one unit, half of each sink's current, at the sinks' density
-        sinks = (*self.series("sink_a", "FA", "NBIAS", self.sink_w),
-                 *self.series("sink_b", "FB", "NBIAS", self.sink_w),
-                 *self.series("bias", "NBIAS", "NBIAS", self.sink_w / 2))
+        sink = (self.sink_l, self.sink_series, self.sink_fingers)
+        sinks = (*self.series("sink_a", "FA", "NBIAS", "VSS", self.sink_w, *sink),
+                 *self.series("sink_b", "FB", "NBIAS", "VSS", self.sink_w, *sink),
+                 *self.series("bias", "NBIAS", "NBIAS", "VSS", self.sink_w / 2, *sink))
         cascode = (self.cascode_w, self.cascode_l, self.cascode_fingers)
         others = (
             Device("cascode_a", "OA", "NBIAS", "FA", *cascode),
@@ -76,7 +85,8 @@ class SharedOta:
         load_cascode = (self.load_cascode_w, self.load_cascode_l)
         sources = (*tail[:half], Device("bias_in", "IOTA", "IOTA", "VDDH", *unit), *tail[half:],
                    Device("bias_feed", "NBIAS", "IOTA", "VDDH", *unit),
-                   Device("load_a", "PA", "PA", "VDDH", *unit), Device("load_b", "PB", "PA", "VDDH", *unit))
+                   *self.series("load_a", "PA", "PA", "VDDH", *unit, self.load_series, self.load_fingers),
+                   *self.series("load_b", "PB", "PA", "VDDH", *unit, self.load_series, self.load_fingers))
         others = (Device("load_cascode_a", "OA", "OA", "PA", *load_cascode),
                   Device("load_cascode_b", "GF", "OA", "PB", *load_cascode),
                   # EN low: the bias diode, the load's gates and its inner node held at VDDH

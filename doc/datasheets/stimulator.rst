@@ -63,13 +63,17 @@ The shared OTA is a folded cascode with an hv PMOS input pair (the diff_pair
 primitive, 2 units per side of 10 um by 10 um). Its bias enters a PMOS diode
 on IOTA, which the bank sinks at 50 nA, and PMOS units of 2 um by 10 um copy
 it. Two units form the tail (100 nA), and one feeds the NMOS bias stack. The
-folding sinks are 4 devices of 4 um by 10 um in series each, and the bias
-stack has the same form at half that width, so each sink carries 100 nA. The
+folding sinks are 8 devices in series, each of 2 fingers of 4 um by 10 um,
+and the bias stack has the same form at half that width, so each sink carries
+100 nA. The
 NMOS cascodes above the sinks (2 fingers of 10 um by 0.5 um) share the sinks'
 gate NBIAS, so each sink's drain sits one cascode gate-source voltage below
-NBIAS. A cascoded PMOS mirror (units of 2 um by 10 um under cascodes of 10 um
-by 1 um) folds the two branches into the output GF, which 7 units of cap_cmim
-(about 1 pF) load for compensation. The OTA has its own NMOS follower (2
+NBIAS. A cascoded PMOS mirror folds the two branches into the output GF,
+which 10 units of cap_cmim (about 1.5 pF) load for compensation. Each of the
+mirror's devices is 2 devices in series of 2 fingers of 2 um by 10 um, under
+a cascode of 10 um by 1 um. The sinks and the mirror's devices have the W/L
+of 4 and 1 single fingers in series, at 4 times their gate area, which
+lowers their share of the offset. The OTA has its own NMOS follower (2
 fingers of 10 um by 1 um) from GF to VGF, and the bank sinks its 200 nA
 (IBUFF).
 
@@ -77,7 +81,9 @@ The pair takes VC on its A side and VGF on its B side, so VGF follows VC. The
 OTA draws 300 nA and its follower 200 nA. The step of the current at each
 switch between VGR and VGF is set by the OTA's offset and the ramp error. The
 pair's offset sigma is 4.5 mV um x sqrt(2) / sqrt(200 um2) = 0.45 mV, under
-the 0.5 mV that the ramp budget allows.
+the 0.5 mV that the ramp budget allows. The whole OTA's offset sigma is
+0.70 mV (a scratch 40-sample Monte Carlo at tt on the schematic with VC at
+0.45 V, 2026-12-23), and the open items give the attempts.
 
 VG selector, set-point and ramp bias
 ------------------------------------
@@ -351,7 +357,7 @@ Figures
 =======
 
 The figures below are from ``signoff run signoff/stimulator.toml`` on
-2026-12-23, on the schematic, because the stimulator has no layout yet. Every
+2026-12-23 (the run after the OTA's sinks and mirror were enlarged), on the schematic, because the stimulator has no layout yet. Every
 row of the table is met on the schematic, and every row stays open in
 ``signoff/pending`` until the stimulator is laid out.
 
@@ -394,24 +400,24 @@ row of the table is met on the schematic, and every row stays open in
      - 0.282%
      - at most 2%
    * - power in idle at code 0 (static_power_typical, static_power)
-     - 12.725 uW
+     - 12.726 uW
      - 11.365 uW
-     - 14.063 uW
+     - 14.065 uW
      - at most 15 uW at tt, 25 uW at any corner
    * - supply current in idle at code 0
      - 3.856 uA
-     - 3.826 uA
-     - 3.874 uA
+     - 3.827 uA
+     - 3.875 uA
      -
    * - sigma / mean of the code 15 current, 40 samples (full_scale_sigma)
-     - 2.01%
+     - 2.00%
      -
      -
      - at most 5%
    * - smallest phase margin of the three loops (loop_margin)
      - 56.51 deg
      - 58.68 deg
-     - 52.67 deg
+     - 52.66 deg
      - at least 45 deg
 
 The rows exponential and charge and the stretch rows efficiency, droop,
@@ -434,13 +440,13 @@ needs the layout, so none of them is measured.
      - 67.75 deg, 116 kHz
      - 66.22 deg, 234 kHz
    * - OTA follower, code 15, VC at VGR's level
-     - 61.47 deg, 125 kHz
-     - 65.18 deg, 92 kHz
-     - 56.84 deg, 176 kHz
+     - 62.80 deg, 86 kHz
+     - 65.99 deg, 64 kHz
+     - 58.95 deg, 121 kHz
    * - gain boost, code 1, rise start, OUT = 2.8 V
-     - 60.48 deg, 204 kHz
-     - 69.49 deg, 178 kHz
-     - 52.67 deg, 209 kHz
+     - 60.50 deg, 204 kHz
+     - 69.50 deg, 178 kHz
+     - 52.66 deg, 208 kHz
 
 The OTA follower is weakest at code 15 with VC at VGR's level at every
 corner, and the gain-boost loop at code 1 with VC at the rise start and OUT at
@@ -541,18 +547,18 @@ already at -40 C, so its figures repeat.
      - 0.544 V
      - at least 0.3 V
    * - OTA top (ota_top, cold_ota_top_v)
-     - 3.154 V
-     - 2.802 V
-     - 3.469 V
-     - 3.182 V
-     - 2.850 V
+     - 3.150 V
+     - 2.795 V
+     - 3.488 V
+     - 3.177 V
+     - 2.846 V
      - at least 1.8 V at the corner
    * - OTA top above its rect-level output (ota_margin, ota_cold_margin)
-     - 1.935 V
-     - 1.597 V
-     - 2.243 V
-     - 1.826 V
-     - 1.367 V
+     - 1.931 V
+     - 1.590 V
+     - 2.262 V
+     - 1.822 V
+     - 1.363 V
      - at least 0.2 V
 
 The -40 C column of the OTA top carries no row. The stack port holds its
@@ -618,14 +624,17 @@ Open items
   cascode carries 38.5 nA that the budget has no row for), the rect loop
   0.552 against 0.50 (the replica boost amplifier draws 253 nA against its
   200 nA row) and the shared OTA 0.508 against 0.50.
-- The OTA's offset. The pair alone is sized for 0.45 mV, but a scratch
-  40-sample Monte Carlo of the whole OTA at tt (schematic, VC at 0.45 V,
-  2026-12-23) gave a sigma of 0.86 mV, because the folding sinks and the PMOS
-  load add their own. That is above the 0.5 mV that the ramp budget takes
-  for rise_end. Two longer loads were tried in the same way: sinks of 8
-  devices in series with loads of 2 gave 0.75 mV, and sinks of 8 with loads
-  of 4 gave 0.52 mV, but with the latter the operating points of the loop and
-  channel_op benches failed at tt and fast_cold, so the OTA was kept as it is.
+- The OTA's offset. The pair alone is sized for 0.45 mV, but the folding
+  sinks and the PMOS mirror add their own, and the whole OTA's offset sigma
+  is 0.70 mV, above the 0.5 mV that the ramp budget takes for rise_end.
+  Scratch 40-sample Monte Carlo runs of the whole OTA at tt (schematic, VC at
+  0.45 V, 2026-12-23) gave 0.86 mV with sinks of 4 single fingers in series
+  and single-device loads, 0.75 mV with sinks of 8 and loads of 2 in series
+  (a lower W/L), and 0.52 mV with sinks of 8 and loads of 4 in series, whose
+  operating points failed in the loop and channel_op benches at tt and
+  fast_cold. The drawn OTA keeps each W/L and quadruples the gate area of the
+  sinks and the mirror (0.70 mV), with the compensation raised from 7 to 10
+  units to keep the follower's margin (49.7 degrees at fast_cold with 7).
   The ramp generator's rise_end figure over the Monte Carlo will show the
   effect.
 - CI time. The rect bench's 40-sample Monte Carlo takes about 33
