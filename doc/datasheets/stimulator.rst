@@ -637,6 +637,9 @@ Open items
   units to keep the follower's margin (49.7 degrees at fast_cold with 7).
   The ramp generator's rise_end figure over the Monte Carlo will show the
   effect.
-- CI time. The rect bench's 40-sample Monte Carlo takes about 33
-  CPU-minutes, and each of its 16 operating points needs ngspice's dynamic
-  gmin stepping.
+- CI time. The stimulator's sign-off took 8.3 minutes on 8 cores and about
+  60 CPU-minutes (2026-12-23), most of it the rect bench's 40-sample Monte
+  Carlo at about a minute a sample, because each of its 16 operating points
+  needs ngspice's dynamic gmin stepping. The array alone needs it at each
+  code change too, and neither a DC sweep of the code in Gray order nor one
+  with gradual bit transitions avoided it (scratch runs, 2026-12-23).
