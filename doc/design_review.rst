@@ -12,15 +12,16 @@ reference with its mirror bank, the sizing code (``doc/sizing.rst``) and the
 stimulator's schematic exist. The schematic joins the reference, the array,
 the rect loop, the shared OTA and the VG selector
 (``doc/datasheets/stimulator.rst``), and its rect, compliance, power, loop
-and operating-point benches meet their rows on the schematic at the three
-locked corners (``signoff run signoff/stimulator.toml``, 2026-12-23). The
-ramp generator, the pulse bench, the sequencer and the stimulator's layout are
-not built. R1, R3, R4, R8 and R9 are therefore covered in part, and R5 to R7,
-R13, R14, R21 and R23 by a bench or row that is not built yet. The
-stimulator's rows stand in ``signoff/pending`` until it is laid out. A review
-of the built array and of the analog core added R10 to R14, and a review of
-the reference and of the ramp's temperature law added R15 to R23, each below
-the first table.
+and operating-point benches meet their rows at the operating point on the
+schematic at the three locked corners (``signoff run
+signoff/stimulator.toml``, 2026-12-23), which the channel does not hold
+(R24). The ramp generator, the pulse bench, the sequencer and the
+stimulator's layout are not built. R1, R3, R4, R8 and R9 are therefore
+covered in part, and R5 to R7, R13, R14, R21 and R23 by a bench or row that
+is not built yet. The stimulator's rows stand in ``signoff/pending`` until it
+is laid out. A review of the built array and of the analog core added R10 to
+R14 and R24, and a review of the reference and of the ramp's temperature law
+added R15 to R23, each below the first table.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +46,10 @@ the first table.
        59.7 um, 179.1 um2) and compares the ratio with ngspice at the three
        locked corners and at the two crossings (``make check-sizing``, within
        0.4%; ngspice gives 16.42 to 16.96). On the stimulator's schematic the
-       rect bench meets the full_scale row at the locked corners (R16), and
-       the 40-sample Monte Carlo gives a sigma / mean of 2.00% against 5%
-       (``stimulator:spec:full_scale_sigma``). The rect bench at the
-       crossings follows with the corner study
+       rect bench's operating points meet the full_scale row at the locked
+       corners (R16, R24), and the 40-sample Monte Carlo gives a sigma /
+       mean of 2.00% against 5% (``stimulator:spec:full_scale_sigma``). The
+       rect bench at the crossings follows with the corner study
        (``release:study:crossings``).
    * - R2
      - Both loop amplifiers sense nodes near 0.2 V, but the OTA must drive
@@ -85,8 +86,8 @@ the first table.
        the buffer, and the OTA holds the replica source at 0.2 V through the
        replica cascode gate (since R13 a replica boost amplifier of its own).
      - The loop bench (``benches/stimulator_loop.sp``) with the loop_margin
-       row (45 degrees at codes 0 and 15), met on the stimulator's schematic
-       with at least 54.02 degrees for the rect loop at the locked corners
+       row (45 degrees at codes 0 and 15), in which the rect loop has at
+       least 54.02 degrees on the stimulator's schematic at the locked corners
        (R12, ``stimulator:spec:loop_margin``). The rect-step transient is not
        built yet.
    * - R4
@@ -293,6 +294,14 @@ to R14.
        of the ramp generator and rise_end over the Monte Carlo are not built
        yet (``stimulator:spec:edge_settling``,
        ``stimulator:spec:rise_end``).
+   * - R24
+     - The rect loop's replica boost loop is unstable at every locked
+       corner, so rect and idle oscillate and full scale fails at
+       fast_cold.
+     - Binding rows fail.
+     - Not fixed.
+     - Listed in ``signoff/pending`` (``stimulator:spec:full_scale``,
+       ``stimulator:spec:loop_margin``).
 
 Review of the reference and of the ramp's temperature law
 =========================================================

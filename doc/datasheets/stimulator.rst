@@ -46,7 +46,10 @@ The replica boost amplifier holds the top of the stack (XS) at the set-point
 VSET through the replica cascode's gate (VCR), so that the stack sees the
 legs' drain voltage. It is a copy of the array's gain-boost amplifier, with an
 hv PMOS pair of 2 units of 10 um by 2 um per side and a tail of 2 units. It is
-biased with 50 nA from IREPLICA and draws 200 nA in all.
+biased with 50 nA from IREPLICA and draws 200 nA in all. Its loop is not
+compensated and is unstable on the schematic at every locked corner, so in
+rect and in idle XS, VCR and the output current oscillate about the
+operating point.
 
 The hold capacitor on D (54 units of 10 um by 10 um cap_cmim, about 8 pF) is
 the loop's dominant pole. In rect and in the prime's tracking the ramp
@@ -357,8 +360,11 @@ Figures
 =======
 
 The figures below are from ``signoff run signoff/stimulator.toml`` on
-2026-12-23 (the run after the OTA's sinks and mirror were enlarged), on the schematic, because the stimulator has no layout yet. Every
-row of the table is met on the schematic, and every row stays open in
+2026-12-23 (the run after the OTA's sinks and mirror were enlarged), on the
+schematic, because the stimulator has no layout yet. The table gives
+operating points and AC runs about them. In a transient the channel
+oscillates (see Rect loop), full scale fails at fast_cold, and loop_margin
+fails in the replica boost loop. Every row stays open in
 ``signoff/pending`` until the stimulator is laid out.
 
 .. list-table::
@@ -573,8 +579,8 @@ bench once on the schematic at the four crossings of resistor and MOS corners
 (2026-12-23), at code 4 and at the trim code that the reference's own trim
 bench gives there (``reference.nearest_code``, the codes of the reference's
 datasheet). Untrimmed, full scale leaves the 85 to 115 uA of its row at every
-crossing, and the trim code brings it back within 3.7% of 100 uA. DNL and
-monotonicity hold everywhere.
+crossing, and the trim code brings it back within 3.7% of 100 uA at the
+operating point. DNL and monotonicity hold everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -616,6 +622,8 @@ Open items
   as do the edge bench that shows the split of the two loops at each phase
   edge (design review, R13 and R14) and the ramp-short fault.
 - The channel's own EN toggle start-up bench is not written.
+- The replica boost amplifier's loop is unstable, so full_scale and
+  loop_margin fail on the schematic.
 - The power bench prints the total supply current only. The current of each
   part is compared with the architecture's budget by
   ``tests/test_stimulator_sim.py`` on a copy of the netlist with one supply

@@ -54,7 +54,7 @@ stands in `signoff/pending` with its reason.
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
 | variants | `bazaarcells/build.py` (`VARIANTS`) | smallest and largest legal values of every parameter, and sizes that once drew wrong or not at all: DRC and LVS pass, and the mirror ratio |
 | reference | `bazaarcells/blocks/reference.py`, `bazaarcells/blocks/assembly.py` | the PTAT plus CTAT reference with trim, start-up, enable, the mirror bank and a PTAT-only output for the ramp, a start-up that re-arms, drawn from the primitives' rows, the isolated pair and the resistor primitive; DRC, LVS and extraction pass, and every row of `signoff/reference.toml` is met on the extracted netlist; 30,708 um2 against its 4,500 um2 share (stretch row) |
-| stimulator | `bazaarcells/blocks/stimulator.py`, `bazaarcells/blocks/rect_loop.py`, `bazaarcells/blocks/ota.py` | schematic only, with the reference, the binary array, the rect loop, the shared OTA and the VG selector; dnl, monotonic, full_scale (95.40 to 105.13 uA), compliance, static_power_typical (12.726 uW), static_power and loop_margin (52.66 deg at fast_cold against 45) met on the schematic at the three corners, full_scale_sigma (2.00%) over 40 samples at tt, and the channel's margin rows met as stretch rows (`signoff run signoff/stimulator.toml`, schematic, 2026-12-23); the layout, the ramp generator and the pulse bench are open, so exponential, charge and the pulse's stretch rows are not measured |
+| stimulator | `bazaarcells/blocks/stimulator.py`, `bazaarcells/blocks/rect_loop.py`, `bazaarcells/blocks/ota.py` | schematic only, with the reference, the binary array, the rect loop, the shared OTA and the VG selector; full_scale and loop_margin fail on the schematic because the replica boost loop oscillates, and the other figures are operating points: dnl, monotonic, compliance, static_power_typical (12.726 uW) and static_power pass at the three corners, the code 15 current is 95.40 to 105.13 uA, the least margin of the other loops is 52.66 deg at fast_cold, full_scale_sigma is 2.00% over 40 samples at tt, and the channel's margin rows pass as stretch rows (`signoff run signoff/stimulator.toml`, schematic, 2026-12-23); the layout, the ramp generator and the pulse bench are open, so exponential, charge and the pulse's stretch rows are not measured |
 
 Datasheets are in `doc/datasheets/`, and the figures of the latest run are in
 `build/signoff/NAME/spec/table.md` after `make check`. The review of the
