@@ -20,8 +20,9 @@ stimulator's layout are not built. R1, R3, R4, R8 and R9 are therefore
 covered in part, and R5 to R7, R13, R14, R21 and R23 by a bench or row that
 is not built yet. The stimulator's rows stand in ``signoff/pending`` until it
 is laid out. A review of the built array and of the analog core added R10 to
-R14 and R24, and a review of the reference and of the ramp's temperature law
-added R15 to R23, each below the first table.
+R14, and a review of the reference and of the ramp's temperature law added
+R15 to R23, each below the first table. R24, in the second table, came from a
+transient of the stimulator's schematic.
 
 .. list-table::
    :header-rows: 1
