@@ -187,3 +187,31 @@ def edit(path, kit, name, *boxes, remove=True):
     shapes.clear()
     shapes.insert(region - change if remove else region + change)
     layout.write(str(path))
+
+
+def farthest_n_plus(canvas, cell):
+    """How far, to 1 nm, the farthest part of any n+ Activ outside an NWell lies from a p+
+    substrate tie outside one, measured on the drawn layout as LU.b words it: the ties are grown
+    by a 256-sided polygon inside the circle, 1.5 nm short of it at 20 um. None without n+."""
+    def layer(name):
+        return db.Region(cell.begin_shapes_rec(canvas.index(name)))
+
+    outside = layer("Activ") - layer("NWell")
+    # convex pieces grown one by one, because growing and merging a ring in one piece is slow
+    n_plus, ties = outside - layer("pSD"), (outside & layer("pSD")).decompose_convex_to_region()
+    if n_plus.is_empty():
+        return None
+    assert not ties.is_empty(), "n+ Activ without any substrate tie"
+
+    def beyond(radius):
+        circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), 256)
+        left = n_plus.dup()
+        for tie in ties.each():
+            left -= db.Region(tie.minkowski_sum(circle, False))
+        return not left.is_empty()
+
+    low, high = 0, 1000000
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if beyond(middle) else (low, middle)
+    return high * canvas.layout.dbu

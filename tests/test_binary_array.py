@@ -188,3 +188,23 @@ def test_smallest_array_labels_every_port_on_metal3():
     metal3 = db.Region(cell.shapes(canvas.index("Metal3")))
     for text in labels:
         assert not metal3.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).is_empty()
+
+
+def test_switch_row_has_a_substrate_tie_strip_on_each_side(kit):
+    # the replica leg's 10 um fingers over the switch row's eleven gate tracks reach
+    # 10 + 1.05 + 0.91 x 11 = 21.06 um above the row's own strip, past LU.b
+    array = BinaryArray()
+    row = array.switches()
+    assert row.reach() == pytest.approx(21.06)
+    assert row.reach() > kit.rule("LU_b")
+    canvas = Canvas()
+    cell = array.draw(canvas)
+    canvas.flatten(cell)
+    activ = db.Region(cell.begin_shapes_rec(canvas.index("Activ")))
+    ties = (activ & db.Region(cell.begin_shapes_rec(canvas.index("pSD")))).merged()
+    strips = sorted(box.bottom for box in (polygon.bbox().to_dtype(canvas.layout.dbu) for polygon in ties.each())
+                    if box.width() == pytest.approx(row.length()))
+    # the replica leg is the highest n+ of 10 um fingers
+    n_plus = [polygon.bbox().to_dtype(canvas.layout.dbu) for polygon in (activ - ties).each()]
+    top = max(box.top for box in n_plus if box.height() == pytest.approx(FINGER_WIDTH))
+    assert len(strips) == 2 and strips[0] < top - FINGER_WIDTH < top < strips[1]

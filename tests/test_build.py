@@ -95,3 +95,23 @@ def test_every_mirror_variant_has_its_ratio_row_and_bench_instance():
         if isinstance(instance, Mirror):
             assert rows[instance.name]["max"] == 1
             assert instance.name in deck
+
+
+def test_every_drawn_cell_keeps_its_n_plus_within_lu_b_of_a_substrate_tie(kit):
+    from bazaarcells.build import SIGNED_OFF, VARIANTS
+    from bazaarcells.layout import Canvas
+
+    from drawn import farthest_n_plus
+
+    measured = set()
+    for instance in SIGNED_OFF + VARIANTS:
+        canvas = Canvas(kit)
+        cell = instance.draw(canvas)
+        canvas.flatten(cell)
+        distance = farthest_n_plus(canvas, cell)
+        assert distance is None or distance <= kit.rule("LU_b"), (instance.name, distance)
+        if distance is not None:
+            measured.add(instance.name)
+    # PMOS-only cells and cap arrays draw no n+ outside an NWell
+    assert {"binary_array", "binary_array_smallest", "binary_array_largest", "reference", "mirror",
+            "device_nmos_isolated", "resistor_trim"} <= measured

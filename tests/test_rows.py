@@ -7,6 +7,8 @@ from bazaarcells.layout import RuleError
 from bazaarcells.primitives import GuardRing
 from bazaarcells.primitives.rows import OUTLINE, TAP, TAP_SPACE, TGO_MARGIN, TRUNK, Block, Device, Row, Track
 
+from drawn import farthest_n_plus
+
 SWITCH = Device("m1", "D", "G", "S", 2.0, 0.5)
 
 
@@ -224,11 +226,11 @@ def short_rows(names, **options):
     return tuple(well_row(name, 10.0, l=1.0, fingers=10, **options) for name in names)
 
 
-def unchecked(canvas, block, monkeypatch):
-    """The block drawn with its latch-up check held back, and the arguments the check was given."""
+def unchecked(canvas, block, monkeypatch, check="check_latch_up"):
+    """The block drawn with one of its latch-up checks held back, and the arguments the check was given."""
     given = []
     with monkeypatch.context() as patch:
-        patch.setattr(Block, "check_latch_up", lambda self, *arguments: given.append(arguments))
+        patch.setattr(Block, check, lambda self, *arguments: given.append(arguments))
         cell = block.draw(canvas)
     return cell, given[0]
 
@@ -291,6 +293,88 @@ def test_latch_up_check_follows_the_drawn_layout(kit, canvas, monkeypatch, case,
     else:
         with pytest.raises(RuleError, match=rf"row {refused} lies .* more than 20 um \(LU\.a\)"):
             block.check_latch_up(*arguments)
+
+
+
+# latch-up in the substrate
+
+def tall_row(name, w, fingers, l=2.0, levels=10):
+    """An NMOS row whose device top lies w + 1.05 + 0.91 x levels um above the top of its tap
+    strip: 0.55 um from the device bottom down to the gate pad, 0.4 um to the first track,
+    0.91 um for each track but the last one's 0.3 um of space, and 0.4 um to the strip."""
+    return Row(name, "nmos", "VSS", (Device(f"{name}_m", "D", "G", "S", w, l, fingers),), gate_levels=levels)
+
+
+def under_a_well(*nmos):
+    """The rows under one short PMOS row, whose tall NWell keeps the ring's top side far above them."""
+    return Block("b", ("D",), nmos=nmos, pmos=(pmos_row(Device("p1", "D", "G", "S", 10.0, 0.5), gate_levels=16),))
+
+
+def strips_over(canvas, cell, row):
+    """The p+ tap strips drawn as long as the row."""
+    return [shape.dbbox() for shape in cell.shapes(canvas.index("Activ")).each()
+            if shape.dbbox().width() == pytest.approx(row.length()) and shape.dbbox().height() == pytest.approx(TAP)]
+
+
+@pytest.mark.parametrize("w, strips", [(9.85, 1), (9.86, 2)], ids=["inside", "past"])
+def test_top_row_gets_a_strip_above_once_its_n_plus_reaches_past_lu_b(kit, canvas, w, strips):
+    # 64 fingers of 2 um put the middle of the row 76 um from the ring's sides
+    row = tall_row("n0", w, 64)
+    assert row.reach() == pytest.approx(w + 1.05 + 0.91 * 10)
+    cell = under_a_well(row).draw(canvas)
+    canvas.flatten(cell)
+    assert len(strips_over(canvas, cell, row)) == strips
+    distance = farthest_n_plus(canvas, cell)
+    if strips == 1:
+        # by hand: 9.85 + 1.05 + 9.1 = 20.00 um, straight down to the strip
+        assert distance == pytest.approx(20.0, abs=0.003)
+    else:
+        assert distance < kit.rule("LU_b") - 5
+
+
+# each case is drawn twice, its n+ just inside LU.b and just past it: a long row
+# under a shorter one, whose strip leaves the long row's far part with its own
+# strip alone. With two such rows of unequal height in either order, both past
+# LU.b in the second drawing (20.01 and 20.03 um), the row named is the one that
+# reaches farther.
+SUBSTRATE_CASES = {
+    "a long row under a short one": (
+        lambda w: (tall_row("n0", w, 64), tall_row("n1", 2.0, 4)), (9.85, 9.87), "n0"),
+    "the lower row the taller": (
+        lambda w: (tall_row("n0", w + 0.02, 64), tall_row("n1", w, 32), tall_row("n2", 2.0, 4)), (9.83, 9.86), "n0"),
+    "the upper row the taller": (
+        lambda w: (tall_row("n0", w, 64), tall_row("n1", w + 0.02, 32), tall_row("n2", 2.0, 4)), (9.83, 9.86), "n1"),
+}
+
+
+@pytest.mark.parametrize("fits", [True, False], ids=["inside", "past"])
+@pytest.mark.parametrize("case", SUBSTRATE_CASES)
+def test_substrate_tie_check_follows_the_drawn_layout(kit, canvas, monkeypatch, case, fits):
+    rows, values, refused = SUBSTRATE_CASES[case]
+    block = under_a_well(*rows(values[0] if fits else values[1]))
+    cell, arguments = unchecked(canvas, block, monkeypatch, "check_substrate_ties")
+    distance, limit = farthest_n_plus(canvas, cell), kit.rule("LU_b")
+    assert limit - 0.05 < distance <= limit if fits else limit < distance < limit + 0.05
+    if fits:
+        block.check_substrate_ties(*arguments)
+    else:
+        with pytest.raises(RuleError, match=rf"row {refused} lies {distance:.2f} um .* more than 20 um \(LU\.b\)"):
+            block.check_substrate_ties(*arguments)
+
+
+def test_substrate_tie_check_refuses_a_block_drawn_past_lu_b(canvas):
+    with pytest.raises(RuleError, match=r"row n0 lies 20.02 um from the nearest substrate tie, more than 20 um \(LU\.b\)"):
+        under_a_well(tall_row("n0", 9.87, 64), tall_row("n1", 2.0, 4)).draw(canvas)
+
+
+def test_substrate_tie_check_refuses_missing_ties_and_positions(kit, canvas, monkeypatch):
+    block = under_a_well(tall_row("n0", 2.0, 4))
+    _, (given_kit, ties, positions) = unchecked(canvas, block, monkeypatch, "check_substrate_ties")
+    block.check_substrate_ties(given_kit, ties, positions)
+    with pytest.raises(RuleError, match="no substrate tie"):
+        block.check_substrate_ties(given_kit, [], positions)
+    with pytest.raises(RuleError, match="0 row positions for 1 NMOS rows"):
+        block.check_substrate_ties(given_kit, ties, [])
 
 
 # trunk routing

@@ -51,6 +51,10 @@ WELL_CLEARANCE = 0.6
 WELL_GAP = 1.0
 # the farthest p+ Activ inside an NWell may lie from an n+ tie (LU.a)
 LATCH_UP = 20.0
+# corners of the polygon inside a circle by which substrate ties are grown for LU.b, which
+# makes the check up to 20 um x (1 - cos(pi / 64)) = 0.025 um stricter than the rule (its
+# corners lie on the 1 nm grid, so some stand out of the circle by under 1 nm)
+ROUND_CORNERS = 64
 
 
 @dataclass(frozen=True)
@@ -198,6 +202,10 @@ class Row:
         top = self.gate_floor() - TAP_SPACE
         return top - TAP, top
 
+    def reach(self):
+        """How far the top of the tallest device's Activ lies above the top of the row's tap strip."""
+        return round(max(device.w for device in self.placed()) - self.tap()[1], 6)
+
     def band(self):
         """Bottom and top of everything the row draws, from its device bottom at 0."""
         bottom = min(PAD_BOTTOM - OUTLINE[self.kind][1], self.gate_floor())
@@ -215,8 +223,8 @@ class Row:
         return [device.line(self.kind, self.body) for device in self.placed()]
 
 
-def p_plus(row, y0):
-    """The p+ Activ of each device of a PMOS row with its device bottom at y0."""
+def device_activ(row, y0):
+    """The Activ of each device of a row with its device bottom at y0: p+ in a PMOS row, n+ in an NMOS row."""
     found, x = [], 0.0
     for device in row.placed():
         found.append((x, y0, x + device.width, y0 + device.w))
@@ -443,7 +451,7 @@ class Block:
 
         reach = beyond(LATCH_UP)
         for row, y0 in zip(self.pmos, positions):
-            devices = region_of(p_plus(row, y0))
+            devices = region_of(device_activ(row, y0))
             if (devices & reach).is_empty():
                 continue
             low, high = LATCH_UP, max(inner[2] - inner[0], inner[3] - inner[1]) / 2
@@ -452,6 +460,43 @@ class Block:
                 low, high = (low, middle) if (devices & beyond(middle)).is_empty() else (middle, high)
             raise RuleError(f"block {self.name}: p+ of row {row.name} lies {low:.1f} um from the nearest "
                             f"n+ tie, more than {LATCH_UP:g} um (LU.a); give a row between a well_tap")
+
+    def check_substrate_ties(self, kit, ties, positions):
+        """Refuses NMOS rows whose n+ lies farther from a substrate tie than LU.b allows, and names
+        the row with the farthest n+. The ties are the p+ boxes given (the ring's sides and the
+        tap strips), and every part of each device's Activ is measured straight across to the
+        nearest one: the ties are grown by a polygon of ROUND_CORNERS corners inside the circle.
+        """
+        limit = kit.rule("LU_b")
+        if len(positions) != len(self.nmos):
+            raise RuleError(f"block {self.name}: {len(positions)} row positions for {len(self.nmos)} NMOS rows")
+        if self.nmos and not ties:
+            raise RuleError(f"block {self.name}: no substrate tie is drawn for its NMOS rows (LU.b)")
+        tied = region_of(ties)
+
+        def beyond(devices, distance):
+            # the boxes grown one by one, because growing and merging a closed ring is slow
+            radius = round(distance / DBU)
+            circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), ROUND_CORNERS)
+            for tie in tied.each():
+                devices = devices - db.Region(tie.minkowski_sum(circle, False))
+            return not devices.is_empty()
+
+        worst = None
+        for row, y0 in zip(self.nmos, positions):
+            devices = region_of(device_activ(row, y0))
+            if not beyond(devices, limit):
+                continue
+            box = (devices + tied).bbox()
+            low, high = limit, limit + (box.width() + box.height()) * DBU
+            while high - low > 0.002:
+                middle = (low + high) / 2
+                low, high = (middle, high) if beyond(devices, middle) else (low, middle)
+            if worst is None or low + high > 2 * worst[0]:
+                worst = ((low + high) / 2, row.name)
+        if worst is not None:
+            raise RuleError(f"block {self.name}: n+ of row {worst[1]} lies {worst[0]:.2f} um from the nearest "
+                            f"substrate tie, more than {limit:g} um (LU.b)")
 
     def nets(self):
         nets = {self.substrate}
@@ -479,6 +524,16 @@ class Block:
 
         positions, y = stack(canvas, cell, self.nmos, 0.0, tracks, outlines)
         taps = list(zip(self.nmos, positions))
+        strips = [(0.0, y0 + row.tap()[0], row.length(), y0 + row.tap()[1]) for row, y0 in taps]
+        # a top row whose n+ reaches past LU.b from its own strip gets a second strip above it,
+        # where the next row's strip would lie, because nothing above it (the NWell of the PMOS
+        # rows, say) ties the substrate
+        if self.nmos and self.nmos[-1].reach() > kit.rule("LU_b") + 1e-9:
+            top_row = self.nmos[-1]
+            bottom = y + TGO_MARGIN
+            strips.append((0.0, bottom, top_row.length(), bottom + TAP))
+            outlines.append((-OUTLINE["nmos"][0], y, top_row.length() + OUTLINE["nmos"][0], bottom + TAP + TGO_MARGIN))
+            y = bottom + TAP + TGO_MARGIN + ROW_SPACE
 
         if self.pmos:
             inner_bottom = y - ROW_SPACE + WELL_GAP + WELL_MARGIN + WELL_TIE
@@ -513,18 +568,20 @@ class Block:
         )
         canvas.box(cell, "ThickGateOx", *core)
         outer = self.ring.enclose(canvas, cell, core, label=False)
-        inner_left = core[0] - self.ring.clearance
-        inner_right = core[2] + self.ring.clearance
+        inner = grow(core, self.ring.clearance)
 
         # p+ tap strips keep every NMOS within the latch-up distance of a substrate tie
-        for row, y0 in taps:
-            low, high = row.tap()
-            left, right = 0.0, row.length()
-            canvas.box(cell, "Activ", left, y0 + low, right, y0 + high)
-            canvas.box(cell, "pSD", left - kit.rule("pSD_c"), y0 + low - kit.rule("pSD_c"),
-                       right + kit.rule("pSD_c"), y0 + high + kit.rule("pSD_c"))
-            canvas.cuts(cell, "Cont", left, y0 + low, right, y0 + high, kit.rule("Cnt_a"), kit.rule("Cnt_b"), kit.rule("Cnt_c"))
-            canvas.box(cell, "Metal1", inner_left - 0.05, y0 + low, inner_right + 0.05, y0 + high)
+        for left, bottom, right, top in strips:
+            canvas.box(cell, "Activ", left, bottom, right, top)
+            canvas.box(cell, "pSD", left - kit.rule("pSD_c"), bottom - kit.rule("pSD_c"),
+                       right + kit.rule("pSD_c"), top + kit.rule("pSD_c"))
+            canvas.cuts(cell, "Cont", left, bottom, right, top, kit.rule("Cnt_a"), kit.rule("Cnt_b"), kit.rule("Cnt_c"))
+            canvas.box(cell, "Metal1", inner[0] - 0.05, bottom, inner[2] + 0.05, top)
+        ring_sides = [
+            (outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+            (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3]),
+        ]
+        self.check_substrate_ties(kit, strips + ring_sides, [y0 for _, y0 in taps])
 
         # the substrate ring meets its trunk at its bottom left corner
         width = self.ring.width

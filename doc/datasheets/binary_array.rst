@@ -19,9 +19,14 @@ voltage of VSET.
 The units of the legs lie in five rows of three, in a point-symmetric order
 about the middle unit, which is the single unit of the 1x leg. Each leg
 therefore has its centroid at the centre of the array in both directions. Each
-row ends in a two-finger dummy on VSS, every leg row has the same pitch, and a
-p+ tap strip under each row keeps every NMOS within the latch-up distance of a
-substrate tie. The sources of each leg row join a Metal2 track 3 um wide, and a
+row ends in a two-finger dummy on VSS and every leg row has the same pitch. A
+p+ tap strip under each row, and one more over the switch row, keep every part
+of every NMOS's n+ within 20 um of a substrate tie (LU.b). The switch row needs
+the second strip because the replica leg's 10 um fingers stand over its eleven
+gate tracks and reach 21.06 um above its own strip, and the NWell lies above it.
+The row placer draws that strip over any top row that reaches past 20 um, and
+refuses a block in which any n+ still lies farther from the ring and the
+strips. The sources of each leg row join a Metal2 track 3 um wide, and a
 Metal3 trunk 2 um wide near the middle of the array takes them to VSS.
 
 .. list-table::
@@ -158,9 +163,7 @@ Figures
 =======
 
 The figures below are from ``signoff run signoff/primitives.toml`` on
-2026-12-22 (array and amplifier) and from ``signoff run signoff/primitives.toml
---only pex,spec`` on 2026-12-23 (idle replica and turn-on, at the rise start of
-the PTAT ramp current), on the netlist that Magic extracted with
+2026-12-25, on the netlist that Magic extracted with
 wire resistance (``parasitics = "rc"``). ``benches/array.sp`` drives the legs' gates from a
 diode-connected unit leg carrying 6.667 uA, sets the codes 0 to 15 with OUT at
 VDDH - 0.5 V, and then sweeps OUT from 0.3 V to 2.8 V at code 15.
@@ -234,7 +237,7 @@ leaves a band of 1% around its value 45 us later.
    * - idle cascode gate, above the gate at the code 15 rise start
      - -8.7 mV
      - -8.8 mV
-     - -8.6 mV
+     - -8.7 mV
      -
    * - idle cascode gate, above the gate at the code 1 rise start
      - +84 mV
@@ -247,7 +250,7 @@ leaves a band of 1% around its value 45 us later.
      - 0.384 V
      -
    * - step of X as the leg gates rise
-     - +98 mV
+     - +97 mV
      - +84 mV
      - +110 mV
      -
@@ -281,7 +284,7 @@ puts the rise start at 4.97 e-folds there (design review, R11 and R15).
 
 The edge bench was also run once outside CI, by ``python3 -m
 bazaarcells.checks.edge --netlist`` on the extracted netlist of the signoff run
-above, on 2026-12-23, at the crossings of resistor and MOS corners (untrimmed)
+above, on 2026-12-25, at the crossings of resistor and MOS corners (untrimmed)
 and at fast_cold with the ramp current three sigma high (the 2% bound of the
 reference's iramp_sigma row, so the swing is 6% larger). The study fails a
 case over 16 us.
@@ -296,7 +299,7 @@ case over 16 us.
    * - ss, bcs, -40 C, 3.63 V
      - 4.97
      - 13.2 us
-     - 3.6 us
+     - 3.5 us
    * - ss, bcs, 85 C, 3.63 V
      - 4.87
      - 13.5 us
@@ -333,14 +336,14 @@ current leaves the cascode's drain without reaching X, so it flows into the
 substrate at a drain-source voltage of 2.1 to 2.6 V. The sizing code does not
 model it.
 
-The layout is 12,211 um2 and carries 1388 fF of extracted wiring capacitance.
+The layout is 12,303 um2 and carries 1401 fF of extracted wiring capacitance.
 The architecture's budget for the output array with its cascode, dummies,
-switches and ring is 7,000 um2, so the cell is 74% over it. The Activ of the
+switches and ring is 7,000 um2, so the cell is 76% over it. The Activ of the
 legs, the cascode and their dummies is about 4,250 um2 (35%), counted from the
 PCells' widths (16 fingers of 0.88 um and 0.3 um of end per unit, 10 um tall).
 Most of the rest is the gate tracks and tap strip below each of the nine large
 rows and the switch row, whose 19 source and drain tracks stand above devices
-only 1 um tall.
+only 1 um tall, and the second strip over the switch row.
 
 Comparisons
 ===========
@@ -390,7 +393,7 @@ Faults
 Non-default instances
 =====================
 
-``signoff run signoff/variants.toml`` on 2026-12-22 signed off these for DRC
+``signoff run signoff/variants.toml`` on 2026-12-25 signed off these for DRC
 and LVS, extracted with wire resistance.
 
 .. list-table::
@@ -403,11 +406,11 @@ and LVS, extracted with wire resistance.
    * - binary_array_smallest
      - 2, 2, 4, 1, 1
      - default
-     - 11,637
+     - 11,725
    * - binary_array_largest
      - 24, 24, 24, 8, 24
      - 4 units of 2 fingers, 10 um by 4 um
-     - 30,608
+     - 30,839
 
 Known limits
 ============
