@@ -148,7 +148,8 @@ transient of the stimulator's schematic.
      - The cap_cmim array is placed over the output array (Metal5 to
        TopMetal1), and routing stays on Metal1 to Metal4. Set-points come
        from diode-connected devices instead of resistor dividers.
-     - The binary array alone is 12,303 um2 against its 7,000 um2 share of
+     - The binary array alone is 12,303 um2 (``signoff run
+       signoff/primitives.toml``, 2026-12-25) against its 7,000 um2 share of
        the budget (``doc/datasheets/binary_array.rst``), so the miss is still
        open. stimulator.area_um2 in the sign-off report follows when the
        stimulator is built (``release:cell:stimulator``).

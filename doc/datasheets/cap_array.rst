@@ -216,7 +216,8 @@ Area
 The area budget gives the ramp capacitor no area of its own, because it lies
 over the output array, whose budget is 7000 um2. The capacitor with its dummy
 ring fits that budget by 4.6 um2 (the stretch row ``ramp_cap_area``). The
-drawn binary array is 12303 um2. The 27 units alone would take 125 um2 each,
+drawn binary array is 12303 um2 (``signoff run signoff/primitives.toml``,
+2026-12-25). The 27 units alone would take 125 um2 each,
 as the budget assumes, and the ring of 28 dummies about doubles that.
 
 ``cap_array`` is 253.52 um by 74.34 um, 18846.7 um2. It is not part of the

@@ -48,7 +48,7 @@ stands in `signoff/pending` with its reason.
 | guard_ring | `bazaarcells/primitives/guard_ring.py` | DRC, LVS and extraction pass |
 | mirror, mirror_pmos, mirror_nmos_bank, mirror_pmos_bank | `bazaarcells/primitives/mirror.py` | DRC, LVS and extraction pass, mirror_ratio, mirror_sigma, mirror_pmos_ratio, mirror_pmos_sigma (0.861% against 1%), mirror_nmos_bank_ratio and mirror_pmos_bank_ratio met |
 | diff_pair | `bazaarcells/primitives/diff_pair.py` | DRC, LVS and extraction pass, diff_pair_offset met |
-| binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance, array_settle_code1 (12.1 us at fast_cold against 16 us) and array_settle_code15 met at the PTAT ramp's rise start, 76% over its area budget |
+| binary_array | `bazaarcells/primitives/binary_array.py` | DRC, LVS and extraction pass, array_dnl, array_monotonic, array_compliance, array_settle_code1 (12.1 us at fast_cold against 16 us) and array_settle_code15 met at the PTAT ramp's rise start, 76% over its area budget (`signoff run signoff/primitives.toml`, 2026-12-25) |
 | cap_array, cap_ramp | `bazaarcells/primitives/cap_array.py` | DRC, LVS and extraction pass, cap_ratio met (0.090% at worst), the ramp capacitor 6995 um2; arrays over the kit's MIM.gR area (174,800 um2 with dummies) are refused, and every shape is placed from a grid-snapped edge, so odd 5 nm sides and gaps draw clean |
 | device, device_nmos_isolated | `bazaarcells/primitives/device.py`, `bazaarcells/primitives/isolation.py` | DRC, LVS and extraction pass for device_nmos, device_pmos and device_nmos_isolated (an hv NMOS in an isolated p-well), device_nmos_off and device_nmos_isolated_body met |
 | resistor_ratio, resistor_trim | `bazaarcells/primitives/resistor.py` | DRC, LVS and extraction pass, resistor_ratio, trim_step_min and trim_step_max met |
